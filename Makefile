@@ -1,0 +1,50 @@
+# wold-charge build.
+#   make seq-netlist   the sequencer (rtl/sequencer.sv) synthesised to sky130_fd_sc_hd cells and
+#                      written as a transistor-level SPICE subcircuit, build/sequencer/sequencer.spice
+#   make test          the project's Python tests
+
+PDK_ROOT ?= /opt/pdk
+PYTHON   ?= python3
+YOSYS    ?= yosys
+
+HD       := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+HD_LIB   := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+HD_SPICE := $(HD)/spice/sky130_fd_sc_hd.spice
+SEQ_DIR  := build/sequencer
+SEQ_PORTS := VOUT VSS PG RING_LS BENCH_CLK SEQ_CLK SEL RING_STOP
+
+# Kept out of the mapping: lpflow cells have supply pins beyond VPWR/VGND/VPB/VNB, probes are no
+# logic, and the _0 sizes are the weakest (SEQ_CLK, SEL and RING_STOP leave the block).
+SEQ_DONT_USE := -dont_use sky130_fd_sc_hd__lpflow_* -dont_use sky130_fd_sc_hd__probe_* -dont_use *_0
+
+SEQ_YOSYS := read_slang rtl/sequencer.sv; \
+	synth -top sequencer -flatten; \
+	dfflibmap -liberty $(HD_LIB) $(SEQ_DONT_USE); \
+	abc -liberty $(HD_LIB) $(SEQ_DONT_USE); \
+	hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+	opt_clean; \
+	read_liberty -lib $(HD_LIB); \
+	hierarchy -top sequencer -purge_lib; \
+	check -assert; \
+	stat -liberty $(HD_LIB); \
+	write_json $(SEQ_DIR)/sequencer.json
+
+.PHONY: all seq-netlist test clean
+all: seq-netlist
+
+seq-netlist: $(SEQ_DIR)/sequencer.spice
+
+# TMPDIR=/tmp: Yosys's abc can hang with a long TMPDIR.
+$(SEQ_DIR)/sequencer.json: rtl/sequencer.sv $(HD_LIB) Makefile
+	mkdir -p $(SEQ_DIR)
+	TMPDIR=/tmp $(YOSYS) -q -l $(SEQ_DIR)/yosys.log -p "$(SEQ_YOSYS)"
+
+$(SEQ_DIR)/sequencer.spice: $(SEQ_DIR)/sequencer.json scripts/seq2spice.py $(HD_SPICE)
+	$(PYTHON) scripts/seq2spice.py --kit $(HD_SPICE) --top sequencer --ports "$(SEQ_PORTS)" \
+		--source rtl/sequencer.sv -o $@ $<
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build/sequencer

@@ -1,0 +1,202 @@
+* clock_gen: gate-drive rail selector, ring level shifter, clock mux, three-phase non-overlap
+* generator and gate drivers of wold-charge.
+*
+*   VMAX    = max(VIN, VOUT) by a cross-coupled pfet_01v8_lvt selector (R8), decoupled on chip.
+*   RING_LS = the start-up ring's clock (0..VIN) lifted to 0..VMAX (wc_ls).
+*   clk     = (SEL and POR_OK) ? SEQ_CLK : RING_LS; SEL is taken only while POR_OK is high (R7).
+*   clk low = parallel phase (PH_P high); clk high = series phase (PH_S high, PH_SB low).
+*   PH_P, PH_S, PH_SB are three phases with dead time between P and each series phase on both
+*   edges, sensed on the driven lines themselves with their real gate loads (R3).
+*   Until the handover the high level of PH_P and PH_S is kicked by VIN above max(VMAX, 2 VIN)
+*   (start-up doubler and bootstrap capacitors, R13), so the nfet_01v8_lvt tops, whose source
+*   sits at VIN, conduct: see "Start-up gate drive" below.
+*   CLK_ST is the stage clock (clk, buffered) for pgood's latch.
+*
+* Supply of all logic here is VMAX. The logic must work from VMAX = VIN = 0.35 V (start-up), where
+* an nfet_01v8_lvt passes only ~3 nA/um at Vgs = 0.35 V (L = 0.15; ~8 nA/um at L = 0.5, the
+* longer device being the stronger here) while a pfet_01v8_lvt (L = 0.35) passes ~0.7 uA/um: so
+* logic NMOS are wide and 0.5 um long, logic PMOS small. At VMAX = 1.3-1.8 V the small PMOS keep
+* the leakage (2.6 nA/um at tt) and the switched charge low.
+*
+* Junction areas: ad = as = 0.29 W, pd = ps = 2 (W + 0.29) (single finger, 0.29 um diffusion).
+
+* ---------------------------------------------------------------------------------------------
+* Logic cells on a rail VDD (VMAX, or VIN for the kick inverter).
+* Inverter: PMOS 0.42/0.35 lvt (0.29 uA at 0.35 V, 1 nA leakage at tt), NMOS 1.5/0.5 lvt
+* (12 nA at 0.35 V): ~0.3 us a stage at start-up at tt, ~1 ns at 1.3 V.
+.subckt wc_inv A Y VDD VSS
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
+.ends wc_inv
+
+* NAND2: two NMOS in series, each twice the inverter's width.
+.subckt wc_nand2 A B Y VDD VSS
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNA Y A N1 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNB N1 B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+.ends wc_nand2
+
+* NAND3: three NMOS in series, each three times the inverter's width.
+.subckt wc_nand3 A B C Y VDD VSS
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPC Y C VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNA Y A N1 VSS sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.5 ad=1.31 as=1.31 pd=9.58 ps=9.58
+XNB N1 B N2 VSS sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.5 ad=1.31 as=1.31 pd=9.58 ps=9.58
+XNC N2 C VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.5 ad=1.31 as=1.31 pd=9.58 ps=9.58
+.ends wc_nand3
+
+* NOR2: two PMOS in series (twice the inverter's width), NMOS as the inverter's.
+.subckt wc_nor2 A B Y VDD VSS
+XPA N1 A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XPB Y B N1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XNA Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
+XNB Y B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
+.ends wc_nor2
+
+* Delay stage: an inverter driving a poly RC (res_high_po 0.35 x 108 um ~ 100 kOhm into 50 fF of
+* MIM, ~5 ns). An RC delay does not stretch at start-up as gate delays do (x300 from VMAX = 1.5 V
+* to 0.4 V), so the dead-time margin costs little of the ring's half period.
+.subckt wc_dly A Y VDD VSS
+XP Y0 A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN Y0 A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
+XR Y0 Y VSS sky130_fd_pr__res_high_po w=0.35 l=108
+XC Y VSS sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+.ends wc_dly
+
+* ---------------------------------------------------------------------------------------------
+* wc_ls: level shifter for the start-up ring, IN 0..VIN (0.35-0.45 V) to OUT 0..VMAX, for
+* VMAX from VIN (start-up) up to 1.8 V, at ring rates (to ~1 MHz).
+*
+* A cross-coupled shifter cannot work here: at VIN = 0.35 V the nfet_01v8_lvt input passes
+* ~1.4 nA/um (ss, 0 C, L = 0.5), while any PMOS with |Vgs| = VMAX = 1.8 V passes microamps.
+* So nothing fights the input. A set branch pulls the diode P2 (node G) with the input NMOS N1;
+* the mirror PO (x4) lifts X. Once X is up, XB falls and the cut NC opens the set branch: no
+* static current with IN high. With IN low, N2 pulls X down; PO is then off because G has
+* recovered to VMAX through the diode (no current in it): no static current with IN low
+* either, only leakage. Every device is low-threshold so that all of it works at VMAX = VIN.
+*   IN high: X = OUT = VMAX.   IN low: X = OUT = 0.
+* Static current measured at VMAX = 1.8 V (IN held 100 us): ss_cold 0.01-0.07 nA, tt 0.05-0.07 nA,
+* ff_hot 2-4 nA (lvt PMOS leakage).
+*
+* Junction areas: ad = as = 0.29 W, pd = ps = 2 (W + 0.29).
+.subckt wc_ls VIN VMAX VSS IN OUT
+* Input inverter on VIN gives INB for the reset pull-down. NMOS 2/0.5 (L = 0.5 is the strongest
+* per gate area in subthreshold here), PMOS 1/0.5 (the lvt PMOS is ~10x stronger at 0.35 V).
+XPI INB IN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNI INB IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Set branch: N1 8/0.5 (~11 nA at ss_cold, 0.35 V, more with drain-induced lowering at 1.8 V) in
+* series with the cut NC 2/0.5, whose gate XB is a VMAX-level signal (strong at VMAX = 1.8 V, still
+* 0.35 V of drive at start-up).
+XN1 D1 IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNC G XB D1 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Mirror: diode P2 1/2 and output PO 4/2 (gain 4). L = 2 keeps PO's leakage with IN low at
+* 0.5 nA/um (ff_hot, 1.8 V) instead of 38 nA/um at L = 0.5.
+XP2 G G VMAX VMAX sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPO X G VMAX VMAX sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 20 fF on G (to VMAX, so that a VMAX step does not move PO's gate drive): after the cut, G
+* recovers slowly and PO keeps lifting X the rest of the way to VMAX (without it X stopped at
+* 1.36 V of 1.8 V at ss_cold and the first output inverter drew 30 nA).
+XCG G VMAX sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+* Reset pull-down N2 8/0.5 (~17 nA at ss_cold, 0.35 V gate, 1.8 V drain).
+XN2 X INB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Output inverters on VMAX. The first is small and long (1/1 PMOS, 0.42/1 NMOS): it reads the
+* slow node X, and its crowbar current at VMAX = 1.8 V is the shifter's main dynamic cost; the
+* weak NMOS also puts its threshold above VMAX/2 so that the cut comes late. Its PMOS passes
+* ~1.7 nA at VMAX = 0.35 V, ss_cold, enough to lift XB in a few us at start-up.
+XPO1 XB X VMAX VMAX sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNO1 XB X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Second inverter drives OUT (one logic input of clock_gen). PMOS 1/0.5 (10 nA at 0.35 V,
+* ss_cold) for OUT's rising edge at start-up; it is on, not leaking, in the parked state (IN high).
+* NMOS 3/0.5: at ff_hot with VMAX ~ 0.3 V a 1/0.5 NMOS only matched the PMOS's leakage and OUT
+* stopped at 0.12 V instead of 0.
+XPO2 OUT XB VMAX VMAX sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNO2 OUT XB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+.ends wc_ls
+
+* ---------------------------------------------------------------------------------------------
+* Bootstrapped gate driver for PH_P and PH_S (R13). LINE = EN or EN delayed, from VB. VB is
+* refreshed to VMAX while LINE is low; while KEN is high, a VIN step on the bottom plate of CB lifts
+* VB (and the LINE) by ~VIN after the line has risen, and drops it before the line falls:
+* KICK = EN and EN_D and KEN rises with EN_D and falls with EN, the line falls with EN_D.
+.subckt wc_bdrv VIN VMAX VSS EN KEN LINE
+XD1 EN E1 VMAX VSS wc_inv
+XD2 E1 EN_D VMAX VSS wc_inv
+XNR EN EN_D LINEB VMAX VSS wc_nor2
+* Final stage. pfet_01v8 (not lvt): off at Vgs = 0 with 76 pA/um, and |Vgs| = VB ~ 0.8 V at
+* start-up still charges the ~0.1 pF line in tens of ns. NMOS 8/0.5.
+XPD LINE LINEB VB VB sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XND LINE LINEB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Refresh VB to VMAX while the line is low (gate = LINE); off while the line is high (gate = VB).
+XPR VB LINE VMAX VB sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Bootstrap capacitor 1 pF against ~0.1 pF of line: ~90 % of the VIN step reaches the line.
+XCB VB PLATE sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XK EN EN_D KEN KICKB VMAX VSS wc_nand3
+* Kick inverter on VIN: the plate swings 0..VIN. NMOS 10/0.5 pulls 1 pF down (its gate swings
+* 0..VMAX).
+XKP PLATE KICKB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XKN PLATE KICKB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+.ends wc_bdrv
+
+* ---------------------------------------------------------------------------------------------
+.subckt clock_gen VIN VOUT VMAX VSS RING SEQ_CLK SEL POR_OK PH_P PH_S PH_SB CLK_ST RING_LS
+
+* Selector (R8): VMAX = max(VIN, VOUT). pfet_01v8_lvt so that |Vgs| = VIN = 0.35 V at VOUT = 0
+* still conducts (0.7 uA/um). Mean load ~0.1 uA: W = 4 drops < 1 mV at steady state.
+* Wells on VMAX.
+XSA VMAX VOUT VIN VMAX sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSB VMAX VIN VOUT VMAX sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* VMAX decoupling 20 pF: the drivers take ~0.4 pF x VMAX a cycle, a 2 % step.
+XCMX VMAX VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+
+* Start-up gate drive (R13, and the second plan review's case 2): the drivers kick PH_P and PH_S
+* by VIN above VMAX until the handover (SEL with POR_OK), not only until POR_OK: at VOUT = 1.2 V
+* the gates reach ~1.65 V, inside the 1.95 V rating, and a top's Vgs = VMAX. After the handover
+* PH_P and PH_S swing 0..VMAX. At VOUT ~ 0 this gives gates of only ~2 VIN, which this kit's
+* nfet_01v8_lvt (threshold ~0.55-0.6 V) does not pump with: start-up from 0 V does not work yet
+* (docs/design-notes.md, notes 4 and 5).
+
+* Ring clock lifted to VMAX, and buffered for the sequencer.
+XLS VIN VMAX VSS RING RLS wc_ls
+XRB1 RLS RLSB VMAX VSS wc_inv
+XRB2 RLSB RING_LS VMAX VSS wc_inv
+
+* Mux. SEL counts only with POR_OK (R7): a VOUT-level input into VMAX gates is safe.
+XA1 SEL POR_OK SELB VMAX VSS wc_nand2
+XA2 SELB SELE VMAX VSS wc_inv
+XM1 SEQ_CLK SELE M1 VMAX VSS wc_nand2
+XM2 RING_LS SELB M2 VMAX VSS wc_nand2
+XM3 M1 M2 CLK VMAX VSS wc_nand2
+XC1 CLK CLKB VMAX VSS wc_inv
+XC2 CLKB CLK_ST VMAX VSS wc_inv
+
+* Non-overlap (R3): P may start only when both series lines are off, S only when P is off, as
+* sensed on the lines; two delay inverters add margin.
+*   P_EN = not clk and not S_ON_D;  S_EN = clk and not P_ON_D.
+XNP CLK S_OND P_EN VMAX VSS wc_nor2
+XNS CLKB P_OND S_EN VMAX VSS wc_nor2
+* P_ON = PH_P high.
+XSP1 PH_P P_OFF VMAX VSS wc_inv
+XSP2 P_OFF P_ON VMAX VSS wc_inv
+XSP3 P_ON P_ONX VMAX VSS wc_dly
+XSP4 P_ONX P_OND VMAX VSS wc_dly
+* S_ON = PH_S high or PH_SB low.
+XSS1 PH_S S_OFF VMAX VSS wc_inv
+XSS2 S_OFF PH_SB S_ON VMAX VSS wc_nand2
+XSS3 S_ON S_ONX VMAX VSS wc_dly
+XSS4 S_ONX S_OND VMAX VSS wc_dly
+
+* Kick enabled until the handover (SEL with POR_OK).
+XKE SELE KEN VMAX VSS wc_inv
+* Drivers. PH_P loads: 3 tops 8/0.15 + 3 bottoms 4/0.15 (~0.1 pF); PH_S: 8 + 8 + 4 + 4 um.
+XDP VIN VMAX VSS P_EN KEN PH_P wc_bdrv
+XDS VIN VMAX VSS S_EN KEN PH_S wc_bdrv
+
+* PH_SB = not S_EN, from VMAX (PMOS gates: 36/0.35 + 12/0.35 lvt + 8/0.15, ~0.2 pF).
+XB1 S_EN SB1 VMAX VSS wc_inv
+XB2 SB1 SB2 VMAX VSS wc_inv
+XBP PH_SB SB2 VMAX VMAX sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBN PH_SB SB2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+.ends clock_gen

@@ -1,0 +1,80 @@
+* power_stage: the 1:4 series-parallel switched-capacitor stage of wold-charge.
+*
+* Parallel phase (PH_P high): C1..C3 each charged to VIN (TOPk to VIN, BOTk to VSS).
+* Series phase (PH_S high, PH_SB low): VIN + C1 + C2 + C3 stacked onto VOUT
+*   (VIN to BOT1, TOP1 to BOT2, TOP2 to BOT3, TOP3 to VOUT).
+* After "Switched-Capacitor Boost Converter Design and Modeling for Indoor Optical Energy
+* Harvesting with Integrated Photodiodes", Section II-B (Fig. 2), ported from double-poly to MIM.
+*
+* Every switch is sized at its own terminal voltages (review finding R1), at 0.35 V in with
+* VMAX ~ VOUT ~ 1.3 V (steady), to R_on <= 1 kOhm at ss, 0 C: R_on C_ST <= T/10 at 250 kHz.
+* Figures per um of width used below (this kit, measured at Vds = 50 mV, ss 0 C):
+*   nfet_01v8_lvt L=0.15: 4 kOhm*um at Vgs 0.9 V, 1.8 kOhm*um at 1.1 V, 54 kOhm*um at 0.7 V.
+*   pfet_01v8_lvt L=0.35: 40 kOhm*um at |Vgs| 0.7 V, 11 kOhm*um at 1.05 V.
+*   pfet_01v8    L=0.15:  6.5 kOhm*um at |Vgs| 1.4 V.
+* Wells: no n-well sits below a terminal of its PMOS; each stacking PMOS has its n-well on its own
+* higher terminal, the TOP3-VOUT PMOS a local well selector; the stacking NMOS sit in isolated
+* p-wells (deep n-well) with the body on the switch's lower terminal.
+*
+* Estimated wire loads (ESTIMATES, to be replaced by extraction once the stage is drawn): the
+* kit's MIM model has no plate parasitic, so each flying capacitor carries its bottom-plate
+* parasitic (0.65 % of C_ST: plate, switch junctions, wells) and top-plate parasitic (0.05 %)
+* as separate capacitors to VSS (review finding R11).
+*
+.subckt power_stage VIN VOUT VMAX VSS PH_P PH_S PH_SB
+* VMAX (the gate-drive rail made in clock_gen) is a port of the stage in the architecture's list
+* but nothing in the stage connects to it: every well sits on its own switch's terminal (R1).
+
+* --- Capacitors (cap_mim_m3_1, 2 fF/um2) ---
+* C_ST = 270 pF each (R2): 36 units of 61.1 x 61.1 um = 36 x 7.50 pF.
+XC1 TOP1 BOT1 sky130_fd_pr__cap_mim_m3_1 w=61.1 l=61.1 m=36
+XC2 TOP2 BOT2 sky130_fd_pr__cap_mim_m3_1 w=61.1 l=61.1 m=36
+XC3 TOP3 BOT3 sky130_fd_pr__cap_mim_m3_1 w=61.1 l=61.1 m=36
+* C_IN = 405 pF on VIN (R12): holds VIN against the 3:1 phase draw to <= 10 mV p-p at 250 kHz.
+XCIN VIN VSS sky130_fd_pr__cap_mim_m3_1 w=61.1 l=61.1 m=54
+
+* Plate parasitics, ESTIMATES (see header): 0.65 % and 0.05 % of 270 pF.
+CPB1 BOT1 VSS 1.755p
+CPB2 BOT2 VSS 1.755p
+CPB3 BOT3 VSS 1.755p
+CPT1 TOP1 VSS 0.135p
+CPT2 TOP2 VSS 0.135p
+CPT3 TOP3 VSS 0.135p
+
+* --- Parallel-phase switches (gate PH_P) ---
+* Tops TOPk-VIN: source at VIN, Vgs = VMAX - VIN ~ 0.95 V (body effect on top): 4 kOhm*um -> W = 8
+* gives ~500 Ohm. Off in the series phase with Vgs = -VIN.
+XMT1 TOP1 PH_P VIN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMT2 TOP2 PH_P VIN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMT3 TOP3 PH_P VIN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Bottoms BOTk-VSS: source at VSS, Vgs = VMAX ~ 1.3 V: ~1.3 kOhm*um -> W = 4 gives ~330 Ohm.
+* Off in the series phase at Vgs = 0 with k VIN across: nfet leakage ~3 pA/um (88 pA/um ff 70 C).
+XMB1 BOT1 PH_P VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB2 BOT2 PH_P VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB3 BOT3 PH_P VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* --- Series-phase switches ---
+* VIN-BOT1 (gate PH_S): both terminals at VIN when on, Vgs ~ 0.95 V as the tops: W = 8.
+XMS1 BOT1 PH_S VIN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* TOP1-BOT2 at 2 VIN = 0.7 V: PMOS |Vgs| = 0.7 V (40 kOhm*um) -> W = 36 gives ~1.1 kOhm; its well
+* on TOP1, the higher terminal (VIN against 0 V in the parallel phase). The NMOS (Vgs = VMAX - 2 VIN
+* ~ 0.6 V) adds a little and carries start-up; isolated p-well, body on BOT2 (the lower terminal).
+XP12 TOP1 PH_SB BOT2 TOP1 sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XN12 TOP1 PH_S BOT2 BOT2 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* TOP2-BOT3 at 3 VIN = 1.05 V: PMOS |Vgs| = 1.05 V (11 kOhm*um) -> W = 12 gives ~0.9 kOhm; well on
+* TOP2. The NMOS (Vgs ~ 0.25 V at steady) is there for start-up, when the stack is low.
+XP23 TOP2 PH_SB BOT3 TOP2 sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XN23 TOP2 PH_S BOT3 BOT3 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* TOP3-VOUT at 4 VIN ~ 1.4 V: pfet_01v8 (not lvt: in the parallel phase its gate PH_SB = VMAX sits
+* only the selector's drop above VOUT, where a pfet_01v8_lvt would leak ~180 nA/um at ff 70 C).
+* |Vgs| = 1.4 V (6.5 kOhm*um) -> W = 8 gives ~0.8 kOhm. Well on WELL3, the local selector below.
+XP3 TOP3 PH_SB VOUT WELL3 sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Start-up path TOP3-VOUT: while VOUT is low the PMOS above has little |Vgs|; this NMOS (gate PH_S,
+* kicked during start-up) conducts. At steady state its Vgs ~ 0 in the series phase, -VIN in the
+* parallel phase: nfet leakage only. Body on VSS.
+XN3 VOUT PH_S TOP3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Well selector of XP3: WELL3 = max(TOP3, VOUT). Minimum-size: it carries only junction current.
+XPW1 WELL3 VOUT TOP3 WELL3 sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPW2 WELL3 TOP3 VOUT WELL3 sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+.ends power_stage

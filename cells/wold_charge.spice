@@ -1,0 +1,15 @@
+* wold_charge: the converter's top level. Benches .include this file; its five blocks are the
+* configuration's cells (signoff supplies their netlists).
+*
+*   VIN        photodiode cell, 0.35-0.45 V
+*   VOUT       always-on rail, >= 1.20 V
+*   VREF       0.90 V bench reference for the power-good detector
+*   BENCH_CLK  250 kHz bench clock, VOUT levels
+*   PG         power good
+.subckt wold_charge VIN VOUT VSS VREF BENCH_CLK PG
+XPS VIN VOUT VMAX VSS PH_P PH_S PH_SB power_stage
+XCG VIN VOUT VMAX VSS RING SEQ_CLK SEL POR_OK PH_P PH_S PH_SB CLK_ST RING_LS clock_gen
+XRO VIN VSS RING_STOP POR_OK RING ring_osc
+XPG VOUT VSS VREF CLK_ST PG POR_OK pgood
+XSQ VOUT VSS PG RING_LS BENCH_CLK SEQ_CLK SEL RING_STOP sequencer
+.ends wold_charge

@@ -1,0 +1,75 @@
+// sequencer: hands the switched-capacitor stage from the ring clock to the bench clock.
+//
+// Supply VOUT, built from sky130_fd_sc_hd cells (make seq-netlist). clock_gen's mux is
+//   stage clock = SEL ? SEQ_CLK : RING_LS
+// so SEL may change only while RING_LS is low and SEQ_CLK is held low, and SEQ_CLK may start
+// or stop only while BENCH_CLK is low.
+//
+// Sequence after PG rises:
+//   1. PG's release is synchronised to BENCH_CLK, then 4 rising BENCH_CLK edges are counted
+//      (the bench clock is seen running before the stage is handed to it) -> ready.
+//   2. SEL takes ready on the next falling edge of RING_LS: the ring path is dropped within one
+//      ring edge of ready (R9). SEQ_CLK is still held low, so the mux output stays low.
+//   3. SEL is synchronised into the BENCH_CLK domain on falling edges -> en; SEQ_CLK = BENCH_CLK
+//      & en, with en changing only while BENCH_CLK is low, so no runt pulse.
+//   4. Two bench periods after SEQ_CLK's first rising edge, RING_STOP rises and stops the ring.
+// PG low is an asynchronous reset of every flop: SEL, SEQ_CLK and RING_STOP fall at once and the
+// ring takes the stage back (R6, R7). 11 flops.
+
+module sequencer (
+    input  logic PG,         // power good from pgood (VOUT levels); low = reset
+    input  logic RING_LS,    // ring clock, level-shifted (0..VMAX), the stage clock before handover
+    input  logic BENCH_CLK,  // 250 kHz bench clock (VOUT levels), the stage clock after handover
+    output logic SEQ_CLK,    // gated bench clock into clock_gen's mux
+    output logic SEL,        // mux select: 0 = RING_LS, 1 = SEQ_CLK
+    output logic RING_STOP   // stops the ring once the bench clock drives the stage
+);
+
+  // Reset-release synchroniser: PG comes from pgood's latch, clocked by the stage clock, so it
+  // rises at any time relative to BENCH_CLK. Two flops let a metastable first stage settle for
+  // a whole bench period before the counter sees the release. Assertion stays asynchronous.
+  logic [1:0] rst_sync;
+  always_ff @(posedge BENCH_CLK or negedge PG)
+    if (!PG) rst_sync <= 2'b00;
+    else     rst_sync <= {rst_sync[0], 1'b1};
+
+  // Count 4 rising bench edges after the release; cnt[2] (a flop output, so glitch-free, as it
+  // is sampled by the ring domain below) is ready, and the count holds there.
+  logic [2:0] cnt;
+  logic       ready;
+  assign ready = cnt[2];
+  always_ff @(posedge BENCH_CLK or negedge PG)
+    if (!PG)                       cnt <= 3'd0;
+    else if (rst_sync[1] && !ready) cnt <= cnt + 3'd1;
+
+  // SEL: one flop on falling RING_LS edges, with no synchroniser ahead of it, so that the ring
+  // path is dropped at the first ring edge after ready (R9). ready is asynchronous to RING_LS,
+  // so this flop may go metastable; while it settles both mux inputs are low (RING_LS has just
+  // fallen, SEQ_CLK is still gated off), so the stage clock cannot glitch, and a ring half
+  // period (>= 5 us) is far longer than any settling time.
+  always_ff @(negedge RING_LS or negedge PG)
+    if (!PG) SEL <= 1'b0;
+    else     SEL <= ready;
+
+  // Clock-gate enable: SEL is asynchronous to BENCH_CLK, so a two-flop synchroniser brings it
+  // in. Both flops take falling BENCH_CLK edges, so en changes only while BENCH_CLK is low and
+  // the AND below never cuts a pulse short.
+  logic [1:0] en_sync;
+  logic       en;
+  assign en = en_sync[1];
+  always_ff @(negedge BENCH_CLK or negedge PG)
+    if (!PG) en_sync <= 2'b00;
+    else     en_sync <= {en_sync[0], SEL};
+
+  assign SEQ_CLK = BENCH_CLK & en;
+
+  // RING_STOP: en delayed by three rising bench edges (two whole periods after SEQ_CLK's first
+  // rising edge), so the ring stops only after the bench clock has driven the stage. en is
+  // already in this clock domain (it changes half a period before these edges): no synchroniser.
+  logic [2:0] stop_dly;
+  assign RING_STOP = stop_dly[2];
+  always_ff @(posedge BENCH_CLK or negedge PG)
+    if (!PG) stop_dly <= 3'b000;
+    else     stop_dly <= {stop_dly[1:0], en};
+
+endmodule

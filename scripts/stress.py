@@ -1,0 +1,396 @@
+#!/usr/bin/env python3
+"""Largest voltage across any two terminals of any 1.8 V MOS device over a transient run.
+
+Post script of the stress bench. It reads the deck as run ($SIGNOFF_DIR/run.sp) and the files it
+.includes (the project's cells and the kit's standard cells; the kit's model files are skipped),
+flattens the hierarchy from the top-level X instances as ngspice names it (xdut.xcg.node; top-level
+nodes plain; 0 and gnd are ground), and collects every sky130_fd_pr__[np]fet_01v8* device
+(and the kit cells' special_[np]fet_01v8*) with its d, g, s, b nets. It then reads the ngspice
+raw file (binary or ascii) and prints
+
+    vdev_max = <max over time, devices and terminal pairs of |V(a) - V(b)|>
+
+and one line naming the device, the terminal pair and the time. Any missing or damaged input
+(netlist, raw file, a terminal node not in the raw file, a cut-off or garbled raw file, no device)
+is an error: a message on stderr, exit status 1, no figure.
+
+    python3 scripts/stress.py [RAW] [--netlist DECK]
+RAW defaults to stress.raw and DECK to run.sp; relative names are taken in $SIGNOFF_DIR when set.
+Python 3 with numpy.
+"""
+
+import argparse
+import os
+import re
+import sys
+
+import numpy as np
+
+MOS = re.compile(r"^sky130_fd_pr__(special_)?[np]fet_01v8(_\w+)?$")
+KIT_PRIMITIVE = "sky130_fd_pr__"
+GROUND = {"0", "gnd"}
+TERMINALS = ("d", "g", "s", "b")
+CHUNK_VALUES = 4_000_000  # pair voltages held at once (rows x pairs): bounds the memory
+
+
+class StressError(Exception):
+    """An input that gives no trustworthy figure."""
+
+
+# ---------------------------------------------------------------------------- netlist
+
+def is_model_file(path):
+    """The kit's device models (sky130A/libs.tech/...): no circuit to flatten."""
+    return "/libs.tech/" in os.path.abspath(path).replace(os.sep, "/")
+
+
+def tokens(line):
+    """Split a card into words, keeping {..}, '..' and ".." together; 'a = b' becomes 'a=b'."""
+    line = re.sub(r"\s*=\s*", "=", line)
+    out, cur, depth, quote = [], "", 0, None
+    for ch in line:
+        if quote:
+            cur += ch
+            if ch == quote:
+                quote = None
+        elif ch in "'\"":
+            quote = ch
+            cur += ch
+        elif ch == "{":
+            depth += 1
+            cur += ch
+        elif ch == "}":
+            depth -= 1
+            cur += ch
+        elif ch.isspace() and depth == 0:
+            if cur:
+                out.append(cur)
+            cur = ""
+        else:
+            cur += ch
+    if cur:
+        out.append(cur)
+    return out
+
+
+def cards(path):
+    """The logical lines of a SPICE file: continuations joined, comments dropped."""
+    try:
+        with open(path, errors="replace") as f:
+            raw = f.read().splitlines()
+    except OSError as e:
+        raise StressError(f"cannot read netlist {path}: {e.strerror}")
+    out = []
+    for line in raw:
+        line = re.split(r"\s\$|;|//", line, maxsplit=1)[0].rstrip()
+        s = line.strip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+"):
+            if out:
+                out[-1] += " " + s[1:]
+            continue
+        out.append(s)
+    return out
+
+
+class Netlist:
+    def __init__(self):
+        self.subckts = {}      # name -> (ports, [instances])
+        self.top = []          # instances of the top level
+        self.globals = set()
+
+    def read(self, path, depth=0, body=None):
+        if depth > 20:
+            raise StressError(f"includes nested too deep at {path}")
+        body = self.top if body is None else body
+        stack = []
+        in_control = False
+        for card in cards(path):
+            low = card.lower()
+            words = tokens(card)
+            key = words[0].lower()
+            if in_control:
+                in_control = key != ".endc"
+                continue
+            if key == ".control":
+                in_control = True
+            elif key == ".end":
+                break
+            elif key in (".include", ".inc"):
+                if len(words) < 2:
+                    raise StressError(f"{path}: .include without a file")
+                inc = words[1].strip("'\"")
+                inc = os.path.join(os.path.dirname(os.path.abspath(path)), inc)
+                if not is_model_file(inc):
+                    if not os.path.isfile(inc):
+                        raise StressError(f"{path}: included file {inc} is missing")
+                    self.read(inc, depth + 1, body)
+            elif key == ".lib":
+                continue  # the kit's models
+            elif key == ".subckt":
+                w = tokens(low)
+                if len(w) < 2:
+                    raise StressError(f"{path}: .subckt without a name")
+                ports = [p for p in w[2:] if "=" not in p and p != "params:"]
+                stack.append(body)
+                body = []
+                self.subckts[w[1]] = (ports, body)
+            elif key == ".ends":
+                if not stack:
+                    raise StressError(f"{path}: .ends without .subckt")
+                body = stack.pop()
+            elif key == ".global":
+                self.globals.update(tokens(low)[1:])
+            elif key[0] in "xm":
+                body.append(tokens(low))
+        if stack:
+            raise StressError(f"{path}: .subckt without .ends")
+
+    def devices(self):
+        """[(instance path, model, (d, g, s, b) nets)] of every 1.8 V MOS, flattened."""
+        found = []
+
+        def net(name, prefix, ports):
+            if name in GROUND:
+                return "0"
+            if name in ports:
+                return ports[name]
+            if name in self.globals:
+                return name
+            return prefix + name
+
+        def walk(instances, prefix, ports, depth):
+            if depth > 50:
+                raise StressError(f"subcircuits nested too deep at {prefix}")
+            for w in instances:
+                name = w[0]
+                if name[0] == "m":
+                    if len(w) < 6:
+                        raise StressError(f"MOS {prefix}{name} has fewer than four terminals")
+                    if MOS.match(w[5]):
+                        found.append((prefix + name, w[5],
+                                      tuple(net(n, prefix, ports) for n in w[1:5])))
+                    continue
+                args = []
+                for t in w[1:]:
+                    if "=" in t or t == "params:":
+                        break
+                    args.append(t)
+                if len(args) < 1:
+                    raise StressError(f"instance {prefix}{name} names no subcircuit")
+                model, nodes = args[-1], [net(n, prefix, ports) for n in args[:-1]]
+                if MOS.match(model):
+                    if len(nodes) < 4:
+                        raise StressError(f"MOS {prefix}{name} has fewer than four terminals")
+                    found.append((prefix + name, model, tuple(nodes[:4])))
+                elif model in self.subckts:
+                    sub_ports, sub_body = self.subckts[model]
+                    if len(sub_ports) != len(nodes):
+                        raise StressError(
+                            f"instance {prefix}{name} gives {len(nodes)} nodes to {model}, "
+                            f"which has {len(sub_ports)} ports")
+                    walk(sub_body, f"{prefix}{name}.", dict(zip(sub_ports, nodes)), depth + 1)
+                elif model.startswith(KIT_PRIMITIVE):
+                    continue  # the kit's resistors, capacitors, diodes, other voltage classes
+                else:
+                    raise StressError(f"instance {prefix}{name}: subcircuit {model} is not defined")
+
+        walk(self.top, "", {}, 0)
+        return found
+
+
+# ---------------------------------------------------------------------------- raw file
+
+class Plot:
+    """One plot of an ngspice raw file: names, and a reader of the data by rows."""
+
+    def __init__(self, name, variables, points, data):
+        self.name, self.variables, self.points, self.data = name, variables, points, data
+
+
+def read_raw(path):
+    try:
+        f = open(path, "rb")
+    except OSError as e:
+        raise StressError(f"cannot read raw file {path}: {e.strerror}")
+    size = os.path.getsize(path)
+    plots = []
+    with f:
+        while True:
+            header = {}
+            variables = []
+            line = f.readline()
+            while line and not line.strip():
+                line = f.readline()
+            if not line:
+                break
+            while True:
+                if not line:
+                    raise StressError(f"raw file {path} is cut off in a header")
+                text = line.decode("latin-1").rstrip("\r\n")
+                if text in ("Binary:", "Values:"):
+                    break
+                if text.startswith(("\t", " ")) and "Variables" in header:
+                    parts = text.split()
+                    if len(parts) < 3 or not parts[0].isdigit():
+                        raise StressError(f"raw file {path}: garbled variable line {text!r}")
+                    variables.append((parts[1].lower(), parts[2].lower()))
+                elif ":" in text:
+                    k, v = text.split(":", 1)
+                    header[k.strip()] = v.strip()
+                else:
+                    raise StressError(f"raw file {path}: garbled header line {text!r}")
+                line = f.readline()
+            try:
+                nvars = int(header["No. Variables"])
+                npoints = int(header["No. Points"])
+            except (KeyError, ValueError):
+                raise StressError(f"raw file {path}: header lacks No. Variables / No. Points")
+            if nvars != len(variables) or nvars < 1:
+                raise StressError(f"raw file {path}: {len(variables)} variables listed, "
+                                  f"{nvars} declared")
+            flags = header.get("Flags", "real").lower()
+            if "complex" in flags:
+                raise StressError(f"raw file {path}: complex data; a transient run is needed")
+            if text == "Binary:":
+                start = f.tell()
+                need = npoints * nvars * 8
+                if size - start < need:
+                    raise StressError(f"raw file {path} is cut off: {size - start} bytes of data, "
+                                      f"{need} declared")
+                data = np.memmap(path, dtype="<f8", mode="r", offset=start,
+                                 shape=(npoints, nvars)) if npoints else np.zeros((0, nvars))
+                f.seek(start + need)
+            else:
+                data = read_ascii_values(f, path, npoints, nvars)
+            plots.append(Plot(header.get("Plotname", ""), variables, npoints, data))
+    if not plots:
+        raise StressError(f"raw file {path} holds no plot")
+    return plots
+
+
+def read_ascii_values(f, path, npoints, nvars):
+    data = np.empty((npoints, nvars))
+    words = []
+    for p in range(npoints):
+        while len(words) < nvars + 1:
+            line = f.readline()
+            if not line:
+                raise StressError(f"raw file {path} is cut off at point {p} of {npoints}")
+            words += line.split()
+        try:
+            if int(words[0]) != p:
+                raise ValueError
+            data[p] = [float(w.split(b",")[0]) for w in words[1:nvars + 1]]
+        except ValueError:
+            raise StressError(f"raw file {path}: garbled values at point {p}")
+        words = words[nvars + 1:]
+    return data
+
+
+def voltage_columns(plot):
+    """{node: column} of the node voltages of a plot (v(x) or a plain name of type voltage)."""
+    cols = {}
+    for i, (name, kind) in enumerate(plot.variables):
+        if kind != "voltage":
+            continue
+        m = re.fullmatch(r"v\((.+)\)", name)
+        cols[m.group(1) if m else name] = i
+    return cols
+
+
+# ---------------------------------------------------------------------------- the figure
+
+def worst_stress(devices, plots):
+    """(value, device index, terminal pair, time) of the largest terminal-to-terminal voltage."""
+    pairs = {}  # (net a, net b) -> (first device index, terminal a, terminal b)
+    for k, (_, _, nets) in enumerate(devices):
+        for i in range(4):
+            for j in range(i + 1, 4):
+                a, b = nets[i], nets[j]
+                if a != b:
+                    pairs.setdefault((a, b), (k, TERMINALS[i], TERMINALS[j]))
+    nets = sorted({n for p in pairs for n in p})
+    best = (0.0, None, None)  # value, pair, time
+    for plot in plots:
+        cols = voltage_columns(plot)
+        missing = [n for n in nets if n != "0" and n not in cols]
+        if missing:
+            users = [devices[pairs[p][0]][0] for p in pairs if p[0] in missing or p[1] in missing]
+            raise StressError(
+                f"{len(missing)} terminal nodes are not in the raw file ({plot.name}), e.g. "
+                f"{', '.join(missing[:5])} (device {users[0]})")
+        if plot.points == 0:
+            raise StressError(f"raw file plot {plot.name!r} has no points")
+        tcol = next((i for i, (n, kind) in enumerate(plot.variables) if kind == "time"), 0)
+        idx = {n: i for i, n in enumerate(nets)}
+        take = [cols.get(n, tcol) for n in nets]  # ground: any column, zeroed below
+        zero = [idx["0"]] if "0" in idx else []
+        keys = list(pairs)
+        pa = np.array([idx[a] for a, _ in keys])
+        pb = np.array([idx[b] for _, b in keys])
+        step = max(1, min(plot.points, CHUNK_VALUES // max(1, len(keys))))
+        last_t = -np.inf
+        for r0 in range(0, plot.points, step):
+            rows = np.asarray(plot.data[r0:r0 + step])
+            t = rows[:, tcol]
+            v = rows[:, take]
+            if not (np.all(np.isfinite(v)) and np.all(np.isfinite(t))):
+                raise StressError(f"raw file is garbled: values not finite near point {r0}")
+            if t[0] < last_t or np.any(np.diff(t) < 0):
+                raise StressError(f"raw file is garbled: time runs backwards near point {r0}")
+            last_t = t[-1]
+            if zero:
+                v[:, zero] = 0.0
+            d = np.abs(v[:, pa] - v[:, pb])
+            flat = int(np.argmax(d))
+            r, c = divmod(flat, d.shape[1])
+            if d[r, c] > best[0] or best[1] is None:
+                best = (float(d[r, c]), keys[c], float(t[r]))
+    value, pair, time = best
+    k, ta, tb = pairs[pair]
+    return value, k, (ta, tb, pair), time
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("raw", nargs="?", default="stress.raw", help="ngspice raw file (stress.raw)")
+    ap.add_argument("--netlist", default="run.sp", help="the deck as run (run.sp)")
+    a = ap.parse_args(argv)
+    where = os.environ.get("SIGNOFF_DIR", "")
+
+    def place(p):
+        return p if os.path.isabs(p) or not where else os.path.join(where, p)
+
+    try:
+        deck, raw = place(a.netlist), place(a.raw)
+        if not os.path.isfile(deck):
+            raise StressError(f"netlist {deck} is missing"
+                              + ("" if where else " (SIGNOFF_DIR is not set)"))
+        if not os.path.isfile(raw):
+            raise StressError(f"raw file {raw} is missing")
+        net = Netlist()
+        net.read(deck)
+        devices = net.devices()
+        if not devices:
+            raise StressError(f"no 1.8 V MOS device (sky130_fd_pr__[np]fet_01v8*) in {deck}")
+        plots = [p for p in read_raw(raw) if "transient" in p.name.lower()]
+        if not plots:
+            raise StressError(f"raw file {raw} holds no transient plot")
+        value, k, (ta, tb, (na, nb)), time = worst_stress(devices, plots)
+    except StressError as e:
+        print(f"stress: error: {e}", file=sys.stderr)
+        return 1
+    except (ValueError, IndexError, KeyError) as e:
+        print(f"stress: error: unreadable input ({type(e).__name__}: {e})", file=sys.stderr)
+        return 1
+    name, model, _ = devices[k]
+    print(f"vdev_max = {value:.6f}")
+    print(f"worst device: {name} ({model}), terminals {ta}-{tb} ({na} to {nb}), "
+          f"{value:.4f} V at {time * 1e6:.3f} us; {len(devices)} devices of 1.8 V checked")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,60 @@
+"""Reading and measuring the waveforms that the benches write with ngspice's wrdata.
+
+The benches write one time column and a header of vector names (set wr_singlescale,
+set wr_vecnames). Everything here raises Garbled for input it cannot read; the post scripts turn
+that into a non-zero exit with no figure.
+"""
+
+import numpy as np
+
+
+class Garbled(Exception):
+    pass
+
+
+def read(path, needed):
+    """{vector name in lower case: array}, with 'time', holding at least the vectors needed."""
+    try:
+        with open(path) as stream:
+            names = stream.readline().split()
+            rows = np.loadtxt(stream, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise Garbled(f"{path}: {error}") from None
+    names = [name.lower() for name in names]
+    if not names or names[0] != "time" or rows.shape[0] < 3 or rows.shape[1] != len(names):
+        raise Garbled(f"{path}: expected a header 'time NAME ...' and {len(names)} columns of numbers")
+    if not np.all(np.isfinite(rows)) or np.any(np.diff(rows[:, 0]) <= 0):
+        raise Garbled(f"{path}: values are not finite, or time does not increase")
+    data = dict(zip(names, rows.T))
+    if missing := [name for name in needed if name not in data]:
+        raise Garbled(f"{path}: no column {', '.join(missing)}")
+    return data
+
+
+def crossings(t, v, level, rising):
+    """Times at which v crosses level (a number, or an array like v) upwards or downwards."""
+    level = np.broadcast_to(level, v.shape)
+    above = v > level
+    index = np.where(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    d0, d1 = v[index] - level[index], v[index + 1] - level[index + 1]
+    return t[index] + (t[index + 1] - t[index]) * d0 / (d0 - d1)
+
+
+def mean(t, v, start, stop):
+    """Time average of v over [start, stop], by the trapezoid rule on the points inside."""
+    inside = (t >= start) & (t <= stop)
+    tt, vv = t[inside], v[inside]
+    if len(tt) < 2:
+        raise Garbled(f"no points between {start:g} and {stop:g} s")
+    return float(np.sum((vv[1:] + vv[:-1]) * np.diff(tt)) / 2 / (tt[-1] - tt[0]))
+
+
+def first_after(times, after):
+    later = times[times > after]
+    return later[0] if len(later) else None
+
+
+def show(out):
+    for name, value in out.items():
+        print(f"{name} = {'none' if value is None else format(value, '.6g')}")

@@ -2,6 +2,8 @@
 #   make seq-netlist   the sequencer (rtl/sequencer.sv) synthesised to sky130_fd_sc_hd cells and
 #                      written as a transistor-level SPICE subcircuit, build/sequencer/sequencer.spice
 #   make test          the project's Python tests
+#   make signoff       `signoff run`, whole, on each configuration in signoff/ (the sign-off)
+#   make check         all of the above: the project's test command (README, .ci/run)
 
 PDK_ROOT ?= /opt/pdk
 PYTHON   ?= python3
@@ -29,7 +31,7 @@ SEQ_YOSYS := read_slang rtl/sequencer.sv; \
 	stat -liberty $(HD_LIB); \
 	write_json $(SEQ_DIR)/sequencer.json
 
-.PHONY: all seq-netlist test clean
+.PHONY: all seq-netlist test signoff check clean
 all: seq-netlist
 
 seq-netlist: $(SEQ_DIR)/sequencer.spice
@@ -45,6 +47,16 @@ $(SEQ_DIR)/sequencer.spice: $(SEQ_DIR)/sequencer.json scripts/seq2spice.py $(HD_
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# Every configuration in signoff/ but the limits it includes. Each run's verdict is its last line;
+# the target fails on SIGNOFF FAIL or ERROR (exit 1 or 2), not on OPEN.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; signoff run $$config || status=1; \
+	done; exit $$status
+
+check: all test signoff
 
 clean:
 	rm -rf build/sequencer

@@ -4,11 +4,13 @@
 * 400 pF of cap_mim_m3_1. The clock is a pulse through sky130_fd_sc_hd__inv_1 -> inv_4 powered from
 * VOUT (real edges, VOUT levels). VREF is a 0.90 V source behind 10 kOhm. PG and POR_OK each drive
 * one sky130_fd_sc_hd__inv_1 input on VOUT (the sequencer's and the clock mux's inputs).
-* Each run holds VOUT at 1.0 V for 10 periods, then ramps it 1.0 -> 1.2 V at 1 mV a period.
+* Each run holds VOUT at 1.0 V for 10 periods, then ramps it 1.0 -> 1.2 V at 1 mV a period; a
+* rising run stops once PG has risen.
 *   run 1: fclk_lo (20 kHz, slowest start-up ring)  -> vth_rise
 *   run 2: fclk    (250 kHz, bench clock)            -> vth_rise; then, after 10 periods at 1.2 V,
 *          1.2 -> 0.9 V at 2 mV a period             -> vth_fall
 *   run 3: fclk_hi (1 MHz, fastest start-up ring)   -> vth_rise
+* A mismatch sample (the kit's MC_MM_SWITCH = 1) ramps up only, also in run 2 (R14).
 * The PG latch starts reset and POR_OK high (.ic), as after a power-up below 1.0 V.
 * Prints vth_rise (V, three values), vth_fall (V).
 
@@ -32,9 +34,10 @@ xrr vr vref 0 sky130_fd_pr__res_high_po w=0.35 l=10.5
 * ---- bench clock on VOUT ----
 * A 1.0 V pulse with 2 ns edges: rising edge (decision) at tck/4, falling edge at 3 tck/4.
 vck ck 0 pulse(0 1.0 {0.25*tck} 2n 2n {0.5*tck-2n} {tck})
-* vbrk drives nothing: its corners, 0.2 ns after each clock corner, are solver breakpoints. Alone, a
-* pulse corner lets ngspice take its next step across the whole edge and the latch's decision.
-vbrk brk 0 pulse(0 1.0 {0.25*tck+0.2n} 2n 2n {0.5*tck-2n} {tck})
+* vbrk drives nothing: its corners, 0.2 ns into each clock edge, are solver breakpoints. Alone, a
+* pulse corner lets ngspice take its next step across the whole edge and the latch's decision
+* (also with chgtol=1e-18 method=gear: vth_rise 1.016 V at 20 kHz, tt, against 1.100 V).
+vbrk brk 0 pulse(0 1.0 {0.25*tck+0.2n} 1.8n 1.8n {0.5*tck-1.8n} {tck})
 xck1 ck 0 0 vout vout ckb sky130_fd_sc_hd__inv_1
 xck2 ckb 0 0 vout vout clk sky130_fd_sc_hd__inv_4
 
@@ -46,13 +49,13 @@ xlpor por_ok 0 0 vout vout por_l sky130_fd_sc_hd__inv_1
 * defined start: PG latch reset (Q = 0, XL = 1), power-on reset released (PX high)
 .ic v(xdut.q)=0 v(xdut.xl)=1.0 v(xdut.px)=1.0
 
-* the latch decisions need fine steps at the clock edges only
-.option trtol=1
-.save v(vout) v(pg) v(por_ok) v(pflo) v(pf) v(pfhi)
+.save v(vout) v(pg) v(por_ok) v(pflo) v(pf) v(pfhi) v(pmm)
 * the three rates as node voltages, read once by the control block
 vpflo pflo 0 {fclk_lo}
 vpf pf 0 {fclk}
 vpfhi pfhi 0 {fclk_hi}
+* 1 in a mismatch sample (the kit's MC_MM_SWITCH): those runs only ramp up (R14)
+vpmm pmm 0 {MC_MM_SWITCH}
 
 .control
 set num_threads=1
@@ -60,36 +63,53 @@ op
 let f1 = v(pflo)
 let f2 = v(pf)
 let f3 = v(pfhi)
+let mm1 = v(pmm)
 set f_lo = $&f1
 set f_mid = $&f2
 set f_hi = $&f3
+set mm = $&mm1
 
-* run 1: rising at fclk_lo
+* run 1: rising at fclk_lo; the run stops once PG has risen
 alterparam fck = $f_lo
 alterparam down = 0
 reset
+stop when v(pg) > 0.8
 let t_step = 0.025/$f_lo
 let t_stop = 212/$f_lo
 tran $&t_step $&t_stop
 meas tran vr_lo find v(vout) when v(pg)=0.5 rise=1
 echo "vth_rise = $&vr_lo"
+delete all
 
-* run 2: rising then falling at fclk
+* run 2: rising at fclk, then (nominal runs only) falling
 alterparam fck = $f_mid
-alterparam down = 1
-reset
-let t_step = 0.025/$f_mid
-let t_stop = 372/$f_mid
-tran $&t_step $&t_stop
-meas tran vr_mid find v(vout) when v(pg)=0.5 rise=1
-meas tran vf_mid find v(vout) when v(pg)=0.5 fall=1
-echo "vth_rise = $&vr_mid"
-echo "vth_fall = $&vf_mid"
+if $mm > 0.5
+  alterparam down = 0
+  reset
+  stop when v(pg) > 0.8
+  let t_step = 0.025/$f_mid
+  let t_stop = 212/$f_mid
+  tran $&t_step $&t_stop
+  meas tran vr_mid find v(vout) when v(pg)=0.5 rise=1
+  echo "vth_rise = $&vr_mid"
+  delete all
+else
+  alterparam down = 1
+  reset
+  let t_step = 0.025/$f_mid
+  let t_stop = 372/$f_mid
+  tran $&t_step $&t_stop
+  meas tran vr_mid find v(vout) when v(pg)=0.5 rise=1
+  meas tran vf_mid find v(vout) when v(pg)=0.5 fall=1
+  echo "vth_rise = $&vr_mid"
+  echo "vth_fall = $&vf_mid"
+end
 
 * run 3: rising at fclk_hi
 alterparam fck = $f_hi
 alterparam down = 0
 reset
+stop when v(pg) > 0.8
 let t_step = 0.025/$f_hi
 let t_stop = 212/$f_hi
 tran $&t_step $&t_stop

@@ -43,6 +43,9 @@ XCL VOUT 0 sky130_fd_pr__cap_mim_m3_1 w=447.06 l=447.06
 .ic v(VOUT)={vout0} v(xdut.vmax)={vout0} v(VIN)={vin0} v(VCELL)={vin0} v(PG)=0
 .tran 50n {tcap} uic
 
+* The kit's flip-flops in the sequencer need tight tolerances (docs/design-notes.md, note 8).
+.option chgtol=1e-18 trtol=1
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -16,7 +16,7 @@ steady: wold-charge in steady state on the bench clock, from the photodiode to t
 * Conditions (signoff sets vdd, iload, fclk, vref at each corner; these are defaults).
 .param vdd=0.40 iload=1u fclk=250k vref=0.9
 * Light and hold, changed between the passes.
-.param rhold=100 pd_iph=0 pd_area=1
+.param rhold=100 pd_iph=0 pd_area=1 vout0=1.15
 
 * Photodiode cell, and the pass-1 hold.
 XPD VCELL 0 wc_photodiode iph={pd_iph} area={pd_area}
@@ -42,8 +42,18 @@ VLS VOUT NLD 0
 XLD NLD 0 wc_load iload={iload}
 XCL VOUT 0 sky130_fd_pr__cap_mim_m3_1 w=447.06 l=447.06
 
-* Start (R4): VOUT at 1.15 V, the flying capacitors charged to the input, PG low.
-.ic v(VOUT)=1.15 v(xdut.vmax)=1.15 v(VIN)={vdd} v(VCELL)={vdd} v(PG)=0
+* Start (R4): pass 1 at VOUT = 1.15 V, below the power-good threshold, so that the run proves the
+* handover from the ring; pass 2 at the VOUT that pass 1 settled to (the cell's limited light would
+* otherwise take longer than the run to lift VOUT). The flying capacitors start charged to the
+* input, PG low.
+.ic v(VOUT)={vout0} v(xdut.vmax)={vout0} v(VIN)={vdd} v(VCELL)={vdd} v(PG)=0
++ v(xdut.xps.top1)={vdd} v(xdut.xps.top2)={vdd} v(xdut.xps.top3)={vdd}
++ v(xdut.xps.bot1)=0 v(xdut.xps.bot2)=0 v(xdut.xps.bot3)=0
+
+* The kit's flip-flops in the sequencer have ~1 fF nodes: with ngspice's default chgtol and
+* trtol a step passes over a clock edge and the flops double-toggle or miss edges
+* (docs/design-notes.md, note 8). Tight charge and truncation tolerances for this deck.
+.option chgtol=1e-18 trtol=1
 
 .control
 set num_threads=1
@@ -63,6 +73,7 @@ print p1_iconv p1_idiode p2_area p2_iph
 alterparam pd_area = $&p2_area
 alterparam pd_iph = $&p2_iph
 alterparam rhold = 1e15
+alterparam vout0 = $&p1_vout
 reset
 
 * Pass 2: the cell alone feeds the converter.

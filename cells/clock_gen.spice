@@ -143,10 +143,11 @@ XKN PLATE KICKB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=
 .subckt clock_gen VIN VOUT VMAX VSS RING SEQ_CLK SEL POR_OK PH_P PH_S PH_SB CLK_ST RING_LS
 
 * Selector (R8): VMAX = max(VIN, VOUT). pfet_01v8_lvt so that |Vgs| = VIN = 0.35 V at VOUT = 0
-* still conducts (0.7 uA/um). Mean load ~0.1 uA: W = 4 drops < 1 mV at steady state.
+* still conducts (0.7 uA/um). W = 16: the selector bench measured a 121 mV peak drop above
+* VOUT = 1.0 V with W = 4 (drivers and kick refresh at ring rate, tt, 0.35 V).
 * Wells on VMAX.
-XSA VMAX VOUT VIN VMAX sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSB VMAX VIN VOUT VMAX sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSA VMAX VOUT VIN VMAX sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XSB VMAX VIN VOUT VMAX sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * VMAX decoupling 20 pF: the drivers take ~0.4 pF x VMAX a cycle, a 2 % step.
 XCMX VMAX VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 

@@ -1,52 +1,59 @@
 * pgood: power-good detector of wold-charge, supplied from VOUT (0 to 1.8 V).
 *
 * PG = 1 while the last decision of a clocked comparator said "VOUT above 1.10 V".
-*  - Divider: res_high_po, 11 equal units in a chain (tap TAP = 9/11 VOUT, 0.90 V at VOUT = 1.10 V)
-*    plus one equal unit that PG switches across the two top units (ratio 9/(9 + 2/3) = 0.931:
-*    falling threshold 0.967 V, 133 mV of hysteresis). The divider draws continuously: at 18.7 MOhm
-*    its mean current is 96 nA at 1.8 V (112 nA at the low resistor corner), so it needs no
-*    clock gating and its tap does not depend on the clock frequency.
-*  - StrongARM latch clocked by CLK (CLK low: reset; CLK rising: decision), comparing TAP with VREF.
-*  - Reset-dominant NOR latch holding PG between decisions; POR_OK low resets it.
+*  - Divider: res_high_po, 11 equal units in a chain (TAP = 9/11 VOUT, 0.90 V at VOUT = 1.10 V) and
+*    one more equal unit that PG switches across the two top units (ratio 9/(9 + 2/3) = 0.931:
+*    falling threshold 0.967 V, 133 mV of hysteresis). It draws continuously: 20.8 MOhm (11 units,
+*    1.89 MOhm each), 86 nA at 1.8 V with PG low, 98 nA with PG high, 114 nA at the low resistor
+*    corner; so it needs no clock gating, and its tap does not depend on the clock frequency.
+*  - StrongARM latch clocked by CLK (CLK low: reset; CLK rising: decision), TAP against VREF; 1 pF
+*    on each input.
+*  - Set and reset decoded from both StrongARM outputs (each needs one low and the other high), and
+*    a reset-dominant NOR latch holding PG between decisions; POR_OK low resets it.
 *  - Clockless power-on reset from VOUT = 0: a long PMOS with VSG = VOUT against an NMOS whose gate
-*    sits on the divider's 5/11 node. Their thresholds and sizes set a trip of about 0.9 V whose
-*    temperature and process terms cancel at the signoff corners; after the trip the NMOS is
-*    switched out and a weaker one on the 3/11 node holds the state down to ~0.55 V.
+*    sits on the divider's 5/11 node. Their thresholds and the size ratio set a trip near 0.90 V in
+*    which the temperature and process terms cancel at the three signoff corners (VREF is not
+*    used, so the trip does not depend on it). After the trip the NMOS is switched out and one on
+*    the 2/11 node holds the state down to ~0.45 V.
 *  - Not built yet: the clockless missing-clock detector on CLK (R6, third step). It will reset the
-*    PG latch through a third series input of the reset NAND (R) when CLK stops.
+*    PG latch through a fourth input of Q's NOR (beside RD, PORB, XL) when CLK stops.
+* Logic PMOS are pfet_01v8 at L=0.25: at L=0.15 they leak ~1000 x more at ff 70 C, enough to pull
+* POR_OK and PG up with VOUT below 0.25 V. Every node's size reason is beside it.
 * Ports: VOUT supply, VSS ground, VREF 0.90 V reference, CLK (0..VOUT), PG and POR_OK (0..VOUT).
 
 .subckt pgood VOUT VSS VREF CLK PG POR_OK
 
-* ---- divider: 12 equal res_high_po units, 0.35 x 1700 um, ~1.70 MOhm each ----
-* One width and length for all: heads, corners and temperature cancel in the ratio; 595 um2 a unit
-* gives 0.08 % mismatch a unit (2.06 %/sqrt(area)), well inside the 0.5 % ratio budget.
-* Chain from VOUT: D10 is 10/11, TAP 9/11, D5 5/11 (POR trip), D3 3/11 (POR hold).
-XRU11 VOUT D10 VSS sky130_fd_pr__res_high_po w=0.35 l=1700
-XRU10 D10 TAP VSS sky130_fd_pr__res_high_po w=0.35 l=1700
-XRU9 TAP D8 VSS sky130_fd_pr__res_high_po w=0.35 l=1700
-XRU8 D8 D7 VSS sky130_fd_pr__res_high_po w=0.35 l=1700
-XRU7 D7 D6 VSS sky130_fd_pr__res_high_po w=0.35 l=1700
-XRU6 D6 D5 VSS sky130_fd_pr__res_high_po w=0.35 l=1700
-XRU5 D5 D4 VSS sky130_fd_pr__res_high_po w=0.35 l=1700
-XRU4 D4 D3 VSS sky130_fd_pr__res_high_po w=0.35 l=1700
-XRU3 D3 D2 VSS sky130_fd_pr__res_high_po w=0.35 l=1700
-XRU2 D2 D1 VSS sky130_fd_pr__res_high_po w=0.35 l=1700
-XRU1 D1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1700
+* ---- divider: 12 equal res_high_po units, 0.35 x 1900 um, 1.89 MOhm each ----
+* One width and length for all: heads, corners and temperature cancel in the ratio; 665 um2 a unit
+* gives 0.08 % mismatch a unit (2.06 %/sqrt(area)), ~0.1 % in the ratio of the 0.5 % budgeted.
+* Drawn as a meander of equal strips per unit.
+* Chain from VOUT: D10 is 10/11, TAP 9/11, D5 5/11 (POR trip), D2 2/11 (POR hold).
+XRU11 VOUT D10 VSS sky130_fd_pr__res_high_po w=0.35 l=1900
+XRU10 D10 TAP VSS sky130_fd_pr__res_high_po w=0.35 l=1900
+XRU9 TAP D8 VSS sky130_fd_pr__res_high_po w=0.35 l=1900
+XRU8 D8 D7 VSS sky130_fd_pr__res_high_po w=0.35 l=1900
+XRU7 D7 D6 VSS sky130_fd_pr__res_high_po w=0.35 l=1900
+XRU6 D6 D5 VSS sky130_fd_pr__res_high_po w=0.35 l=1900
+XRU5 D5 D4 VSS sky130_fd_pr__res_high_po w=0.35 l=1900
+XRU4 D4 D3 VSS sky130_fd_pr__res_high_po w=0.35 l=1900
+XRU3 D3 D2 VSS sky130_fd_pr__res_high_po w=0.35 l=1900
+XRU2 D2 D1 VSS sky130_fd_pr__res_high_po w=0.35 l=1900
+XRU1 D1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1900
 * hysteresis unit: across the two top units while PG = 1
-XRUH HYS TAP VSS sky130_fd_pr__res_high_po w=0.35 l=1700
+XRUH HYS TAP VSS sky130_fd_pr__res_high_po w=0.35 l=1900
 * hysteresis switch: pfet_01v8, gate PGB. L=0.25 (not 0.15): off, with VSD ~ 0.2 V into TAP, it
 * leaks < 1 pA at ff 70 C (0.7 nA at L=0.15); on at VSG 1 V, 21 kOhm (42 k at ss 0 C), 2.5 % of a
-* unit. A longer L raises its threshold until it no longer turns on at VOUT = 1 V.
+* unit. A longer L raises its threshold until it no longer turns on at VOUT = 1 V (L=2: PG fell
+* at 1.012 V).
 XMH HYS PGB VOUT VOUT sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- input filters: equal MIM on both comparator inputs ----
 * The input pair's gate charge kicks both inputs as the tail falls. 1 pF on each makes the kick
 * alike on both (common mode) and keeps the tap's lag behind a 1 mV/us ramp near 3 mV
-* (2.8 MOhm x 1.2 pF). VREF reaches its cap through one divider unit (the tap sees 1.64 units), so
+* (3.1 MOhm x 1.1 pF). VREF reaches its cap through one divider unit (the tap sees 1.64 units), so
 * both inputs recover alike from the kick whatever drives the VREF pin.
 XCT TAP VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-XRUV VREF VRI VSS sky130_fd_pr__res_high_po w=0.35 l=1700
+XRUV VREF VRI VSS sky130_fd_pr__res_high_po w=0.35 l=1900
 XCV VRI VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * ---- StrongARM comparator: TAP (+) against VRI (-) ----
@@ -66,38 +73,52 @@ XMCN2 BN AN P2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=
 * at VSG 1 V, ss 0 C: tens of ns for the ~10 fF output nodes
 XMCP1 AN BN VOUT VOUT sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCP2 BN AN VOUT VOUT sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* reset switches (CLK low): precharge outputs and input drains to VOUT; minimum size
-XMR1 AN CLK VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMR2 BN CLK VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMR3 P1 CLK VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMR4 P2 CLK VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* reset switches (CLK low): precharge outputs and input drains to VOUT; minimum width
+XMR1 AN CLK VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMR2 BN CLK VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMR3 P1 CLK VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMR4 P2 CLK VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* ---- set and reset of the PG latch ----
-* S = not AN (above); sized as the NAND input below so that AN and BN carry equal loads
-XMSN S AN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMSP S AN VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* R = not (BN and POR_OK): a "below" decision or a low POR_OK resets PG
-XMRN1 R BN RNX VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMRN2 RNX POR_OK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMRP1 R BN VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMRP2 R POR_OK VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* ---- set and reset of the PG latch, each gated by the other output ----
+* Near balance the StrongARM's outputs can sit together near mid-rail for tens of ns before one
+* wins. S needs AN low AND BN high, RD needs BN low AND AN high, so neither asserts until the
+* decision has resolved (plain inverters set and then reset PG: a 10 ns glitch in a mismatch run).
+* The four gates load AN and BN alike (one inverter and one NOR input each).
+XMAIN ANB AN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMAIP ANB AN VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMBIN BNB BN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMBIP BNB BN VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* S = NOR(AN, BNB) = "above"; series pull-ups 1.26 wide switch at VOUT ~ 0.95 V, ss 0 C
+XMSN1 S AN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSN2 S BNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSP1 SPX AN VOUT VOUT sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XMSP2 S BNB SPX VOUT sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.37 as=0.37 pd=3.1 ps=3.1
+* RD = NOR(BN, ANB) = "below"
+XMDN1 RD BN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMDN2 RD ANB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMDP1 RDX BN VOUT VOUT sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XMDP2 RD ANB RDX VOUT sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.37 as=0.37 pd=3.1 ps=3.1
 
-* ---- reset-dominant latch: Q = NOR(R, XL), XL = NOR(S, Q); S = R = 1 gives Q = 0 ----
-* NOR pull-ups are two pfet_01v8 in series: W=1.26 keeps them switching at VOUT ~ 0.95 V, ss 0 C
-XMQN1 Q R VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMQN2 Q XL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMQP1 QPX R VOUT VOUT sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-XMQP2 Q XL QPX VOUT sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+* ---- reset-dominant latch: Q = NOR(RD, PORB, XL), XL = NOR(S, Q) ----
+* A "below" decision or a low POR_OK (PORB high) clears Q whatever S does. Three pfet_01v8 in
+* series for Q's pull-up: 1.68 wide so that Q still rises in ~10 ns at VOUT = 1.05 V, ss 0 C.
+XMQN1 Q RD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMQN2 Q PORB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMQN3 Q XL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMQP1 QP1 RD VOUT VOUT sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMQP2 QP2 PORB QP1 VOUT sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMQP3 Q XL QP2 VOUT sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XMXN1 XL S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMXN2 XL Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMXP1 XPX S VOUT VOUT sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-XMXP2 XL Q XPX VOUT sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XMXP1 XPX S VOUT VOUT sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XMXP2 XL Q XPX VOUT sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.37 as=0.37 pd=3.1 ps=3.1
 
 * ---- output: PGB drives the hysteresis switch, PG the next stage (sequencer input) ----
+* minimum inverter for PGB; PG's inverter twice as wide for the wire to the sequencer
 XMBN1 PGB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMBP1 PGB Q VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMBP1 PGB Q VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMBN2 PG PGB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMBP2 PG PGB VOUT VOUT sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMBP2 PG PGB VOUT VOUT sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 * ---- clockless power-on reset ----
 * pull-up: pfet_01v8, VSG = VOUT; 6/10 sets the trip near 0.9 V with the NMOS below, and stays
@@ -108,12 +129,24 @@ XMPP PX VSS VOUT VOUT sky130_fd_pr__pfet_01v8 w=6 l=10 ad=1.74 as=1.74 pd=12.58 
 XMN1 PX D5 NS1 VSS sky130_fd_pr__nfet_01v8 w=2.2 l=2 ad=0.64 as=0.64 pd=4.98 ps=4.98
 * switches MN1 out once PX has risen: positive feedback and hysteresis, and no current above
 XMS1 NS1 PORB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* hold pull-down: gate on 3/11 VOUT; releases POR_OK below ~0.55 V, draws ~1 nA at 1.5 V
-XMN2 PX D3 VSS VSS sky130_fd_pr__nfet_01v8 w=2.2 l=2 ad=0.64 as=0.64 pd=4.98 ps=4.98
-* PX -> PORB -> POR_OK; POR_OK drives the reset NAND, the clock mux and the sequencer
+* hold pull-down: gate on 2/11 VOUT (0.28 V at 1.5 V with PG = 1, ~1 nA); POR_OK falls again
+* below ~0.45 V. (On the 3/11 node it drew ~30 nA at 1.5 V.)
+XMN2 PX D2 VSS VSS sky130_fd_pr__nfet_01v8 w=2.2 l=2 ad=0.64 as=0.64 pd=4.98 ps=4.98
+* Start-up state: below ~0.4 V (ss 0 C) the transistors carry less than the ramp's displacement
+* currents, so the nodes settle as their capacitances divide VOUT. These 50 fF MIM caps (10 x the
+* junctions on each node) pull PORB and PGB up with VOUT and hold Q, POR_OK and PG at VSS.
+* PX gets none: its flip near 0.9 V is driven by nA, and 50 fF there delayed it by 45 mV of a
+* 1.2 V/ms ramp at ss 0 C.
+XCPORB VOUT PORB sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCPOR POR_OK VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCQ Q VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCPGB VOUT PGB sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCPG PG VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* PX -> PORB -> POR_OK; PORB clears the PG latch, POR_OK goes to the clock mux and the sequencer.
+* Minimum first inverter (PX moves slowly only while it trips); POR_OK's twice as wide for its wires.
 XMI1N PORB PX VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMI1P PORB PX VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMI1P PORB PX VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMI2N POR_OK PORB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMI2P POR_OK PORB VOUT VOUT sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMI2P POR_OK PORB VOUT VOUT sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 .ends pgood

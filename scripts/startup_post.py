@@ -17,12 +17,11 @@ Reads $SIGNOFF_DIR/startup.dat and SIGNOFF_VDD, and prints "name = value" lines:
 Exits non-zero, printing nothing, when its input is missing or garbled.
 """
 
-import os
 import sys
 
 import numpy as np
 
-from waves import Garbled, crossings, show, read
+from waves import crossings, run_post
 
 VIN_TOLERANCE = 5e-3
 SETTLED = 1e-3
@@ -57,22 +56,5 @@ def figures(data, vdd):
     return out
 
 
-def main(argv):
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    path = argv[1] if len(argv) > 1 else os.path.join(folder, "startup.dat")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"startup_post: SIGNOFF_VDD must be a number ({error})", file=sys.stderr)
-        return 2
-    try:
-        out = figures(read(path, NEEDED), vdd)
-    except Garbled as error:
-        print(f"startup_post: {error}", file=sys.stderr)
-        return 2
-    show(out)
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(run_post(sys.argv, "startup_post", "startup.dat", NEEDED, ["VDD"], figures))

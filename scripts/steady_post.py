@@ -22,12 +22,11 @@ SETTLE_RC output time constants after the handover (R4), or every figure but t_h
 sel_falls has no value. Exits non-zero, printing nothing, when its input is missing or garbled.
 """
 
-import os
 import sys
 
 import numpy as np
 
-from waves import Garbled, crossings, first_after, mean, read, show
+from waves import crossings, first_after, mean, run_post
 
 WINDOW_PERIODS = 40
 SETTLE_RC = 10
@@ -86,22 +85,5 @@ def figures(data, vdd, fclk):
     return out
 
 
-def main(argv):
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    path = argv[1] if len(argv) > 1 else os.path.join(folder, "steady.dat")
-    try:
-        vdd, fclk = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_FCLK"])
-    except (KeyError, ValueError) as error:
-        print(f"steady_post: SIGNOFF_VDD and SIGNOFF_FCLK must be numbers ({error})", file=sys.stderr)
-        return 2
-    try:
-        out = figures(read(path, NEEDED), vdd, fclk)
-    except Garbled as error:
-        print(f"steady_post: {error}", file=sys.stderr)
-        return 2
-    show(out)
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(run_post(sys.argv, "steady_post", "steady.dat", NEEDED, ["VDD", "FCLK"], figures))

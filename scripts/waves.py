@@ -5,6 +5,9 @@ set wr_vecnames). Everything here raises Garbled for input it cannot read; the p
 that into a non-zero exit with no figure.
 """
 
+import os
+import sys
+
 import numpy as np
 
 
@@ -58,3 +61,22 @@ def first_after(times, after):
 def show(out):
     for name, value in out.items():
         print(f"{name} = {'none' if value is None else format(value, '.6g')}")
+
+
+def run_post(argv, name, default_file, needed, conditions, figures):
+    """A post script's main: read the waveform file (argv[1], or default_file in $SIGNOFF_DIR) and
+    the conditions SIGNOFF_<NAME>, print figures(data, *conditions). Returns the exit code: 2, with
+    nothing printed on standard output, for a missing or garbled input."""
+    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), default_file)
+    try:
+        values = [float(os.environ[f"SIGNOFF_{condition}"]) for condition in conditions]
+    except (KeyError, ValueError) as error:
+        print(f"{name}: {', '.join('SIGNOFF_' + c for c in conditions)} must be numbers ({error})", file=sys.stderr)
+        return 2
+    try:
+        out = figures(read(path, needed), *values)
+    except Garbled as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 2
+    show(out)
+    return 0

@@ -80,9 +80,16 @@ the kit's combined models); they are described here and not kept.
   whole-chip steady run RING_STOP rose with SEL and fell without a reset.
 - Cause: with chgtol = 1e-14 and trtol = 7 a 2-10 ns step passes over a clock edge: the cells'
   ~1 fF nodes hold less charge than chgtol. A 1 ns maximum step was still wrong.
-- Fix: `[spice] options = "chgtol=1e-18 trtol=1 method=gear"` in the configuration (all runs);
-  18 of 18 toggles, and the netlist then matched the RTL in Icarus.
-- Runs: scratch toggle-flop and sequencer decks at tt, VOUT = 1.2 and 1.8 V.
+- Fix: `.option chgtol=1e-18 trtol=1` in the decks that hold the sequencer (steady; startup and
+  stress too): 18 of 18 toggles, and the netlist's handover then matched the RTL in Icarus
+  (PG sync, 4 counts, SEL on a falling ring edge, SEQ_CLK two falling bench edges later,
+  RING_STOP two periods after that). chgtol = 1e-17 also passed; 1e-16, trtol = 1 alone,
+  chgtol alone, gear alone, gear with either, and reltol = 5e-3 with both failed. Gear
+  integration was not needed and cost 1.7 times the run time. The price: the whole-chip steady
+  run at tt went from ~5 to ~33 minutes (0.75 ms of simulated time), so the other decks keep
+  ngspice's defaults.
+- Runs: scratch toggle-flop and sequencer decks at tt, VOUT = 1.2 and 1.8 V; whole-chip steady,
+  tt, 0.40 V, 1 uA (signoff sim): handover at 69.8 us, SEL never fell.
 
 ## 9. Stress on the kit cells' inner nodes
 - Symptom: nodes inside the kit's reset flops reach 2.16 V with VOUT = 1.8 V (and -0.39 V inside
@@ -98,3 +105,31 @@ the kit's combined models); they are described here and not kept.
 - abc chose and2_0 for the SEQ_CLK gate, the weakest size, for an output that leaves the block;
   the `*_0` sizes are left out of the mapping.
 - Run: the first `make seq-netlist`.
+
+## 11. Power-good detector (pgood)
+- Kickback offset: vth_rise 1.154 V at 250 kHz; the input pair's gate charge kicked the tap (about
+  0.15 pF of resistor parasitics) by ~120 mV while VREF was stiff. 1 pF on both inputs, VREF behind
+  one divider unit: 1.101 V (scratch pgood deck, tt).
+- Unequal output loads gave ~3 mV of systematic offset: the two StrongARM outputs now drive equal
+  gates (scratch StrongARM deck, fixed input difference).
+- Hysteresis switch too weak: vth_fall 1.012 V with a pfet_01v8 of L = 2 at VOUT = 1 V; 2/0.25
+  (21 kOhm on, < 1 pA off at ff 70 C) gives 0.967 V (scratch pgood deck, tt).
+- The solver stepped over clock edges: at 20 kHz PG rose at 1.00-1.02 V on random decisions; after
+  a pulse corner ngspice took one step across the edge and the decision. A breakpoint source
+  (vbrk, 0.2 ns into each edge) in the bench fixed it; a repeating PWL clock instead stopped with
+  "Timestep too small" (scratch pgood deck, tt).
+- Offset too large: 30 samples at tt spread 1.072-1.121 V, and at VOUT 0.95 V 2 of 20 seeds never
+  reset PG: latch mismatch with a strong tail. A weak tail and larger input and cross-coupled pairs
+  took the input-referred sigma from 9 to 3.4 mV (`signoff sim pgood --corner tt`, then scratch).
+- PG glitch near balance: one sample gave vth_fall = vth_rise = 1.105 V; both outputs sat near
+  mid-rail for ~30 ns and PG set, then reset. Set and reset are now each gated by the other output
+  (`signoff sim pgood --samples 5 --corner tt`).
+- The POR hold device drew ~30 nA at 1.5 V on the 3/11 tap: moved to the 2/11 tap, 111 nA for the
+  whole block (scratch por deck, tt).
+- PG and POR_OK followed VOUT at power-up (to 0.4 V at ss 0 C, 0.25 V at ff 70 C): capacitive
+  division at ss, pfet leakage at L = 0.15 at ff; 50 fF caps and logic PMOS of L = 0.25 (scratch
+  por deck, ss and ff).
+- POR spread 0.994 / 1.024 / 0.917 V (tt / ss / ff, -2.9 mV/K): a stronger NMOS on the 5/11 tap
+  so that the temperature terms cancel: 0.907 / 0.901 / 0.897 V (scratch DC sweeps, por bench).
+- ngspice aborts at ss with nfet_01v8 of W 0.42-0.55 and L 8-20 (Pclm < 0): that range is avoided
+  (scratch DC sweep, ss).

@@ -7,8 +7,10 @@ steady: wold-charge in steady state on the bench clock, from the photodiode to t
 * The light is sized to the converter (R10), in two runs:
 *   pass 1 (0.3 ms) holds the cell's output at {vdd} through 100 Ohm and measures the converter's
 *          mean input current I_conv (at the IP's pin) and the cell diode's current at {vdd};
-*   pass 2 scales the diode so that it carries I_conv / 4 at {vdd}, sets the photocurrent to the
-*          sum (plus the shunt's), opens the hold, and runs the measured transient.
+*   pass 2 scales the diode so that it carries I_conv / 4 at the voltage its junction sits at
+*          when the pin is at {vdd} (vdd + 1 kOhm x I_conv, the cell's series resistance), sets the
+*          photocurrent to the sum (plus the shunt's), opens the hold, and runs the measured
+*          transient.
 
 .include ../cells/wold_charge.spice
 .include photodiode.inc
@@ -18,6 +20,9 @@ steady: wold-charge in steady state on the bench clock, from the photodiode to t
 * Light and hold, changed between the passes.
 .param rhold=100 pd_iph=0 pd_area=1 vout0=1.15
 
+* Thermal voltage at the run's temperature, for the light sizing below.
+BVT NVT 0 V=8.617333e-5*(temper + 273.15)
+RVT NVT 0 1meg
 * Photodiode cell, and the pass-1 hold.
 XPD VCELL 0 wc_photodiode iph={pd_iph} area={pd_area}
 VHOLD NH 0 {vdd}
@@ -61,14 +66,16 @@ set wr_singlescale
 set wr_vecnames
 
 * Pass 1: hold the input, measure the converter's draw and the diode's current.
-save v(VIN) i(VPIN) v(VCELL) @d.xpd.dpd[id] v(VOUT) v(xdut.sel)
+save v(VIN) i(VPIN) v(VCELL) @d.xpd.dpd[id] v(VOUT) v(xdut.sel) v(NVT)
 tran 20n 300u uic
 meas tran p1_iconv avg i(VPIN) from=140u to=300u
 meas tran p1_idiode avg @d.xpd.dpd[id] from=140u to=300u
 meas tran p1_vcell avg v(VCELL) from=140u to=300u
 meas tran p1_vout avg v(VOUT) from=140u to=300u
-let p2_area = 0.25*p1_iconv/p1_idiode
-let p2_iph = 1.25*p1_iconv + p1_vcell/100e6
+meas tran p1_vt avg v(NVT) from=140u to=300u
+* The junction sits 1 kOhm x I_conv above the pin: scale the diode down by exp(-that / Vt).
+let p2_area = 0.25*p1_iconv/p1_idiode*exp(-1e3*p1_iconv/p1_vt)
+let p2_iph = 1.25*p1_iconv + (p1_vcell + 1e3*p1_iconv)/100e6
 print p1_iconv p1_idiode p2_area p2_iph
 alterparam pd_area = $&p2_area
 alterparam pd_iph = $&p2_iph

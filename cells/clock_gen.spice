@@ -7,9 +7,9 @@
 *   clk low = parallel phase (PH_P high); clk high = series phase (PH_S high, PH_SB low).
 *   PH_P, PH_S, PH_SB are three phases with dead time between P and each series phase on both
 *   edges, sensed on the driven lines themselves with their real gate loads (R3).
-*   Until the handover the high level of PH_P and PH_S is kicked by VIN above max(VMAX, 2 VIN)
-*   (start-up doubler and bootstrap capacitors, R13), so the nfet_01v8_lvt tops, whose source
-*   sits at VIN, conduct: see "Start-up gate drive" below.
+*   Until the handover the high level of PH_P and PH_S is kicked by VIN above VMAX by bootstrap
+*   capacitors (R13), so that the nfet_01v8_lvt tops, whose source sits at VIN, conduct: see
+*   "Start-up gate drive" below.
 *   CLK_ST is the stage clock (clk, buffered) for pgood's latch.
 *
 * Supply of all logic here is VMAX. The logic must work from VMAX = VIN = 0.35 V (start-up), where

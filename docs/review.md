@@ -9,17 +9,17 @@ the fix; "shown" means a run in CI measures it.
 |---|---|---|---|
 | R1 | stacking switches with no drive | cells/power_stage.spice: each switch sized at its own terminal voltages; transmission gates, wells on the higher terminal, TOP3-VOUT well selector | the steady bench (function_tt at 0.35 V, tt). No run yet prints each switch's R_on in place. |
 | R2 | 20 kHz model point collapses | C_ST = 3 x 270 pF | none yet: the model and its transistor reference are not built (signoff/pending). |
-| R3 | PH_SB outside the non-overlap rule | cells/clock_gen.spice: three phases, dead time sensed on the lines, RC delay margin | steady prints dead_ns (least dead time at the stage pins over 40 periods, scripts/steady_post.py); no row limits it yet. |
+| R3 | PH_SB outside the non-overlap rule | cells/clock_gen.spice: three phases, dead time sensed on the lines, RC delay margin | steady prints dead_ns (least dead time at the stage pins over 40 periods, scripts/steady_post.py); the project row dead_time holds it to 5 ns (12.4 ns at ss_cold). |
 | R4 | steady starts where the level shifter is unproven | steady starts at VOUT = 1.15 V, waits >= 10 R_o C_L after SEL rises (the post script gives no value otherwise) | steady (t_handover_us); the ring bench's VMAX = 1.8 V case. |
 | R5 | input power must be the converter's | pin_uw from a 0 V sense source at the IP's VIN pin | tests/test_post.py (known answer); steady. |
 | R6 | a stopped stage clock freezes PG high | not built (third step) | none yet (signoff/pending). |
 | R7 | power-up state undefined | pgood's clockless power-on reset; SEL taken only with POR_OK (clock_gen), STOP only with POR_OK (ring_osc) | the por bench (por_on_v); no run yet starts at VOUT = 0.6 V with PG, SEL, RING_STOP set (signoff/pending). |
-| R8 | selector dead zone, forward-biased wells | pfet_01v8_lvt selector, 20 pF on VMAX | the selector bench is not built yet (signoff/pending). |
+| R8 | selector dead zone, forward-biased wells | pfet_01v8_lvt selector, 20 pF on VMAX | benches/selector.sp (row selector_drop, open: 46 mV at tt against 30; it also prints fwd_bias_mv, 268 mV at ss_cold). |
 | R9 | handover gap without hysteresis | PG-switched divider leg; startup prints sel_falls, t_handover has no value if SEL falls | pgood bench (vth_fall), startup (sel_falls). |
 | R10 | light does not hold VIN | two-pass light in steady and startup; vin_mean / vin_dev_mv checked to 5 mV | tests/test_post.py; steady, startup. |
 | R11 | power budget mis-added | plate parasitics 0.65 % + 0.05 % as estimated wire loads | steady (pin_uw, eff_pct). |
 | R12 | nothing holds VIN against the 3:1 draw | C_IN = 405 pF in power_stage | steady (vin_mean). |
-| R13 | at VMAX = VIN the stage cannot pump | bootstrapped drivers and a start-up doubler in clock_gen; the budget "<= 10 kOhm at VMAX = VIN = 0.35 V, ss_cold, with 2 VIN gates" is out of this kit's reach (docs/design-notes.md, notes 4 and 5) | startup bench; start-up not yet working (signoff/pending). |
+| R13 | at VMAX = VIN the stage cannot pump | bootstrapped drivers and a start-up doubler in clock_gen; the budget "<= 10 kOhm at VMAX = VIN = 0.35 V, ss_cold, with 2 VIN gates" is out of this kit's reach (docs/design-notes.md, notes 4 and 5) | benches/startup.sp, not listed: start-up from 0 V does not work yet (signoff/pending). |
 | R14 | no CI run-time budget | start-up runs end 1 ms after handover (caps 3.5 / 6 ms); pass 1 is 0.3 ms | README run-time table. |
 | case 1 | missing-clock detector trips on the slow ring | not built (third step); the rule, to time only the bench clock (SEL an input of the detector), is on the pending list | none yet. |
 | case 2 | bootstrap removed as VOUT passes VIN | the kick stays, added to max(VMAX, VD), until the handover | startup bench; not yet working (signoff/pending). |

@@ -1,7 +1,7 @@
 steady: wold-charge in steady state on the bench clock, from the photodiode to the load
 * The whole circuit (all five blocks at transistor level) with the bench photodiode cell, the load
-* and the bench clock. It starts at VOUT = 1.15 V (review finding R4), hands over from the start-up
-* ring to the bench clock, waits >= 10 R_o C_L, and scripts/steady_post.py measures the last 40 whole
+* and the bench clock. Pass 1 starts at VOUT = 1.15 V (review finding R4), pass 2 at the VOUT pass 1
+* settled to; each hands over from the start-up ring to the bench clock, waits >= 10 R_o C_L, and scripts/steady_post.py measures the last 40 whole
 * periods (see its header for the figures).
 *
 * The light is sized to the converter (R10), in two runs:

@@ -6,19 +6,19 @@
 * one sky130_fd_sc_hd__inv_1 input on VOUT (the sequencer's and the clock mux's inputs).
 * Each run holds VOUT at 1.0 V for 10 periods, then ramps it 1.0 -> 1.2 V at 1 mV a period; a
 * rising run stops once PG has risen.
-*   run 1: fclk_lo (20 kHz, slowest start-up ring)  -> vth_rise
+*   run 1: fclk_lo (4 kHz, below the slowest start-up ring, 5.9 kHz at ss_cold) -> vth_rise
 *   run 2: fclk    (250 kHz, bench clock)            -> vth_rise; then, after 10 periods at 1.2 V,
 *          1.2 -> 0.9 V at 2 mV a period             -> vth_fall
-*   run 3: fclk_hi (1 MHz, fastest start-up ring)   -> vth_rise
+*   run 3: fclk_hi (1 MHz, above the fastest start-up ring)                   -> vth_rise
 * A mismatch sample (the kit's MC_MM_SWITCH = 1) ramps up only, also in run 2 (R14).
 * The PG latch starts reset and POR_OK high (.ic), as after a power-up below 1.0 V.
 * Prints vth_rise (V, three values), vth_fall (V).
 
-.param fclk_lo = 20e3
+.param fclk_lo = 4e3
 .param fclk = 250e3
 .param fclk_hi = 1e6
 * run selector: the clock rate of the run now simulated, and whether it ramps back down
-.param fck = 20e3
+.param fck = 4e3
 .param down = 0
 .param tck = {1/fck}
 

@@ -1,6 +1,9 @@
 selector: VMAX against max(VIN, VOUT) as VOUT ramps through VIN under ring-rate switching (R8)
 * clock_gen with its real loads (power_stage on the phase lines, the ring on RING), VIN = {vdd}
-* held through 100 Ohm, VOUT ramped 0 -> 1.5 V in 1 ms through 1 kOhm by a bench source. SEL and
+* held through 100 Ohm, VOUT ramped 0 -> 1.5 V in 1 ms through 1 kOhm by a bench source, with the
+* load's 400 pF of MIM decoupling on VOUT (with 20 pF the stage's series-phase charge lifted VOUT by
+* ~60 mV in 40 ns and VMAX, a few tens of ns behind, read as a 35 mV drop: docs/design-notes.md,
+* note 13). SEL and
 * POR_OK low (a kit tie cell on VOUT), so the ring clocks the stage and the drivers kick, as at
 * start-up. Prints:
 *   vmax_drop_mv  largest max(VIN, VOUT) - VMAX while VOUT is above 1.0 V (the selector's drop)
@@ -13,7 +16,7 @@ VHOLD NH 0 {vdd}
 RHOLD NH VIN 100
 VRAMP NR 0 pwl(0 0 {tramp} 1.5)
 RRAMP NR VOUT 1k
-XCL VOUT 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XCL VOUT 0 sky130_fd_pr__cap_mim_m3_1 w=447.06 l=447.06
 
 XPS VIN VOUT VMAX 0 PH_P PH_S PH_SB power_stage
 XCG VIN VOUT VMAX 0 RING LO LO LO PH_P PH_S PH_SB CLK_ST RING_LS clock_gen

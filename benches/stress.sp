@@ -1,11 +1,10 @@
-stress: terminal voltages of every 1.8 V device, Vin 0.45 V, no load, from the handover to steady state
-* The steady bench's circuit at {vdd} (0.45 V at the fast corner), no load, started at
-* VOUT = 1.15 V as steady is: the ring runs the stage with its gates kicked above VMAX until the
-* handover, then the bench clock, and VOUT rises to its no-load level. Every node voltage is
-* written to stress.raw; scripts/stress.py reads it with the netlist and prints vdev_max, the
-* largest voltage across any two terminals of any 1.8 V MOS device.
-* Not covered here: the start-up from 0 V (it does not reach the handover yet; see
-* signoff/pending).
+stress: terminal voltages of every 1.8 V device, Vin 0.45 V, no load, from 0 V to steady state
+* The steady bench's circuit at {vdd} (0.45 V at the fast corner), no load, every node at 0 V at
+* t = 0: the ring starts the stage with its gates kicked above VMAX, the sequencer hands over to
+* the bench clock, and VOUT rises to its no-load level. Every node voltage is written to
+* stress.raw on a 20 ns grid (.option interp; with every solver point the file would run to
+* gigabytes); scripts/stress.py reads it with the netlist and prints vdev_max, the largest voltage
+* across any two terminals of any 1.8 V MOS device. Excursions shorter than the grid are not seen.
 
 .include ../cells/wold_charge.spice
 .include photodiode.inc
@@ -32,15 +31,15 @@ VLS VOUT NLD 0
 XLD NLD 0 wc_load iload={iload}
 XCL VOUT 0 sky130_fd_pr__cap_mim_m3_1 w=447.06 l=447.06
 
-.ic v(VOUT)=1.15 v(xdut.vmax)=1.15 v(VIN)={vdd} v(VCELL)={vdd} v(PG)=0
+.ic v(PG)=0
 
 * The kit's flip-flops in the sequencer need tight tolerances (docs/design-notes.md, note 8).
-.option chgtol=1e-18 trtol=1
+.option chgtol=1e-18 trtol=1 interp
 
 .control
 set num_threads=1
 save all
-tran 50n 600u uic
+tran 20n 600u uic
 write stress.raw
 .endc
 .end

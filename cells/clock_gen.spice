@@ -23,7 +23,10 @@
 * ---------------------------------------------------------------------------------------------
 * Logic cells on a rail VDD (VMAX, or VIN for the kick inverter).
 * Inverter: PMOS 0.42/0.35 lvt (0.29 uA at 0.35 V, 1 nA leakage at tt), NMOS 1.5/0.5 lvt
-* (12 nA at 0.35 V): ~0.3 us a stage at start-up at tt, ~1 ns at 1.3 V.
+* (12 nA at 0.35 V): ~0.3 us a stage at start-up at tt, ~1 ns at 1.3 V. The sensed non-overlap loop
+* then takes ~1 us at VMAX = VIN (tt), which the start-up ring's half-period must exceed several
+* times (ring_osc). NMOS of 4/0.5 halved that delay but cost ~0.5 uW of no-load input power
+* (steady, tt, 0.45 V: 3.16 against 2.63 uW; docs/design-notes.md, note 12).
 .subckt wc_inv A Y VDD VSS
 XP Y A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XN Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
@@ -55,14 +58,16 @@ XNA Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 
 XNB Y B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
 .ends wc_nor2
 
-* Delay stage: an inverter driving a poly RC (res_high_po 0.35 x 108 um ~ 100 kOhm into 50 fF of
+* Delay stage: an inverter driving a poly RC (res_high_po 0.35 x 270 um ~ 250 kOhm into 20 fF of
 * MIM, ~5 ns). An RC delay does not stretch at start-up as gate delays do (x300 from VMAX = 1.5 V
-* to 0.4 V), so the dead-time margin costs little of the ring's half period.
+* to 0.4 V), so the dead-time margin costs little of the ring's half period; the small capacitor
+* keeps the inverter's own charging time short at VMAX = VIN (20 fF x 0.2 V / 32 nA ~ 0.1 us, with
+* an NMOS of 4/0.5 here; 50 fF behind a 1.5/0.5 NMOS took ~1.6 us, note 12).
 .subckt wc_dly A Y VDD VSS
 XP Y0 A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XN Y0 A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
-XR Y0 Y VSS sky130_fd_pr__res_high_po w=0.35 l=108
-XC Y VSS sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XN Y0 A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR Y0 Y VSS sky130_fd_pr__res_high_po w=0.35 l=270
+XC Y VSS sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
 .ends wc_dly
 
 * ---------------------------------------------------------------------------------------------
@@ -124,12 +129,17 @@ XNO2 OUT XB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.5
 XD1 EN E1 VMAX VSS wc_inv
 XD2 E1 EN_D VMAX VSS wc_inv
 XNR EN EN_D LINEB VMAX VSS wc_nor2
-* Final stage. pfet_01v8 (not lvt): off at Vgs = 0 with 76 pA/um, and |Vgs| = VB ~ 0.8 V at
-* start-up still charges the ~0.1 pF line in tens of ns. NMOS 8/0.5.
+* Final stage. pfet_01v8 (not lvt): off at Vgs = 0 with 76 pA/um. At start-up VB = VMAX = VIN until
+* the kick, and a pfet_01v8 with |Vgs| = VIN left PH_S below 0.17 V (note 12): a pfet_01v8_lvt 1/1
+* beside it lifts the line to VB first (0.03 uA at tt, 0.35 V; 2 nA off at ff 70 C). NMOS 8/0.5.
 XPD LINE LINEB VB VB sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPDL LINE LINEB VB VB sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XND LINE LINEB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * Refresh VB to VMAX while the line is low (gate = LINE); off while the line is high (gate = VB).
-XPR VB LINE VMAX VB sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* L = 1: while the line is high and kicked, this device sits at Vgs = 0 with VIN across, and at
+* L = 0.35 it bled the kick away at ff 70 C (92 nA/um: PH_P fell 80 mV a microsecond at start-up,
+* note 12). Once the kick ends VB returns to VMAX by itself; the refresh only makes up leakage.
+XPR VB LINE VMAX VB sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Bootstrap capacitor 1 pF against ~0.1 pF of line: ~90 % of the VIN step reaches the line.
 XCB VB PLATE sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XK EN EN_D KEN KICKB VMAX VSS wc_nand3
@@ -143,13 +153,21 @@ XKN PLATE KICKB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=
 .subckt clock_gen VIN VOUT VMAX VSS RING SEQ_CLK SEL POR_OK PH_P PH_S PH_SB CLK_ST RING_LS
 
 * Selector (R8): VMAX = max(VIN, VOUT). pfet_01v8_lvt so that |Vgs| = VIN = 0.35 V at VOUT = 0
-* still conducts (0.7 uA/um). W = 16: the selector bench measured a 121 mV peak drop above
-* VOUT = 1.0 V with W = 4 (drivers and kick refresh at ring rate, tt, 0.35 V).
-* Wells on VMAX.
+* still conducts. Wells on VMAX.
+* XSB (VOUT to VMAX) carries the drive at steady state: W = 32, L = 0.35. The selector bench's
+* peak drop above VOUT = 1.0 V (drivers and kick refresh at ring rate, tt, 0.35 V) was 121 mV with
+* W = 4 and 45 mV with W = 16 and 20 pF of decoupling.
+* XSA (VIN to VMAX) feeds VMAX at start-up, including the dead zone where VOUT is within a
+* threshold of VIN and both devices sit near Vgs = 0: there its leakage-level current (~1 nA/um at
+* tt) holds VMAX against the ~10 nA that the logic draws. A 32/1 device (48 times less leakage) let
+* VMAX sag from 0.40 to 0.22 V there at tt and the start-up stalled (note 12), so 16/0.35 stays; the
+* price is its leakage at steady state from VMAX back to VIN, over 1.5 uA at ff 70 C (92 nA/um at
+* Vds = 0.45 V, more at the ~1 V it sees).
 XSA VMAX VOUT VIN VMAX sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XSB VMAX VIN VOUT VMAX sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* VMAX decoupling 20 pF: the drivers take ~0.4 pF x VMAX a cycle, a 2 % step.
-XCMX VMAX VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XSB VMAX VIN VOUT VMAX sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* VMAX decoupling 40 pF (141 x 141 um of MIM, ~5 % of the flying capacitors' area): the drivers take
+* ~0.4 pF x VMAX a cycle, a 1 % step.
+XCMX VMAX VSS sky130_fd_pr__cap_mim_m3_1 w=141 l=141
 
 * Start-up gate drive (R13, and the second plan review's case 2): the drivers kick PH_P and PH_S
 * by VIN above VMAX until the handover (SEL with POR_OK), not only until POR_OK: at VOUT = 1.2 V

@@ -13,8 +13,20 @@
 *   pfet_01v8_lvt L=0.35: 40 kOhm*um at |Vgs| 0.7 V, 11 kOhm*um at 1.05 V.
 *   pfet_01v8    L=0.15:  6.5 kOhm*um at |Vgs| 1.4 V.
 * Wells: no n-well sits below a terminal of its PMOS; each stacking PMOS has its n-well on its own
-* higher terminal, the TOP3-VOUT PMOS a local well selector; the stacking NMOS sit in isolated
-* p-wells (deep n-well) with the body on the switch's lower terminal.
+* higher terminal, the TOP3-VOUT PMOS a local well selector; the tops, VIN-BOT1 and the stacking
+* NMOS sit in isolated p-wells (deep n-well on VMAX) with the body on the switch's lower terminal:
+* no body effect where the source rises to VIN and above.
+*
+* Start-up (VOUT ~ 0, VMAX = VIN): an nfet_01v8_lvt whose source sits at VIN barely conducts with its
+* gate kicked to ~2 VIN (threshold ~0.55-0.6 V at tt), while a pfet_01v8_lvt with |Vgs| = VIN does
+* (measured per um at Vds = 0.1 V, L = 0.35: 0.40 uA at tt 0.35 V, 24 nA at ss 0 C 0.35 V). So four
+* PMOS start-up helpers sit beside the NMOS paths from VIN: VIN-BOT1 (gate PH_P), VIN-TOP1 (gate
+* BOT2), VIN-TOP2 (gate BOT3) and TOP3-VOUT (gate PH_SB). A top's helper takes its gate from the
+* bottom plate of the capacitor above: that plate is at VSS only in the parallel phase (its bottom
+* switch on), and follows the helper's own top plate through the stacking switch in the series
+* phase, so the helper is off there and in both dead times, however far VMAX lags. With C1 and C2
+* charged, the series stack lifts VOUT to ~3 VIN; the selector then takes VMAX to VOUT and the NMOS
+* tops, kicked to VMAX + VIN, carry the stage (docs/design-notes.md, note 12).
 *
 * Estimated wire loads (ESTIMATES, to be replaced by extraction once the stage is drawn): the
 * kit's MIM model has no plate parasitic, so each flying capacitor carries its bottom-plate
@@ -42,11 +54,12 @@ CPT2 TOP2 VSS 0.135p
 CPT3 TOP3 VSS 0.135p
 
 * --- Parallel-phase switches (gate PH_P) ---
-* Tops TOPk-VIN: source at VIN, Vgs = VMAX - VIN ~ 0.95 V (body effect on top): 4 kOhm*um -> W = 8
-* gives ~500 Ohm. Off in the series phase with Vgs = -VIN.
-XMT1 TOP1 PH_P VIN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMT2 TOP2 PH_P VIN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMT3 TOP3 PH_P VIN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Tops TOPk-VIN: source at VIN, Vgs = VMAX - VIN ~ 0.95 V, body on VIN (the lower terminal; TOPk
+* stays at or above VIN once charged): 4 kOhm*um -> W = 8 gives ~500 Ohm. Off in the series phase
+* with Vgs = -VIN.
+XMT1 TOP1 PH_P VIN VIN sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMT2 TOP2 PH_P VIN VIN sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMT3 TOP3 PH_P VIN VIN sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * Bottoms BOTk-VSS: source at VSS, Vgs = VMAX ~ 1.3 V: ~1.3 kOhm*um -> W = 4 gives ~330 Ohm.
 * Off in the series phase at Vgs = 0 with k VIN across: nfet leakage ~3 pA/um (88 pA/um ff 70 C).
 XMB1 BOT1 PH_P VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -54,8 +67,9 @@ XMB2 BOT2 PH_P VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd
 XMB3 BOT3 PH_P VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * --- Series-phase switches ---
-* VIN-BOT1 (gate PH_S): both terminals at VIN when on, Vgs ~ 0.95 V as the tops: W = 8.
-XMS1 BOT1 PH_S VIN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* VIN-BOT1 (gate PH_S): both terminals at VIN when on, Vgs ~ 0.95 V as the tops: W = 8. Body on
+* BOT1, its lower terminal.
+XMS1 BOT1 PH_S VIN BOT1 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * TOP1-BOT2 at 2 VIN = 0.7 V: PMOS |Vgs| = 0.7 V (40 kOhm*um) -> W = 36 gives ~1.1 kOhm; its well
 * on TOP1, the higher terminal (VIN against 0 V in the parallel phase). The NMOS (Vgs = VMAX - 2 VIN
 * ~ 0.6 V) adds a little and carries start-up; isolated p-well, body on BOT2 (the lower terminal).
@@ -76,5 +90,24 @@ XN3 VOUT PH_S TOP3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd
 * Well selector of XP3: WELL3 = max(TOP3, VOUT). Minimum-size: it carries only junction current.
 XPW1 WELL3 VOUT TOP3 WELL3 sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPW2 WELL3 TOP3 VOUT WELL3 sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+
+* --- Start-up helpers (see the header) ---
+* VIN-BOT1, gate PH_P: on while PH_P is low (series phase and dead times; BOT1 only rises towards
+* VIN then), off with PH_P at VMAX or kicked. Well on VIN: BOT1 never exceeds VIN. It turns on
+* below PH_P ~ VIN - 0.3 V and the bottom NMOS off below ~0.5 V, so the two never conduct together.
+* 8/0.35: ~30 kOhm at tt, 0.40 V, Vds = 0.1 V; at steady it adds to XMS1. Its gate is driver load
+* at every cycle (16/0.35 helpers cost ~0.1 uW of no-load input power, steady bench at tt).
+XHB1 BOT1 PH_P VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* VIN-TOP1, gate BOT2; VIN-TOP2, gate BOT3. Well on the top plate (at or above VIN once charged).
+* In the series phase |Vgs| is only the stacking switch's drop, so L = 0.5: the off leakage at
+* Vgs = 0 is 16 nA/um at ff 70 C (92 at L = 0.35), the on current at |Vgs| = 0.35 V 0.12 uA/um at tt.
+* 8/0.5: ~100 kOhm at tt, 0.35 V in; their gates load the bottom plates by ~40 fF each.
+XHT1 TOP1 BOT2 VIN TOP1 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XHT2 TOP2 BOT3 VIN TOP2 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* TOP3-VOUT, gate PH_SB, beside XP3 (a pfet_01v8 with too high a threshold at start-up). L = 2: in
+* the parallel phase its gate sits at VMAX, at most the selector's drop from VOUT (0.4 nA/um off at
+* ff 70 C); 2/2 passes 9 nA/um at |Vgs| = 0.35 V (tt, Vds = 0.1 V) and more as TOP3 rises above VIN.
+XHT3 TOP3 PH_SB VOUT WELL3 sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends power_stage

@@ -15,21 +15,26 @@
 * - STOP and POR_OK (VOUT levels) both high open the run switch: VR, the bias and the ring lose
 *   their supply, and N5 is pulled low, which parks RING high. No static current but leakage.
 *   Either input low closes the switch and the ring starts again at once.
-* - RING is buffered (B1-B3) to drive clock_gen's input: the level shifter, an inverter and the
-*   ~2 pF capacitor of its start-up doubler.
-* Range (benches/ring.sp, run a): ss_cold 0.35 V 26 kHz, 19 nA; tt 0.40 V 286 kHz, 143 nA;
-* ff_hot 0.45 V 735 kHz, 771 nA (the current above ss_cold is mostly the doubler's 2 pF, C V f).
+* - RING is buffered (B1-B3) to drive clock_gen's input: the level shifter and an inverter.
+* - The ring is slow on purpose: at VMAX = VIN clock_gen's logic needs ~1-3 us (tt) to ~10 us
+*   (ss, 0 C) from a ring edge to the next phase, and each phase must last several times that
+*   (docs/design-notes.md, note 12).
+* Range (ring bench, 0.35 V in): ss_cold 5.9 kHz, 14 nA; tt 40.6 kHz, 34 nA; ff_hot 120 kHz,
+* 223 nA (`signoff sim signoff/wold_charge.toml ring`, this cut). Before the start-up rework it
+* ran at 26 / 188 / 645 kHz.
 *
 * Junction areas: ad = as = 0.29 W, pd = ps = 2 (W + 0.29) (single finger, 0.29 um diffusion).
 
 * Starved stage: PMOS pull-up 2.5/1 (1.7 nA/um at ss_cold; its leakage at ff_hot, 1.9 nA/um,
 * stays well below the ~10 nA mirror current there, so the node still falls), mirror NMOS 16/1
 * (1/5 of the 80/1 diode: I_S ~ 2.6 nA at ss_cold), switch NMOS 3/0.5 below it (4 nA at ss_cold,
-* a few mV at I_S), and 6.5 fF of MIM beside the ~28 fF of gate and junction on the node.
+* a few mV at I_S), and 225 fF of MIM beside the ~28 fF of gate and junction on the node: it sets
+* the period with I_S (6.5 fF gave 188 kHz at tt, 0.35 V, and 112 fF 64 kHz, too fast for
+* clock_gen at VMAX = VIN = 0.35 V: note 12).
 .subckt wc_rstage IN OUT VR VSS PB
 XPA OUT IN VR VR sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XNT OUT PB X VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XC OUT VSS sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XC OUT VSS sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
 XNS X IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends wc_rstage
 
@@ -80,8 +85,8 @@ XNS2 NS POR_OK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12
 
 * Output buffer on VIN (not VR: RING stays defined while stopped, at VIN).
 * B1 1/0.5 + 2/0.5 (light load on N5); B2 2/0.5 + 10/0.5 drives B3's ~0.3 pF of gate in ~4 us at
-* ss_cold; B3 PMOS 3/0.35 (~140 nA at ss_cold) and NMOS 60/0.5 (~85 nA at ss_cold) swing ~2.2 pF
-* (clock_gen's doubler capacitor, inverter and level shifter) in ~10 us at ss_cold.
+* ss_cold; B3 PMOS 3/0.35 (~140 nA at ss_cold) and NMOS 60/0.5 (~85 nA at ss_cold) were sized for
+* ~2.2 pF (a start-up doubler since removed) and now drive clock_gen's level shifter and inverter.
 XPB1 B1 N5 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNB1 B1 N5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPB2 B2 B1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

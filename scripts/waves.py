@@ -1,7 +1,7 @@
 """Reading and measuring the waveforms that the benches write with ngspice's wrdata.
 
 The benches write one time column and a header of vector names (set wr_singlescale,
-set wr_vecnames). Everything here raises Garbled for input it cannot read; the post scripts turn
+set wr_vecnames). ngspice may write a time point twice (at a breakpoint); the later row is kept. Everything here raises Garbled for input it cannot read; the post scripts turn
 that into a non-zero exit with no figure.
 """
 
@@ -26,8 +26,12 @@ def read(path, needed):
     names = [name.lower() for name in names]
     if not names or names[0] != "time" or rows.shape[0] < 3 or rows.shape[1] != len(names):
         raise Garbled(f"{path}: expected a header 'time NAME ...' and {len(names)} columns of numbers")
-    if not np.all(np.isfinite(rows)) or np.any(np.diff(rows[:, 0]) <= 0):
-        raise Garbled(f"{path}: values are not finite, or time does not increase")
+    if not np.all(np.isfinite(rows)) or np.any(np.diff(rows[:, 0]) < 0):
+        raise Garbled(f"{path}: values are not finite, or time goes backwards")
+    # ngspice writes a time point twice at some breakpoints: keep the later row of each repeat.
+    rows = rows[np.append(np.diff(rows[:, 0]) > 0, True)]
+    if rows.shape[0] < 3:
+        raise Garbled(f"{path}: fewer than three distinct time points")
     data = dict(zip(names, rows.T))
     if missing := [name for name in needed if name not in data]:
         raise Garbled(f"{path}: no column {', '.join(missing)}")

@@ -131,7 +131,7 @@ def test_startup_known_answer(tmp_path):
     assert got["t_handover_ms"] == pytest.approx(1.5, abs=2e-4)
     assert got["vth_rise_ring"] == pytest.approx(0.9, abs=2e-3)   # VOUT at 1.2 ms on a 0.75 V/ms ramp
     assert got["pg_held"] == 1 and got["sel_falls"] == 0
-    assert got["vin_dev_mv"] == pytest.approx(1.0, abs=0.01)
+    assert got["vin_over_mv"] == pytest.approx(1.0, abs=0.01)
     assert got["vout_end"] == pytest.approx(1.5)
 
 
@@ -143,7 +143,7 @@ def test_startup_misses(tmp_path):
     assert got["sel_falls"] == 1 and got["t_handover_ms"] is None and got["pg_held"] == 0
     write(tmp_path / "u.dat", startup_waves(vin_error=0.008))          # the light did not hold 0.35 V
     code, got, _ = run("startup_post.py", tmp_path / "u.dat", vdd=0.35)
-    assert got["vin_dev_mv"] == pytest.approx(8, abs=0.01) and got["t_handover_ms"] is None and got["pg_held"] is None
+    assert got["vin_over_mv"] == pytest.approx(8, abs=0.01) and got["t_handover_ms"] is None and got["pg_held"] is None
 
 
 @pytest.mark.parametrize("script", ["steady_post.py", "startup_post.py"])
@@ -162,3 +162,61 @@ def test_missing_or_garbled_input_fails(tmp_path, script):
     write(tmp_path / "ok.dat", steady_waves(7, 9, 11) if script == "steady_post.py" else startup_waves())
     code, got, out = run(script, tmp_path / "ok.dat", vdd="nan-ish", fclk=250e3)
     assert code != 0 and out == ""
+
+
+def test_steady_reads_a_repeated_time_point(tmp_path):
+    # ngspice writes some breakpoints twice (seen in a steady run at 193 us): the answer stands.
+    waves = steady_waves(7, 9, 11)
+    i = len(waves["time"]) // 2
+    write(tmp_path / "s.dat", {name: np.insert(v, i, v[i]) for name, v in waves.items()})
+    code, got, _ = run("steady_post.py", tmp_path / "s.dat", vdd=0.40, fclk=250e3)
+    assert code == 0
+    assert got["vout"] == pytest.approx(1.5, abs=1e-4) and got["dead_ns"] == pytest.approx(6, abs=0.02)
+    assert got["pin_uw"] == pytest.approx(1.6, rel=2e-3)
+
+
+@pytest.mark.parametrize("script", ["steady_post.py", "startup_post.py"])
+def test_time_going_backwards_fails(tmp_path, script):
+    waves = steady_waves(7, 9, 11) if script == "steady_post.py" else startup_waves()
+    i = len(waves["time"]) // 2
+    waves["time"] = waves["time"].copy()
+    waves["time"][i], waves["time"][i + 1] = waves["time"][i + 1], waves["time"][i]
+    write(tmp_path / "b.dat", waves)
+    code, got, out = run(script, tmp_path / "b.dat", vdd=0.40, fclk=250e3)
+    assert code != 0 and out == ""
+
+
+def test_startup_dips_below_the_stated_input_stand(tmp_path):
+    # The stage's first parallel phases pull VIN down by tens of mV: not held against the run.
+    waves = startup_waves()
+    t = waves["time"]
+    waves["v(vin)"] = waves["v(vin)"] - np.where((t > 50e-6) & (t < 60e-6), 0.060, 0.0)
+    write(tmp_path / "u.dat", waves)
+    code, got, _ = run("startup_post.py", tmp_path / "u.dat", vdd=0.35)
+    assert code == 0 and got["vin_over_mv"] == pytest.approx(1.0, abs=0.01)
+    assert got["t_handover_ms"] == pytest.approx(1.5, abs=2e-4) and got["pg_held"] == 1
+
+
+def test_startup_input_held_below_the_stated_voltage_stands(tmp_path):
+    # A cell whose 1 kOhm drops the input under the stage's draw never reaches the stated voltage.
+    waves = startup_waves()
+    waves["v(vin)"] = np.minimum(waves["v(vin)"], 0.35) - 0.004
+    write(tmp_path / "u.dat", waves)
+    code, got, _ = run("startup_post.py", tmp_path / "u.dat", vdd=0.35)
+    assert code == 0 and got["vin_over_mv"] == pytest.approx(-4.0, abs=0.01)
+    assert got["t_handover_ms"] == pytest.approx(1.5, abs=2e-4) and got["pg_held"] == 1
+
+
+def test_startup_floating_logic_before_power_up_is_no_edge(tmp_path):
+    # Before VOUT reaches ~0.9 V the sequencer and the PG latch are unpowered and their outputs
+    # float near 0.1 V, above VOUT / 2 at first (seen in the whole-chip run at tt).
+    waves = startup_waves()
+    t, vout = waves["time"], waves["v(vout)"]
+    early = vout < 0.3
+    waves["v(xdut.sel)"] = np.where(early, 0.09, waves["v(xdut.sel)"])
+    waves["v(pg)"] = np.where(early, 0.03, waves["v(pg)"])
+    write(tmp_path / "u.dat", waves)
+    code, got, _ = run("startup_post.py", tmp_path / "u.dat", vdd=0.35)
+    assert code == 0 and got["sel_falls"] == 0
+    assert got["t_handover_ms"] == pytest.approx(1.5, abs=2e-4)
+    assert got["vth_rise_ring"] == pytest.approx(0.9, abs=2e-3) and got["pg_held"] == 1

@@ -133,3 +133,56 @@ the kit's combined models); they are described here and not kept.
   so that the temperature terms cancel: 0.907 / 0.901 / 0.897 V (scratch DC sweeps, por bench).
 - ngspice aborts at ss with nfet_01v8 of W 0.42-0.55 and L 8-20 (Pclm < 0): that range is avoided
   (scratch DC sweep, ss).
+
+## 12. Start-up from 0 V: what stalled it, and the start-up helpers
+- Symptom: with the first cut, VOUT stopped at 0.16-0.21 V at tt, 0.40 V (scratch, 2 ms).
+- Causes, found one at a time in the waveforms:
+  (a) PH_S never rose above 0.17 V: the drivers' final pull-up was a pfet_01v8 with |Vgs| = VIN
+      before the kick; (b) the sensed non-overlap loop took ~1 us at VMAX = 0.37 V (logic NMOS
+      1.5/0.5, delay stages of 50 fF) while the ring's high half lasted ~1 us, so the series phase
+      got a few hundred ns or none; (c) the tops and VIN-BOT1 (nfet_01v8_lvt, source at VIN) do not
+      conduct with gates at ~2 VIN, and nothing else brought charge from VIN.
+- Fixes: (a) a pfet_01v8_lvt 1/1 beside each driver's pull-up; (b) delay stages of 250 kOhm into
+  20 fF behind a 4/0.5 NMOS, and the ring slowed about five times (225 fF on each starved node:
+  40.6 kHz at tt, 5.9 kHz at ss_cold, 120 kHz at ff_hot, all at 0.35 V; ring bench). With 112 fF
+  (64 kHz) the start-up worked at 0.40 V but stalled at 0.26 V at tt, 0.35 V: VMAX sat 55 mV
+  below VIN in the selector's dead zone, the logic on it took ~3 us from a ring edge to PH_P's
+  fall, and the ring's high part (27 % of the period, the level shifter's slow rising edge) ended
+  before the series phase began. Logic NMOS of 4/0.5 (from 1.5/0.5) also worked but raised the no-load
+  input power at tt, 0.45 V from 2.63 to 3.16 uW together with the helpers below (steady, tt);
+  with the ring slowed they were not needed and went back to 1.5/0.5; (c) the tops and VIN-BOT1 in isolated p-wells with the body on their
+  lower terminal, and four pfet_01v8_lvt start-up helpers in power_stage: VIN-BOT1 (gate PH_P),
+  VIN-TOP1 (gate BOT2), VIN-TOP2 (gate BOT3), TOP3-VOUT (gate PH_SB); 8/0.35, 8/0.5, 8/0.5, 2/2
+  (twice those widths worked too but cost ~0.1 uW of no-load power in gate charge). With C1 and C2 charged the
+  series stack lifts VOUT towards 3 VIN; the selector then takes VMAX to VOUT and the kicked NMOS
+  tops carry the stage. A first try gated VIN-BOT1 by PH_SB and VIN-TOP1 by PH_S: at ff 70 C with
+  VMAX below VIN PH_SB no longer turned the helper off, and PH_S low in both dead times would have
+  shorted C1 through the two helpers; the gates above have neither fault.
+- (d) At ff, 70 C the kick bled away (PH_P fell 80 mV a microsecond): the drivers' VB refresh PMOS
+  (lvt, L = 0.35) sat at Vgs = 0 with VIN across; L = 1 stopped it.
+- (e) A selector XSA of 32/1 (to cut its leakage at steady state at ff 70 C) let VMAX sag from
+  0.40 to 0.22 V at tt while VOUT sat within a threshold of VIN, where both selector devices are
+  near Vgs = 0: the start-up stalled at 0.19 V. XSA stays 16/0.35.
+- Result (scratch: power_stage + clock_gen + ring_osc, POR_OK from a behavioural stand-in, no
+  sequencer or pgood, VIN 100 Ohm from a source, 0.1 uA with 400 pF): VOUT reached 1.10 V at
+  165 us at tt, 0.40 V, at 474 us at tt, 0.35 V, at 45 us at ff, 70 C, 0.45 V and at 1.11 ms at
+  ss, 0 C, 0.40 V (the cells as committed). It does not start at 0.35 V at ss, 0 C (VOUT stays at
+  0.19 V: the logic's falling edges take ~10 us at VMAX ~ 0.3 V, and an lvt PMOS at |Vgs| = 0.35 V
+  passes 24 nA/um) nor at ff, 70 C (0.27 V; the ring bench's level shifter fails there at
+  VMAX = VIN = 0.35 V, ls_ok = 0): open.
+- Whole circuit (`signoff sim signoff/wold_charge.toml startup --corner tt`, with the sequencer,
+  pgood and the bench photodiode, at an earlier state: 112 fF ring, 4/0.5 logic NMOS): at 0.40 V
+  SEL rose at 0.207 ms and PG and VOUT (1.52 V) held to the end at 1.2 ms; at 0.35 V it stalled at
+  ~0.23 V, the case above. Its post script then gave no figure: VIN fell 130 mV below the stated
+  voltage as the first parallel phases filled the flying capacitors, which the two-sided 5 mV
+  check read as a light that did not hold; the check is now one-sided (startup_post.py).
+- Runs: scratch start-up decks at tt, ss 0 C and ff 70 C (2-3 ms each).
+
+## 13. Selector bench: a 20 pF output read VOUT's own step as a selector drop
+- Symptom: vmax_drop_mv 45 mV at tt (35 mV with XSB 32/0.35 and 40 pF on VMAX).
+- Cause: the bench held VOUT with 20 pF behind 1 kOhm. At each series phase the stage pushed its
+  charge into that node and VOUT rose ~60 mV in 40 ns; VMAX followed a few tens of ns behind, and
+  the difference was read as the selector's drop. VMAX itself dipped ~14 mV at the edge.
+- Fix: the bench's VOUT carries the load's 400 pF of MIM, as every other bench and the
+  specification's load do.
+- Run: a copy of the selector run's deck at tt writing VIN, VOUT, VMAX and the phases (scratch).

@@ -15,6 +15,9 @@ startup: wold-charge from 0 V to handover and on, on the start-up ring, then the
 * A first version sized the diode from a 0.3 ms steady pass at the row's load (20 x its draw): the
 * stiffness does not need that figure, and the pass cost 19-39 minutes a run at tt.
 * A 2 ns pre-run reads the thermal voltage at the corner's temperature (BVT) for the diode's size.
+* Known fault (open, docs/design-notes.md, note 14): the size takes the diode model's saturation
+* current at 27 C, but ngspice scales it with temperature, so at 0 C the cell sits ~107 mV above
+* {vdd} (the post script then gives no figure) and at 70 C ~171 mV below it.
 
 .include ../cells/wold_charge.spice
 .include photodiode.inc

@@ -21,8 +21,9 @@ Held, and worse in this kit: the nfet_01v8_lvt threshold is ~0.55-0.6 V, so even
 do not pump from VOUT = 0 (design notes 4 and 5). clock_gen now keeps the kick, added to VMAX,
 until the handover rather than until POR_OK (gates at most ~1.65 V at VOUT = 1.2 V), and
 pfet_01v8_lvt start-up helpers beside the NMOS paths from VIN carry the stage until VMAX has
-followed VOUT up (design note 12). Start-up from 0 V works at tt and ff_hot; at ss_cold it is
-still open (signoff/pending).
+followed VOUT up (design note 12). Start-up from 0 V works on the whole circuit at tt; at ss_cold
+and ff_hot it is not judged yet, the start-up bench's light being off at those temperatures
+(design note 14, signoff/pending).
 
 3. Start-up ring phase above the stated input
 ---------------------------------------------
@@ -33,7 +34,8 @@ checks that VIN stays within 5 mV above the stated voltage from light-on to hand
 value otherwise (tests/test_post.py). The first whole-chip run (tt) showed that a two-sided
 check cannot serve: the first parallel phases share C_IN with three empty flying capacitors and
 pull VIN 130 mV down, which is the stage's own draw and only makes start-up harder. The bench is
-written and was run at tt; it is not listed in CI yet (run time, signoff/pending).
+listed (rows startup_time and function_all). The check also caught the bench's own light at
+ss_cold, 107 mV high (design note 14).
 
 4. Power-good threshold judged only at 250 kHz
 ----------------------------------------------

@@ -10,7 +10,8 @@ VMAX = max(VIN, VOUT), chosen by a cross-coupled PMOS selector, and an input-pow
 oscillator clocks the stage until a sequencer hands it over to the 250 kHz bench clock.
 
 This is a first cut: the whole circuit at transistor level, judged at the typical corner.
-Start-up from 0 V does not work yet; see "Results" and signoff/pending.
+Start-up from 0 V works at typical on the whole circuit; at the slow and fast corners it is open,
+as are efficiency and no-load power; see "Results" and signoff/pending.
 
 ## Block diagram
 
@@ -25,7 +26,8 @@ Start-up from 0 V does not work yet; see "Results" and signoff/pending.
    |      |              SEQ_CLK>| mux: SEL ? SEQ_CLK : RING_LS  |
    |      |                  SEL>| non-overlap 3-phase, drivers  |
    |      |                      |  kicked by VIN until handover |
-   |      |                      +--PH_P, PH_S, PH_SB--> power_stage: 3 x 270 pF, 405 pF C_IN, 11 switches
+   |      |                      +--PH_P, PH_S, PH_SB--> power_stage: 3 x 270 pF, 405 pF C_IN, 11 switches,
+   |      |                      |                       4 PMOS start-up helpers
    |      |                      +--CLK_ST (stage clock)-+        |
    |      |                      +--RING_LS-----+        |        |
    |   sequencer (VOUT, sky130_fd_sc_hd) <------+        v        |
@@ -36,36 +38,46 @@ Start-up from 0 V does not work yet; see "Results" and signoff/pending.
 
 ## Results
 
-Figures from the second CI run of this first cut (`make check` in a fresh clone, 2026-12-22,
-signoff run of signoff/wold_charge.toml). Every block is simulated from its SPICE schematic
+Figures from the CI run of commit 8cd6e68 (`.ci/run` in a fresh clone with an empty HOME,
+2026-12-23: `make check`, then `signoff run` of signoff/wold_charge.toml); the commit after it
+changed only documents, signoff/pending and the start-up bench's time limit (110 to 80 minutes;
+its longest run took 55). Every block is simulated from its SPICE schematic
 (transistors, the kit's resistors and MIM capacitors, estimated plate parasitics); nothing is
-extracted yet. "pass 1" figures are the steady bench's first pass (input held at the stated voltage
-through 100 Ohm), printed in its log; they stand where that run's measured pass did not finish
-inside its time limit (then 40 minutes, now 100).
+extracted yet. Corners: tt (27 C), ss_cold (ss, 0 C, res high, cap low), ff_hot (ff, 70 C, res
+low, cap high).
 
-| row | condition | limit | figure | source | status |
+| row | condition | limit | figure (tt / ss_cold / ff_hot) | source | status |
 |---|---|---|---|---|---|
-| vout_min | 0.40 V, 1 uA, 250 kHz, every corner | >= 1.20 V | 1.512 V ss_cold (pass 2); 1.505 V tt, 1.353 V ff_hot (pass 1) | schematic | met at ss_cold; tt, ff_hot to be confirmed |
-| efficiency | 0.45 V, 1 uA, tt | >= 40 % | 39.2 % (pass 1: 1.697 V out, 9.61 uA in) | schematic | open |
-| efficiency (stretch) | same | >= 50 % | as above | schematic | stretch |
-| noload_power | 0.45 V, tt | <= 2.8 uW | 2.61 uW (pass 1: 5.79 uA in) | schematic | to be confirmed |
-| startup_time | 0.40 V, 0.1 uA | <= 3 ms | none: start-up from 0 V does not work | - | open |
-| ripple | 0.40 V, 1 uA, every corner | <= 20 mV | 13.7 mV ss_cold | schematic | met at ss_cold |
-| pg_rise | every corner | 1.10 +- 0.05 V | 1.0997 / 1.1006 / 1.1053 V (20 kHz / 250 kHz / 1 MHz), tt; same to 1 mV at ss_cold, ff_hot | schematic | met |
-| pg_rise_mismatch | 30 samples at each corner | 1.10 +- 0.05 V | all 90 samples x 3 clocks inside | schematic | met |
+| vout_min | 0.40 V, 1 uA, 250 kHz | >= 1.20 V | 1.514 / 1.512 / no value (VIN 391.8 mV, 8 mV off) | schematic | open at ff_hot |
+| efficiency | 0.45 V, 1 uA, tt | >= 40 % | 37.9 % (1.705 V out, 4.50 uW in) | schematic | open |
+| efficiency (stretch) | same | >= 50 % | 37.9 % | schematic | stretch |
+| noload_power | 0.45 V, tt | <= 2.8 uW | 2.810 uW | schematic | open |
+| startup_time | 0.40 V, 0.1 uA, from 0 V | <= 3 ms | 0.240 ms (tt; PG held 1 ms after); ss_cold: no figure (the bench's light sat 107 mV high); ff_hot: no handover, the light sat 171 mV low (VIN 0.230 V) | schematic | met at tt; open (bench light, design note 14) |
+| ripple | 0.40 V, 1 uA | <= 20 mV | 14.1 / 16.5 / no value | schematic | open at ff_hot |
+| pg_rise | 4 kHz / 250 kHz / 1 MHz clock | 1.10 +- 0.05 V | 1.0997 / 1.1006 / 1.1053 V at tt; ss_cold and ff_hot within 1 mV of these | schematic | met |
+| pg_rise_mismatch | 30 samples at each corner, three clocks | 1.10 +- 0.05 V | all 279 values (93 runs x 3 clocks) 1.0907-1.1113 V | schematic | met |
 | model_agree | 20 kHz, 250 kHz, 2 MHz | <= 8 % | model not built | - | open |
-| stress | 0.45 V, no load, ff_hot | <= 1.95 V | not run (see pending) | - | open |
-| function_tt | 0.35 V, 1 uA, tt | >= 1.20 V | 1.312 V (pass 1) | schematic | to be confirmed |
-| function_all | 0.35 V, 0.1 uA, from 0 V | held | none | - | open |
-| ring_start | 0.35 V, every corner | >= 90 % swing | 105.7 / 111.9 / 103.1 % (tt / ss_cold / ff_hot); 188 / 26 / 645 kHz | schematic | met |
-| dead_time (project) | 0.40 V, 1 uA | >= 5 ns | 12.4 ns ss_cold | schematic | met at ss_cold |
+| stress | 0.45 V, no load, ff_hot, from 0 V | <= 1.95 V | 1.800 V on the bench's own clock inverter (its input driven while VOUT is still 0); 1.738 V the largest on the IP's 564 devices (a pgood PMOS, near steady VOUT) | schematic | met |
+| function_tt | 0.35 V, 1 uA, tt | >= 1.20 V | 1.321 V (45.8 % efficiency) | schematic | met |
+| function_all | 0.35 V, 0.1 uA, from 0 V | PG held | held at tt (handover 0.621 ms, VOUT 1.344 V 1 ms later); ff_hot: no handover, the light sat 171 mV low; ss_cold: no figure, the light sat 107 mV high | schematic | met at tt; open (bench light, design note 14) |
+| ring_start | 0.35 V | >= 90 % swing | 104.9 / 111.8 / 100.9 %; 40.6 / 5.9 / 119.5 kHz | schematic | met |
+| dead_time (project) | 0.40 V, 1 uA | >= 5 ns | 16.0 / 16.2 ns / no value | schematic | open at ff_hot |
 | pg_fall (project) | every corner | <= 1.00 V | 0.966 / 0.968 / 0.966 V | schematic | met |
 | por_release (project) | every corner | 0.8-1.0 V | 0.907 / 0.901 / 0.897 V | schematic | met |
 | pgood_current (project) | VOUT 1.5 V, 250 kHz | <= 170 nA | 111 / 104 / 124 nA | schematic | met |
-| selector_drop (project) | 0.35 V, VOUT ramp | <= 30 mV | 46 / 24.9 / 51 mV | schematic | open |
+| selector_drop (project) | 0.35 V, VOUT ramp, 400 pF on VOUT | <= 30 mV | 8.4 / 9.4 / 11.7 mV | schematic | met |
 | seq_bench, seq_reset, flow_* | - | - | not built | - | open |
 
-signoff/pending lists every open row with its reason.
+The start-up bench sizes its stiff light from the diode's saturation current at 27 C, which
+ngspice scales with temperature: at ss_cold and ff_hot the cell did not sit at the stated voltage,
+so those start-up figures say nothing about the circuit yet (design note 14, signoff/pending).
+Scratch start-up runs with the input held through 100 Ohm (design note 12) reached 1.10 V at
+0.165 ms (tt, 0.40 V), 0.474 ms (tt, 0.35 V), 1.11 ms (ss 0 C, 0.40 V) and 0.045 ms (ff 70 C,
+0.45 V), and did not start at 0.35 V at ss 0 C or ff 70 C.
+
+At ff_hot the steady bench gives no figure: the stage draws ~20 uA at 0.40 V, VIN swings ~70 mV
+peak to peak on C_IN at each phase, and the light sized from pass 1 leaves the time average of VIN
+8 mV low (the bench checks it to 5 mV, R10). signoff/pending lists every open row with its reason.
 
 ## What the project needs, and how to run it
 
@@ -93,7 +105,7 @@ Run the tests (the project's test command; CI runs it through .ci/run):
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block: power_stage, clock_gen, ring_osc, pgood, and the top wold_charge |
 | rtl/sequencer.sv | the clock-handover sequencer; `make seq-netlist` synthesises it to sky130_fd_sc_hd cells and writes build/sequencer/sequencer.spice (scripts/seq2spice.py) |
-| benches/ | plain ngspice decks: steady, startup, pgood, por, ring, stress; photodiode.inc (bench cell and load) |
+| benches/ | plain ngspice decks: steady, startup, pgood, por, ring, selector, stress; photodiode.inc (bench cell and load) |
 | scripts/ | the benches' post scripts (steady_post.py, startup_post.py, stress.py) and the netlist writer |
 | tests/ | pytest tests of the project's own measurements and generator; inputs in tests/cases/ |
 | signoff/ | the configuration, the locked limits copy, and the open items (pending) |
@@ -102,16 +114,19 @@ Run the tests (the project's test command; CI runs it through .ci/run):
 
 ## Run times
 
-Measured in the second CI run of this first cut on 8 cores (minutes a run, from the run
-folders' file times; the runs of a bench go side by side):
+Measured in the CI run named under "Results", on 8 cores (minutes a run, from the run folders'
+file times; signoff runs up to eight side by side):
 
 | bench | runs | minutes a run |
 |---|---|---|
-| steady | 6 (rows at 5 conditions) | ~40 (two passes, 0.75 ms simulated, tight tolerances for the sequencer's flip-flops) |
-| pgood | 93 (3 corners, 90 mismatch samples) | 0.3 |
+| startup | 6 (2 rows x 3 corners) | 9-15 where start-up stalls at ff_hot (to the cap); 49-52 with a handover at tt (then 1 ms on the bench clock); 51-55 at ss_cold (the bench's light sat high there, design note 14) |
+| steady | 6 (rows at 5 conditions) | 34-37 (two passes, 0.75 ms simulated) |
+| stress | 1 | 34 (0.6 ms from 0 V; a 0.5 GB raw file on a 20 ns grid) |
+| pgood | 93 (3 corners, 90 mismatch samples) | 0.2-0.5 |
 | por | 3 | 0.2 |
-| ring | 3 | 1-2 |
-| selector | 3 | 1-2 |
+| ring | 3 | 0.7-1.2 |
+| selector | 3 | 0.6-1.0 |
 
-The whole of `make check` takes about an hour, set by the steady runs; the 30-minute aim is
-not met yet. startup and stress are not listed (signoff/pending).
+Every run that holds the sequencer uses `.option chgtol=1e-18 trtol=1`, which the kit's
+flip-flops need (design note 8) and which costs about six times the run time. The whole of
+`.ci/run` took about 98 minutes (the spec check 90, 5415 s): the 30-minute aim is not met.

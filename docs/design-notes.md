@@ -186,3 +186,20 @@ the kit's combined models); they are described here and not kept.
 - Fix: the bench's VOUT carries the load's 400 pF of MIM, as every other bench and the
   specification's load do.
 - Run: a copy of the selector run's deck at tt writing VIN, VOUT, VMAX and the phases (scratch).
+
+## 14. Start-up bench: the stiff light ignored the diode's temperature (open)
+- Symptom: in the whole-chip start-up runs of the CI run named in README, VIN settled at 0.230 V
+  at ff_hot (0.40 V and 0.35 V stated) and VOUT stopped at 0.15-0.18 V; at ss_cold, 0.40 V, VIN
+  rose 108 mV above the stated voltage and the post script gave no figure (vin_over_mv = 107.6).
+- Cause: benches/startup.sp sizes the stiff cell's diode from its model's saturation current at
+  27 C (1e-15 A x exp(vdd / Vt)), but ngspice scales a diode's saturation current with
+  temperature (XTI = 3, EG = 1.11 eV): about 324 times at 70 C and about 1/92 at 0 C. So the cell
+  clamps at vdd - Vt ln 324 = vdd - 0.171 V at ff_hot and ~0.11 V above vdd at ss_cold. The first
+  version measured the diode's current at the run's temperature in a 0.3 ms steady pass and had
+  this right; the analytic size that replaced it (to save that pass) did not.
+- Fix (next): take the diode's current at {vdd} and the run's temperature from a reference copy
+  of the cell held at {vdd} in the 2 ns pre-run (@d[id]), and scale the area from it. Until then
+  the ff_hot and ss_cold start-up figures say nothing about the circuit: ff_hot is judged at
+  0.23 V in (a harder start-up than stated), and ss_cold's post script refuses the run.
+- Run: the CI run named in README (startup at ff_hot and ss_cold); the figures 0.230 V and
+  107.6 mV match the model's temperature law to within 1 mV.

@@ -40,7 +40,7 @@ as are efficiency and no-load power; see "Results" and signoff/pending.
 
 Figures from the CI run of commit 8cd6e68 (`.ci/run` in a fresh clone with an empty HOME,
 2026-12-23: `make check`, then `signoff run` of signoff/wold_charge.toml); the commit after it
-changed only documents, signoff/pending and the start-up bench's time limit (110 to 80 minutes;
+changed only documents, comments, signoff/pending and the start-up bench's time limit (110 to 80 minutes;
 its longest run took 55). Every block is simulated from its SPICE schematic
 (transistors, the kit's resistors and MIM capacitors, estimated plate parasitics); nothing is
 extracted yet. Corners: tt (27 C), ss_cold (ss, 0 C, res high, cap low), ff_hot (ff, 70 C, res

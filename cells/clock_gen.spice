@@ -25,8 +25,9 @@
 * Inverter: PMOS 0.42/0.35 lvt (0.29 uA at 0.35 V, 1 nA leakage at tt), NMOS 1.5/0.5 lvt
 * (12 nA at 0.35 V): ~0.3 us a stage at start-up at tt, ~1 ns at 1.3 V. The sensed non-overlap loop
 * then takes ~1 us at VMAX = VIN (tt), which the start-up ring's half-period must exceed several
-* times (ring_osc). NMOS of 4/0.5 halved that delay but cost ~0.5 uW of no-load input power
-* (steady, tt, 0.45 V: 3.16 against 2.63 uW; docs/design-notes.md, note 12).
+* times (ring_osc). NMOS of 4/0.5 halved that delay but cost ~0.3 uW of no-load input power
+* (steady, tt, 0.45 V: 3.16 uW with them, 2.87 uW after they went back to 1.5/0.5, the selector,
+* its decoupling and the VB refresh PMOS also changed between the two runs; note 12).
 .subckt wc_inv A Y VDD VSS
 XP Y A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XN Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
@@ -156,7 +157,8 @@ XKN PLATE KICKB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=
 * still conducts. Wells on VMAX.
 * XSB (VOUT to VMAX) carries the drive at steady state: W = 32, L = 0.35. The selector bench's
 * peak drop above VOUT = 1.0 V (drivers and kick refresh at ring rate, tt, 0.35 V) was 121 mV with
-* W = 4 and 45 mV with W = 16 and 20 pF of decoupling.
+* W = 4 and 45 mV with W = 16 and 20 pF of decoupling, both with the bench's former 20 pF on VOUT,
+* which made most of that figure (note 13); 8.4 mV as drawn with the load's 400 pF.
 * XSA (VIN to VMAX) feeds VMAX at start-up, including the dead zone where VOUT is within a
 * threshold of VIN and both devices sit near Vgs = 0: there its leakage-level current (~1 nA/um at
 * tt) holds VMAX against the ~10 nA that the logic draws. A 32/1 device (48 times less leakage) let

@@ -24,7 +24,10 @@
 * BOT2), VIN-TOP2 (gate BOT3) and TOP3-VOUT (gate PH_SB). A top's helper takes its gate from the
 * bottom plate of the capacitor above: that plate is at VSS only in the parallel phase (its bottom
 * switch on), and follows the helper's own top plate through the stacking switch in the series
-* phase, so the helper is off there and in both dead times, however far VMAX lags. With C1 and C2
+* phase, so the helper is off there and in the series-to-parallel dead time, however far VMAX lags.
+* In the parallel-to-series dead time the plate is still at VSS, so VIN-TOP1 is on while VIN-BOT1
+* (PH_P low) is on too, and C1 loses charge through the two: ~0.1 pC a cycle at steady state
+* (16 ns, ~60 kOhm in all), more at start-up with dead times of microseconds (open). With C1 and C2
 * charged, the series stack lifts VOUT to ~3 VIN; the selector then takes VMAX to VOUT and the NMOS
 * tops, kicked to VMAX + VIN, carry the stage (docs/design-notes.md, note 12).
 *
@@ -96,8 +99,9 @@ XPW2 WELL3 TOP3 VOUT WELL3 sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 
 * VIN-BOT1, gate PH_P: on while PH_P is low (series phase and dead times; BOT1 only rises towards
 * VIN then), off with PH_P at VMAX or kicked. Well on VIN: BOT1 never exceeds VIN. It turns on
 * below PH_P ~ VIN - 0.3 V and the bottom NMOS off below ~0.5 V, so the two never conduct together.
-* 8/0.35: ~30 kOhm at tt, 0.40 V, Vds = 0.1 V; at steady it adds to XMS1. Its gate is driver load
-* at every cycle (16/0.35 helpers cost ~0.1 uW of no-load input power, steady bench at tt).
+* 8/0.35: ~30 kOhm at tt, |Vgs| = 0.35 V, Vds = 0.1 V; at steady it adds to XMS1. Its gate is
+* driver load at every cycle: with all four helpers twice as wide the no-load input power at tt was
+* 2.874 uW, against 2.810 uW as drawn (steady bench; the VB refresh PMOS was 2/1 then, now 1/1).
 XHB1 BOT1 PH_P VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * VIN-TOP1, gate BOT2; VIN-TOP2, gate BOT3. Well on the top plate (at or above VIN once charged).
 * In the series phase |Vgs| is only the stacking switch's drop, so L = 0.5: the off leakage at

@@ -153,11 +153,16 @@ the kit's combined models); they are described here and not kept.
   with the ring slowed they were not needed and went back to 1.5/0.5; (c) the tops and VIN-BOT1 in isolated p-wells with the body on their
   lower terminal, and four pfet_01v8_lvt start-up helpers in power_stage: VIN-BOT1 (gate PH_P),
   VIN-TOP1 (gate BOT2), VIN-TOP2 (gate BOT3), TOP3-VOUT (gate PH_SB); 8/0.35, 8/0.5, 8/0.5, 2/2
-  (twice those widths worked too but cost ~0.1 uW of no-load power in gate charge). With C1 and C2 charged the
+  (twice those widths worked too; the no-load input power at tt was then 2.874 uW against 2.810 as
+  drawn, steady bench and CI run, with the VB refresh PMOS also halved between the two). With C1 and C2 charged the
   series stack lifts VOUT towards 3 VIN; the selector then takes VMAX to VOUT and the kicked NMOS
   tops carry the stage. A first try gated VIN-BOT1 by PH_SB and VIN-TOP1 by PH_S: at ff 70 C with
   VMAX below VIN PH_SB no longer turned the helper off, and PH_S low in both dead times would have
-  shorted C1 through the two helpers; the gates above have neither fault.
+  shorted C1 through the two helpers; the gates above avoid the first fault and the
+  series-to-parallel half of the second. In the parallel-to-series dead time BOT2 is still at VSS,
+  so VIN-TOP1 and VIN-BOT1 are on together and C1 loses charge through them: ~0.1 pC a cycle at
+  steady state (16 ns through ~60 kOhm, an estimate from the device figures, not a run), more at
+  start-up where that dead time lasts microseconds (open; found in review of the change).
 - (d) At ff, 70 C the kick bled away (PH_P fell 80 mV a microsecond): the drivers' VB refresh PMOS
   (lvt, L = 0.35) sat at Vgs = 0 with VIN across; L = 1 stopped it.
 - (e) A selector XSA of 32/1 (to cut its leakage at steady state at ff 70 C) let VMAX sag from

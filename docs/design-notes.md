@@ -208,3 +208,26 @@ the kit's combined models); they are described here and not kept.
   0.23 V in (a harder start-up than stated), and ss_cold's post script refuses the run.
 - Run: the CI run named in README (startup at ff_hot and ss_cold); the figures 0.230 V and
   107.6 mV match the model's temperature law to within 1 mV.
+
+## 15. Post scripts: a repeated time point, and floating logic before power-up
+- Symptom: in the CI run of 7e25d0d's parent (the previous stop) three of six steady runs gave no
+  figure ("values are not finite, or time does not increase"); the first whole-chip start-up run
+  at tt would have counted a SEL edge at ~20 us, when VOUT was 0.1 V.
+- Cause: ngspice wrote one time point twice at 193 us (a breakpoint), and the reader refused any
+  step that was not positive. Before power-up the sequencer's SEL and the PG latch float near
+  0.1 V, above VOUT / 2, so crossings against VOUT / 2 alone saw edges.
+- Fix: scripts/waves.py keeps the later row of a repeated time point and still refuses time
+  going backwards; scripts/startup_post.py counts SEL and PG as high only above max(VOUT / 2,
+  0.45 V). Both have tests in tests/test_post.py.
+- Runs: that CI run's steady folders (tt 0.45 V, tt no load, ff_hot), read again by the mended
+  script; the start-up run at tt of `signoff sim ... startup --corner tt` (note 12).
+
+## 16. Steady bench at ff_hot: VIN 8 mV below the stated input (open)
+- Symptom: at ff_hot, 0.40 V, the steady bench gives no figure: VIN averages 391.8 mV (the bench
+  allows 5 mV, R10), in both CI runs of this session's cut.
+- Cause, as read from the waveform: the stage draws ~20 uA there (the VIN-side selector PMOS and
+  the lvt logic PMOS leak at ff, 70 C) and VIN swings ~70 mV peak to peak on C_IN at each phase;
+  the cell's diode current is exponential in that swing, so the light sized from pass 1 (input
+  held through 100 Ohm, hardly any swing) leaves the time average low.
+- Fix: open (less leakage at ff_hot, or a light sizing that follows the swing).
+- Run: the CI run of 8cd6e68 (README), steady, ff_hot; the same figure in the previous stop's run.

@@ -210,7 +210,7 @@ the kit's combined models); they are described here and not kept.
   107.6 mV match the model's temperature law to within 1 mV.
 
 ## 15. Post scripts: a repeated time point, and floating logic before power-up
-- Symptom: in the CI run of 7e25d0d's parent (the previous stop) three of six steady runs gave no
+- Symptom: in the CI run of 7e25d0d (the previous stop's, run again in a fresh clone) three of six steady runs gave no
   figure ("values are not finite, or time does not increase"); the first whole-chip start-up run
   at tt would have counted a SEL edge at ~20 us, when VOUT was 0.1 V.
 - Cause: ngspice wrote one time point twice at 193 us (a breakpoint), and the reader refused any
@@ -224,10 +224,10 @@ the kit's combined models); they are described here and not kept.
 
 ## 16. Steady bench at ff_hot: VIN 8 mV below the stated input (open)
 - Symptom: at ff_hot, 0.40 V, the steady bench gives no figure: VIN averages 391.8 mV (the bench
-  allows 5 mV, R10), in both CI runs of this session's cut.
+  allows 5 mV, R10), in the runs of 7e25d0d and 8cd6e68.
 - Cause, as read from the waveform: the stage draws ~20 uA there (the VIN-side selector PMOS and
   the lvt logic PMOS leak at ff, 70 C) and VIN swings ~70 mV peak to peak on C_IN at each phase;
   the cell's diode current is exponential in that swing, so the light sized from pass 1 (input
   held through 100 Ohm, hardly any swing) leaves the time average low.
 - Fix: open (less leakage at ff_hot, or a light sizing that follows the swing).
-- Run: the CI run of 8cd6e68 (README), steady, ff_hot; the same figure in the previous stop's run.
+- Run: the whole runs of 7e25d0d (391.97 mV) and 8cd6e68 (391.8 mV, README), steady, ff_hot.

@@ -1,0 +1,33 @@
+* Bench harness of the whole-converter benches (steady, startup, stress): wold-charge between the
+* photodiode cell and the load, with its reference and its bench clock. Not part of the IP.
+* The deck that includes this file sets the parameters:
+*   vdd, iload, fclk, vref   the row's conditions (signoff sets them at each corner)
+*   pd_iph, pd_area          the cell's light and diode size (benches/photodiode.inc)
+*   rhold                    the hold of the cell's output at {vdd}: 100 Ohm where a bench holds the
+*                            input (steady pass 1, stress), 1e15 (open) where the cell alone feeds it
+* and may drive the cell's light trim node NTRIM (0 V: the light is pd_iph).
+.include ../cells/wold_charge.spice
+.include photodiode.inc
+
+* Photodiode cell (bench), the optional hold, and the IP's VIN pin through a 0 V sense source (R5).
+XPD VCELL 0 NTRIM wc_photodiode iph={pd_iph} area={pd_area}
+VHOLD NH 0 {vdd}
+RHOLD NH VCELL {rhold}
+VPIN VCELL VIN 0
+
+XDUT VIN VOUT 0 VREFP BENCH_CLK PG wold_charge
+
+* 0.90 V bench reference through 1 kOhm.
+VREF VR 0 {vref}
+RREF VR VREFP 1k
+
+* Bench clock: a pulse through 1 kOhm and a kit inverter pair on VOUT (real edges, VOUT levels).
+VCK CKS 0 pulse(0 1.8 {0.25/fclk} 5n 5n {0.5/fclk-5n} {1/fclk})
+RCK CKS CK0 1k
+XCK1 CK0 0 0 VOUT VOUT CK1 sky130_fd_sc_hd__inv_1
+XCK2 CK1 0 0 VOUT VOUT BENCH_CLK sky130_fd_sc_hd__inv_4
+
+* Load: the domain's current sink, through a 0 V sense source, and 400 pF of MIM decoupling.
+VLS VOUT NLD 0
+XLD NLD 0 wc_load iload={iload}
+XCL VOUT 0 sky130_fd_pr__cap_mim_m3_1 w=447.06 l=447.06

@@ -1,4 +1,6 @@
 # wold-charge build.
+#   make layout        the power stage's layout (layout/power_stage.py, klayout.db) written to
+#                      build/layout/power_stage.gds
 #   make seq-netlist   the sequencer (rtl/sequencer.sv) synthesised to sky130_fd_sc_hd cells and
 #                      written as a transistor-level SPICE subcircuit, build/sequencer/sequencer.spice
 #   make test          the project's Python tests
@@ -7,6 +9,8 @@
 
 PDK_ROOT ?= /opt/pdk
 PYTHON   ?= python3
+# A Python with the klayout module (klayout.db); on this kind of machine $PYTHON_EXE.
+PYTHON_EXE ?= python3
 YOSYS    ?= yosys
 
 HD       := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
@@ -31,8 +35,14 @@ SEQ_YOSYS := read_slang rtl/sequencer.sv; \
 	stat -liberty $(HD_LIB); \
 	write_json $(SEQ_DIR)/sequencer.json
 
-.PHONY: all seq-netlist test signoff check clean
-all: seq-netlist
+.PHONY: all layout seq-netlist test signoff check clean
+all: seq-netlist layout
+
+layout: build/layout/power_stage.gds
+
+build/layout/power_stage.gds: layout/power_stage.py
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/power_stage.py $@
 
 seq-netlist: $(SEQ_DIR)/sequencer.spice
 
@@ -59,4 +69,4 @@ signoff: all
 check: all test signoff
 
 clean:
-	rm -rf build/sequencer
+	rm -rf build/sequencer build/layout

@@ -31,14 +31,19 @@
 * charged, the series stack lifts VOUT to ~3 VIN; the selector then takes VMAX to VOUT and the NMOS
 * tops, kicked to VMAX + VIN, carry the stage (docs/design-notes.md, note 12).
 *
-* Estimated wire loads (ESTIMATES, to be replaced by extraction once the stage is drawn): the
-* kit's MIM model has no plate parasitic, so each flying capacitor carries its bottom-plate
-* parasitic (0.65 % of C_ST: plate, switch junctions, wells) and top-plate parasitic (0.05 %)
-* as separate capacitors to VSS (review finding R11).
+* Plate parasitics: none drawn here. The stage's layout (layout/power_stage.py) gives them by
+* extraction (Magic, capacitance only; signoff/power_stage.toml): each flying capacitor's merged
+* metal3 bottom plate with nothing beneath it, its switches' junctions and wells (review finding
+* R11, budget 0.70 % of C_ST both plates together; scripts/cpratio.py reports the bottom plate's).
+* Simulated from this schematic alone, the stage has no plate parasitic.
 *
 .subckt power_stage VIN VOUT VMAX VSS PH_P PH_S PH_SB
-* VMAX (the gate-drive rail made in clock_gen) is a port of the stage in the architecture's list
-* but nothing in the stage connects to it: every well sits on its own switch's terminal (R1).
+* VMAX (the gate-drive rail made in clock_gen) holds only the deep n-wells under the isolated
+* p-wells in the layout (their n-well rings): no device terminal of the stage is on it, and every
+* switch's well or p-well sits on its own terminal (R1). In steady state VMAX ~ VOUT lies above
+* every isolated p-well (VIN, BOT1 <= VIN, BOT2 <= 2 VIN, BOT3 <= 3 VIN); at start-up, while VOUT
+* is below ~3 VIN - 0.5 V, BOT3 (and BOT2) can rise above VMAX in the series phase and forward-bias
+* that junction. Extraction gives no well diode, so no simulation shows this (open).
 
 * --- Capacitors (cap_mim_m3_1, 2 fF/um2) ---
 * C_ST = 270 pF each (R2): 36 units of 61.1 x 61.1 um = 36 x 7.50 pF.
@@ -47,14 +52,6 @@ XC2 TOP2 BOT2 sky130_fd_pr__cap_mim_m3_1 w=61.1 l=61.1 m=36
 XC3 TOP3 BOT3 sky130_fd_pr__cap_mim_m3_1 w=61.1 l=61.1 m=36
 * C_IN = 405 pF on VIN (R12): holds VIN against the 3:1 phase draw to <= 10 mV p-p at 250 kHz.
 XCIN VIN VSS sky130_fd_pr__cap_mim_m3_1 w=61.1 l=61.1 m=54
-
-* Plate parasitics, ESTIMATES (see header): 0.65 % and 0.05 % of 270 pF.
-CPB1 BOT1 VSS 1.755p
-CPB2 BOT2 VSS 1.755p
-CPB3 BOT3 VSS 1.755p
-CPT1 TOP1 VSS 0.135p
-CPT2 TOP2 VSS 0.135p
-CPT3 TOP3 VSS 0.135p
 
 * --- Parallel-phase switches (gate PH_P) ---
 * Tops TOPk-VIN: source at VIN, Vgs = VMAX - VIN ~ 0.95 V, body on VIN (the lower terminal; TOPk

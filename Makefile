@@ -1,6 +1,7 @@
 # wold-charge build.
 #   make layout        the power stage's layout (layout/power_stage.py, klayout.db) written to
 #                      build/layout/power_stage.gds
+#   make layout-png    the committed picture of that layout, docs/power_stage_layout.png
 #   make seq-netlist   the sequencer (rtl/sequencer.sv) synthesised to sky130_fd_sc_hd cells and
 #                      written as a transistor-level SPICE subcircuit, build/sequencer/sequencer.spice
 #   make test          the project's Python tests
@@ -35,7 +36,7 @@ SEQ_YOSYS := read_slang rtl/sequencer.sv; \
 	stat -liberty $(HD_LIB); \
 	write_json $(SEQ_DIR)/sequencer.json
 
-.PHONY: all layout seq-netlist test signoff check clean
+.PHONY: all layout layout-png seq-netlist test signoff check clean
 all: seq-netlist layout
 
 layout: build/layout/power_stage.gds
@@ -43,6 +44,9 @@ layout: build/layout/power_stage.gds
 build/layout/power_stage.gds: layout/power_stage.py
 	mkdir -p build/layout
 	$(PYTHON_EXE) layout/power_stage.py $@
+
+layout-png: build/layout/power_stage.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/power_stage.gds docs/power_stage_layout.png
 
 seq-netlist: $(SEQ_DIR)/sequencer.spice
 

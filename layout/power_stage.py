@@ -6,9 +6,11 @@ Drawn as cells/power_stage.spice has it (sky130A layers; the kit's PCells do not
   - caps (top):  C1 C2 C3 (6 x 6 units each) and C_IN (9 x 6) of cap_mim_m3_1, 61.1 x 61.1 um a unit,
                  side by side; one merged metal3 bottom plate per capacitor, nothing beneath it
                  (R11); the units' top plates tied by metal4 strips under a metal5 strap.
-  - buses (mid): full-width metal4 straps VSS VIN VOUT WELL3 BOT1 TOP1 BOT2 TOP2 BOT3 TOP3, metal2
-                 gate lines PH_P PH_S PH_SB and VMAX. Every flying cap reaches its two buses by the
-                 same pair of 20 um metal5 straps at the same offsets (equal plate wiring).
+  - buses (mid): metal4 straps VSS VIN VOUT WELL3 BOT1 TOP1 BOT2 TOP2 BOT3 TOP3 and metal2 gate
+                 lines PH_P PH_S PH_SB VMAX, each only as long as its landings need, and BOT1..BOT3
+                 (TOP1..TOP3) made as long as the longest of them. Every flying cap reaches its two
+                 buses by the same pair of 20 um metal5 straps at the same offsets (equal plate
+                 wiring: the three stages see the same plate parasitics).
   - switches (bottom): under their capacitors, each in the well its body needs: NMOS with the body
                  on a terminal other than VSS in an isolated p-well (deep n-well, ring on VMAX),
                  PMOS in an n-well on its own net. Each terminal rises on a metal3 stub to its bus.
@@ -60,9 +62,9 @@ PLATE_BUS = {n: 70.0 + 8 * i for i, n in enumerate(
 Y_CAP = 165.0                             # lowest row of MIM units
 UNIT, GAP = 61.1, 1.0                     # MIM unit side; capm spacing 0.84 min
 PITCH = UNIT + GAP
-X_END = 1740.0                            # right end of the buses
 
 stubs = []   # (x, y, net): a metal3 stub from a device pad at (x, y) up to the net's bus
+spans = {}   # net: [x0, x1], the reach of its bus
 
 
 def pad_stub(x, y, net):
@@ -70,6 +72,12 @@ def pad_stub(x, y, net):
     box("met2", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
     box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
     stubs.append((x, y, net))
+    reach(net, x - 1.0, x + 1.0)
+
+
+def reach(net, x0, x1):
+    s = spans.setdefault(net, [x0, x1])
+    s[0], s[1] = min(s[0], x0), max(s[1], x1)
 
 
 def tap(x, y, kind, net, h=1.0):
@@ -194,6 +202,7 @@ def mim(bx, cols, rows, top_net, bot_net):
     for xs, net in ((xt, top_net), (xb, bot_net)):
         yb = PLATE_BUS[net]
         cuts("via4", 0.8, xs + 0.5, yb - 1.6, xs + 19.5, yb + 1.6, 1.6)
+        reach(net, xs, xs + 20.0)
 
 
 # ---------------------------------------------------------------- capacitors
@@ -205,37 +214,45 @@ mim(CX[3], 9, 6, "VIN", "VSS")                                         # C_IN: 5
 # ---------------------------------------------------------------- switches, under their caps
 # (kind, lvt, drain, gate, source) with w, l as in cells/power_stage.spice.
 N, P = "n", "p"
+# Each stacking switch TOP(k-1)-BOTk sits under Ck, beside BOTk's bottom switch, so that every
+# BOTk bus stays under its own capacitor.
 x = CX[0] + 10.0
 x = group(x, "iso", "VIN", [(8, 0.15, N, True, "TOP1", "PH_P", "VIN")])                 # XMT1
 x = group(x, "sub", "VSS", [(4, 0.15, N, True, "BOT1", "PH_P", "VSS")])                 # XMB1
 x = group(x, "iso", "BOT1", [(8, 0.15, N, True, "BOT1", "PH_S", "VIN")])                # XMS1
 x = group(x, "nwell", "VIN", [(8, 0.35, P, True, "BOT1", "PH_P", "VIN")])               # XHB1
-x = group(x, "nwell", "TOP1", [(36, 0.35, P, True, "TOP1", "PH_SB", "BOT2"),            # XP12
-                               (8, 0.5, P, True, "TOP1", "BOT2", "VIN")])               # XHT1
-x = group(x, "iso", "BOT2", [(8, 0.15, N, True, "TOP1", "PH_S", "BOT2")])               # XN12
 x = CX[1] + 10.0
 x = group(x, "iso", "VIN", [(8, 0.15, N, True, "TOP2", "PH_P", "VIN")])                 # XMT2
 x = group(x, "sub", "VSS", [(4, 0.15, N, True, "BOT2", "PH_P", "VSS")])                 # XMB2
-x = group(x, "nwell", "TOP2", [(12, 0.35, P, True, "TOP2", "PH_SB", "BOT3"),            # XP23
-                               (8, 0.5, P, True, "TOP2", "BOT3", "VIN")])               # XHT2
-x = group(x, "iso", "BOT3", [(4, 0.15, N, True, "TOP2", "PH_S", "BOT3")])               # XN23
+x = group(x, "iso", "BOT2", [(8, 0.15, N, True, "TOP1", "PH_S", "BOT2")])               # XN12
+x = group(x, "nwell", "TOP1", [(36, 0.35, P, True, "TOP1", "PH_SB", "BOT2"),            # XP12
+                               (8, 0.5, P, True, "TOP1", "BOT2", "VIN")])               # XHT1
 x = CX[2] + 10.0
 x = group(x, "iso", "VIN", [(8, 0.15, N, True, "TOP3", "PH_P", "VIN")])                 # XMT3
 x = group(x, "sub", "VSS", [(4, 0.15, N, True, "BOT3", "PH_P", "VSS"),                  # XMB3
                             (4, 0.15, N, True, "VOUT", "PH_S", "TOP3")])                # XN3
+x = group(x, "iso", "BOT3", [(4, 0.15, N, True, "TOP2", "PH_S", "BOT3")])               # XN23
+x = group(x, "nwell", "TOP2", [(12, 0.35, P, True, "TOP2", "PH_SB", "BOT3"),            # XP23
+                               (8, 0.5, P, True, "TOP2", "BOT3", "VIN")])               # XHT2
 x = group(x, "nwell", "WELL3", [(8, 0.15, P, False, "TOP3", "PH_SB", "VOUT"),           # XP3
                                 (0.42, 0.5, P, False, "WELL3", "VOUT", "TOP3"),         # XPW1
                                 (0.42, 0.5, P, False, "WELL3", "TOP3", "VOUT"),         # XPW2
                                 (2, 2, P, True, "TOP3", "PH_SB", "VOUT")])              # XHT3
 
 # ---------------------------------------------------------------- buses, stubs, labels
+for nets in (["BOT1", "BOT2", "BOT3"], ["TOP1", "TOP2", "TOP3"]):     # equal plate wiring
+    longest = max(spans[n][1] - spans[n][0] for n in nets)
+    for n in nets:
+        spans[n][0] = spans[n][1] - longest
 for net, y in GATE_BUS.items():
-    box("met2", 0.0, y - 0.75, X_END, y + 0.75)
-    top.shapes(idx["met2.label"]).insert(db.DText(net, db.DTrans(db.DVector(2.0, y))))
+    x0, x1 = spans[net]
+    box("met2", x0, y - 0.75, x1, y + 0.75)
+    top.shapes(idx["met2.label"]).insert(db.DText(net, db.DTrans(db.DVector(g(x0 + 0.5), y))))
 for net, y in PLATE_BUS.items():
-    box("met4", 0.0, y - 2.0, X_END, y + 2.0)
+    x0, x1 = spans[net]
+    box("met4", x0, y - 2.0, x1, y + 2.0)
     if net in ("VSS", "VIN", "VOUT"):
-        top.shapes(idx["met4.label"]).insert(db.DText(net, db.DTrans(db.DVector(2.0, y))))
+        top.shapes(idx["met4.label"]).insert(db.DText(net, db.DTrans(db.DVector(g(x0 + 1.0), y))))
 for xs, ys, net in stubs:
     if net in GATE_BUS:
         yb = GATE_BUS[net]

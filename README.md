@@ -46,6 +46,15 @@ its longest run took 55). Every block is simulated from its SPICE schematic
 extracted yet. Corners: tt (27 C), ss_cold (ss, 0 C, res high, cap low), ff_hot (ff, 70 C, res
 low, cap high).
 
+Since then the stage is drawn (layout/power_stage.py) and its schematic has lost the estimated
+plate capacitors, which extraction replaces. signoff/wold_charge.toml does not yet give the stage
+its layout, so until it does, the converter's benches simulate a stage with no plate parasitic
+(optimistic); the table below is from before that change. The drawn stage alone
+(`signoff run signoff/power_stage.toml`, commit bc2fd2c, SIGNOFF PASS): mean VOUT 1.525 / 1.516 /
+1.530 V at 0.40 V in, 1 uA, 250 kHz with bench phases on a stiff 1.6 V VMAX (limit 1.20 V);
+bottom plate to VSS 0.689-0.692 % of C_ST and top plate 0.12-0.15 % (R11 budget 0.70 % for both;
+docs/design-notes.md, "Bottom-plate parasitic above the estimate").
+
 | row | condition | limit | figure (tt / ss_cold / ff_hot) | source | status |
 |---|---|---|---|---|---|
 | vout_min | 0.40 V, 1 uA, 250 kHz | >= 1.20 V | 1.514 / 1.512 / no value (VIN 391.8 mV, 8 mV off) | schematic | open at ff_hot |
@@ -92,6 +101,12 @@ Build everything and run the main bench at one corner (while designing):
     make
     signoff sim signoff/wold_charge.toml steady --corner tt
 
+Draw the power stage and sign it off alone (a few seconds for DRC, LVS and extraction, and three
+stage runs of about 10 s each):
+
+    make layout
+    signoff run signoff/power_stage.toml
+
 Run the tests (the project's test command; CI runs it through .ci/run):
 
     make check
@@ -108,8 +123,14 @@ Run the tests (the project's test command; CI runs it through .ci/run):
 | benches/ | plain ngspice decks: steady, startup, pgood, por, ring, selector, stress; photodiode.inc (bench cell and load) |
 | scripts/ | the benches' post scripts (steady_post.py, startup_post.py, stress.py) and the netlist writer |
 | tests/ | pytest tests of the project's own measurements and generator; inputs in tests/cases/ |
-| signoff/ | the configuration, the locked limits copy, and the open items (pending) |
-| docs/ | review table of findings R1-R14 (review.md), design notes (design-notes.md) |
+| signoff/ | the configuration, the locked limits copy, and the open items (pending); power_stage.toml signs off the drawn stage alone |
+| layout/power_stage.py | the power stage's layout, one klayout.db script (`make layout` writes build/layout/power_stage.gds): C1..C3 and C_IN as arrays of 61.1 um MIM units on merged metal3 plates, switches in their wells under the capacitors, metal4/metal5 straps |
+| signoff/power_stage.toml | the drawn stage: DRC (KLayout and Magic), LVS, Magic C extraction, and the stage bench at tt, ss_cold, ff_hot; its planted layout fault |
+| benches/power_stage.sp | the stage alone: bench phases from kit inverters on a stiff 1.6 V VMAX, 0.40 V through 100 Ohm, 1 uA and 400 pF (figure stage.vout) |
+| scripts/cpratio.py | bottom-plate ratio Cp/C_ST of each flying capacitor from the extracted stage (command bench cpratio; tests in tests/test_cpratio.py) |
+| scripts/layout_png.py | the layout picture docs/power_stage_layout.png (`make layout-png`) |
+| tests/faults/ | planted faults (patches for `patch -p1`): bottom_strap_no_via.patch, caught by LVS |
+| docs/ | review table of findings R1-R14 (review.md), design notes (design-notes.md), the stage's layout picture (power_stage_layout.png) |
 | doc/design_review.rst | the second plan review's four cases and what became of each |
 
 ## Run times

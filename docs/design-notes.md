@@ -231,3 +231,84 @@ the kit's combined models); they are described here and not kept.
   held through 100 Ohm, hardly any swing) leaves the time average low.
 - Fix: open (less leakage at ff_hot, or a light sizing that follows the swing).
 - Run: the whole runs of 7e25d0d (391.97 mV) and 8cd6e68 (391.8 mV, README), steady, ff_hot.
+
+## Layout DRC: contact pitch, via enclosure on 0.29 um strips, latch-up taps
+- Symptom: the first `signoff run signoff/power_stage.toml --only drc,lvs` of the layout script
+  (a draft before 7f832a1) failed DRC: KLayout ct.2 (784, mcon spacing 0.19 um), via.5a (29) and
+  m2.5 (38, 0.085 um enclosure of via on two adjacent edges); Magic mcon.2 (1568), met2.5 (152),
+  via.5a (116) and LU.3 (6, p-diffusion more than 15 um from an n-tap). LVS matched.
+- Cause: the contacts were stacked at the licon pitch, 0.34 um (licon spacing 0.17 um, mcon
+  0.19 um). The source and drain strips are 0.29 um long (so that ad = as = 0.29 w, as the
+  schematic has them), which leaves 0.07 um of metal1 across a via1. A group's one tap sat at its
+  left end: the 36 um PMOS (TOP1-BOT2) and the far devices of the WELL3 group lay beyond 15 um.
+- Fix: contacts at 0.36 um pitch; at each via1 a metal1 landing widened outwards and a 0.4 um
+  metal2 jog; taps as tall as the tallest device beside them, and a tap between every two devices.
+- Runs: `signoff run signoff/power_stage.toml --only drc,lvs` on the drafts (scratch).
+
+## Magic: a via3 under a via4 on a MIM reads as a narrow MIM contact
+- Symptom: Magic DRC, 360 of 'MiM cap contact width < 0.32um (via3.1 + 2 * via3.4)', all under
+  the top plates' metal5 strap. KLayout found nothing there.
+- Cause: the strap's via4 array was stacked on the MIM contacts (via3 on capm).
+- Fix: no via3 under the strap's via4s (the first unit of each row starts its via3s past the strap).
+- Run: `signoff run signoff/power_stage.toml --only drc,lvs` on a draft of the script (scratch).
+
+## Extraction: a metal4 sheet over the MIM units counted as 4.5 % more C_ST
+- Symptom: with one metal4 sheet over each capacitor's units (the top plate), `signoff extract`
+  gave 12.10 pF between TOPk and BOTk besides the 268.8 pF of MIM devices.
+- Cause: Magic's sky130A extraction counts metal4 over metal3 (84.03 aF/um2) also where the MIM
+  top plate lies between the two, whose capacitance the MIM device already holds:
+  142,600 um2 x 84 aF/um2 = 12.0 pF, which is not in the silicon.
+- Fix: the units' top plates are tied by three 2 um metal4 strips a unit row under a metal5 strap.
+  What Magic still counts is 2.20-2.21 pF a capacitor (0.82 % of C_ST, commit bc2fd2c): the
+  extracted stage's flying capacitors read about that much larger than drawn.
+- Runs: `signoff extract signoff/power_stage.toml power_stage` on the draft with the sheet
+  (scratch) and on bc2fd2c.
+
+## Bottom-plate parasitic above the estimate; plates cost ~3 uA at 0.40 V in
+- Symptom: the first clean layout (7f832a1) gave 1.94 pF from each BOTk to VSS, 0.72 % of C_ST,
+  against the schematic's old estimate of 0.65 % (R11: 0.70 % for both plates).
+- Cause: the bare metal3 plate over substrate is 12.37 aF/um2 against the MIM's 2 fF/um2, 0.62 %
+  for the units' area alone; to it came the unit gaps (2 um) and margins, a 13 um tongue across
+  the plate's width, and metal4 buses 1740 um long.
+- Fix: 1 um unit gaps, the tongue only under the bottom strap, buses only as long as their
+  landings need (BOT1..BOT3 and TOP1..TOP3 then stretched to equal lengths) and each stacking
+  switch under the capacitor whose bottom plate it drives: 1.853-1.860 pF, 0.689-0.692 %
+  (scripts/cpratio.py, worst 0.692 %, bc2fd2c). The top plates add 0.32-0.39 pF to VSS
+  (0.12-0.15 %), so both plates come to 0.81-0.84 % of C_ST, over R11's 0.70 % (open: the units'
+  area alone is 0.62 %).
+- What it costs: the stage alone (benches/power_stage.sp, tt, 0.40 V, 1 uA, 250 kHz) draws
+  7.14 uA with the extracted netlist of bc2fd2c (VOUT 1.525 V) against 4.19 uA from the schematic,
+  which now carries no plate capacitance (VOUT 1.552 V, `signoff sim signoff/power_stage.toml
+  stage --corner tt --schematic` at 7f832a1): ~1.2 uW at 0.40 V, as sum k^2 Cp VIN^2 f over the
+  six plates gives.
+- Runs: `signoff extract` and `signoff sim ... cpratio --corner tt` on a scratch copy of
+  signoff/wold_charge.toml with the stage's [[cell]] layout entry and the cpratio bench;
+  `signoff run signoff/power_stage.toml` (bc2fd2c).
+
+## Stage bench: a measure named vout shadowed v(VOUT)
+- Symptom: the first run of benches/power_stage.sp printed a ripple of exactly 0 ("the measure
+  vout_pp is exactly 0").
+- Cause: `meas tran vout avg v(VOUT)` makes a vector vout, and ngspice's names ignore case, so the
+  later measures of v(VOUT) read that one number.
+- Fix: measures named m_*, and the figures echoed under their own names after all measures.
+- Run: `signoff sim signoff/power_stage.toml stage --corner tt` on the first draft of the deck.
+
+## Extracted stage in the converter: the selector's drop grows (seen, within its limit)
+- Symptom: selector_drop at tt, 0.35 V: 8.91 mV with the stage's schematic, 13.54 mV with the
+  first extracted layout (7f832a1), 10.68 mV with bc2fd2c (limit 30 mV).
+- Cause, by reading the netlists, not measured apart: the drawn phase lines (metal2 buses and
+  stubs) add 36-91 fF to VSS and tens of fF to the plates and VIN, which the drivers on VMAX
+  charge; shortening the buses (bc2fd2c) took back part of it.
+- Runs: `signoff sim signoff/wold_charge.toml selector --corner tt`, and the same on a scratch copy
+  of that configuration with `layout = "build/layout/power_stage.gds"` for power_stage.
+
+## Deep n-wells on VMAX at start-up (open, not simulated)
+- Symptom: none in any run: Magic extracts no well diode, so no simulation can show it.
+- Cause, from the phase voltages: the isolated p-wells of XMS1, XN12 and XN23 sit on BOT1, BOT2
+  and BOT3, which reach VIN, 2 VIN and 3 VIN in the series phase; their deep n-wells are on VMAX =
+  max(VIN, VOUT). While VOUT is below ~3 VIN - 0.5 V at start-up, the BOT3 (and BOT2) p-well
+  junction to its deep n-well can be forward-biased in each series phase.
+- Fix: open. Either each deep n-well on its switch's upper terminal (TOP1, TOP2, as the stacking
+  PMOS wells are), or a start-up run that reads BOT2 and BOT3 against VMAX to show the forward
+  bias stays below ~0.4 V.
+- Run: none.

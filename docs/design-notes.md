@@ -275,7 +275,11 @@ the kit's combined models); they are described here and not kept.
   switch under the capacitor whose bottom plate it drives: 1.853-1.860 pF, 0.689-0.692 %
   (scripts/cpratio.py, worst 0.692 %, bc2fd2c). The top plates add 0.32-0.39 pF to VSS
   (0.12-0.15 %), so both plates come to 0.81-0.84 % of C_ST, over R11's 0.70 % (open: the units'
-  area alone is 0.62 %).
+  area alone is 0.62 %). About 0.20 pF of each top plate's figure looks like extraction, not
+  silicon: Magic gave 33.8 fF from each row of six units' top plates to the substrate (202 fF a
+  capacitor) in a scratch GDS of one 6 x 6 array with its metal4 strips and via3s and nothing
+  else, although every unit lies wholly over its metal3 plate; shortening the strips by 4.5 um at
+  each end left it at 32.8 fF, so it comes from the units, not the strips.
 - What it costs: the stage alone (benches/power_stage.sp, tt, 0.40 V, 1 uA, 250 kHz) draws
   7.14 uA with the extracted netlist of bc2fd2c (VOUT 1.525 V) against 4.19 uA from the schematic,
   which now carries no plate capacitance (VOUT 1.552 V, `signoff sim signoff/power_stage.toml
@@ -283,7 +287,8 @@ the kit's combined models); they are described here and not kept.
   six plates gives.
 - Runs: `signoff extract` and `signoff sim ... cpratio --corner tt` on a scratch copy of
   signoff/wold_charge.toml with the stage's [[cell]] layout entry and the cpratio bench;
-  `signoff run signoff/power_stage.toml` (bc2fd2c).
+  `signoff run signoff/power_stage.toml` (bc2fd2c); Magic with signoff's extraction script on the
+  scratch one-array GDS (klayout.db, scratch).
 
 ## Stage bench: a measure named vout shadowed v(VOUT)
 - Symptom: the first run of benches/power_stage.sp printed a ripple of exactly 0 ("the measure

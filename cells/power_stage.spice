@@ -43,7 +43,8 @@
 * switch's well or p-well sits on its own terminal (R1). In steady state VMAX ~ VOUT lies above
 * every isolated p-well (VIN, BOT1 <= VIN, BOT2 <= 2 VIN, BOT3 <= 3 VIN); at start-up, while VOUT
 * is below ~3 VIN - 0.5 V, BOT3 (and BOT2) can rise above VMAX in the series phase and forward-bias
-* that junction. Extraction gives no well diode, so no simulation shows this (open).
+* that junction: by 0.37 V at most from 0 V to the handover at tt, 0.40 V (docs/design-notes.md,
+* "Deep n-wells on VMAX at start-up"; open at the other corners). Extraction gives no well diode.
 
 * --- Capacitors (cap_mim_m3_1, 2 fF/um2) ---
 * C_ST = 270 pF each (R2): 36 units of 61.1 x 61.1 um = 36 x 7.50 pF.

@@ -307,13 +307,17 @@ the kit's combined models); they are described here and not kept.
 - Runs: `signoff sim signoff/wold_charge.toml selector --corner tt`, and the same on a scratch copy
   of that configuration with `layout = "build/layout/power_stage.gds"` for power_stage.
 
-## Deep n-wells on VMAX at start-up (open, not simulated)
-- Symptom: none in any run: Magic extracts no well diode, so no simulation can show it.
+## Deep n-wells on VMAX at start-up (open)
+- Symptom: none that a run can show directly: Magic extracts no well diode.
 - Cause, from the phase voltages: the isolated p-wells of XMS1, XN12 and XN23 sit on BOT1, BOT2
   and BOT3, which reach VIN, 2 VIN and 3 VIN in the series phase; their deep n-wells are on VMAX =
-  max(VIN, VOUT). While VOUT is below ~3 VIN - 0.5 V at start-up, the BOT3 (and BOT2) p-well
-  junction to its deep n-well can be forward-biased in each series phase.
+  max(VIN, VOUT). While VOUT is low at start-up, the BOT3 (and BOT2) p-well junction to its deep
+  n-well can be forward-biased in each series phase.
+- Measured: from 0 V to the handover at tt, 0.40 V (0.240 ms), BOT3 rose at most 0.371 V above
+  VMAX, BOT2 0.191 V and BOT1 0.194 V. At 0.37 V and 27 C a junction of a few hundred um2 passes
+  nanoamperes; at 70 C and at ss_cold it is not measured.
 - Fix: open. Either each deep n-well on its switch's upper terminal (TOP1, TOP2, as the stacking
-  PMOS wells are), or a start-up run that reads BOT2 and BOT3 against VMAX to show the forward
-  bias stays below ~0.4 V.
-- Run: none.
+  PMOS wells are), or the same reading at ff_hot and ss_cold to show it stays harmless.
+- Run: `signoff sim` at tt of a scratch copy of benches/startup.sp that stops at the handover and
+  reads BOT1..BOT3 against VMAX, on the converter's schematics at ef95de0 (the stage with no plate
+  parasitic), from a scratch copy of signoff/wold_charge.toml.

@@ -314,8 +314,9 @@ the kit's combined models); they are described here and not kept.
   max(VIN, VOUT). While VOUT is low at start-up, the BOT3 (and BOT2) p-well junction to its deep
   n-well can be forward-biased in each series phase.
 - Measured: from 0 V to the handover at tt, 0.40 V (0.240 ms), BOT3 rose at most 0.371 V above
-  VMAX, BOT2 0.191 V and BOT1 0.194 V. At 0.37 V and 27 C a junction of a few hundred um2 passes
-  nanoamperes; at 70 C and at ss_cold it is not measured.
+  VMAX, BOT2 0.191 V and BOT1 0.194 V. By estimate (not simulated: the kit's well diode is not in
+  the netlist) a junction of a few hundred um2 passes nanoamperes at 0.37 V and 27 C; ff_hot and
+  ss_cold are not measured.
 - Fix: open. Either each deep n-well on its switch's upper terminal (TOP1, TOP2, as the stacking
   PMOS wells are), or the same reading at ff_hot and ss_cold to show it stays harmless.
 - Run: `signoff sim` at tt of a scratch copy of benches/startup.sp that stops at the handover and

@@ -13,8 +13,15 @@
 //   3. SEL is synchronised into the BENCH_CLK domain on falling edges -> en; SEQ_CLK = BENCH_CLK
 //      & en, with en changing only while BENCH_CLK is low, so no runt pulse.
 //   4. Two bench periods after SEQ_CLK's first rising edge, RING_STOP rises and stops the ring.
-// PG low is an asynchronous reset of every flop: SEL, SEQ_CLK and RING_STOP fall at once and the
-// ring takes the stage back (R6, R7). 11 flops.
+//   5. RING_STOP also holds the flops' bench clock high (gclk = BENCH_CLK | RING_STOP): with the
+//      handover complete nothing in here is clocked any more, only SEQ_CLK's AND gate follows
+//      BENCH_CLK. RING_STOP rises just after a rising BENCH_CLK edge, while BENCH_CLK is high, so
+//      gclk stays high with no edge; no flop's state changes after that (all hold: the counter at
+//      ready, the synchronisers at 1). This saves the flops' clock power at every bench period,
+//      and lets the whole-converter runs after the handover go without the tiny time steps that
+//      clocked flops need in ngspice (docs/design-notes.md, note 8).
+// PG low is an asynchronous reset of every flop: SEL, SEQ_CLK and RING_STOP fall at once, gclk
+// follows BENCH_CLK again, and the ring takes the stage back (R6, R7). 11 flops.
 
 module sequencer (
     input  logic PG,         // power good from pgood (VOUT levels); low = reset
@@ -28,8 +35,12 @@ module sequencer (
   // Reset-release synchroniser: PG comes from pgood's latch, clocked by the stage clock, so it
   // rises at any time relative to BENCH_CLK. Two flops let a metastable first stage settle for
   // a whole bench period before the counter sees the release. Assertion stays asynchronous.
+  // Bench clock of every flop below: held high once the handover is complete (step 5).
+  logic gclk;
+  assign gclk = BENCH_CLK | RING_STOP;
+
   logic [1:0] rst_sync;
-  always_ff @(posedge BENCH_CLK or negedge PG)
+  always_ff @(posedge gclk or negedge PG)
     if (!PG) rst_sync <= 2'b00;
     else     rst_sync <= {rst_sync[0], 1'b1};
 
@@ -38,7 +49,7 @@ module sequencer (
   logic [2:0] cnt;
   logic       ready;
   assign ready = cnt[2];
-  always_ff @(posedge BENCH_CLK or negedge PG)
+  always_ff @(posedge gclk or negedge PG)
     if (!PG)                       cnt <= 3'd0;
     else if (rst_sync[1] && !ready) cnt <= cnt + 3'd1;
 
@@ -57,7 +68,7 @@ module sequencer (
   logic [1:0] en_sync;
   logic       en;
   assign en = en_sync[1];
-  always_ff @(negedge BENCH_CLK or negedge PG)
+  always_ff @(negedge gclk or negedge PG)
     if (!PG) en_sync <= 2'b00;
     else     en_sync <= {en_sync[0], SEL};
 
@@ -68,7 +79,7 @@ module sequencer (
   // already in this clock domain (it changes half a period before these edges): no synchroniser.
   logic [2:0] stop_dly;
   assign RING_STOP = stop_dly[2];
-  always_ff @(posedge BENCH_CLK or negedge PG)
+  always_ff @(posedge gclk or negedge PG)
     if (!PG) stop_dly <= 3'b000;
     else     stop_dly <= {stop_dly[1:0], en};
 

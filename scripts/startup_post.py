@@ -12,6 +12,12 @@ Reads $SIGNOFF_DIR/startup.dat and SIGNOFF_VDD, and prints "name = value" lines:
                  never easier, and are not held against the run.
   t_handover_ms  time at which SEL first rose; no value if SEL fell again after rising (R9)
   sel_falls      falls of SEL after its first rise
+  seq_faults     departures of the sequencer's outputs (SEL, SEQ_CLK, RING_STOP) from the sequence
+                 of rtl/sequencer.sv (waves.sequence_faults; each is written to standard error);
+                 with any, t_handover_ms and pg_held have no value
+  vin_dark_mv    the light's own level: the open-circuit voltage of an unloaded copy of the sized
+                 cell, less SIGNOFF_VDD, averaged over the run (the cell sits this far above the
+                 stated voltage before the stage draws; about +1.3 mV by its sizing)
   vth_rise_ring  VOUT at which PG first rose (a decision made on the ring's clock)
   pg_held        1 if PG rose and stayed high from the handover to the end of the run, SEL never
                  fell, and the run went on at least HOLD_AFTER past the handover; 0 otherwise
@@ -24,39 +30,47 @@ import sys
 
 import numpy as np
 
-from waves import crossings, run_post
+from waves import crossings, mean, run_post, sequence_faults
 
 VIN_TOLERANCE = 5e-3
-HOLD_AFTER = 1e-3
+HOLD_AFTER = 0.3e-3   # 75 bench periods: the handover gap, RING_STOP and ~17 R_o C_L (benches/startup.sp)
 LOGIC_FLOOR = 0.45   # SEL and PG count as high above max(VOUT / 2, this): below ~0.9 V of VOUT the
                      # sequencer and the latch are unpowered and their outputs float near 0.1 V
-NEEDED = ["v(vin)", "v(vout)", "v(xdut.sel)", "v(pg)"]
+NEEDED = ["v(vin)", "v(vout)", "v(xdut.sel)", "v(pg)", "v(xdut.seq_clk)", "v(xdut.ring_stop)", "v(bench_clk)",
+          "v(xdut.ring_ls)", "v(xdut.vmax)", "v(vopen)"]
 
 
-def figures(data, vdd):
+def figures(data, vdd, fclk):
     t, vin, vout = data["time"], data["v(vin)"], data["v(vout)"]
     sel, pg = data["v(xdut.sel)"], data["v(pg)"]
     level = np.maximum(vout / 2, LOGIC_FLOOR)
     rises, falls = crossings(t, sel, level, True), crossings(t, sel, level, False)
     handover = rises[0] if len(rises) else None
     out = {"sel_falls": int(np.sum(falls > handover)) if handover is not None else 0}
+    out["vin_dark_mv"] = (mean(t, data["v(vopen)"], t[0], t[-1]) - vdd) * 1e3
+    faults = sequence_faults(t, pg, sel, data["v(xdut.seq_clk)"], data["v(xdut.ring_stop)"], data["v(bench_clk)"],
+                             data["v(xdut.ring_ls)"], level, data["v(xdut.vmax)"] / 2, fclk)
+    for fault in faults:
+        print(f"startup_post: sequencer: {fault}", file=sys.stderr)
+    out["seq_faults"] = len(faults)
     names = ("t_handover_ms", "vth_rise_ring", "pg_held", "vout_end")
     stop = handover if handover is not None else t[-1]
     span = t <= stop
     out["vin_over_mv"] = float(np.max(vin[span] - vdd)) * 1e3
     if out["vin_over_mv"] > VIN_TOLERANCE * 1e3:
         return out | dict.fromkeys(names)
-    out["t_handover_ms"] = handover * 1e3 if handover is not None and out["sel_falls"] == 0 else None
+    sequenced = handover is not None and out["sel_falls"] == 0 and not faults
+    out["t_handover_ms"] = handover * 1e3 if sequenced else None
     pg_rises = crossings(t, pg, level, True)
     out["vth_rise_ring"] = float(np.interp(pg_rises[0], t, vout)) if len(pg_rises) else None
     held = 0
-    if handover is not None and out["sel_falls"] == 0 and len(pg_rises) and t[-1] >= handover + HOLD_AFTER:
+    if sequenced and len(pg_rises) and t[-1] >= handover + HOLD_AFTER:
         after = t >= handover
         held = int(bool(np.all(pg[after] > level[after])))
-    out["pg_held"] = held
+    out["pg_held"] = held if not faults else None
     out["vout_end"] = float(vout[-1])
     return out
 
 
 if __name__ == "__main__":
-    sys.exit(run_post(sys.argv, "startup_post", "startup.dat", NEEDED, ["VDD"], figures))
+    sys.exit(run_post(sys.argv, "startup_post", "startup.dat", NEEDED, ["VDD", "FCLK"], figures))

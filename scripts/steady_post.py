@@ -7,6 +7,12 @@ the bench conditions from SIGNOFF_VDD and SIGNOFF_FCLK, and prints "name = value
   t_handover_us  time at which SEL first rose (handover to the bench clock); no value if SEL never
                  rose, or fell again after rising (review findings R4, R9)
   sel_falls      falls of SEL after its first rise
+  seq_faults     departures of the sequencer's outputs (SEL, SEQ_CLK, RING_STOP) from the sequence
+                 of rtl/sequencer.sv (waves.sequence_faults; each is written to standard error);
+                 with any, every figure below has no value: a run whose flip-flops mis-simulated
+                 proves nothing
+  light_trim_pct how far pass 2 trimmed the cell's light from its pass-1 size, over the window
+                 (the light is constant there)
   vin_mean       mean VIN over the window; the other figures have no value if it is more than 5 mV
                  from SIGNOFF_VDD (the light did not hold the stated input, R10)
   vout           mean VOUT over the window
@@ -26,7 +32,7 @@ import sys
 
 import numpy as np
 
-from waves import crossings, first_after, mean, run_post
+from waves import crossings, first_after, mean, run_post, sequence_faults
 
 WINDOW_PERIODS = 40
 SETTLE_RC = 10
@@ -36,7 +42,8 @@ VIN_TOLERANCE = 5e-3    # R10
 NMOS_ON = 0.4           # an nfet_01v8_lvt gate line counts as on above this (threshold ~0.5 V)
 PMOS_ON_BELOW_VMAX = 0.4  # a PMOS gate line counts as on below VMAX - this
 NEEDED = ["v(vin)", "i(vpin)", "v(vout)", "i(vls)", "v(xdut.sel)", "v(xdut.ph_p)", "v(xdut.ph_s)",
-          "v(xdut.ph_sb)", "v(xdut.vmax)"]
+          "v(xdut.ph_sb)", "v(xdut.vmax)", "v(pg)", "v(xdut.seq_clk)", "v(xdut.ring_stop)", "v(bench_clk)",
+          "v(xdut.ring_ls)", "v(ntrim)"]
 
 
 def dead_times(t, p, s, sb, vmax, start):
@@ -63,16 +70,22 @@ def figures(data, vdd, fclk):
     handover = rises[0] if len(rises) else None
     out["sel_falls"] = int(np.sum(falls > handover)) if handover is not None else 0
     out["t_handover_us"] = handover * 1e6 if handover is not None and out["sel_falls"] == 0 else None
+    faults = sequence_faults(t, data["v(pg)"], sel, data["v(xdut.seq_clk)"], data["v(xdut.ring_stop)"],
+                             data["v(bench_clk)"], data["v(xdut.ring_ls)"], vout / 2, data["v(xdut.vmax)"] / 2, fclk)
+    for fault in faults:
+        print(f"steady_post: sequencer: {fault}", file=sys.stderr)
+    out["seq_faults"] = len(faults)
     stop = t[-1]
     start = stop - WINDOW_PERIODS / fclk
     settle = SETTLE_RC * 3 / (C_ST * fclk) * C_LOAD
-    names = ("vin_mean", "vout", "ripple_mv", "pin_uw", "pout_uw", "eff_pct", "dead_ns")
-    if out["t_handover_us"] is None or start < handover + settle or start <= t[0]:
+    names = ("light_trim_pct", "vin_mean", "vout", "ripple_mv", "pin_uw", "pout_uw", "eff_pct", "dead_ns")
+    if faults or out["t_handover_us"] is None or start < handover + settle or start <= t[0]:
         return out | dict.fromkeys(names)
     inside = (t >= start) & (t <= stop)
+    out["light_trim_pct"] = 100 * mean(t, data["v(ntrim)"], start, stop)
     out["vin_mean"] = mean(t, data["v(vin)"], start, stop)
     if abs(out["vin_mean"] - vdd) > VIN_TOLERANCE:
-        return out | dict.fromkeys(names[1:])
+        return out | dict.fromkeys(names[2:])
     pin = mean(t, data["v(vin)"] * data["i(vpin)"], start, stop)
     pout = mean(t, vout * data["i(vls)"], start, stop)
     out["vout"] = mean(t, vout, start, stop)

@@ -10,11 +10,14 @@ raw file (binary or ascii) and prints
 
     vdev_max = <max over time, devices and terminal pairs of |V(a) - V(b)|>
 
-and one line naming the device, the terminal pair and the time. Any missing or damaged input
+and one line naming the device, the terminal pair and the time. Only the devices under the
+instance path given by --under are judged (default xdut, the IP in every whole-converter bench; the
+bench's own cells, such as its clock inverters, are not the IP); '--under ""' takes every device.
+Any missing or damaged input
 (netlist, raw file, a terminal node not in the raw file, a cut-off or garbled raw file, no device)
 is an error: a message on stderr, exit status 1, no figure.
 
-    python3 scripts/stress.py [RAW] [--netlist DECK]
+    python3 scripts/stress.py [RAW] [--netlist DECK] [--under INSTANCE]
 RAW defaults to stress.raw and DECK to run.sp; relative names are taken in $SIGNOFF_DIR when set.
 Python 3 with numpy.
 """
@@ -357,6 +360,8 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("raw", nargs="?", default="stress.raw", help="ngspice raw file (stress.raw)")
     ap.add_argument("--netlist", default="run.sp", help="the deck as run (run.sp)")
+    ap.add_argument("--under", default="xdut",
+                    help="judge only devices under this instance path (default xdut, the IP); '' for all")
     a = ap.parse_args(argv)
     where = os.environ.get("SIGNOFF_DIR", "")
 
@@ -373,8 +378,12 @@ def main(argv=None):
         net = Netlist()
         net.read(deck)
         devices = net.devices()
+        under = a.under.lower()
+        if under:
+            devices = [d for d in devices if d[0].startswith(under + ".")]
         if not devices:
-            raise StressError(f"no 1.8 V MOS device (sky130_fd_pr__[np]fet_01v8*) in {deck}")
+            raise StressError(f"no 1.8 V MOS device (sky130_fd_pr__[np]fet_01v8*) in {deck}"
+                              + (f" under {under}" if under else ""))
         plots = [p for p in read_raw(raw) if "transient" in p.name.lower()]
         if not plots:
             raise StressError(f"raw file {raw} holds no transient plot")
@@ -388,7 +397,8 @@ def main(argv=None):
     name, model, _ = devices[k]
     print(f"vdev_max = {value:.6f}")
     print(f"worst device: {name} ({model}), terminals {ta}-{tb} ({na} to {nb}), "
-          f"{value:.4f} V at {time * 1e6:.3f} us; {len(devices)} devices of 1.8 V checked")
+          f"{value:.4f} V at {time * 1e6:.3f} us; {len(devices)} devices of 1.8 V checked"
+          + (f" (those under {a.under.lower()})" if a.under else ""))
     return 0
 
 

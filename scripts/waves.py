@@ -57,6 +57,86 @@ def mean(t, v, start, stop):
     return float(np.sum((vv[1:] + vv[:-1]) * np.diff(tt)) / 2 / (tt[-1] - tt[0]))
 
 
+def sequence_faults(t, pg, sel, seq_clk, ring_stop, bench_clk, ring_ls, level, ring_level, fclk):
+    """Departures of the sequencer's outputs from the sequence of rtl/sequencer.sv, read in a
+    whole-converter run's waveforms (the kit's flip-flops can mis-simulate while the figures
+    still look right, so every run that holds the sequencer is checked by its outputs).
+
+    level: the logic threshold of the VOUT-domain lines (a number or an array like t);
+    ring_level: the same for RING_LS (VMAX domain). Checked from light-on to the end of the run,
+    or to PG's first fall after its first rise (the sequencer is then reset, rightly):
+      - SEL, SEQ_CLK and RING_STOP stay low until PG rises;
+      - SEL rises at least 5 bench periods after PG (2 synchroniser and 4 counted rising edges:
+        the 6th rising edge at the earliest), within 0.5 us of a falling RING_LS edge, and does
+        not fall again;
+      - SEQ_CLK stays low until 1.4-2.6 bench periods after SEL's rise (two falling edges of the
+        synchroniser, then the next rising edge); from its first rise it follows every rising
+        BENCH_CLK edge, and no high pulse is shorter than 0.4 period (no runt);
+      - RING_STOP rises 1.9-2.2 bench periods after SEQ_CLK's first rise and does not fall.
+    Returns a list of plain sentences, empty when the outputs follow the sequence."""
+    period = 1 / fclk
+    level = np.broadcast_to(level, t.shape)
+    lines = {"SEL": sel, "SEQ_CLK": seq_clk, "RING_STOP": ring_stop}
+    faults = []
+    pg_up = crossings(t, pg, level, True)
+    t_pg = pg_up[0] if len(pg_up) else t[-1]
+    pg_down = crossings(t, pg, level, False)
+    pg_down = pg_down[pg_down > t_pg]
+    stop = pg_down[0] if len(pg_down) else np.inf
+    end = min(stop, t[-1])
+    before = t < t_pg
+    for name, v in lines.items():
+        if np.any(v[before] > level[before]):
+            faults.append(f"{name} was high before PG rose")
+    if not len(pg_up):
+        return faults
+
+    def edges(v, lev, rising):
+        found = crossings(t, v, lev, rising)
+        return found[(found > t_pg) & (found < stop)]
+
+    sel_up, sel_down = edges(sel, level, True), edges(sel, level, False)
+    if not len(sel_up):
+        if np.any(seq_clk[(t > t_pg) & (t <= stop)] > level[(t > t_pg) & (t <= stop)]):
+            faults.append("SEQ_CLK was high with SEL low")
+        return faults
+    t_sel = sel_up[0]
+    if t_sel - t_pg < 5 * period:
+        faults.append(f"SEL rose {(t_sel - t_pg) / period:.2f} bench periods after PG (at least 5)")
+    ring_falls = crossings(t, ring_ls, ring_level, False)
+    ring_falls = ring_falls[ring_falls <= t_sel]
+    if not len(ring_falls) or t_sel - ring_falls[-1] > 0.5e-6:
+        faults.append("SEL did not rise at a falling RING_LS edge")
+    if len(sel_down) and sel_down[0] > t_sel:
+        faults.append("SEL fell after its rise")
+    seq_up, seq_down = edges(seq_clk, level, True), edges(seq_clk, level, False)
+    if np.any(seq_clk[(t > t_pg) & (t < t_sel)] > level[(t > t_pg) & (t < t_sel)]):
+        faults.append("SEQ_CLK was high before SEL rose")
+    if not len(seq_up):
+        if end - t_sel > 3 * period:
+            faults.append("SEQ_CLK never rose after SEL")
+        return faults
+    t_seq = seq_up[0]
+    if not 1.4 <= (t_seq - t_sel) / period <= 2.6:
+        faults.append(f"SEQ_CLK first rose {(t_seq - t_sel) / period:.2f} bench periods after SEL (1.4-2.6)")
+    bench_up = edges(bench_clk, level, True)
+    bench_up = bench_up[bench_up > t_seq - 0.25 * period]
+    if len(bench_up) != len(seq_up):
+        faults.append(f"SEQ_CLK rose {len(seq_up)} times for {len(bench_up)} rising BENCH_CLK edges")
+    highs = [down - up for up in seq_up for down in seq_down[seq_down > up][:1]]
+    if highs and min(highs) < 0.4 * period:
+        faults.append(f"SEQ_CLK gave a runt pulse of {min(highs) * 1e9:.1f} ns")
+    stop_up, stop_down = edges(ring_stop, level, True), edges(ring_stop, level, False)
+    if len(stop_up):
+        if not 1.9 <= (stop_up[0] - t_seq) / period <= 2.2:
+            faults.append(f"RING_STOP rose {(stop_up[0] - t_seq) / period:.2f} bench periods after SEQ_CLK (1.9-2.2)")
+        if len(stop_down) and stop_down[-1] > stop_up[0]:
+            faults.append("RING_STOP fell after its rise")
+    elif end - t_seq > 2.5 * period:
+        faults.append("RING_STOP never rose")
+    return faults
+
+
 def first_after(times, after):
     later = times[times > after]
     return later[0] if len(later) else None

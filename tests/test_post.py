@@ -17,6 +17,7 @@ NS = 1e-9
 
 
 def run(script, path, **env):
+    env.setdefault("fclk", 250e3)
     done = subprocess.run([sys.executable, str(ROOT / "scripts" / script), str(path)], capture_output=True, text=True,
                           env=os.environ | {f"SIGNOFF_{key.upper()}": str(value) for key, value in env.items()})
     values = {}
@@ -41,9 +42,35 @@ def ramps(t, edges, low, high):
     return np.interp(t, times, values)
 
 
-def steady_waves(dead_ps, dead_psb, dead_sp, period=4e-6, stop=450e-6, handover=20e-6):
+def sequence(t, t_pg, t_sel, high, fclk=250e3, ring_period=24e-6, vmax=None):
+    """PG, BENCH_CLK, RING_LS and the sequencer's outputs as rtl/sequencer.sv makes them: BENCH_CLK
+    rises at (k + 1/4) periods (the benches' pulse); PG rises at t_pg; RING_LS falls at t_sel - 5 ns
+    and SEL rises at t_sel; SEQ_CLK follows BENCH_CLK from the second falling edge after SEL;
+    RING_STOP rises at the third rising edge after that, and RING_LS then parks high. The caller
+    picks t_sel at least 6 rising edges after t_pg. Lines swing 0..high (VOUT) or 0..vmax."""
+    period = 1 / fclk
+    vmax = high if vmax is None else vmax
+    stop = t[-1]
+    rises = (np.arange(0, stop / period + 1) + 0.25) * period
+    falls = rises + period / 2
+    en = falls[falls > t_sel][1]
+    t_stop = rises[rises > en][2] + 5 * NS
+    bench = [(r, True) for r in rises if r < stop] + [(f, False) for f in falls if f < stop]
+    seq = [(r, True) for r in rises if en < r < stop] + [(f, False) for f in falls if en < f < stop]
+    ring_falls = np.arange(t_sel - 5 * NS - 20 * ring_period, t_stop, ring_period)
+    ring = sorted([(f, False) for f in ring_falls if f > 0] + [(f + ring_period / 2, True) for f in ring_falls if 0 < f + ring_period / 2 < t_stop])
+    return {"v(pg)": ramps(t, [(t_pg, True)], 0.0, 1.0) * high,
+            "v(bench_clk)": ramps(t, sorted(bench), 0.0, 1.0) * high,
+            "v(xdut.seq_clk)": (ramps(t, sorted(seq), 0.0, 1.0) if seq else np.zeros_like(t)) * high,
+            "v(xdut.sel)": ramps(t, [(t_sel, True)], 0.0, 1.0) * high,
+            "v(xdut.ring_stop)": ramps(t, [(t_stop, True)], 0.0, 1.0) * high,
+            "v(xdut.ring_ls)": ramps(t, ring, 0.0, 1.0) * vmax}
+
+
+def steady_waves(dead_ps, dead_psb, dead_sp, period=4e-6, stop=450e-6, handover=40e-6):
     """Phases with dead times (ns) known at the scripts' levels: NMOS lines cross 0.4 V, the PMOS
-    line VMAX - 0.4 V = 1.1 V, a fixed share of each 1 ns ramp from its start."""
+    line VMAX - 0.4 V = 1.1 V, a fixed share of each 1 ns ramp from its start. PG rises 6.5
+    periods before the handover, and the sequencer's lines follow its RTL."""
     edges = np.arange(0, stop, period)
     critical = []
     for k in edges:
@@ -62,20 +89,21 @@ def steady_waves(dead_ps, dead_psb, dead_sp, period=4e-6, stop=450e-6, handover=
                "i(vpin)": np.where((t % period) < period / 2, 6e-6, 2e-6),
                "v(vout)": 1.5 + 0.005 * np.sin(2 * np.pi * t / period),
                "i(vls)": np.full_like(t, 1e-6),
-               "v(xdut.sel)": np.where(t < handover, 0.0, 1.5),
                "v(xdut.ph_p)": ramps(t, p, 0.0, 1.5),
                "v(xdut.ph_s)": ramps(t, s, 0.0, 1.5),
                "v(xdut.ph_sb)": 1.5 - ramps(t, sb, 0.0, 1.5),
-               "v(xdut.vmax)": np.full_like(t, 1.5)}
-    return columns
+               "v(xdut.vmax)": np.full_like(t, 1.5),
+               "v(ntrim)": np.full_like(t, 0.0125)}
+    return columns | sequence(t, handover - 6.5 * period, handover, 1.5, 1 / period)
 
 
 def test_steady_known_answer(tmp_path):
     write(tmp_path / "s.dat", steady_waves(7, 9, 11))
     code, got, _ = run("steady_post.py", tmp_path / "s.dat", vdd=0.40, fclk=250e3)
     assert code == 0
-    assert got["t_handover_us"] == pytest.approx(20, abs=0.02)
-    assert got["sel_falls"] == 0
+    assert got["t_handover_us"] == pytest.approx(40, abs=0.02)
+    assert got["sel_falls"] == 0 and got["seq_faults"] == 0
+    assert got["light_trim_pct"] == pytest.approx(1.25, abs=1e-6)
     assert got["vin_mean"] == pytest.approx(0.40, abs=1e-6)
     assert got["vout"] == pytest.approx(1.5, abs=1e-4)
     assert got["ripple_mv"] == pytest.approx(10, rel=1e-3)
@@ -108,7 +136,7 @@ def test_steady_gives_no_value_off_the_stated_input_or_too_late(tmp_path):
 def test_steady_sel_falling_again_is_no_handover(tmp_path):
     waves = steady_waves(7, 9, 11)
     t = waves["time"]
-    waves["v(xdut.sel)"] = np.where((t > 20e-6) & (t < 30e-6) | (t > 40e-6), 1.5, 0.0)
+    waves["v(xdut.sel)"] = np.where((t > 40e-6) & (t < 50e-6) | (t > 60e-6), 1.5, 0.0)
     write(tmp_path / "s.dat", waves)
     code, got, _ = run("steady_post.py", tmp_path / "s.dat", vdd=0.40, fclk=250e3)
     assert code == 0 and got["sel_falls"] == 1 and got["t_handover_us"] is None and got["vout"] is None
@@ -118,10 +146,13 @@ def startup_waves(handover=1.5e-3, stop=2.6e-3, vin_error=0.001, sel_drop=False)
     t = np.linspace(0, stop, 26001)
     vout = np.interp(t, [0, 2e-3, stop], [0, 1.5, 1.5])
     vin = np.where(t < 10e-6, t / 10e-6 * 0.35, 0.35 + vin_error * np.sin(2 * np.pi * t / 1e-4))
-    sel = np.where(t >= handover, vout, 0.0)
+    waves = {"time": t, "v(vin)": vin, "v(vout)": vout, "v(xdut.vmax)": np.maximum(vout, vin),
+             "v(vopen)": np.full_like(t, 0.3513)}
+    for name, line in sequence(t, 1.2e-3, handover, 1.0).items():
+        waves[name] = line * vout          # VOUT-level lines; RING_LS on VMAX = VOUT here
     if sel_drop:
-        sel = np.where((t > handover + 1e-4) & (t < handover + 2e-4), 0.0, sel)
-    return {"time": t, "v(vin)": vin, "v(vout)": vout, "v(xdut.sel)": sel, "v(pg)": np.where(t >= 1.2e-3, vout, 0.0)}
+        waves["v(xdut.sel)"] = np.where((t > handover + 1e-4) & (t < handover + 2e-4), 0.0, waves["v(xdut.sel)"])
+    return waves
 
 
 def test_startup_known_answer(tmp_path):
@@ -130,17 +161,26 @@ def test_startup_known_answer(tmp_path):
     assert code == 0
     assert got["t_handover_ms"] == pytest.approx(1.5, abs=2e-4)
     assert got["vth_rise_ring"] == pytest.approx(0.9, abs=2e-3)   # VOUT at 1.2 ms on a 0.75 V/ms ramp
-    assert got["pg_held"] == 1 and got["sel_falls"] == 0
+    assert got["pg_held"] == 1 and got["sel_falls"] == 0 and got["seq_faults"] == 0
     assert got["vin_over_mv"] == pytest.approx(1.0, abs=0.01)
+    assert got["vin_dark_mv"] == pytest.approx(1.3, abs=1e-6)
     assert got["vout_end"] == pytest.approx(1.5)
 
 
 def test_startup_misses(tmp_path):
-    write(tmp_path / "u.dat", startup_waves(stop=2.3e-3))              # ended < 1 ms after handover
+    write(tmp_path / "u.dat", startup_waves(stop=1.75e-3))             # ended < 0.3 ms after handover
     assert run("startup_post.py", tmp_path / "u.dat", vdd=0.35)[1]["pg_held"] == 0
-    write(tmp_path / "u.dat", startup_waves(sel_drop=True))
+    write(tmp_path / "u.dat", startup_waves(sel_drop=True))             # SEL fell with PG high: no RTL does that
     code, got, _ = run("startup_post.py", tmp_path / "u.dat", vdd=0.35)
-    assert got["sel_falls"] == 1 and got["t_handover_ms"] is None and got["pg_held"] == 0
+    assert got["sel_falls"] == 1 and got["seq_faults"] >= 1 and got["t_handover_ms"] is None and got["pg_held"] is None
+    waves = startup_waves()                                             # PG fell: the sequencer resets, rightly
+    t = waves["time"]
+    gone = (t > 1.8e-3) & (t < 1.9e-3)
+    for name in ("v(pg)", "v(xdut.sel)", "v(xdut.seq_clk)", "v(xdut.ring_stop)"):
+        waves[name] = np.where(gone, 0.0, waves[name])
+    write(tmp_path / "u.dat", waves)
+    code, got, _ = run("startup_post.py", tmp_path / "u.dat", vdd=0.35)
+    assert got["seq_faults"] == 0 and got["pg_held"] == 0
     write(tmp_path / "u.dat", startup_waves(vin_error=0.008))          # the light did not hold 0.35 V
     code, got, _ = run("startup_post.py", tmp_path / "u.dat", vdd=0.35)
     assert got["vin_over_mv"] == pytest.approx(8, abs=0.01) and got["t_handover_ms"] is None and got["pg_held"] is None
@@ -220,3 +260,72 @@ def test_startup_floating_logic_before_power_up_is_no_edge(tmp_path):
     assert code == 0 and got["sel_falls"] == 0
     assert got["t_handover_ms"] == pytest.approx(1.5, abs=2e-4)
     assert got["vth_rise_ring"] == pytest.approx(0.9, abs=2e-3) and got["pg_held"] == 1
+
+
+sys.path.insert(0, str(ROOT / "scripts"))
+from waves import sequence_faults  # noqa: E402
+
+
+def sequence_case(change=None):
+    """A 400 us run at 250 kHz: PG at 14 us, SEL at 40 us (6.5 periods later); change(t, lines)
+    edits the lines. Returns the faults that waves.sequence_faults finds."""
+    t = np.linspace(0, 400e-6, 80001)
+    lines = sequence(t, 14e-6, 40e-6, 1.5)
+    if change:
+        change(t, lines)
+    return sequence_faults(t, lines["v(pg)"], lines["v(xdut.sel)"], lines["v(xdut.seq_clk)"],
+                           lines["v(xdut.ring_stop)"], lines["v(bench_clk)"], lines["v(xdut.ring_ls)"],
+                           0.75, 0.75, 250e3)
+
+
+def test_sequence_as_the_rtl_has_no_fault():
+    assert sequence_case() == []
+
+
+def _early_sel(t, lines):          # SEL 3.5 periods after PG: a counter that double-counted
+    lines.update(sequence(t, 26e-6, 40e-6, 1.5))
+
+
+def _sel_off_ring_edge(t, lines):  # SEL 2 us after the ring's falling edge
+    lines["v(xdut.sel)"] = ramps(t, [(42e-6, True)], 0.0, 1.5)
+
+
+def _runt(t, lines):               # one SEQ_CLK pulse cut to 200 ns
+    cut = (t > 101.2e-6) & (t < 103e-6)
+    lines["v(xdut.seq_clk)"] = np.where(cut, 0.0, lines["v(xdut.seq_clk)"])
+
+
+def _missing_pulse(t, lines):      # one SEQ_CLK pulse missing
+    gone = (t > 100.5e-6) & (t < 103.5e-6)
+    lines["v(xdut.seq_clk)"] = np.where(gone, 0.0, lines["v(xdut.seq_clk)"])
+
+
+def _early_stop(t, lines):         # RING_STOP one period early
+    lines["v(xdut.ring_stop)"] = ramps(t, [(53e-6 + 5e-9, True)], 0.0, 1.5)
+
+
+def _stop_falls(t, lines):
+    lines["v(xdut.ring_stop)"] = np.where(t > 300e-6, 0.0, lines["v(xdut.ring_stop)"])
+
+
+def _seq_clk_before_sel(t, lines):
+    lines["v(xdut.seq_clk)"] = np.maximum(lines["v(xdut.seq_clk)"], ramps(t, [(33e-6, True), (35e-6, False)], 0.0, 1.5))
+
+
+def _sel_before_pg(t, lines):
+    lines["v(xdut.sel)"] = np.maximum(lines["v(xdut.sel)"], ramps(t, [(5e-6, True), (6e-6, False)], 0.0, 1.5))
+
+
+@pytest.mark.parametrize("change, words", [
+    (_early_sel, "SEL rose 3.50 bench periods after PG"),
+    (_sel_off_ring_edge, "falling RING_LS edge"),
+    (_runt, "runt pulse"),
+    (_missing_pulse, "SEQ_CLK rose"),
+    (_early_stop, "RING_STOP rose 1.00 bench periods"),
+    (_stop_falls, "RING_STOP fell"),
+    (_seq_clk_before_sel, "SEQ_CLK was high before SEL rose"),
+    (_sel_before_pg, "SEL was high before PG rose"),
+])
+def test_sequence_faults_found(change, words):
+    faults = sequence_case(change)
+    assert any(words in fault for fault in faults), faults

@@ -98,7 +98,7 @@ def unequal(tmp_path, first, second):
     t = np.linspace(0, 1e-6, 11)
     write_raw(tmp_path / "stress.raw", ["time", "v(a)", "v(b)"],
               np.column_stack([t, 1.0 * t / t[-1], -1.5 * t / t[-1]]))
-    return run(tmp_path)
+    return run(tmp_path, "--under", "")
 
 
 def test_picks_the_larger_in_either_order(tmp_path):
@@ -106,6 +106,32 @@ def test_picks_the_larger_in_either_order(tmp_path):
         value, words = figure(unequal(tmp_path, *order))
         assert abs(value - 1.5) < 1e-9
         assert words.startswith("worst device: xb ")
+
+
+def ip_and_bench(tmp_path, first, second):
+    """The IP's device (under xdut) with 1.0 V across and the bench's own with 1.5 V across."""
+    lines = {"ip": "Xdut a 0 cell", "bench": "XCK 0 b 0 0 sky130_fd_pr__pfet_01v8 w=1 l=0.15"}
+    (tmp_path / "run.sp").write_text(
+        "* the IP and a bench device\n.subckt cell p q\nXM p q q q sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+        f".ends\n{lines[first]}\n{lines[second]}\n.end\n")
+    t = np.linspace(0, 1e-6, 11)
+    write_raw(tmp_path / "stress.raw", ["time", "v(a)", "v(b)"],
+              np.column_stack([t, 1.0 * t / t[-1], -1.5 * t / t[-1]]))
+
+
+def test_judges_the_ip_alone_in_either_order(tmp_path):
+    for order in (("ip", "bench"), ("bench", "ip")):
+        ip_and_bench(tmp_path, *order)
+        value, words = figure(run(tmp_path))
+        assert abs(value - 1.0) < 1e-9 and words.startswith("worst device: xdut.xm ")
+        assert "1 devices of 1.8 V checked (those under xdut)" in words
+        value, words = figure(run(tmp_path, "--under", ""))
+        assert abs(value - 1.5) < 1e-9 and words.startswith("worst device: xck ")
+
+
+def test_no_ip_device_fails(tmp_path):
+    unequal(tmp_path, "xa", "xb")
+    fails(run(tmp_path), "under xdut")
 
 
 def test_answer_does_not_depend_on_chunks(tmp_path, monkeypatch, capsys):

@@ -59,17 +59,58 @@ XNA Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 
 XNB Y B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
 .ends wc_nor2
 
-* Delay stage: an inverter driving a poly RC (res_high_po 0.35 x 270 um ~ 250 kOhm into 20 fF of
-* MIM, ~5 ns). An RC delay does not stretch at start-up as gate delays do (x300 from VMAX = 1.5 V
-* to 0.4 V), so the dead-time margin costs little of the ring's half period; the small capacitor
-* keeps the inverter's own charging time short at VMAX = VIN (20 fF x 0.2 V / 32 nA ~ 0.1 us, with
-* an NMOS of 4/0.5 here; 50 fF behind a 1.5/0.5 NMOS took ~1.6 us, note 12).
-.subckt wc_dly A Y VDD VSS
+* Delay stage: an inverter driving a poly RC (res_high_po 0.35 x 400 um ~ 370 kOhm and its ~15 fF
+* of poly into 20 fF of MIM). An RC delay does not stretch at start-up as gate delays do (x300 from
+* VMAX = 1.5 V to 0.4 V), so the dead-time margin costs little of the ring's half period; the small
+* capacitor keeps the inverter's own charging time short at VMAX = VIN (an NMOS of 4/0.5 here; 50 fF
+* behind a 1.5/0.5 NMOS took ~1.6 us, note 12). Y0 is the inverter's own output, undelayed, and Y the
+* delayed copy. Only wc_nog reads Y, on a PMOS and a weak keeper: an inverter reading a slow RC edge
+* drew ~80 nA of crowbar current at 250 kHz, 1.75 V, tt. One stage a path: 270 um gave 6.3 ns of
+* dead time at tt, 400 um 9.8 ns (ff_hot 8.2, ss_cold 10.9), 540 um 13.4 ns for 18 nA more.
+.subckt wc_dly A Y0 Y VDD VSS
 XP Y0 A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XN Y0 A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR Y0 Y VSS sky130_fd_pr__res_high_po w=0.35 l=270
+XR Y0 Y VSS sky130_fd_pr__res_high_po w=0.35 l=400
 XC Y VSS sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
 .ends wc_dly
+
+* Sense inverter on PH_P and PH_SB. After the handover PH_P's high level sits ~0.1-0.15 V below
+* VMAX (the bootstrap node shares its charge with the line), where the 0.42/0.35 lvt PMOS of wc_inv
+* leaked 94 nA (tt, 1.75 V). Two such PMOS in series (DC, tt, 0.15 V below a 1.75 V source):
+* 9.6 nA against 74 for one; at ss 0 C, 0.31 V on: 2.6 nA against 7.2 (a single L = 0.5 device
+* leaks 3.4 nA but passes only 0.57 nA at ss, and one of L = 1 stalled the start-up at ss).
+* NMOS 1.5/0.5 as the logic's.
+.subckt wc_sinv A Y VDD VSS
+XP1 N1 A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP2 Y A N1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
+.ends wc_sinv
+
+* Sense NOR for the series lines: Y high only when PH_S (A) is low and PH_SB is high (B = PH_SB
+* inverted). The PMOS stack: with S on, the B device is hard off, so PH_S's own high level ~0.1 V
+* below VMAX leaks only as a stack. PMOS 0.84/0.35 lvt each (as the logic's NOR), NMOS 1.5/0.5.
+.subckt wc_snor A B Y VDD VSS
+XPA N1 A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XPB Y B N1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XNA Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
+XNB Y B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
+.ends wc_snor
+
+* Non-overlap gate: Y = not C and not D, where D is the other phase's "on", delayed by an RC, and
+* F the same "on" undelayed. Pull-up: PMOS C and D in series (0.84/0.35 lvt each). Pull-down: C
+* and F (1.5/0.5 each), and a weak keeper on D (0.42/2). The slow edge of D reaches only the PMOS
+* and the keeper: as D falls, F is already low, so the crowbar current is the keeper's (~1 uA at
+* 1.75 V) for a few ns instead of a 1.5/0.5 NMOS's. D rises only while C is already high (the
+* phase is already disabled), so its rising edge draws no crowbar current. F holds Y low from the
+* clock edge until the other line is sensed off; the keeper holds it for the RC delay after that,
+* so Y is driven in every state.
+.subckt wc_nog C D F Y VDD VSS
+XPC N1 C VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XPD Y D N1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XNC Y C VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
+XNF Y F VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
+XNK Y D VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends wc_nog
 
 * ---------------------------------------------------------------------------------------------
 * wc_ls: level shifter for the start-up ring, IN 0..VIN (0.35-0.45 V) to OUT 0..VMAX, for
@@ -193,20 +234,19 @@ XC1 CLK CLKB VMAX VSS wc_inv
 XC2 CLKB CLK_ST VMAX VSS wc_inv
 
 * Non-overlap (R3): P may start only when both series lines are off, S only when P is off, as
-* sensed on the lines; two delay inverters add margin.
-*   P_EN = not clk and not S_ON_D;  S_EN = clk and not P_ON_D.
-XNP CLK S_OND P_EN VMAX VSS wc_nor2
-XNS CLKB P_OND S_EN VMAX VSS wc_nor2
-* P_ON = PH_P high.
-XSP1 PH_P P_OFF VMAX VSS wc_inv
-XSP2 P_OFF P_ON VMAX VSS wc_inv
-XSP3 P_ON P_ONX VMAX VSS wc_dly
-XSP4 P_ONX P_OND VMAX VSS wc_dly
-* S_ON = PH_S high or PH_SB low.
-XSS1 PH_S S_OFF VMAX VSS wc_inv
-XSS2 S_OFF PH_SB S_ON VMAX VSS wc_nand2
-XSS3 S_ON S_ONX VMAX VSS wc_dly
-XSS4 S_ONX S_OND VMAX VSS wc_dly
+* sensed on the lines; one RC delay in each path adds margin. Supply current at 1.75 V, 250 kHz, tt
+* (scratch: clock_gen alone, power_stage as the load): 452 nA for the whole block, against 697 nA
+* with two delay stages and a plain inverter on each line (note "Non-overlap generator: fixed losses").
+*   P_EN = not clk and not S_OND;  S_EN = clk and not P_OND.
+XNP CLK S_OND S_ON P_EN VMAX VSS wc_nog
+XNS CLKB P_OND P_ON S_EN VMAX VSS wc_nog
+* P_OFF = PH_P low; P_ON its inverse, P_OND that delayed.
+XSP1 PH_P P_OFF VMAX VSS wc_sinv
+XSP3 P_OFF P_ON P_OND VMAX VSS wc_dly
+* S_OFF = PH_S low and PH_SB high; S_ON its inverse, S_OND that delayed.
+XSS1 PH_SB SB_ON VMAX VSS wc_sinv
+XSS2 PH_S SB_ON S_OFF VMAX VSS wc_snor
+XSS3 S_OFF S_ON S_OND VMAX VSS wc_dly
 
 * Kick enabled until the handover (SEL with POR_OK).
 XKE SELE KEN VMAX VSS wc_inv

@@ -3,9 +3,11 @@
 * PG = 1 while the last decision of a clocked comparator said "VOUT above 1.10 V".
 *  - Divider: res_high_po, 11 equal units in a chain (TAP = 9/11 VOUT, 0.90 V at VOUT = 1.10 V) and
 *    one more equal unit that PG switches across the two top units (ratio 9/(9 + 2/3) = 0.931:
-*    falling threshold 0.967 V, 133 mV of hysteresis). It draws continuously: 20.8 MOhm (11 units,
-*    1.89 MOhm each), 86 nA at 1.8 V with PG low, 98 nA with PG high, 114 nA at the low resistor
+*    falling threshold 0.967 V, 133 mV of hysteresis). It draws continuously: 41.6 MOhm (11 units,
+*    3.78 MOhm each), 43 nA at 1.8 V with PG low, 49 nA with PG high, 57 nA at the low resistor
 *    corner; so it needs no clock gating, and its tap does not depend on the clock frequency.
+*    The whole block takes 84.5 nA at VOUT = 1.75 V, 250 kHz, tt (scratch: the por bench's deck
+*    ramped to 1.75 V).
 *  - StrongARM latch clocked by CLK (CLK low: reset; CLK rising: decision), TAP against VREF; 1 pF
 *    on each input.
 *  - Set and reset decoded from both StrongARM outputs (each needs one low and the other high), and
@@ -23,37 +25,41 @@
 
 .subckt pgood VOUT VSS VREF CLK PG POR_OK
 
-* ---- divider: 12 equal res_high_po units, 0.35 x 1900 um, 1.89 MOhm each ----
-* One width and length for all: heads, corners and temperature cancel in the ratio; 665 um2 a unit
-* gives 0.08 % mismatch a unit (2.06 %/sqrt(area)), ~0.1 % in the ratio of the 0.5 % budgeted.
+* ---- divider: 12 equal res_high_po units, 0.35 x 3800 um, 3.78 MOhm each ----
+* One width and length for all: heads, corners and temperature cancel in the ratio; 1330 um2 a unit
+* gives 0.06 % mismatch a unit (2.06 %/sqrt(area)), under 0.1 % in the ratio of the 0.5 % budgeted.
+* The length sets the current (above); the tap's source resistance (6.2 MOhm) and the poly's own
+* capacitance (~0.14 pF a unit) set how far the tap lags a ramp: pg_rise is 1.111 V at 1 MHz
+* against 1.100 V at 4 kHz, and on the por bench's 1.2 V/ms ramp the trip node D5 lags VOUT, so
+* POR_OK releases ~20 mV lower than a slow ramp would give (0.887 V at tt).
 * Drawn as a meander of equal strips per unit.
 * Chain from VOUT: D10 is 10/11, TAP 9/11, D5 5/11 (POR trip), D2 2/11 (POR hold).
-XRU11 VOUT D10 VSS sky130_fd_pr__res_high_po w=0.35 l=1900
-XRU10 D10 TAP VSS sky130_fd_pr__res_high_po w=0.35 l=1900
-XRU9 TAP D8 VSS sky130_fd_pr__res_high_po w=0.35 l=1900
-XRU8 D8 D7 VSS sky130_fd_pr__res_high_po w=0.35 l=1900
-XRU7 D7 D6 VSS sky130_fd_pr__res_high_po w=0.35 l=1900
-XRU6 D6 D5 VSS sky130_fd_pr__res_high_po w=0.35 l=1900
-XRU5 D5 D4 VSS sky130_fd_pr__res_high_po w=0.35 l=1900
-XRU4 D4 D3 VSS sky130_fd_pr__res_high_po w=0.35 l=1900
-XRU3 D3 D2 VSS sky130_fd_pr__res_high_po w=0.35 l=1900
-XRU2 D2 D1 VSS sky130_fd_pr__res_high_po w=0.35 l=1900
-XRU1 D1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1900
+XRU11 VOUT D10 VSS sky130_fd_pr__res_high_po w=0.35 l=3800
+XRU10 D10 TAP VSS sky130_fd_pr__res_high_po w=0.35 l=3800
+XRU9 TAP D8 VSS sky130_fd_pr__res_high_po w=0.35 l=3800
+XRU8 D8 D7 VSS sky130_fd_pr__res_high_po w=0.35 l=3800
+XRU7 D7 D6 VSS sky130_fd_pr__res_high_po w=0.35 l=3800
+XRU6 D6 D5 VSS sky130_fd_pr__res_high_po w=0.35 l=3800
+XRU5 D5 D4 VSS sky130_fd_pr__res_high_po w=0.35 l=3800
+XRU4 D4 D3 VSS sky130_fd_pr__res_high_po w=0.35 l=3800
+XRU3 D3 D2 VSS sky130_fd_pr__res_high_po w=0.35 l=3800
+XRU2 D2 D1 VSS sky130_fd_pr__res_high_po w=0.35 l=3800
+XRU1 D1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3800
 * hysteresis unit: across the two top units while PG = 1
-XRUH HYS TAP VSS sky130_fd_pr__res_high_po w=0.35 l=1900
+XRUH HYS TAP VSS sky130_fd_pr__res_high_po w=0.35 l=3800
 * hysteresis switch: pfet_01v8, gate PGB. L=0.25 (not 0.15): off, with VSD ~ 0.2 V into TAP, it
-* leaks < 1 pA at ff 70 C (0.7 nA at L=0.15); on at VSG 1 V, 21 kOhm (42 k at ss 0 C), 2.5 % of a
+* leaks < 1 pA at ff 70 C (0.7 nA at L=0.15); on at VSG 1 V, 21 kOhm (42 k at ss 0 C), 1.1 % of a
 * unit. A longer L raises its threshold until it no longer turns on at VOUT = 1 V (L=2: PG fell
 * at 1.012 V).
 XMH HYS PGB VOUT VOUT sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- input filters: equal MIM on both comparator inputs ----
 * The input pair's gate charge kicks both inputs as the tail falls. 1 pF on each makes the kick
-* alike on both (common mode) and keeps the tap's lag behind a 1 mV/us ramp near 3 mV
-* (3.1 MOhm x 1.1 pF). VREF reaches its cap through one divider unit (the tap sees 1.64 units), so
+* alike on both (common mode) and keeps the tap's lag behind a 1 mV/us ramp near 7 mV
+* (6.2 MOhm x 1.1 pF). VREF reaches its cap through one divider unit (the tap sees 1.64 units), so
 * both inputs recover alike from the kick whatever drives the VREF pin.
 XCT TAP VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-XRUV VREF VRI VSS sky130_fd_pr__res_high_po w=0.35 l=1900
+XRUV VREF VRI VSS sky130_fd_pr__res_high_po w=0.35 l=3800
 XCV VRI VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * ---- StrongARM comparator: TAP (+) against VRI (-) ----

@@ -231,3 +231,48 @@ the kit's combined models); they are described here and not kept.
   held through 100 Ohm, hardly any swing) leaves the time average low.
 - Fix: open (less leakage at ff_hot, or a light sizing that follows the swing).
 - Run: the whole runs of 7e25d0d (391.97 mV) and 8cd6e68 (391.8 mV, README), steady, ff_hot.
+
+## Non-overlap generator and pgood: fixed losses
+- Symptom: no-load input power 2.810 uW (limit 2.8) and efficiency 37.9 % (limit 40) at tt,
+  0.45 V (CI run of 8cd6e68). Of clock_gen's 697 nA from VMAX at 1.75 V, 250 kHz, the four RC
+  delay stages took 217 nA, the non-overlap gates and line sensing 159 nA; pgood took 132 nA
+  (scratch, below).
+- Causes: (a) each path had two delay stages, and every inverter that read a slow RC edge (the
+  second delay stage, 82 nA each; the NOR after it) conducted from rail to rail through the whole
+  edge; (b) after the handover PH_P and PH_S sit 0.06-0.15 V below VMAX (the bootstrap node shares
+  its charge with the line), and the lvt PMOS of the plain inverters sensing them leaked 94 nA
+  (PH_P) and 28 nA (PH_S) while the line was high; (c) pgood's divider of 20.8 MOhm drew 84-96 nA
+  of the block's 132 nA at 1.75 V.
+- Fixes: (a) one RC stage a path (res_high_po 0.35 x 400 um into 20 fF) whose delayed output
+  drives only the pull-up PMOS and a weak 0.42/2 keeper of a new non-overlap gate (wc_nog); the
+  undelayed copy (the delay inverter's own output) drives its pull-down, so as the RC edge falls
+  no strong NMOS is still on; (b) the PH_P and PH_SB sense inverters (wc_sinv) have two lvt PMOS
+  in series, and PH_S is sensed in a NOR with PH_SB inverted (wc_snor), whose PMOS stack is off
+  while S is on; (c) divider units of 0.35 x 3800 um (3.78 MOhm, 41.6 MOhm in all).
+- Result (scratch, tt, 1.75 V, 250 kHz): clock_gen 697 -> 452 nA (245 nA, 0.44 uW at the input
+  as 4 x 0.45 V x I); pgood 132.3 -> 84.5 nA (47.8 nA, 0.086 uW). Together ~0.53 uW less at the
+  input; the no-load power would then be ~2.28 uW if the whole converter loses what the blocks
+  alone lose: an estimate; the steady bench was not run. Dead time at the stage pins 9.8 ns (tt),
+  8.2 ns (ff 70 C), 10.9 ns (ss 0 C) at 1.75 V in the same deck, 14.5 ns at tt before. At start-up
+  (VMAX = VIN) the loop is faster than before: at tt, P off -> S on 2.1 us (2.9 before), S off ->
+  P on 2.2 us (3.3); at ss 0 C on a 5.9 kHz ring clock 18.7 us (26.0) and 19.4 us (28.1).
+  The slower tap: pg_rise at 1 MHz 1.111 V (1.105 before), and POR_OK's release on the por
+  bench's 1.2 V/ms ramp 0.887 / 0.886 / 0.879 V at tt / ss_cold / ff_hot (0.907 / 0.901 / 0.897
+  before): the trip node D5 lags VOUT by the divider's RC.
+- Runs: scratch decks under /tmp (not kept): clock_gen alone with 0 V sources in each
+  instance's supply, power_stage (VIN 0.45 V, VOUT 1.75 V from its own source) as the gate load,
+  VOUT and VMAX from a 1.75 V source through a 0 V sense source, a 250 kHz SEQ_CLK through 1 kOhm,
+  SEL and POR_OK high through 1 kOhm, 64 us at a 1 ns step, currents over the last 20 us;
+  the same with VOUT 0.25 V and VIN 0.35 V and the ring input clocked at 40 kHz (tt) and 5.9 kHz
+  (ss 0 C) through 1 kOhm for start-up; pgood in the por bench's deck ramped to 1.75 V;
+  `signoff sim signoff/wold_charge.toml pgood por` at the three corners.
+
+## Non-overlap sense PMOS of L = 1 stalled the start-up at ss 0 C
+- Symptom: with the sense inverter's and the delay inverter's PMOS at 0.42/1 (lvt), at ss 0 C with
+  VMAX = 0.31 V the S-side delay output never rose and P's turn-on waited 168 us after S fell
+  (28 us before), on a 5.9 kHz ring clock.
+- Cause: an lvt PMOS of L = 1 passes 0.07 nA at |Vgs| = 0.31 V, ss 0 C (DC, W = 0.42), against
+  7.2 nA at L = 0.35 and 0.57 nA at L = 0.5; the delay stage's ~45 fF then takes tens of us.
+- Fix: the delay inverter keeps 0.42/0.35; the sense inverters take two 0.42/0.35 in series
+  (2.6 nA at ss, 0.31 V; 9.6 nA of leakage at 0.15 V below a 1.75 V rail at tt, 74 for one).
+- Run: the scratch start-up deck of the note above at ss 0 C.

@@ -65,8 +65,8 @@ XNB Y B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 
 * capacitor keeps the inverter's own charging time short at VMAX = VIN (an NMOS of 4/0.5 here; 50 fF
 * behind a 1.5/0.5 NMOS took ~1.6 us, note 12). Y0 is the inverter's own output, undelayed, and Y the
 * delayed copy. Only wc_nog reads Y, on a PMOS and a weak keeper: an inverter reading a slow RC edge
-* drew ~80 nA of crowbar current at 250 kHz, 1.75 V, tt. One stage a path: 270 um gave 6.3 ns of
-* dead time at tt, 400 um 9.8 ns (ff_hot 8.2, ss_cold 10.9), 540 um 13.4 ns for 18 nA more.
+* draws ~80 nA of crowbar current at 250 kHz, 1.75 V, tt. One stage a path; 400 um gives 9.8 ns of
+* dead time at tt (ff_hot 8.2, ss_cold 10.9; 1.75 V, scratch), 270 um gave 6.3 ns at tt.
 .subckt wc_dly A Y0 Y VDD VSS
 XP Y0 A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XN Y0 A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -78,7 +78,7 @@ XC Y VSS sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
 * VMAX (the bootstrap node shares its charge with the line), where the 0.42/0.35 lvt PMOS of wc_inv
 * leaked 94 nA (tt, 1.75 V). Two such PMOS in series (DC, tt, 0.15 V below a 1.75 V source):
 * 9.6 nA against 74 for one; at ss 0 C, 0.31 V on: 2.6 nA against 7.2 (a single L = 0.5 device
-* leaks 3.4 nA but passes only 0.57 nA at ss, and one of L = 1 stalled the start-up at ss).
+* leaks 3.4 nA but passes only 0.57 nA at ss; L = 1 passes 0.07 nA there, too little at start-up).
 * NMOS 1.5/0.5 as the logic's.
 .subckt wc_sinv A Y VDD VSS
 XP1 N1 A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -234,9 +234,9 @@ XC1 CLK CLKB VMAX VSS wc_inv
 XC2 CLKB CLK_ST VMAX VSS wc_inv
 
 * Non-overlap (R3): P may start only when both series lines are off, S only when P is off, as
-* sensed on the lines; one RC delay in each path adds margin. Supply current at 1.75 V, 250 kHz, tt
-* (scratch: clock_gen alone, power_stage as the load): 452 nA for the whole block, against 697 nA
-* with two delay stages and a plain inverter on each line (note "Non-overlap generator: fixed losses").
+* sensed on the lines; one RC delay in each path adds margin. The whole block draws 452 nA at
+* VMAX = 1.75 V, 250 kHz, tt (scratch: clock_gen alone, power_stage as the load; design notes,
+* "Non-overlap generator and pgood: fixed losses").
 *   P_EN = not clk and not S_OND;  S_EN = clk and not P_OND.
 XNP CLK S_OND S_ON P_EN VMAX VSS wc_nog
 XNS CLKB P_OND P_ON S_EN VMAX VSS wc_nog

@@ -99,8 +99,8 @@ XNB Y B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 
 * Non-overlap gate: Y = not C and not D, where D is the other phase's "on", delayed by an RC, and
 * F the same "on" undelayed. Pull-up: PMOS C and D in series (0.84/0.35 lvt each). Pull-down: C
 * and F (1.5/0.5 each), and a weak keeper on D (0.42/2). The slow edge of D reaches only the PMOS
-* and the keeper: as D falls, F is already low, so the crowbar current is the keeper's (~1 uA at
-* 1.75 V) for a few ns instead of a 1.5/0.5 NMOS's. D rises only while C is already high (the
+* and the keeper: as D falls, F is already low, so the crowbar current is the keeper's (6.4 uA at
+* Vgs = 1.0 V, tt, DC) for a few ns instead of a 1.5/0.5 NMOS's (80 uA). D rises only while C is already high (the
 * phase is already disabled), so its rising edge draws no crowbar current. F holds Y low from the
 * clock edge until the other line is sensed off; the keeper holds it for the RC delay after that,
 * so Y is driven in every state.

@@ -256,6 +256,10 @@ the kit's combined models); they are described here and not kept.
   8.2 ns (ff 70 C), 10.9 ns (ss 0 C) at 1.75 V in the same deck, 14.5 ns at tt before. At start-up
   (VMAX = VIN) the loop is faster than before: at tt, P off -> S on 2.1 us (2.9 before), S off ->
   P on 2.2 us (3.3); at ss 0 C on a 5.9 kHz ring clock 18.7 us (26.0) and 19.4 us (28.1).
+  Start-up from 0 V (scratch deck of note 12: power_stage + clock_gen + ring_osc, VIN through
+  100 Ohm, 0.1 uA with 400 pF, POR_OK from a behavioural stand-in, no sequencer or pgood), time for
+  VOUT to reach 1.10 V, new against before: 165.0 / 165.3 us (tt, 0.40 V), 424.7 / 473.6 us
+  (tt, 0.35 V), 1.040 / 1.113 ms (ss 0 C, 0.40 V), 46.4 / 46.8 us (ff 70 C, 0.45 V).
   The slower tap: pg_rise at 1 MHz 1.111 V (1.105 before), and POR_OK's release on the por
   bench's 1.2 V/ms ramp 0.887 / 0.886 / 0.879 V at tt / ss_cold / ff_hot (0.907 / 0.901 / 0.897
   before): the trip node D5 lags VOUT by the divider's RC.
@@ -265,7 +269,8 @@ the kit's combined models); they are described here and not kept.
   SEL and POR_OK high through 1 kOhm, 64 us at a 1 ns step, currents over the last 20 us;
   the same with VOUT 0.25 V and VIN 0.35 V and the ring input clocked at 40 kHz (tt) and 5.9 kHz
   (ss 0 C) through 1 kOhm for start-up; pgood in the por bench's deck ramped to 1.75 V;
-  `signoff sim signoff/wold_charge.toml pgood por` at the three corners.
+  `signoff sim signoff/wold_charge.toml pgood por` at the three corners, with 30 samples a corner
+  for pgood (270 rising thresholds 1.0908-1.1183 V) and 10 for por (0.864-0.890 V).
 
 ## Non-overlap sense PMOS of L = 1 stalled the start-up at ss 0 C
 - Symptom: with the sense inverter's and the delay inverter's PMOS at 0.42/1 (lvt), at ss 0 C with

@@ -38,7 +38,7 @@ VVDD NVDD 0 {vdd}
 VIB NIB 0 {i_bound}
 VTRIM NTRIM 0 0
 
-.ic v(PG)=0 v(VOPEN)={vdd}
+.ic v(PG)=0 v(VOPEN)={vdd} v(xopen.npd)={vdd} v(xdark.npd)={vdd}
 .tran 50n {tcap} uic
 
 * The kit's flip-flops in the sequencer need tight tolerances (docs/design-notes.md, note 8);

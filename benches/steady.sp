@@ -59,7 +59,7 @@ set wr_vecnames
 
 * Pass 1: hold the input, measure the converter's draw and the diode's current.
 save v(VIN) i(VPIN) v(VCELL) @d.xpd.dpd[id] v(VOUT) v(NVT)
-tran 200n 150u uic
+tran 20n 150u uic
 meas tran p1_iconv avg i(VPIN) from=90u to=150u
 meas tran p1_idiode avg @d.xpd.dpd[id] from=90u to=150u
 meas tran p1_vcell avg v(VCELL) from=90u to=150u
@@ -78,7 +78,7 @@ reset
 
 * Pass 2: the cell alone feeds the converter; the light is trimmed until the window (290-450 us).
 save v(VIN) i(VPIN) v(VOUT) i(VLS) v(xdut.sel) v(xdut.ph_p) v(xdut.ph_s) v(xdut.ph_sb) v(xdut.vmax) v(PG) v(xdut.seq_clk) v(xdut.ring_stop) v(BENCH_CLK) v(xdut.ring_ls) v(NTRIM)
-tran 200n 450u uic
+tran 20n 450u uic
 wrdata steady.dat v(VIN) i(VPIN) v(VOUT) i(VLS) v(xdut.sel) v(xdut.ph_p) v(xdut.ph_s) v(xdut.ph_sb) v(xdut.vmax) v(PG) v(xdut.seq_clk) v(xdut.ring_stop) v(BENCH_CLK) v(xdut.ring_ls) v(NTRIM)
 .endc
 .end

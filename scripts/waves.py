@@ -79,6 +79,8 @@ def sequence_faults(t, pg, sel, seq_clk, ring_stop, bench_clk, ring_ls, level, r
     lines = {"SEL": sel, "SEQ_CLK": seq_clk, "RING_STOP": ring_stop}
     faults = []
     pg_up = crossings(t, pg, level, True)
+    if pg[0] > level[0]:                 # PG high from the first point: it rose at the start
+        pg_up = np.insert(pg_up, 0, t[0])
     t_pg = pg_up[0] if len(pg_up) else t[-1]
     pg_down = crossings(t, pg, level, False)
     pg_down = pg_down[pg_down > t_pg]

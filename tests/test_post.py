@@ -316,6 +316,14 @@ def _sel_before_pg(t, lines):
     lines["v(xdut.sel)"] = np.maximum(lines["v(xdut.sel)"], ramps(t, [(5e-6, True), (6e-6, False)], 0.0, 1.5))
 
 
+def test_sequence_with_pg_high_from_the_start_has_no_fault():
+    t = np.linspace(0, 400e-6, 80001)
+    lines = sequence(t, 0.0, 40e-6, 1.5)
+    lines["v(pg)"] = np.full_like(t, 1.5)
+    assert sequence_faults(t, lines["v(pg)"], lines["v(xdut.sel)"], lines["v(xdut.seq_clk)"], lines["v(xdut.ring_stop)"],
+                           lines["v(bench_clk)"], lines["v(xdut.ring_ls)"], 0.75, 0.75, 250e3) == []
+
+
 @pytest.mark.parametrize("change, words", [
     (_early_sel, "SEL rose 3.50 bench periods after PG"),
     (_sel_off_ring_edge, "falling RING_LS edge"),

@@ -12,49 +12,50 @@
 *   "Start-up gate drive" below.
 *   CLK_ST is the stage clock (clk, buffered) for pgood's latch.
 *
-* Supply of all logic here is VMAX. The logic must work from VMAX = VIN = 0.35 V (start-up), where
-* an nfet_01v8_lvt passes only ~3 nA/um at Vgs = 0.35 V (L = 0.15; ~8 nA/um at L = 0.5, the
-* longer device being the stronger here) while a pfet_01v8_lvt (L = 0.35) passes ~0.7 uA/um: so
-* logic NMOS are wide and 0.5 um long, logic PMOS small. At VMAX = 1.3-1.8 V the small PMOS keep
-* the leakage (2.6 nA/um at tt) and the switched charge low.
+* Supply of all logic here is VMAX. The logic must work from VMAX = VIN = 0.35 V (start-up) at every
+* corner. There an nfet_01v8_lvt 1.5/0.5 passes 2.2 nA at ss 0 C and 68 nA at ff 70 C (Vgs 0.35 V,
+* Vds 0.175 V), while a pfet_01v8_lvt 0.42 wide passes, on at |Vgs| = 0.35 V at ss 0 C / off at
+* Vgs = 0 at ff 70 C (Vds 0.35 V): 16.5 nA / 75 nA at L = 0.35, 1.5 nA / 5.8 nA at L = 0.5
+* (scratch DC runs). So logic NMOS are wide and 0.5 long, and logic PMOS 0.42 wide and 0.5 long:
+* at L = 0.35 a PMOS held off leaked more than the NMOS could pull at ff 70 C (NAND outputs stuck
+* at ~0.25 V, the start-up stalled); at L = 0.5 it is about as strong as the NMOS at ss 0 C. At
+* VMAX = 1.3-1.8 V the small PMOS keep the leakage and the switched charge low.
 *
 * Junction areas: ad = as = 0.29 W, pd = ps = 2 (W + 0.29) (single finger, 0.29 um diffusion).
 
 * ---------------------------------------------------------------------------------------------
 * Logic cells on a rail VDD (VMAX, or VIN for the kick inverter).
-* Inverter: PMOS 0.42/0.35 lvt (0.29 uA at 0.35 V, 1 nA leakage at tt), NMOS 1.5/0.5 lvt
-* (12 nA at 0.35 V): ~0.3 us a stage at start-up at tt, ~1 ns at 1.3 V. The sensed non-overlap loop
-* then takes ~1 us at VMAX = VIN (tt), which the start-up ring's half-period must exceed several
-* times (ring_osc). NMOS of 4/0.5 halved that delay but cost ~0.3 uW of no-load input power
-* (steady, tt, 0.45 V: 3.16 uW with them, 2.87 uW after they went back to 1.5/0.5, the selector,
-* its decoupling and the VB refresh PMOS also changed between the two runs; note 12).
+* Inverter: PMOS 0.42/0.5 lvt, NMOS 1.5/0.5 lvt (figures above): a few tenths of a us a stage at
+* start-up at tt, ~1 ns at 1.3 V. The sensed non-overlap loop then takes ~1 us at VMAX = VIN (tt),
+* which the start-up ring's half-period must exceed several times (ring_osc). NMOS of 4/0.5 halved
+* that delay but cost ~0.3 uW of no-load input power (note 12).
 .subckt wc_inv A Y VDD VSS
-XP Y A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XN Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
 .ends wc_inv
 
-* NAND2: two NMOS in series, each twice the inverter's width.
+* NAND2: two NMOS in series, each twice the inverter's width; PMOS as the inverter's.
 .subckt wc_nand2 A B Y VDD VSS
-XPA Y A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPB Y B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNA Y A N1 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XNB N1 B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends wc_nand2
 
-* NAND3: three NMOS in series, each three times the inverter's width.
+* NAND3: three NMOS in series, each three times the inverter's width; PMOS as the inverter's.
 .subckt wc_nand3 A B C Y VDD VSS
-XPA Y A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPB Y B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPC Y C VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPC Y C VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNA Y A N1 VSS sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.5 ad=1.31 as=1.31 pd=9.58 ps=9.58
 XNB N1 B N2 VSS sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.5 ad=1.31 as=1.31 pd=9.58 ps=9.58
 XNC N2 C VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.5 ad=1.31 as=1.31 pd=9.58 ps=9.58
 .ends wc_nand3
 
-* NOR2: two PMOS in series (twice the inverter's width), NMOS as the inverter's.
+* NOR2: two PMOS in series (twice the inverter's width, L = 0.5), NMOS as the inverter's.
 .subckt wc_nor2 A B Y VDD VSS
-XPA N1 A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XPB Y B N1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XPA N1 A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XPB Y B N1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XNA Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
 XNB Y B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
 .ends wc_nor2

@@ -18,18 +18,17 @@
 * no body effect where the source rises to VIN and above.
 *
 * Start-up (VOUT ~ 0, VMAX = VIN): an nfet_01v8_lvt whose source sits at VIN barely conducts with its
-* gate kicked to ~2 VIN (threshold ~0.55-0.6 V at tt), while a pfet_01v8_lvt with |Vgs| = VIN does
-* (measured per um at Vds = 0.1 V, L = 0.35: 0.40 uA at tt 0.35 V, 24 nA at ss 0 C 0.35 V). So four
-* PMOS start-up helpers sit beside the NMOS paths from VIN: VIN-BOT1 (gate PH_P), VIN-TOP1 (gate
-* BOT2), VIN-TOP2 (gate BOT3) and TOP3-VOUT (gate PH_SB). A top's helper takes its gate from the
-* bottom plate of the capacitor above: that plate is at VSS only in the parallel phase (its bottom
-* switch on), and follows the helper's own top plate through the stacking switch in the series
-* phase, so the helper is off there and in the series-to-parallel dead time, however far VMAX lags.
-* In the parallel-to-series dead time the plate is still at VSS, so VIN-TOP1 is on while VIN-BOT1
-* (PH_P low) is on too, and C1 loses charge through the two: ~0.1 pC a cycle at steady state
-* (16 ns, ~60 kOhm in all), more at start-up with dead times of microseconds (open). With C1 and C2
-* charged, the series stack lifts VOUT to ~3 VIN; the selector then takes VMAX to VOUT and the NMOS
-* tops, kicked to VMAX + VIN, carry the stage (docs/design-notes.md, note 12).
+* gate kicked to ~2 VIN (threshold ~0.55-0.6 V at tt). So helpers sit beside the paths from VIN and
+* to VOUT. Two kinds conduct at 0.35 V: the pfet_01v8_lvt with |Vgs| = VIN (13 nA/um at ss 0 C,
+* L = 0.35, Vds = 0.1 V) and the native nfet_05v0_nvt (L >= 0.9; on the substrate, body on VSS,
+* with its source at VIN: 1.9 uA/um at Vgs = 0.35 V, ss 0 C, and off at Vgs = -0.35 V). The tops'
+* helpers VIN-TOP1 and VIN-TOP2 and the output path's start-up NMOS are native, gated by the
+* phase lines as the main switches are: VIN-BOT1 (gate PH_P) and TOP3-VOUT (gate PH_SB) are
+* pfet_01v8_lvt. With C1 and C2 charged, the series stack lifts VOUT to ~3 VIN; the selector then
+* takes VMAX to VOUT and the NMOS tops, kicked to VMAX + VIN, carry the stage (docs/design-notes.md,
+* note 12 and "Start-up at ss_cold and ff_hot, 0.35 V").
+* No two helpers conduct together from the two plates of one capacitor: the native VIN-TOP1 is off
+* once PH_P falls (Vgs = -VIN), before the VIN-BOT1 PMOS turns on (PH_P below ~VIN - 0.3 V).
 *
 * Estimated wire loads (ESTIMATES, to be replaced by extraction once the stage is drawn): the
 * kit's MIM model has no plate parasitic, so each flying capacitor carries its bottom-plate
@@ -87,9 +86,11 @@ XN23 TOP2 PH_S BOT3 BOT3 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 
 * |Vgs| = 1.4 V (6.5 kOhm*um) -> W = 8 gives ~0.8 kOhm. Well on WELL3, the local selector below.
 XP3 TOP3 PH_SB VOUT WELL3 sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * Start-up path TOP3-VOUT: while VOUT is low the PMOS above has little |Vgs|; this NMOS (gate PH_S,
-* kicked during start-up) conducts. At steady state its Vgs ~ 0 in the series phase, -VIN in the
-* parallel phase: nfet leakage only. Body on VSS.
-XN3 VOUT PH_S TOP3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* kicked during start-up) conducts. Native nfet_05v0_nvt 2/0.9 (min L): at ss 0 C, 0.35 V in, an
+* nfet_01v8_lvt 4/0.15 here dropped ~0.36 V and the start-up stalled at ~0.2 V (scratch). At steady
+* state its Vgs ~ 0 in the series phase (current only towards VOUT) and -VIN with Vsb = VIN in the
+* parallel phase (a few pA/um at ff 70 C). Body on VSS (substrate).
+XN3 VOUT PH_S TOP3 VSS sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Well selector of XP3: WELL3 = max(TOP3, VOUT). Minimum-size: it carries only junction current.
 XPW1 WELL3 VOUT TOP3 WELL3 sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPW2 WELL3 TOP3 VOUT WELL3 sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -103,12 +104,15 @@ XPW2 WELL3 TOP3 VOUT WELL3 sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 
 * driver load at every cycle: with all four helpers twice as wide the no-load input power at tt was
 * 2.874 uW, against 2.810 uW as drawn (steady bench; the VB refresh PMOS was 2/1 then, now 1/1).
 XHB1 BOT1 PH_P VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* VIN-TOP1, gate BOT2; VIN-TOP2, gate BOT3. Well on the top plate (at or above VIN once charged).
-* In the series phase |Vgs| is only the stacking switch's drop, so L = 0.5: the off leakage at
-* Vgs = 0 is 16 nA/um at ff 70 C (92 at L = 0.35), the on current at |Vgs| = 0.35 V 0.12 uA/um at tt.
-* 8/0.5: ~100 kOhm at tt, 0.35 V in; their gates load the bottom plates by ~40 fF each.
-XHT1 TOP1 BOT2 VIN TOP1 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XHT2 TOP2 BOT3 VIN TOP2 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* VIN-TOP1 and VIN-TOP2, gate PH_P: native nfet_05v0_nvt on the substrate (body on VSS), source at
+* VIN. At start-up (gate kicked to ~VIN + 0.3 V, Vsb = VIN) 2/0.9 fills C1 to 0.345 V of 0.35 V in a
+* 60-80 us parallel phase at ss 0 C (scratch), where the lvt top 8/0.15 beside it reached ~56 % of
+* VIN (~200 us time constant). Off
+* in the series phase and both dead times (PH_P low: Vgs = -VIN, 60 fA/um at tt, 3.6 pA/um at ff
+* 70 C). At steady state they add to the tops. Minimum length and a small width: their
+* thick-oxide gates (1.8 um2 each, estimated ~6 fF) are driver load at every cycle.
+XHT1 TOP1 PH_P VIN VSS sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHT2 TOP2 PH_P VIN VSS sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * TOP3-VOUT, gate PH_SB, beside XP3 (a pfet_01v8 with too high a threshold at start-up). L = 2: in
 * the parallel phase its gate sits at VMAX, at most the selector's drop from VOUT (0.4 nA/um off at
 * ff 70 C); 2/2 passes 9 nA/um at |Vgs| = 0.35 V (tt, Vds = 0.1 V) and more as TOP3 rises above VIN.

@@ -19,9 +19,14 @@
 * - The ring is slow on purpose: at VMAX = VIN clock_gen's logic needs ~1-3 us (tt) to ~10 us
 *   (ss, 0 C) from a ring edge to the next phase, and each phase must last several times that
 *   (docs/design-notes.md, note 12).
-* Range (ring bench, 0.35 V in): ss_cold 5.9 kHz, 14 nA; tt 40.6 kHz, 34 nA; ff_hot 120 kHz,
-* 223 nA (`signoff sim signoff/wold_charge.toml ring`, this cut). Before the start-up rework it
-* ran at 26 / 188 / 645 kHz.
+* - Once POR_OK is high (VOUT above ~0.9 V, VMAX = VOUT) the logic is fast, and the ring runs about
+*   twice as fast: PORB (POR_OK inverted on VIN) switches out 150 fF of the 225 fF on each starved
+*   node. At ss 0 C, 0.35 V the stage on the slow ring is limited by its slow-switching impedance,
+*   3 / (270 pF x 5.9 kHz) ~ 1.9 MOhm, and VOUT levelled at ~1.08-1.10 V (scratch); with the switch it
+*   passed 1.10 V at 2.64 ms and went on rising.
+* Range (ring bench, 0.35 V in, POR_OK low): ss_cold 5.9 kHz, 14 nA; tt 41.1 kHz, 34 nA; ff_hot
+* 129 kHz, 236 nA (`signoff sim signoff/wold_charge.toml ring`, this cut). With POR_OK high
+* (scratch start-up runs, 0.35 V): 11.5 / 80 / 249 kHz.
 *
 * Junction areas: ad = as = 0.29 W, pd = ps = 2 (W + 0.29) (single finger, 0.29 um diffusion).
 
@@ -30,11 +35,15 @@
 * (1/5 of the 80/1 diode: I_S ~ 2.6 nA at ss_cold), switch NMOS 3/0.5 below it (4 nA at ss_cold,
 * a few mV at I_S), and 225 fF of MIM beside the ~28 fF of gate and junction on the node: it sets
 * the period with I_S (6.5 fF gave 188 kHz at tt, 0.35 V, and 112 fF 64 kHz, too fast for
-* clock_gen at VMAX = VIN = 0.35 V: note 12).
-.subckt wc_rstage IN OUT VR VSS PB
+* clock_gen at VMAX = VIN = 0.35 V: note 12). Of the 225 fF, 75 fF (XC) stay and 150 fF (XCS) sit
+* behind the switch XNW, on while PORB is high (POR_OK low). XNW 4/0.5 (gate at VIN): ~14 MOhm at
+* ss 0 C, ~2 us with 150 fF, short against the ~17 us starved edge; off, it leaves XCS floating.
+.subckt wc_rstage IN OUT VR VSS PB PORB
 XPA OUT IN VR VR sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XNT OUT PB X VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XC OUT VSS sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
+XC OUT VSS sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
+XCS OUT CS sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
+XNW CS PORB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNS X IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends wc_rstage
 
@@ -65,6 +74,12 @@ XSN SG K VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4
 * Run switch 8/0.35 (|Vgs| = VIN: ~0.4 MOhm at ss_cold, a few mV at the bias and ring current).
 XPS VR SG VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
+* PORB = not POR_OK, on VIN, for the stages' capacitor switches. Minimum sizes: it drives two gates.
+* While VOUT is low POR_OK floats near 0.15 V: the lvt PMOS (|Vgs| ~ 0.2 V) still holds PORB at VIN.
+* POR_OK high (VOUT level) leaves the PMOS at Vgs = VOUT - VIN > 0: no static current.
+XQP PORB POR_OK VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XQN PORB POR_OK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * Bias: R_B 6.0 MOhm (res_high_po 0.35 x 6000 um, ~994 Ohm/um) into the diode 80/1. The wide
 * diode sits at Vgs ~ 0.26 V at ss_cold, leaving ~0.08 V across R_B; at ff_hot Vgs ~ 0.17 V.
 XRB VR PB VSS sky130_fd_pr__res_high_po w=0.35 l=6000
@@ -73,10 +88,10 @@ XND PB PB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58
 * Ring: S1 D1 D2 S2 D3 (five inversions). S2 sits an even number of inversions after S1, so
 * an edge that starts low-going through S1 is high-going (fast) through S2 and the reverse: each
 * half-period holds one starved discharge, and the output duty cycle stays near 50 %.
-XS1 N5 N1 VR VSS PB wc_rstage
+XS1 N5 N1 VR VSS PB PORB wc_rstage
 XD1 N1 N2 VR VSS wc_rdet
 XD2 N2 N3 VR VSS wc_rdet
-XS2 N3 N4 VR VSS PB wc_rstage
+XS2 N3 N4 VR VSS PB PORB wc_rstage
 XD3 N4 N5 VR VSS wc_rdet
 
 * Stop pull-down on N5: both gates at VOUT level (>= 0.9 V), 0.42/0.15 is ample.

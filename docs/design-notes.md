@@ -231,3 +231,34 @@ the kit's combined models); they are described here and not kept.
   held through 100 Ohm, hardly any swing) leaves the time average low.
 - Fix: open (less leakage at ff_hot, or a light sizing that follows the swing).
 - Run: the whole runs of 7e25d0d (391.97 mV) and 8cd6e68 (391.8 mV, README), steady, ff_hot.
+
+## Start-up at ss_cold and ff_hot, 0.35 V
+- Symptom: from 0 V at 0.35 V, 0.1 uA, VOUT stopped at ~0.16 V at ss, 0 C and at 0.265-0.268 V at
+  ff, 70 C (scratch start-up deck, input held through 100 Ohm; ../shared/first-cut-measurements.md,
+  section 2, with the bench light sized at the run's temperature).
+- Causes: (a) ss 0 C: the lvt tops, gates kicked only ~0.29 V above their source at VIN, and the
+  PMOS top helpers filled the flying capacitors with a ~200 us time constant against a 76 us phase,
+  and the output path (XN3, nfet_01v8_lvt 4/0.15) dropped ~0.36 V. (b) ff 70 C: at VMAX = VIN an
+  off pfet_01v8_lvt 0.42/0.35 leaked 75 nA against the 68 nA of the logic's 1.5/0.5 NMOS, so NAND
+  outputs stayed at ~0.25 V and the clock stopped; the VIN-BOT1 helper then let the series path
+  pull VOUT into the selector's dead zone, and VMAX sagged to 0.305 V. (c) Once (a) was mended,
+  ss 0 C at 0.35 V levelled near 1.08-1.10 V: on the 5.9 kHz ring the stage's slow-switching
+  impedance is 3 / (270 pF x 5.9 kHz) ~ 1.9 MOhm. A ring twice as fast from the start stalled at
+  ss 0 C (0.157 V): the logic at VMAX ~0.31 V is too slow for it.
+- Fix: (a) XHT1, XHT2 are native nfet_05v0_nvt 2/0.9 on the substrate gated by PH_P (were
+  pfet_01v8_lvt 8/0.5 gated by BOT2, BOT3), XN3 is nfet_05v0_nvt 2/0.9; (b) logic-cell PMOS
+  L = 0.5 (from 0.35); (c) ring_osc switches 150 fF of each starved node's 225 fF out once POR_OK
+  is high (VOUT ~0.9 V), which doubles the ring (11.5 / 80 / 249 kHz at ss / tt / ff, 0.35 V).
+- The PMOS helper pair XHT1 (gate BOT2) and XHB1 (gate PH_P) had both been on in the
+  parallel-to-series dead time. Measured (scratch, charge leaving TOP1 through XHT1 from PH_P
+  falling through VIN/2 to PH_S rising through VIN/2): 0.355 pC a cycle at start-up (tt, 0.40 V,
+  first 150 us; the run's phases were microseconds long) and 0.025 pC a cycle at steady state
+  (tt, 0.45 V, no load, after the handover, 250 kHz), against an estimate of ~0.1 pC. With the
+  native XHT1 on PH_P this path is gone (below 1e-5 pC a cycle in both runs). What remains is the
+  phase edge itself: as PH_P rises, the native helper, like the lvt top beside it, conducts from
+  TOP1 (still ~2 VIN) to VIN before the bottom switch has pulled BOT1 down: 0.33 pC a cycle at
+  steady state through XHT1 (0.034 pC through the PMOS helper before).
+- Runs: scratch start-up decks at ss 0 C, tt, ff 70 C (docs/attempts/startup-corners.md,
+  attempts 1-5); scratch steady deck (tt, 0.45 V, no load; power_stage + clock_gen + ring_osc,
+  SEL, POR_OK, STOP at VOUT, SEQ_CLK 250 kHz, no pgood or sequencer): input power 2.602 uW before,
+  2.427 uW after; ring and selector benches at all three corners on ba243a5.

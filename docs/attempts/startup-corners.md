@@ -1,0 +1,32 @@
+# Start-up from 0 V at ss_cold and ff_hot (rows startup_time, function_all)
+
+Rows: startup_time (0.40 V, 0.1 uA, from 0 V, handover within 3 ms, every corner) and
+function_all (0.35 V, 0.1 uA, from 0 V, PG held, every corner). At the start of these attempts
+(commit 9aee9a1) start-up worked at tt and did not at 0.35 V at ss_cold (VOUT ~0.16 V) nor at
+ff_hot (VOUT 0.265 V); ../shared/first-cut-measurements.md, section 2, has the causes.
+
+Every figure below is from a scratch deck (not committed): power_stage + clock_gen + ring_osc of
+the attempt, the corner's models as `signoff sim` writes them (ss: ss, 0 C, res high, cap low;
+tt: 27 C; ff: ff, 70 C, res low, cap high), VIN from a 1 us ramp through 100 Ohm, 0.1 uA load
+(wc_load) with the 400 pF MIM, STOP, SEL and SEQ_CLK held low through 1 kOhm, POR_OK from a
+stand-in (VOUT through 1 kOhm once VOUT > 0.9 V, else 0) from attempt 4 on (held low before),
+no pgood and no sequencer, default ngspice tolerances, 50 ns step. "t(1.10 V)" is the time VOUT
+first reaches 1.10 V (pgood's rising threshold), standing in for the handover.
+
+| # | change | why | run | figure |
+|---|---|---|---|---|
+| 1 | power_stage: the PMOS top helpers XHT1, XHT2 (8/0.5, gates BOT2, BOT3) became native nfet_05v0_nvt 2/0.9 on the substrate, gate PH_P; the output start-up NMOS XN3 became nfet_05v0_nvt 2/0.9 (was nfet_01v8_lvt 4/0.15) | at ss 0 C the tops filled C1..C3 with a ~200 us time constant against a 76 us phase and the output path dropped 0.36 V; the native device passes ~1000x the lvt NMOS at 0.35 V | scratch, ss 0.35 V and ff 0.35 V, 2 ms | ss: VOUT 0.884 V at 2 ms and rising (was 0.159 V); C1 reached 0.348 V of 0.35 V in each parallel phase. ff: unchanged, 0.268 V (the logic fault) |
+| 2 | clock_gen: every logic-cell PMOS (wc_inv, wc_nand2, wc_nand3, wc_nor2) L = 0.35 -> 0.5 | at ff 70 C, VMAX = VIN, an off lvt PMOS at L = 0.35 leaked 75 nA (0.42 wide) against 68 nA from the 1.5/0.5 NMOS; at L = 0.5 it leaks 5.8 nA and passes 1.5 nA on at ss 0 C (NMOS 2.2 nA): balanced at ss, 12:1 at ff (scratch DC runs, Vds 0.175/0.35 V) | scratch, ss and ff 0.35 V (2 ms), ss 0.35 V (4 ms), ss 0.40 V (3 ms) | ff 0.35 V: t(1.10 V) 0.119 ms. ss 0.35 V: 0.791 V at 2 ms, then levelled (1.10 V touched at 3.49 ms, 1.082 V at 4 ms): the stage on the 5.9 kHz ring is limited by its slow-switching impedance, 3/(270 pF x 5.9 kHz) ~ 1.9 MOhm. ss 0.40 V: 0.677 ms |
+| 3 | ring_osc: 112 fF on each starved node (from 225 fF), always; and, apart, L = 0.5 only in the NAND cells | a faster ring lowers that impedance; fewer long PMOS would cost less at ss | scratch, ss and ff 0.35 V, 3 ms / 2 ms | rejected: ss 0.35 V stalled at 0.157 V (the series phase vanished at VMAX ~0.31 V, the logic too slow for the faster ring); NAND-only L = 0.5 stalled at ff at 0.268 V |
+| 4 | ring_osc: 75 fF fixed plus 150 fF behind an NMOS switch (XNW 4/0.5) gated by PORB = not POR_OK (new inverter XQP/XQN on VIN) | once POR_OK is high VMAX = VOUT > 0.9 V and the logic is fast: the ring may run faster only then | scratch, all three corners at 0.35 V (ss 4 ms), 0.40 V, ff 0.45 V | t(1.10 V): ss 2.64 ms at 0.35 V (VOUT 1.234 V at 4 ms, rising), 0.604 ms at 0.40 V; tt 0.261 ms at 0.35 V, 0.130 ms at 0.40 V; ff 0.091 ms at 0.35 V, 0.053 ms at 0.40 V, 0.040 ms at 0.45 V. Ring with POR_OK high 11.5 / 80 / 249 kHz (ss / tt / ff, 0.35 V) |
+| 5 | check of attempt 4 with XN3 back to nfet_01v8_lvt 4/0.15 | is the native output device needed? | scratch, ss 0.35 V, 4 ms | yes: VOUT stalled, 0.197 V at 4 ms |
+
+Committed as attempt 4 (commit ba243a5). Benches rerun on it (`signoff sim
+signoff/wold_charge.toml ring|selector --corner C`): ring_start 111.8 / 104.9 / 101.4 % with
+ls_ok = 1 at ss_cold / tt / ff_hot (ls_ok was 0 at ff_hot before; 5.9 / 41.1 / 129 kHz);
+selector_drop 9.2 / 9.5 / 11.4 mV.
+
+Not run: the whole-converter startup bench (its light is wrong at ss_cold and ff_hot in this
+commit, design note 14, and a run at tt takes 10-50 minutes); so the handover itself (pgood,
+sequencer, bench clock) at the new ring speed is not yet confirmed at any corner. Both rows stay
+open until that bench, with its light mended, runs at all three corners.

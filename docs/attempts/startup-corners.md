@@ -30,3 +30,7 @@ Not run: the whole-converter startup bench (its light is wrong at ss_cold and ff
 commit, design note 14, and a run at tt takes 10-50 minutes); so the handover itself (pgood,
 sequencer, bench clock) at the new ring speed is not yet confirmed at any corner. Both rows stay
 open until that bench, with its light mended, runs at all three corners.
+
+No-load input power on attempt 4 (ba243a5), `signoff sim signoff/wold_charge.toml steady --corner tt
+--at vdd=0.45 --at iload=0`: pin_uw 2.662 uW (2.810 uW in the CI run of 8cd6e68; limit 2.8), with
+the handover at 33.2 us, VOUT 1.748 V, dead_ns 16.7 ns.

@@ -5,12 +5,11 @@
 *   pd_iph, pd_area          the cell's light and diode size (benches/photodiode.inc)
 *   rhold                    the hold of the cell's output at {vdd}: 100 Ohm where a bench holds the
 *                            input (steady pass 1, stress), 1e15 (open) where the cell alone feeds it
-* and may drive the cell's light trim node NTRIM (0 V: the light is pd_iph).
 .include ../cells/wold_charge.spice
 .include photodiode.inc
 
 * Photodiode cell (bench), the optional hold, and the IP's VIN pin through a 0 V sense source (R5).
-XPD VCELL 0 NTRIM wc_photodiode iph={pd_iph} area={pd_area}
+XPD VCELL 0 wc_photodiode iph={pd_iph} area={pd_area}
 VHOLD NH 0 {vdd}
 RHOLD NH VCELL {rhold}
 VPIN VCELL VIN 0

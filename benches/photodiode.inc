@@ -2,11 +2,9 @@
 * Diffractive Storage Capacitance", Section IV: photocurrent source || diode (n = 1) ||
 * 75 pF junction capacitance || 100 MOhm shunt, behind 1 kOhm series resistance.
 * A bench model, not part of the IP. Its light (iph) and diode area (area) are set by the bench
-* that uses it (review finding R10). The light is iph x (1 + v(TRIM, VSS)): a bench may trim it
-* through TRIM (steady: pass 2 holds the input's time average at the stated voltage against the
-* stage's own input ripple); TRIM at VSS gives iph.
-.subckt wc_photodiode OUT VSS TRIM iph=1u area=1
-BPH VSS NPD I={iph}*(1 + v(TRIM, VSS))
+* that uses it (review finding R10).
+.subckt wc_photodiode OUT VSS iph=1u area=1
+IPH VSS NPD {iph}
 DPD NPD VSS wc_dpd area={area}
 CJ NPD VSS 75p
 RSH NPD VSS 100meg

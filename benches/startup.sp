@@ -30,13 +30,12 @@ startup: wold-charge from 0 V to handover and on, on the start-up ring, then the
 
 * Dark reference cell held at {vdd} (its diode's current sizes the light), and an unloaded copy of
 * the sized cell. Neither touches the converter.
-XDARK NDARK 0 0 wc_photodiode iph=0 area=1
+XDARK NDARK 0 wc_photodiode iph=0 area=1
 VDARK NDARK 0 {vdd}
-XOPEN VOPEN 0 0 wc_photodiode iph={pd_iph} area={pd_area}
+XOPEN VOPEN 0 wc_photodiode iph={pd_iph} area={pd_area}
 * Two parameters that the control block reads as node voltages (sources with nothing on them).
 VVDD NVDD 0 {vdd}
 VIB NIB 0 {i_bound}
-VTRIM NTRIM 0 0
 
 .ic v(PG)=0 v(VOPEN)={vdd} v(xopen.npd)={vdd} v(xdark.npd)={vdd}
 .tran 50n {tcap} uic

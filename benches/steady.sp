@@ -13,12 +13,8 @@ steady: wold-charge in steady state on the bench clock, from the photodiode to t
 *   pass 2 scales the diode so that it carries I_conv / 4 at the voltage its junction sits at
 *          when the pin is at {vdd} (vdd + 1 kOhm x I_conv, the cell's series resistance), sets the
 *          photocurrent to the sum (plus the shunt's), opens the hold, starts at the VOUT that
-*          pass 1 reached, and runs the measured transient. The stage's own input ripple (tens of
-*          mV at ff_hot) makes the diode's mean current larger than at the mean voltage, which a
-*          light sized from the held pass 1 does not see (design note 16): so until the window
-*          starts, the light is trimmed (NTRIM integrates VIN's error from {vdd}, time constant
-*          ~40 us against the cell's ~2-10 us), and over the window it is constant. The post
-*          script prints the trim (light_trim_pct) and the window's mean VIN (vin_mean).
+*          pass 1 reached, and runs the measured transient. The post script prints the window's
+*          mean VIN (vin_mean) and gives no figure if it is more than 5 mV from {vdd}.
 * The handover at VOUT well above the power-good threshold also shows the level shifter working
 * at that VMAX; the ring bench's VMAX = 1.8 V case and the start-up bench (handover from below the
 * threshold) cover the rest of review finding R4.
@@ -28,22 +24,13 @@ steady: wold-charge in steady state on the bench clock, from the photodiode to t
 * Conditions (signoff sets vdd, iload, fclk, vref at each corner; these are defaults).
 .param vdd=0.40 iload=1u fclk=250k vref=0.9
 * Light, hold and start, changed between the passes.
-.param rhold=100 pd_iph=0 pd_area=1 vout0={3.75*vdd} ttrim=0
+.param rhold=100 pd_iph=0 pd_area=1 vout0={3.75*vdd}
 
 * Thermal voltage at the run's temperature, for the light sizing below.
 BVT NVT 0 V=8.617333e-5*(temper + 273.15)
 RVT NVT 0 1meg
-* Light trim (pass 2 only: ttrim = 0 in pass 1): dv(NTRIM)/dt = 1.6e5 /s/V x (vdd - v(VIN)) until
-* ttrim, then held. The cell moves VIN by ~5 Vt per unit of trim (the diode carries a fifth of the
-* light), so the loop's time constant is ~45 us, against the cell's own 2-10 us (its diode's
-* resistance into CJ and C_IN): one pole inside the loop, no overshoot to speak of. A 10 mV error
-* moves the light 16 % in 100 us; the 290 us before the window are ~6 time constants.
-BTRIM 0 NTRIM I=1.6e-4*(time < {ttrim} ? ({vdd} - v(VIN)) : 0)
-CTRIM NTRIM 0 1n
-RTRIM NTRIM 0 1e15
-
 * Start: VOUT and VMAX at vout0, the flying capacitors charged to the input, PG low.
-.ic v(VOUT)={vout0} v(xdut.vmax)={vout0} v(VIN)={vdd} v(VCELL)={vdd} v(PG)=0 v(NTRIM)=0
+.ic v(VOUT)={vout0} v(xdut.vmax)={vout0} v(VIN)={vdd} v(VCELL)={vdd} v(PG)=0
 + v(xdut.xps.top1)={vdd} v(xdut.xps.top2)={vdd} v(xdut.xps.top3)={vdd}
 + v(xdut.xps.bot1)=0 v(xdut.xps.bot2)=0 v(xdut.xps.bot3)=0
 
@@ -73,12 +60,11 @@ alterparam pd_area = $&p2_area
 alterparam pd_iph = $&p2_iph
 alterparam rhold = 1e15
 alterparam vout0 = $&p1_vout
-alterparam ttrim = 290u
 reset
 
-* Pass 2: the cell alone feeds the converter; the light is trimmed until the window (290-450 us).
-save v(VIN) i(VPIN) v(VOUT) i(VLS) v(xdut.sel) v(xdut.ph_p) v(xdut.ph_s) v(xdut.ph_sb) v(xdut.vmax) v(PG) v(xdut.seq_clk) v(xdut.ring_stop) v(BENCH_CLK) v(xdut.ring_ls) v(NTRIM)
+* Pass 2: the cell alone feeds the converter.
+save v(VIN) i(VPIN) v(VOUT) i(VLS) v(xdut.sel) v(xdut.ph_p) v(xdut.ph_s) v(xdut.ph_sb) v(xdut.vmax) v(PG) v(xdut.seq_clk) v(xdut.ring_stop) v(BENCH_CLK) v(xdut.ring_ls)
 tran 20n 450u uic
-wrdata steady.dat v(VIN) i(VPIN) v(VOUT) i(VLS) v(xdut.sel) v(xdut.ph_p) v(xdut.ph_s) v(xdut.ph_sb) v(xdut.vmax) v(PG) v(xdut.seq_clk) v(xdut.ring_stop) v(BENCH_CLK) v(xdut.ring_ls) v(NTRIM)
+wrdata steady.dat v(VIN) i(VPIN) v(VOUT) i(VLS) v(xdut.sel) v(xdut.ph_p) v(xdut.ph_s) v(xdut.ph_sb) v(xdut.vmax) v(PG) v(xdut.seq_clk) v(xdut.ring_stop) v(BENCH_CLK) v(xdut.ring_ls)
 .endc
 .end

@@ -6,14 +6,15 @@ stress: terminal voltages of every 1.8 V device, Vin 0.45 V, no load, from 0 V t
 * run to gigabytes); scripts/stress.py reads it with the netlist and prints vdev_max, the largest
 * voltage across any two terminals of any 1.8 V MOS device of the IP (the instance XDUT; the
 * bench's own clock inverters are not the IP), and names that device and terminal pair.
-* Excursions shorter than the grid are not seen.
+* Excursions shorter than the grid are not seen. 0.4 ms: at ff_hot the handover comes within
+* ~0.1 ms of light-on and VOUT then settles with R_o C_L ~ 18 us, so the last 0.2 ms are the
+* no-load steady state (0.6 ms before; the README's run-time table gives the cost).
 
 .include harness.inc
 
 .param vdd=0.45 iload=0 fclk=250k vref=0.9
 * The cell's output held at {vdd} through 100 Ohm (no light sizing: the row is about voltages).
 .param pd_iph=0 pd_area=1 rhold=100
-VTRIM NTRIM 0 0
 
 .ic v(PG)=0
 
@@ -23,7 +24,7 @@ VTRIM NTRIM 0 0
 .control
 set num_threads=1
 save all
-tran 20n 600u uic
+tran 20n 400u uic
 write stress.raw
 .endc
 .end

@@ -11,8 +11,6 @@ the bench conditions from SIGNOFF_VDD and SIGNOFF_FCLK, and prints "name = value
                  of rtl/sequencer.sv (waves.sequence_faults; each is written to standard error);
                  with any, every figure below has no value: a run whose flip-flops mis-simulated
                  proves nothing
-  light_trim_pct how far pass 2 trimmed the cell's light from its pass-1 size, over the window
-                 (the light is constant there)
   vin_mean       mean VIN over the window; the other figures have no value if it is more than 5 mV
                  from SIGNOFF_VDD (the light did not hold the stated input, R10)
   vout           mean VOUT over the window
@@ -43,7 +41,7 @@ NMOS_ON = 0.4           # an nfet_01v8_lvt gate line counts as on above this (th
 PMOS_ON_BELOW_VMAX = 0.4  # a PMOS gate line counts as on below VMAX - this
 NEEDED = ["v(vin)", "i(vpin)", "v(vout)", "i(vls)", "v(xdut.sel)", "v(xdut.ph_p)", "v(xdut.ph_s)",
           "v(xdut.ph_sb)", "v(xdut.vmax)", "v(pg)", "v(xdut.seq_clk)", "v(xdut.ring_stop)", "v(bench_clk)",
-          "v(xdut.ring_ls)", "v(ntrim)"]
+          "v(xdut.ring_ls)"]
 
 
 def dead_times(t, p, s, sb, vmax, start):
@@ -78,14 +76,13 @@ def figures(data, vdd, fclk):
     stop = t[-1]
     start = stop - WINDOW_PERIODS / fclk
     settle = SETTLE_RC * 3 / (C_ST * fclk) * C_LOAD
-    names = ("light_trim_pct", "vin_mean", "vout", "ripple_mv", "pin_uw", "pout_uw", "eff_pct", "dead_ns")
+    names = ("vin_mean", "vout", "ripple_mv", "pin_uw", "pout_uw", "eff_pct", "dead_ns")
     if faults or out["t_handover_us"] is None or start < handover + settle or start <= t[0]:
         return out | dict.fromkeys(names)
     inside = (t >= start) & (t <= stop)
-    out["light_trim_pct"] = 100 * mean(t, data["v(ntrim)"], start, stop)
     out["vin_mean"] = mean(t, data["v(vin)"], start, stop)
     if abs(out["vin_mean"] - vdd) > VIN_TOLERANCE:
-        return out | dict.fromkeys(names[2:])
+        return out | dict.fromkeys(names[1:])
     pin = mean(t, data["v(vin)"] * data["i(vpin)"], start, stop)
     pout = mean(t, vout * data["i(vls)"], start, stop)
     out["vout"] = mean(t, vout, start, stop)

@@ -92,8 +92,7 @@ def steady_waves(dead_ps, dead_psb, dead_sp, period=4e-6, stop=450e-6, handover=
                "v(xdut.ph_p)": ramps(t, p, 0.0, 1.5),
                "v(xdut.ph_s)": ramps(t, s, 0.0, 1.5),
                "v(xdut.ph_sb)": 1.5 - ramps(t, sb, 0.0, 1.5),
-               "v(xdut.vmax)": np.full_like(t, 1.5),
-               "v(ntrim)": np.full_like(t, 0.0125)}
+               "v(xdut.vmax)": np.full_like(t, 1.5)}
     return columns | sequence(t, handover - 6.5 * period, handover, 1.5, 1 / period)
 
 
@@ -103,7 +102,6 @@ def test_steady_known_answer(tmp_path):
     assert code == 0
     assert got["t_handover_us"] == pytest.approx(40, abs=0.02)
     assert got["sel_falls"] == 0 and got["seq_faults"] == 0
-    assert got["light_trim_pct"] == pytest.approx(1.25, abs=1e-6)
     assert got["vin_mean"] == pytest.approx(0.40, abs=1e-6)
     assert got["vout"] == pytest.approx(1.5, abs=1e-4)
     assert got["ripple_mv"] == pytest.approx(10, rel=1e-3)

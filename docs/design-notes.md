@@ -401,3 +401,60 @@ the kit's combined models); they are described here and not kept.
   attempts 1-5); scratch steady deck (tt, 0.45 V, no load; power_stage + clock_gen + ring_osc,
   SEL, POR_OK, STOP at VOUT, SEQ_CLK 250 kHz, no pgood or sequencer): input power 2.602 uW before,
   2.427 uW after; ring and selector benches at all three corners on ba243a5.
+
+## The whole check took 98 minutes: where the time went, and what was done
+- Symptom: one `.ci/run` took about 98 minutes (README of commit 9aee9a1): start-up runs 49-55
+  minutes with a handover, steady 34-37, stress 34; a run past 120 minutes does not land.
+- Cause, measured on a scratch deck of the whole converter from VOUT = 1.45 V at tt, 0.40 V,
+  1 uA, through the handover to 240 us (`signoff sim` of a scratch configuration, one run a core,
+  four side by side): the time points, not the flip-flops. With the tolerances the kit's flops
+  need (chgtol 1e-18, trtol 1) the run took 117,899 accepted points (628 s); with the sequencer's
+  flops no longer clocked after the handover (rtl/sequencer.sv, step 5) 116,426 (627 s): the
+  flops are not what keeps the step small, every small node of the analog blocks is. chgtol
+  1e-16 took 58,197 points (325 s), 1e-15 41,313 (248 s); VOUT over 160-240 us agreed within
+  0.04 mV and the ripple within 0.01 mV across the three, and the sequencer's outputs followed
+  the RTL in all of them (read with the check below). After the handover the run takes ~260
+  points a microsecond at 1e-16 (~1,000 a bench period), before it ~190.
+- What was done:
+  - chgtol 1e-16 with trtol 1 in every deck that holds the sequencer (half the points). 1e-15
+    would save another 30 %, but mis-simulated the flops in two of five runs in
+    ../shared/first-cut-measurements.md, section 4, while the figures looked right.
+  - The sequencer holds its flops' bench clock high once RING_STOP is up (gclk = BENCH_CLK |
+    RING_STOP): no flop is clocked after the handover. It saves the flops' clock power; it does
+    not save simulation time (above).
+  - Every whole-converter run checks the sequencer's outputs against its RTL
+    (scripts/waves.py, sequence_faults; steady and startup print seq_faults and give no figure
+    with any), since a mis-simulated flop does not show in the figures.
+  - steady: pass 1 lasts 150 us from VOUT = 3.75 VIN (was 300 us from 1.15 V); the start-up
+    bench's tail after the handover is 0.32 ms (was 1.02 ms; pg_held asks for 0.3 ms, 75 bench
+    periods); stress runs 0.4 ms (was 0.6 ms).
+- A 200 ns bound on the step (tran's tstep, which ngspice takes as the largest step) saved
+  17 % of the points on the scratch deck (48,210), but in the steady runs at tt, 0.45 V (1 uA and
+  no load) SEL and RING_STOP fell together in 0.4 ns at a bench clock's rising breakpoint, with
+  PG high and no clock edge at the flops (gclk held high), at 125 us and 145 us: the stage then
+  had no clock and VOUT fell to 1.0 V. The sequence check gave seq_faults = 3 and no figure. The
+  step bound is back at 20 ns, as in every run that was checked.
+- Runs: the scratch decks above (build/exp, not kept); `signoff sim signoff/wold_charge.toml
+  steady --corner tt` on commit 2277004's parent with tstep 200 ns.
+
+## Start-up bench: the light sized at the run's temperature (note 14 mended)
+- Fix: a dark reference copy of the cell (XDARK) held at {vdd} gives its diode's current at the
+  run's temperature in the 2 ns pre-run; the stiff cell is sized from it. An unloaded copy of the
+  sized cell (XOPEN) shows where the light alone holds the input (vin_dark_mv, ~+1.3 mV).
+- A first try read the dark diode at 1.1e-14 A instead of ~5 nA at tt, 0.40 V: the junction sits
+  behind 1 kOhm and 75 pF (75 ns) and had not charged in the 2 ns pre-run; the cell was sized
+  ~1e6 times too large and held VIN at 0.066 V. Both copies' junctions now start at {vdd} (.ic).
+- Run: `signoff sim signoff/wold_charge.toml startup --corner tt` (vin_dark_mv = -334.5).
+
+## Steady bench: a light trimmed during pass 2 did not settle (tried, removed)
+- Symptom: with the light of pass 2 trimmed by an integrator on VIN's error (time constant ~45 us
+  as estimated from the cell's diode into CJ and C_IN) until the window, at tt, 0.45 V, no load
+  the mean VIN ended 5.04 mV high (no figure) and was still drifting; at 0.35 V, 1 uA it was
+  2.3 mV high, drifting.
+- Cause: the cell does not see 480 pF but the output's 400 pF reflected through the 1:4 stage as
+  well (~16 x 400 pF at the input), so behind the diode's ~50 kOhm at no load the input settles
+  with ~300 us; the trim took up the start transient of the first 100 us and could not undo it
+  within the run.
+- Fix: the trim is gone; pass 2's light is sized from pass 1 as before. Note 16 (ff_hot) stays
+  open: the stage's input ripple and the diode's exponential are still not followed.
+- Run: `signoff sim signoff/wold_charge.toml steady --corner tt --schematic` (four conditions).

@@ -14,8 +14,10 @@
 *   pfet_01v8    L=0.15:  6.5 kOhm*um at |Vgs| 1.4 V.
 * Wells: no n-well sits below a terminal of its PMOS; each stacking PMOS has its n-well on its own
 * higher terminal, the TOP3-VOUT PMOS a local well selector; the tops, VIN-BOT1 and the stacking
-* NMOS sit in isolated p-wells (deep n-well on VMAX) with the body on the switch's lower terminal:
-* no body effect where the source rises to VIN and above.
+* NMOS sit in isolated p-wells with the body on the switch's lower terminal: no body effect where
+* the source rises to VIN and above. Each deep n-well (layout only) sits at or above its p-well:
+* the stacking NMOS's on the switch's upper terminal (XN12 on TOP1, XN23 on TOP2, as the stacking
+* PMOS wells), the others' on VMAX (below the subcircuit line).
 *
 * Start-up (VOUT ~ 0, VMAX = VIN): an nfet_01v8_lvt whose source sits at VIN barely conducts with its
 * gate kicked to ~2 VIN (threshold ~0.55-0.6 V at tt), while a pfet_01v8_lvt with |Vgs| = VIN does
@@ -38,13 +40,15 @@
 * Simulated from this schematic alone, the stage has no plate parasitic.
 *
 .subckt power_stage VIN VOUT VMAX VSS PH_P PH_S PH_SB
-* VMAX (the gate-drive rail made in clock_gen) holds only the deep n-wells under the isolated
-* p-wells in the layout (their n-well rings): no device terminal of the stage is on it, and every
-* switch's well or p-well sits on its own terminal (R1). In steady state VMAX ~ VOUT lies above
-* every isolated p-well (VIN, BOT1 <= VIN, BOT2 <= 2 VIN, BOT3 <= 3 VIN); at start-up, while VOUT
-* is below ~3 VIN - 0.5 V, BOT3 (and BOT2) can rise above VMAX in the series phase and forward-bias
-* that junction: by 0.37 V at most from 0 V to the handover at tt, 0.40 V (docs/design-notes.md,
-* "Deep n-wells on VMAX at start-up"; open at the other corners). Extraction gives no well diode.
+* VMAX (the gate-drive rail made in clock_gen) holds only deep n-wells in the layout (their n-well
+* rings): no device terminal of the stage is on it. Deep n-wells and their rings: XN12's on TOP1
+* and XN23's on TOP2, each stacking NMOS's upper terminal (TOPk >= BOT(k+1) in both phases, equal
+* through the switch in the series phase): on VMAX their p-wells on BOT2 and BOT3 rose above it in
+* the series phase at start-up, while VMAX ~ VIN (BOT3 by 0.37 V at tt, docs/design-notes.md,
+* "Deep n-wells of the stacking NMOS on their upper terminal"). The tops (p-well on VIN) and XMS1
+* (p-well on BOT1 <= VIN) keep theirs on VMAX = max(VIN, VOUT), at most the selector's drop below
+* VIN at start-up and ~VOUT at steady state, so that their rings' capacitance stays off VIN and
+* the plates. These diodes are not in this netlist, and extraction gives no well diode.
 
 * --- Capacitors (cap_mim_m3_1, 2 fF/um2) ---
 * C_ST = 270 pF each (R2): 36 units of 61.1 x 61.1 um = 36 x 7.50 pF.

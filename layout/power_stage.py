@@ -12,8 +12,9 @@ Drawn as cells/power_stage.spice has it (sky130A layers; the kit's PCells do not
                  buses by the same pair of 20 um metal5 straps at the same offsets (equal plate
                  wiring: the three stages see the same plate parasitics).
   - switches (bottom): under their capacitors, each in the well its body needs: NMOS with the body
-                 on a terminal other than VSS in an isolated p-well (deep n-well, ring on VMAX),
-                 PMOS in an n-well on its own net. Each terminal rises on a metal3 stub to its bus.
+                 on a terminal other than VSS in an isolated p-well (deep n-well and its n-well
+                 ring on the switch's upper terminal or on VMAX, below), PMOS in an n-well on its
+                 own net. Each terminal rises on a metal3 stub to its bus.
 Units: um. Every coordinate sits on the 5 nm grid.
 """
 import sys
@@ -139,9 +140,10 @@ def mos(x, w, l, kind, lvt, d, gate, s):
     return (x - 0.18, y - 0.85, xd + 0.18, y + w + 0.18), xd
 
 
-def group(x, well, net, devices):
+def group(x, well, net, devices, dnw="VMAX"):
     """Devices side by side from x with their body tap first. well: 'sub' (p-substrate, VSS),
-    'iso' (isolated p-well, deep n-well ring on VMAX) or 'nwell'. Returns the next free x."""
+    'iso' (isolated p-well on net, its deep n-well's ring tapped to dnw) or 'nwell'. Returns the
+    next free x."""
     x0 = x + (4.0 if well == "iso" else 1.0)
     h = max(1.0, max(d[0] for d in devices))
     bb = list(tap(x0, Y0, "n" if well == "nwell" else "p", net, h))
@@ -165,7 +167,7 @@ def group(x, well, net, devices):
         box("nwell", h[2], o[1], o[2], o[3])
         box("nwell", h[0], o[1], h[2], h[1])
         box("nwell", h[0], h[3], h[2], o[3])
-        tap(dn[0] + 0.25, Y0, "n", "VMAX")
+        tap(dn[0] + 0.25, Y0, "n", dnw)
         return o[2] + 10.0
     return bb[2] + 10.0
 
@@ -216,6 +218,14 @@ mim(CX[3], 9, 6, "VIN", "VSS")                                         # C_IN: 5
 N, P = "n", "p"
 # Each stacking switch TOP(k-1)-BOTk sits under Ck, beside BOTk's bottom switch, so that every
 # BOTk bus stays under its own capacitor.
+# Deep n-wells: each must sit at or above its p-well in both phases and at start-up. The stacking
+# NMOS XN12 and XN23 (p-well on BOT2, BOT3) take theirs on their upper terminal, TOP1 and TOP2:
+# TOPk >= BOT(k+1) in both phases (equal through the switch in the series phase, VIN against 0 in
+# the parallel phase). VMAX would not do: at start-up VMAX ~ VIN while the series phase lifts BOT2
+# to ~2 VIN and BOT3 to ~3 VIN, which forward-biases p-well to deep n-well (a vertical PNP to the
+# substrate). The tops (p-well on VIN) and XMS1 (p-well on BOT1 <= VIN) keep VMAX = max(VIN, VOUT),
+# at most the selector's drop below VIN at start-up and ~VOUT above it at steady state: their
+# ring's junction capacitance stays on the gate-drive rail, off the input and the plates.
 x = CX[0] + 10.0
 x = group(x, "iso", "VIN", [(8, 0.15, N, True, "TOP1", "PH_P", "VIN")])                 # XMT1
 x = group(x, "sub", "VSS", [(4, 0.15, N, True, "BOT1", "PH_P", "VSS")])                 # XMB1
@@ -224,14 +234,14 @@ x = group(x, "nwell", "VIN", [(8, 0.35, P, True, "BOT1", "PH_P", "VIN")])       
 x = CX[1] + 10.0
 x = group(x, "iso", "VIN", [(8, 0.15, N, True, "TOP2", "PH_P", "VIN")])                 # XMT2
 x = group(x, "sub", "VSS", [(4, 0.15, N, True, "BOT2", "PH_P", "VSS")])                 # XMB2
-x = group(x, "iso", "BOT2", [(8, 0.15, N, True, "TOP1", "PH_S", "BOT2")])               # XN12
+x = group(x, "iso", "BOT2", [(8, 0.15, N, True, "TOP1", "PH_S", "BOT2")], dnw="TOP1")   # XN12
 x = group(x, "nwell", "TOP1", [(36, 0.35, P, True, "TOP1", "PH_SB", "BOT2"),            # XP12
                                (8, 0.5, P, True, "TOP1", "BOT2", "VIN")])               # XHT1
 x = CX[2] + 10.0
 x = group(x, "iso", "VIN", [(8, 0.15, N, True, "TOP3", "PH_P", "VIN")])                 # XMT3
 x = group(x, "sub", "VSS", [(4, 0.15, N, True, "BOT3", "PH_P", "VSS"),                  # XMB3
                             (4, 0.15, N, True, "VOUT", "PH_S", "TOP3")])                # XN3
-x = group(x, "iso", "BOT3", [(4, 0.15, N, True, "TOP2", "PH_S", "BOT3")])               # XN23
+x = group(x, "iso", "BOT3", [(4, 0.15, N, True, "TOP2", "PH_S", "BOT3")], dnw="TOP2")   # XN23
 x = group(x, "nwell", "TOP2", [(12, 0.35, P, True, "TOP2", "PH_SB", "BOT3"),            # XP23
                                (8, 0.5, P, True, "TOP2", "BOT3", "VIN")])               # XHT2
 x = group(x, "nwell", "WELL3", [(8, 0.15, P, False, "TOP3", "PH_SB", "VOUT"),           # XP3

@@ -27,8 +27,8 @@
 * Logic cells on a rail VDD (VMAX, or VIN for the kick inverter).
 * Inverter: PMOS 0.42/0.5 lvt, NMOS 1.5/0.5 lvt (figures above): a few tenths of a us a stage at
 * start-up at tt, ~1 ns at 1.3 V. The sensed non-overlap loop then takes ~1 us at VMAX = VIN (tt),
-* which the start-up ring's half-period must exceed several times (ring_osc). NMOS of 4/0.5 halved
-* that delay but cost ~0.3 uW of no-load input power (note 12).
+* which the start-up ring's half-period must exceed several times (ring_osc); a wider NMOS would
+* shorten it at the price of gate charge at every cycle (design note 12).
 .subckt wc_inv A Y VDD VSS
 XP Y A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XN Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
@@ -197,10 +197,8 @@ XKN PLATE KICKB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=
 
 * Selector (R8): VMAX = max(VIN, VOUT). pfet_01v8_lvt so that |Vgs| = VIN = 0.35 V at VOUT = 0
 * still conducts. Wells on VMAX.
-* XSB (VOUT to VMAX) carries the drive at steady state: W = 32, L = 0.35. The selector bench's
-* peak drop above VOUT = 1.0 V (drivers and kick refresh at ring rate, tt, 0.35 V) was 121 mV with
-* W = 4 and 45 mV with W = 16 and 20 pF of decoupling, both with the bench's former 20 pF on VOUT,
-* which made most of that figure (note 13); 8.4 mV as drawn with the load's 400 pF.
+* XSB (VOUT to VMAX) carries the drive at steady state: W = 32, L = 0.35 keeps the selector's drop
+* above VOUT = 1.0 V near 10 mV of the 30 allowed at every corner (selector bench; notes 12, 13).
 * XSA (VIN to VMAX) feeds VMAX at start-up, including the dead zone where VOUT is within a
 * threshold of VIN and both devices sit near Vgs = 0: there its leakage-level current (~1 nA/um at
 * tt) holds VMAX against the ~10 nA that the logic draws. A 32/1 device (48 times less leakage) let
@@ -217,8 +215,8 @@ XCMX VMAX VSS sky130_fd_pr__cap_mim_m3_1 w=141 l=141
 * by VIN above VMAX until the handover (SEL with POR_OK), not only until POR_OK: at VOUT = 1.2 V
 * the gates reach ~1.65 V, inside the 1.95 V rating, and a top's Vgs = VMAX. After the handover
 * PH_P and PH_S swing 0..VMAX. At VOUT ~ 0 this gives gates of only ~2 VIN, which this kit's
-* nfet_01v8_lvt (threshold ~0.55-0.6 V) does not pump with: start-up from 0 V does not work yet
-* (docs/design-notes.md, notes 4 and 5).
+* nfet_01v8_lvt (threshold ~0.55-0.6 V) does not pump with (notes 4 and 5): the power stage's
+* native start-up devices and PMOS helpers carry the stage until VMAX follows VOUT.
 
 * Ring clock lifted to VMAX, and buffered for the sequencer.
 XLS VIN VMAX VSS RING RLS wc_ls

@@ -103,8 +103,7 @@ XPW2 WELL3 TOP3 VOUT WELL3 sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 
 * VIN then), off with PH_P at VMAX or kicked. Well on VIN: BOT1 never exceeds VIN. It turns on
 * below PH_P ~ VIN - 0.3 V and the bottom NMOS off below ~0.5 V, so the two never conduct together.
 * 8/0.35: ~30 kOhm at tt, |Vgs| = 0.35 V, Vds = 0.1 V; at steady it adds to XMS1. Its gate is
-* driver load at every cycle: with all four helpers twice as wide the no-load input power at tt was
-* 2.874 uW, against 2.810 uW as drawn (steady bench; the VB refresh PMOS was 2/1 then, now 1/1).
+* driver load at every cycle, so it is no wider (design note 12).
 XHB1 BOT1 PH_P VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * VIN-TOP1 and VIN-TOP2, gate PH_P: native nfet_05v0_nvt on the substrate (body on VSS), source at
 * VIN. At start-up (gate kicked to ~VIN + 0.3 V, Vsb = VIN) 2/0.9 fills C1 to 0.345 V of 0.35 V in a

@@ -99,13 +99,15 @@ XNS1 N5 STOP NS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd
 XNS2 NS POR_OK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Output buffer on VIN (not VR: RING stays defined while stopped, at VIN).
-* B1 1/0.5 + 2/0.5 (light load on N5); B2 2/0.5 + 10/0.5 drives B3's ~0.3 pF of gate in ~4 us at
-* ss_cold; B3 PMOS 3/0.35 (~140 nA at ss_cold) and NMOS 60/0.5 (~85 nA at ss_cold) were sized for
-* ~2.2 pF (a start-up doubler since removed) and now drive clock_gen's level shifter and inverter.
+* B1 1/0.5 + 2/0.5 (light load on N5); B2 2/0.5 + 10/0.5 drives B3's ~45 fF of gate.
+* B3 drives RING, the level shifter's input in clock_gen (~11 um x 0.5 um of gate, ~50 fF with its
+* wire): PMOS 1/0.5 (~10 nA at ss_cold, 0.35 V: a ~2 us edge against a ~85 us half-period; L = 0.5
+* keeps its leakage at ff 70 C a few times below what the NMOS passes), NMOS 10/0.5 (~18 nA at
+* ss_cold, ~0.45 uA at ff_hot, 0.35 V: a low RING holds against that leakage).
 XPB1 B1 N5 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNB1 B1 N5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPB2 B2 B1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNB2 B2 B1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XPB3 RING B2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XNB3 RING B2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XPB3 RING B2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNB3 RING B2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends ring_osc

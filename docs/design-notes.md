@@ -458,3 +458,12 @@ the kit's combined models); they are described here and not kept.
 - Fix: the trim is gone; pass 2's light is sized from pass 1 as before. Note 16 (ff_hot) stays
   open: the stage's input ripple and the diode's exponential are still not followed.
 - Run: `signoff sim signoff/wold_charge.toml steady --corner tt --schematic` (four conditions).
+
+## Ring output buffer B3 sized for its load
+- Symptom (review of the first cut): the ring's last buffer B3 (PMOS 3/0.35, NMOS 60/0.5) was
+  sized for ~2.2 pF, a start-up doubler that was removed; it loaded B2 with ~0.25 pF of its own
+  gate and drew that charge from VIN at every ring edge.
+- Fix: B3 drives only the level shifter's input (~50 fF): PMOS 1/0.5, NMOS 10/0.5 (L = 0.5 on
+  the PMOS keeps its ff 70 C leakage below the NMOS's pull-down at 0.35 V).
+- Run: `signoff sim signoff/wold_charge.toml ring --corner tt,ss_cold,ff_hot --schematic`:
+  swing 108.3 / 115.9 / 107.1 %, 41.1 / 5.9 / 129.0 kHz, ls_ok = 1 at all three.

@@ -6,11 +6,11 @@ power_stage: the stage alone, driven by bench phases, at steady state
 * series phase, the same on both sides).
 *
 * VMAX is a stiff 1.6 V: in the converter it is the selector's output, ~VOUT (1.51 V at tt,
-* 0.40 V in, 1 uA; README), and the stage's only tie to it is the deep n-wells. 1.6 V sits just
+* 0.40 V in, 1 uA; README), and the stage's only tie to it is XMS1's deep n-well. 1.6 V sits just
 * above the VOUT this bench reaches, so the phases swing 0..VMAX as clock_gen's do after the
-* handover, PH_SB at VMAX holds the TOP3-VOUT PMOS off in the parallel phase, and every deep
-* n-well junction stays reverse-biased; held stiff, the stage is judged apart from the selector
-* and the drivers' supply droop.
+* handover, PH_SB at VMAX holds the TOP3-VOUT PMOS off in the parallel phase, and no deep n-well
+* junction is forward-biased; held stiff, the stage is judged apart from the selector and the
+* drivers' supply droop.
 *
 * Start (near steady state): VOUT at 3.8 {vdd} (the architecture's 4 VIN less the losses at 1 uA),
 * tops at {vdd}, bottoms at 0. R_o C_L ~ 44 kOhm x 0.4 nF ~ 18 us: 100 us simulated (25 periods),

@@ -15,9 +15,8 @@
 * Wells: no n-well sits below a terminal of its PMOS; each stacking PMOS has its n-well on its own
 * higher terminal, the TOP3-VOUT PMOS a local well selector; the tops, VIN-BOT1 and the stacking
 * NMOS sit in isolated p-wells with the body on the switch's lower terminal: no body effect where
-* the source rises to VIN and above. Each deep n-well (layout only) sits at or above its p-well:
-* the stacking NMOS's on the switch's upper terminal (XN12 on TOP1, XN23 on TOP2, as the stacking
-* PMOS wells), the others' on VMAX (below the subcircuit line).
+* the source rises to VIN and above. Each deep n-well (layout only) sits at or above its p-well,
+* below the subcircuit line.
 *
 * Start-up (VOUT ~ 0, VMAX = VIN): an nfet_01v8_lvt whose source sits at VIN barely conducts with its
 * gate kicked to ~2 VIN (threshold ~0.55-0.6 V at tt), while a pfet_01v8_lvt with |Vgs| = VIN does
@@ -40,15 +39,17 @@
 * Simulated from this schematic alone, the stage has no plate parasitic.
 *
 .subckt power_stage VIN VOUT VMAX VSS PH_P PH_S PH_SB
-* VMAX (the gate-drive rail made in clock_gen) holds only deep n-wells in the layout (their n-well
-* rings): no device terminal of the stage is on it. Deep n-wells and their rings: XN12's on TOP1
-* and XN23's on TOP2, each stacking NMOS's upper terminal (TOPk >= BOT(k+1) in both phases, equal
-* through the switch in the series phase): on VMAX their p-wells on BOT2 and BOT3 rose above it in
-* the series phase at start-up, while VMAX ~ VIN (BOT3 by 0.37 V at tt, docs/design-notes.md,
-* "Deep n-wells of the stacking NMOS on their upper terminal"). The tops (p-well on VIN) and XMS1
-* (p-well on BOT1 <= VIN) keep theirs on VMAX = max(VIN, VOUT), at most the selector's drop below
-* VIN at start-up and ~VOUT at steady state, so that their rings' capacitance stays off VIN and
-* the plates. These diodes are not in this netlist, and extraction gives no well diode.
+* Deep n-wells and their n-well rings (layout only; not in this netlist, and extraction gives no
+* well diode): each at or above its p-well in both phases and from light-on, or a vertical PNP
+* (p-well, deep n-well, substrate) takes charge to the substrate. VMAX = max(VIN, VOUT) is not:
+* from 0 V at tt it lagged VIN by up to 0.27 V in the first microsecond, and while it sits near VIN
+* the series phase lifts BOT2 to ~2 VIN and BOT3 to ~3 VIN (BOT3 0.21 V above VMAX at most;
+* docs/design-notes.md, "Deep n-wells on VMAX at start-up"). So:
+*   XN12, XN23: on TOP1 and TOP2, the switch's upper terminal (TOPk >= BOT(k+1) in both phases;
+*   in that run BOT2 rose 69 mV above TOP1 at most, BOT3 0.15 V above TOP2 for < 0.1 us at an edge).
+*   XMT1..3: on VIN, their own p-well's net (TOPk lies below VIN while C_k first charges).
+*   XMS1 (p-well on BOT1 <= VIN): on VMAX, the stage's only tie to it (no device terminal is on
+*   it); BOT1 rose at most 59 mV above VMAX in that run, too little to conduct.
 
 * --- Capacitors (cap_mim_m3_1, 2 fF/um2) ---
 * C_ST = 270 pF each (R2): 36 units of 61.1 x 61.1 um = 36 x 7.50 pF.

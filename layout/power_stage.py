@@ -218,27 +218,28 @@ mim(CX[3], 9, 6, "VIN", "VSS")                                         # C_IN: 5
 N, P = "n", "p"
 # Each stacking switch TOP(k-1)-BOTk sits under Ck, beside BOTk's bottom switch, so that every
 # BOTk bus stays under its own capacitor.
-# Deep n-wells: each must sit at or above its p-well in both phases and at start-up. The stacking
-# NMOS XN12 and XN23 (p-well on BOT2, BOT3) take theirs on their upper terminal, TOP1 and TOP2:
-# TOPk >= BOT(k+1) in both phases (equal through the switch in the series phase, VIN against 0 in
-# the parallel phase). VMAX would not do: at start-up VMAX ~ VIN while the series phase lifts BOT2
-# to ~2 VIN and BOT3 to ~3 VIN, which forward-biases p-well to deep n-well (a vertical PNP to the
-# substrate). The tops (p-well on VIN) and XMS1 (p-well on BOT1 <= VIN) keep VMAX = max(VIN, VOUT),
-# at most the selector's drop below VIN at start-up and ~VOUT above it at steady state: their
-# ring's junction capacitance stays on the gate-drive rail, off the input and the plates.
+# Deep n-wells: each must sit at or above its p-well in both phases and at start-up, or a vertical
+# PNP (p-well, deep n-well, substrate) takes charge to the substrate. VMAX does not do that from
+# light-on: it lags VIN by up to 0.27 V in the first microsecond and stays near VIN while the series
+# phase lifts BOT2 to ~2 VIN and BOT3 to ~3 VIN. So:
+#   XN12, XN23 (p-well on BOT2, BOT3): on their upper terminal, TOP1 and TOP2; TOPk >= BOT(k+1) in
+#     both phases (equal through the switch in the series phase, VIN against 0 in the parallel one).
+#   XMT1..3 (p-well on VIN): on VIN itself, no bias at all; TOPk would lie below VIN while C_k charges.
+#   XMS1 (p-well on BOT1 <= VIN): on VMAX, the stage's one tie to it; BOT1 rose at most 59 mV above
+#     VMAX from 0 V to the handover at tt (docs/design-notes.md, "Deep n-wells on VMAX at start-up").
 x = CX[0] + 10.0
-x = group(x, "iso", "VIN", [(8, 0.15, N, True, "TOP1", "PH_P", "VIN")])                 # XMT1
+x = group(x, "iso", "VIN", [(8, 0.15, N, True, "TOP1", "PH_P", "VIN")], dnw="VIN")    # XMT1
 x = group(x, "sub", "VSS", [(4, 0.15, N, True, "BOT1", "PH_P", "VSS")])                 # XMB1
 x = group(x, "iso", "BOT1", [(8, 0.15, N, True, "BOT1", "PH_S", "VIN")])                # XMS1
 x = group(x, "nwell", "VIN", [(8, 0.35, P, True, "BOT1", "PH_P", "VIN")])               # XHB1
 x = CX[1] + 10.0
-x = group(x, "iso", "VIN", [(8, 0.15, N, True, "TOP2", "PH_P", "VIN")])                 # XMT2
+x = group(x, "iso", "VIN", [(8, 0.15, N, True, "TOP2", "PH_P", "VIN")], dnw="VIN")    # XMT2
 x = group(x, "sub", "VSS", [(4, 0.15, N, True, "BOT2", "PH_P", "VSS")])                 # XMB2
 x = group(x, "iso", "BOT2", [(8, 0.15, N, True, "TOP1", "PH_S", "BOT2")], dnw="TOP1")   # XN12
 x = group(x, "nwell", "TOP1", [(36, 0.35, P, True, "TOP1", "PH_SB", "BOT2"),            # XP12
                                (8, 0.5, P, True, "TOP1", "BOT2", "VIN")])               # XHT1
 x = CX[2] + 10.0
-x = group(x, "iso", "VIN", [(8, 0.15, N, True, "TOP3", "PH_P", "VIN")])                 # XMT3
+x = group(x, "iso", "VIN", [(8, 0.15, N, True, "TOP3", "PH_P", "VIN")], dnw="VIN")    # XMT3
 x = group(x, "sub", "VSS", [(4, 0.15, N, True, "BOT3", "PH_P", "VSS"),                  # XMB3
                             (4, 0.15, N, True, "VOUT", "PH_S", "TOP3")])                # XN3
 x = group(x, "iso", "BOT3", [(4, 0.15, N, True, "TOP2", "PH_S", "BOT3")], dnw="TOP2")   # XN23

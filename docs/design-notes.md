@@ -307,7 +307,7 @@ the kit's combined models); they are described here and not kept.
 - Runs: `signoff sim signoff/wold_charge.toml selector --corner tt`, and the same on a scratch copy
   of that configuration with `layout = "build/layout/power_stage.gds"` for power_stage.
 
-## Deep n-wells on VMAX at start-up (open)
+## Deep n-wells on VMAX at start-up: the stacking NMOS's on TOP1 and TOP2, the tops' on VIN (c9ca647; scratch start-up run at tt)
 - Symptom: none that a run can show directly: Magic extracts no well diode.
 - Cause, from the phase voltages: the isolated p-wells of XMS1, XN12 and XN23 sit on BOT1, BOT2
   and BOT3, which reach VIN, 2 VIN and 3 VIN in the series phase; their deep n-wells are on VMAX =
@@ -317,11 +317,36 @@ the kit's combined models); they are described here and not kept.
   VMAX, BOT2 0.191 V and BOT1 0.194 V. By estimate (not simulated: the kit's well diode is not in
   the netlist) a junction of a few hundred um2 passes nanoamperes at 0.37 V and 27 C; ff_hot and
   ss_cold are not measured.
-- Fix: open. Either each deep n-well on its switch's upper terminal (TOP1, TOP2, as the stacking
-  PMOS wells are), or the same reading at ff_hot and ss_cold to show it stays harmless.
-- Run: `signoff sim` at tt of a scratch copy of benches/startup.sp that stops at the handover and
-  reads BOT1..BOT3 against VMAX, on the converter's schematics at ef95de0 (the stage with no plate
-  parasitic), from a scratch copy of signoff/wold_charge.toml.
+- Run that showed it: `signoff sim` at tt of a scratch copy of benches/startup.sp that stops at
+  the handover and reads BOT1..BOT3 against VMAX, on the converter's schematics at ef95de0 (the
+  stage with no plate parasitic), from a scratch copy of signoff/wold_charge.toml.
+- Fix (layout/power_stage.py): XN12's deep n-well and its n-well ring on TOP1 and XN23's on TOP2,
+  each switch's upper terminal (TOPk >= BOT(k+1) in both phases); the tops' (p-well on VIN) on VIN
+  itself, since the run below showed VMAX lagging VIN at light-on; XMS1's (p-well on BOT1) stays
+  on VMAX, the stage's only tie to it. The ring taps rise on metal3 stubs to the TOP1, TOP2 and
+  VIN buses as the other stubs do. `signoff run signoff/power_stage.toml` at c9ca647: SIGNOFF PASS;
+  stage_vout 1.525 / 1.516 / 1.530 V (tt / ss_cold / ff_hot), as at bc2fd2c; the fault patch
+  regenerated (its context had moved by two lines). Extracted to VSS (bc2fd2c in brackets): TOP1
+  421 fF (393), TOP2 368 fF (344), VIN 3.78 pF (3.70), VMAX 25 fF (221); BOT2-TOP1 43 fF (28),
+  BOT3-TOP2 36 fF (25); bottom plates 1852-1860 fF, 0.689-0.692 % of C_ST (cpratio, tt), as
+  before. Both plates now come to 0.81-0.85 % of C_ST (R11: 0.70 %).
+- After the fix (scratch run at tt, 0.40 V, from 0 V to the handover at 0.331 ms, VOUT 1.262 V
+  there): each p-well against its deep n-well as now drawn: BOT2 at most 69 mV above TOP1 (over
+  50 mV for 1.3 us in all, 2 us after light-on), BOT3 at most 146 mV above TOP2 (over 50 mV for
+  0.10 us in all, at one phase edge 9 us before the handover), BOT1 at most 59 mV above VMAX
+  (4.1 us over 50 mV), the tops' p-wells 0 (same net). Against VMAX, as drawn before, the same run
+  gave BOT3 211 mV (52 us over 100 mV), BOT2 125 mV and VIN 272 mV (at 0.68 us, VMAX 35 mV; 32 us
+  over 50 mV). As a sum over time of exp(V/Vt) - 1 where positive (a junction's forward charge in
+  units of its saturation current): 4.3 us for BOT3-TOP2 and 20 us for BOT2-TOP1, against
+  35,400 us for BOT3-VMAX and 15,900 us for VIN-VMAX. Not run: ss_cold and ff_hot, and the run
+  after moving the tops (their bias is zero by construction; the node voltages differ only by the
+  tens of fF above).
+- Scratch deck: benches/startup.sp (the whole converter, the stage extracted from the layout at
+  3f4313c: XN12 and XN23 already moved, the tops still on VMAX) with the harness's include made
+  absolute, the run stopped when SEL rises, BOT1..BOT3, TOP1..TOP3, VIN and VMAX saved, and the
+  light's pre-run lengthened from 2 ns to 1 us (last note), run by `signoff sim` on a scratch copy
+  of signoff/wold_charge.toml with that bench added.
+
 ## Non-overlap generator and pgood: fixed losses
 - Symptom: no-load input power 2.810 uW (limit 2.8) and efficiency 37.9 % (limit 40) at tt,
   0.45 V (CI run of 8cd6e68). Of clock_gen's 697 nA from VMAX at 1.75 V, 250 kHz, the four RC
@@ -371,3 +396,16 @@ the kit's combined models); they are described here and not kept.
 - Fix: the delay inverter keeps 0.42/0.35; the sense inverters take two 0.42/0.35 in series
   (2.6 nA at ss, 0.31 V; 9.6 nA of leakage at 0.15 V below a 1.75 V rail at tt, 74 for one).
 - Run: the scratch start-up deck of the note above at ss 0 C.
+
+## Start-up bench: the light's pre-run read the dark cell 2 ns after 0 V (open)
+- Symptom: a scratch copy of benches/startup.sp at tt, 0.40 V held VIN at 65 mV to the 3.5 ms cap
+  (VOUT 4 mV, no handover); the pre-run printed i_dark = 1.10e-14 A and p2_area = 4.5e10.
+- Cause: the pre-run (`tran 1n 2n uic`) reads the dark cell's diode current 2 ns after every node
+  starts at 0 V, but that diode sits behind the cell's 1 kOhm and 75 pF (tau = 75 ns): it had
+  reached ~10 mV, not {vdd}. The light was sized ~5e5 times too large in area, and its diode held
+  the input where the 525 uA of photocurrent flows through it.
+- Fix: open in benches/startup.sp. The same deck with the pre-run at `tran 10n 1u uic` read
+  i_dark = 5.20e-9 A (p2_area 96,107), VIN sat at 0.40 V and the converter handed over at 0.331 ms.
+- Runs: `signoff sim` (tt) of the scratch deck of the deep n-well note, before and after lengthening
+  its pre-run (scratch; the committed startup bench was not run).
+

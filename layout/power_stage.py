@@ -14,7 +14,8 @@ Drawn as cells/power_stage.spice has it (sky130A layers; the kit's PCells do not
   - switches (bottom): under their capacitors, each in the well its body needs: NMOS with the body
                  on a terminal other than VSS in an isolated p-well (deep n-well and its n-well
                  ring on the switch's upper terminal or on VMAX, below), PMOS in an n-well on its
-                 own net. Each terminal rises on a metal3 stub to its bus.
+                 own net, the native 5 V NMOS (XHT1, XHT2, XN3) on the substrate in thick oxide
+                 (HVI). Each terminal rises on a metal3 stub to its bus.
 Units: um. Every coordinate sits on the 5 nm grid.
 """
 import sys
@@ -25,7 +26,7 @@ L = {  # sky130A GDS layer/datatype
     "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
-    "met5": (72, 20), "capm": (89, 44), "met2.label": (69, 5), "met4.label": (71, 5),
+    "met5": (72, 20), "capm": (89, 44), "hvi": (75, 20), "met2.label": (69, 5), "met4.label": (71, 5),
 }
 
 layout = db.Layout()
@@ -102,16 +103,20 @@ def tap(x, y, kind, net, h=1.0):
 
 def mos(x, w, l, kind, lvt, d, gate, s):
     """One-finger MOS: source strip left, drain strip right, gate contact below the diffusion.
-    Source and drain are 0.29 um long (ad = as = 0.29 w, pd = ps = 2 w + 0.58, as the schematic)."""
+    Source and drain are 0.29 um long (ad = as = 0.29 w, pd = ps = 2 w + 0.58, as the schematic).
+    kind 'v' is the native nfet_05v0_nvt: NSDM and LVTN in HVI (no LVID), poly 0.25 past the
+    diffusion (0.13 for the 1.8 V devices)."""
     y, sd = Y0, 0.29
     xd = x + 2 * sd + l
     box("diff", x, y, xd, y + w)
-    box("nsdm" if kind == "n" else "psdm", x - 0.125, y - 0.125, xd + 0.125, y + w + 0.125)
-    if lvt:
+    box("psdm" if kind == "p" else "nsdm", x - 0.125, y - 0.125, xd + 0.125, y + w + 0.125)
+    if lvt or kind == "v":
         box("lvtn", x - 0.18, y - 0.18, xd + 0.18, y + w + 0.18)
+    if kind == "v":
+        box("hvi", x - 0.4, y - 1.2, xd + 0.4, y + w + 0.6)
     xg = x + sd + l / 2
     hp = max(0.25, l / 2)
-    box("poly", x + sd, y - 0.6, x + sd + l, y + w + 0.13)
+    box("poly", x + sd, y - 0.6, x + sd + l, y + w + (0.25 if kind == "v" else 0.13))
     box("poly", xg - hp, y - 0.85, xg + hp, y - 0.35)                  # gate pad
     box("licon", xg - 0.085, y - 0.685, xg + 0.085, y - 0.515)
     box("npc", xg - 0.185, y - 0.785, xg + 0.185, y - 0.415)
@@ -214,8 +219,9 @@ for k in range(3):
 mim(CX[3], 9, 6, "VIN", "VSS")                                         # C_IN: 54 units, 405 pF
 
 # ---------------------------------------------------------------- switches, under their caps
-# (kind, lvt, drain, gate, source) with w, l as in cells/power_stage.spice.
-N, P = "n", "p"
+# (kind: n, p or v for the native NMOS; lvt, drain, gate, source) with w, l as in
+# cells/power_stage.spice.
+N, P, V = "n", "p", "v"
 # Each stacking switch TOP(k-1)-BOTk sits under Ck, beside BOTk's bottom switch, so that every
 # BOTk bus stays under its own capacitor.
 # Deep n-wells: each must sit at or above its p-well in both phases and at start-up. The stacking
@@ -233,17 +239,17 @@ x = group(x, "iso", "BOT1", [(8, 0.15, N, True, "BOT1", "PH_S", "VIN")])        
 x = group(x, "nwell", "VIN", [(8, 0.35, P, True, "BOT1", "PH_P", "VIN")])               # XHB1
 x = CX[1] + 10.0
 x = group(x, "iso", "VIN", [(8, 0.15, N, True, "TOP2", "PH_P", "VIN")])                 # XMT2
-x = group(x, "sub", "VSS", [(4, 0.15, N, True, "BOT2", "PH_P", "VSS")])                 # XMB2
+x = group(x, "sub", "VSS", [(4, 0.15, N, True, "BOT2", "PH_P", "VSS"),                  # XMB2
+                            (2, 0.9, V, False, "TOP1", "PH_P", "VIN")])                 # XHT1
 x = group(x, "iso", "BOT2", [(8, 0.15, N, True, "TOP1", "PH_S", "BOT2")], dnw="TOP1")   # XN12
-x = group(x, "nwell", "TOP1", [(36, 0.35, P, True, "TOP1", "PH_SB", "BOT2"),            # XP12
-                               (8, 0.5, P, True, "TOP1", "BOT2", "VIN")])               # XHT1
+x = group(x, "nwell", "TOP1", [(36, 0.35, P, True, "TOP1", "PH_SB", "BOT2")])           # XP12
 x = CX[2] + 10.0
 x = group(x, "iso", "VIN", [(8, 0.15, N, True, "TOP3", "PH_P", "VIN")])                 # XMT3
 x = group(x, "sub", "VSS", [(4, 0.15, N, True, "BOT3", "PH_P", "VSS"),                  # XMB3
-                            (4, 0.15, N, True, "VOUT", "PH_S", "TOP3")])                # XN3
+                            (2, 0.9, V, False, "VOUT", "PH_S", "TOP3"),                 # XN3
+                            (2, 0.9, V, False, "TOP2", "PH_P", "VIN")])                 # XHT2
 x = group(x, "iso", "BOT3", [(4, 0.15, N, True, "TOP2", "PH_S", "BOT3")], dnw="TOP2")   # XN23
-x = group(x, "nwell", "TOP2", [(12, 0.35, P, True, "TOP2", "PH_SB", "BOT3"),            # XP23
-                               (8, 0.5, P, True, "TOP2", "BOT3", "VIN")])               # XHT2
+x = group(x, "nwell", "TOP2", [(12, 0.35, P, True, "TOP2", "PH_SB", "BOT3")])           # XP23
 x = group(x, "nwell", "WELL3", [(8, 0.15, P, False, "TOP3", "PH_SB", "VOUT"),           # XP3
                                 (0.42, 0.5, P, False, "WELL3", "VOUT", "TOP3"),         # XPW1
                                 (0.42, 0.5, P, False, "WELL3", "TOP3", "VOUT"),         # XPW2

@@ -11,6 +11,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from test_post import ramps, write  # the waveform writers of the other post scripts' tests
+
 ROOT = Path(__file__).resolve().parents[1]
 NS = 1e-9
 VMAX = 1.5
@@ -25,21 +27,6 @@ def run(path):
         name, _, value = line.partition(" = ")
         values[name] = None if value == "none" else float(value)
     return done.returncode, values, done.stdout
-
-
-def write(path, columns):
-    names = list(columns)
-    np.savetxt(path, np.column_stack([columns[name] for name in names]), header=" ".join(names), comments="")
-
-
-def ramps(t, edges, low, high):
-    """A line that steps between low and high through 1 ns ramps; edges: (start, rising)."""
-    points = [(t[0], low if edges[0][1] else high)]
-    for start, rising in edges:
-        points += [(start, low if rising else high), (start + NS, high if rising else low)]
-    points.append((t[-1], points[-1][1]))
-    times, values = zip(*points)
-    return np.interp(t, times, values)
 
 
 def waves(dead_ps, dead_psb, dead_sp, periods=6, period=4e-6, first=None):

@@ -192,7 +192,7 @@ the kit's combined models); they are described here and not kept.
   specification's load do.
 - Run: a copy of the selector run's deck at tt writing VIN, VOUT, VMAX and the phases (scratch).
 
-## 14. Start-up bench: the stiff light ignored the diode's temperature (open)
+## 14. Start-up bench: the stiff light ignored the diode's temperature (mended: note 28)
 - Symptom: in the whole-chip start-up runs of the CI run named in README, VIN settled at 0.230 V
   at ff_hot (0.40 V and 0.35 V stated) and VOUT stopped at 0.15-0.18 V; at ss_cold, 0.40 V, VIN
   rose 108 mV above the stated voltage and the post script gave no figure (vin_over_mv = 107.6).
@@ -232,7 +232,7 @@ the kit's combined models); they are described here and not kept.
 - Fix: open (less leakage at ff_hot, or a light sizing that follows the swing).
 - Run: the whole runs of 7e25d0d (391.97 mV) and 8cd6e68 (391.8 mV, README), steady, ff_hot.
 
-## Layout DRC: contact pitch, via enclosure on 0.29 um strips, latch-up taps
+## 17. Layout DRC: contact pitch, via enclosure on 0.29 um strips, latch-up taps
 - Symptom: the first `signoff run signoff/power_stage.toml --only drc,lvs` of the layout script
   (a draft before 7f832a1) failed DRC: KLayout ct.2 (784, mcon spacing 0.19 um), via.5a (29) and
   m2.5 (38, 0.085 um enclosure of via on two adjacent edges); Magic mcon.2 (1568), met2.5 (152),
@@ -245,14 +245,14 @@ the kit's combined models); they are described here and not kept.
   metal2 jog; taps as tall as the tallest device beside them, and a tap between every two devices.
 - Runs: `signoff run signoff/power_stage.toml --only drc,lvs` on the drafts (scratch).
 
-## Magic: a via3 under a via4 on a MIM reads as a narrow MIM contact
+## 18. Magic: a via3 under a via4 on a MIM reads as a narrow MIM contact
 - Symptom: Magic DRC, 360 of 'MiM cap contact width < 0.32um (via3.1 + 2 * via3.4)', all under
   the top plates' metal5 strap. KLayout found nothing there.
 - Cause: the strap's via4 array was stacked on the MIM contacts (via3 on capm).
 - Fix: no via3 under the strap's via4s (the first unit of each row starts its via3s past the strap).
 - Run: `signoff run signoff/power_stage.toml --only drc,lvs` on a draft of the script (scratch).
 
-## Extraction: a metal4 sheet over the MIM units counted as 4.5 % more C_ST
+## 19. Extraction: a metal4 sheet over the MIM units counted as 4.5 % more C_ST
 - Symptom: with one metal4 sheet over each capacitor's units (the top plate), `signoff extract`
   gave 12.10 pF between TOPk and BOTk besides the 268.8 pF of MIM devices.
 - Cause: Magic's sky130A extraction counts metal4 over metal3 (84.03 aF/um2) also where the MIM
@@ -264,7 +264,7 @@ the kit's combined models); they are described here and not kept.
 - Runs: `signoff extract signoff/power_stage.toml power_stage` on the draft with the sheet
   (scratch) and on bc2fd2c.
 
-## Bottom-plate parasitic above the estimate; plates cost ~3 uA at 0.40 V in
+## 20. Bottom-plate parasitic above the estimate; plates cost ~3 uA at 0.40 V in
 - Symptom: the first clean layout (7f832a1) gave 1.94 pF from each BOTk to VSS, 0.72 % of C_ST,
   against the schematic's old estimate of 0.65 % (R11: 0.70 % for both plates).
 - Cause: the bare metal3 plate over substrate is 12.37 aF/um2 against the MIM's 2 fF/um2, 0.62 %
@@ -290,7 +290,7 @@ the kit's combined models); they are described here and not kept.
   `signoff run signoff/power_stage.toml` (bc2fd2c); Magic with signoff's extraction script on the
   scratch one-array GDS (klayout.db, scratch).
 
-## Stage bench: a measure named vout shadowed v(VOUT)
+## 21. Stage bench: a measure named vout shadowed v(VOUT)
 - Symptom: the first run of benches/power_stage.sp printed a ripple of exactly 0 ("the measure
   vout_pp is exactly 0").
 - Cause: `meas tran vout avg v(VOUT)` makes a vector vout, and ngspice's names ignore case, so the
@@ -298,7 +298,7 @@ the kit's combined models); they are described here and not kept.
 - Fix: measures named m_*, and the figures echoed under their own names after all measures.
 - Run: `signoff sim signoff/power_stage.toml stage --corner tt` on the first draft of the deck.
 
-## Extracted stage in the converter: the selector's drop grows (seen, within its limit)
+## 22. Extracted stage in the converter: the selector's drop grows (seen, within its limit)
 - Symptom: selector_drop at tt, 0.35 V: 8.91 mV with the stage's schematic, 13.54 mV with the
   first extracted layout (7f832a1), 10.68 mV with bc2fd2c (limit 30 mV).
 - Cause, by reading the netlists, not measured apart: the drawn phase lines (metal2 buses and
@@ -307,7 +307,7 @@ the kit's combined models); they are described here and not kept.
 - Runs: `signoff sim signoff/wold_charge.toml selector --corner tt`, and the same on a scratch copy
   of that configuration with `layout = "build/layout/power_stage.gds"` for power_stage.
 
-## Deep n-wells on VMAX at start-up: the stacking NMOS's on TOP1 and TOP2, the tops' on VIN (c9ca647; scratch start-up run at tt)
+## 23. Deep n-wells on VMAX at start-up: the stacking NMOS's on TOP1 and TOP2, the tops' on VIN (c9ca647; scratch start-up run at tt)
 - Symptom: none that a run can show directly: Magic extracts no well diode.
 - Cause, from the phase voltages: the isolated p-wells of XMS1, XN12 and XN23 sit on BOT1, BOT2
   and BOT3, which reach VIN, 2 VIN and 3 VIN in the series phase; their deep n-wells are on VMAX =
@@ -347,7 +347,7 @@ the kit's combined models); they are described here and not kept.
   light's pre-run lengthened from 2 ns to 1 us (last note), run by `signoff sim` on a scratch copy
   of signoff/wold_charge.toml with that bench added.
 
-## Non-overlap generator and pgood: fixed losses
+## 24. Non-overlap generator and pgood: fixed losses
 - Symptom: no-load input power 2.810 uW (limit 2.8) and efficiency 37.9 % (limit 40) at tt,
   0.45 V (CI run of 8cd6e68). Of clock_gen's 697 nA from VMAX at 1.75 V, 250 kHz, the four RC
   delay stages took 217 nA, the non-overlap gates and line sensing 159 nA; pgood took 132 nA
@@ -387,7 +387,7 @@ the kit's combined models); they are described here and not kept.
   `signoff sim signoff/wold_charge.toml pgood por` at the three corners, with 30 samples a corner
   for pgood (270 rising thresholds 1.0908-1.1183 V) and 10 for por (0.864-0.890 V).
 
-## Non-overlap sense PMOS of L = 1 stalled the start-up at ss 0 C
+## 25. Non-overlap sense PMOS of L = 1 stalled the start-up at ss 0 C
 - Symptom: with the sense inverter's and the delay inverter's PMOS at 0.42/1 (lvt), at ss 0 C with
   VMAX = 0.31 V the S-side delay output never rose and P's turn-on waited 168 us after S fell
   (28 us before), on a 5.9 kHz ring clock.
@@ -396,7 +396,7 @@ the kit's combined models); they are described here and not kept.
 - Fix: the delay inverter keeps 0.42/0.35; the sense inverters take two 0.42/0.35 in series
   (2.6 nA at ss, 0.31 V; 9.6 nA of leakage at 0.15 V below a 1.75 V rail at tt, 74 for one).
 - Run: the scratch start-up deck of the note above at ss 0 C.
-## Start-up at ss_cold and ff_hot, 0.35 V
+## 26. Start-up at ss_cold and ff_hot, 0.35 V
 - Symptom: from 0 V at 0.35 V, 0.1 uA, VOUT stopped at ~0.16 V at ss, 0 C and at 0.265-0.268 V at
   ff, 70 C (scratch start-up deck, input held through 100 Ohm; ../shared/first-cut-measurements.md,
   section 2, with the bench light sized at the run's temperature).
@@ -427,7 +427,7 @@ the kit's combined models); they are described here and not kept.
   SEL, POR_OK, STOP at VOUT, SEQ_CLK 250 kHz, no pgood or sequencer): input power 2.602 uW before,
   2.427 uW after; ring and selector benches at all three corners on ba243a5.
 
-## The whole check took 98 minutes: where the time went, and what was done
+## 27. The whole check took 98 minutes: where the time went, and what was done
 - Symptom: one `.ci/run` took about 98 minutes (README of commit 9aee9a1): start-up runs 49-55
   minutes with a handover, steady 34-37, stress 34; a run past 120 minutes does not land.
 - Cause, measured on a scratch deck of the whole converter from VOUT = 1.45 V at tt, 0.40 V,
@@ -462,7 +462,7 @@ the kit's combined models); they are described here and not kept.
 - Runs: the scratch decks above (build/exp, not kept); `signoff sim signoff/wold_charge.toml
   steady --corner tt` on commit 2277004's parent with tstep 200 ns.
 
-## Start-up bench: the light sized at the run's temperature (note 14 mended)
+## 28. Start-up bench: the light sized at the run's temperature (note 14 mended)
 - Fix: a dark reference copy of the cell (XDARK) held at {vdd} gives its diode's current at the
   run's temperature in the 2 ns pre-run; the stiff cell is sized from it. An unloaded copy of the
   sized cell (XOPEN) shows where the light alone holds the input (vin_dark_mv, ~+1.3 mV).
@@ -471,7 +471,7 @@ the kit's combined models); they are described here and not kept.
   ~1e6 times too large and held VIN at 0.066 V. Both copies' junctions now start at {vdd} (.ic).
 - Run: `signoff sim signoff/wold_charge.toml startup --corner tt` (vin_dark_mv = -334.5).
 
-## Steady bench: a light trimmed during pass 2 did not settle (tried, removed)
+## 29. Steady bench: a light trimmed during pass 2 did not settle (tried, removed)
 - Symptom: with the light of pass 2 trimmed by an integrator on VIN's error (time constant ~45 us
   as estimated from the cell's diode into CJ and C_IN) until the window, at tt, 0.45 V, no load
   the mean VIN ended 5.04 mV high (no figure) and was still drifting; at 0.35 V, 1 uA it was
@@ -484,7 +484,7 @@ the kit's combined models); they are described here and not kept.
   open: the stage's input ripple and the diode's exponential are still not followed.
 - Run: `signoff sim signoff/wold_charge.toml steady --corner tt --schematic` (four conditions).
 
-## Ring output buffer B3 sized for its load
+## 30. Ring output buffer B3 sized for its load
 - Symptom (review of the first cut): the ring's last buffer B3 (PMOS 3/0.35, NMOS 60/0.5) was
   sized for ~2.2 pF, a start-up doubler that was removed; it loaded B2 with ~0.25 pF of its own
   gate and drew that charge from VIN at every ring edge.

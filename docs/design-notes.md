@@ -461,6 +461,12 @@ the kit's combined models); they are described here and not kept.
   step bound is back at 20 ns, as in every run that was checked.
 - Runs: the scratch decks above (build/exp, not kept); `signoff sim signoff/wold_charge.toml
   steady --corner tt` on commit 2277004's parent with tstep 200 ns.
+- Open: 1e-16 is not safe everywhere. In the whole check of commit cc4effa the steady run at
+  ss_cold, 0.40 V gave SEL rising at 21.978 us, 17 ns before its clock RING_LS fell, ~1 us after
+  its D input (ready) rose, with nothing else moving: a flop mis-simulated. The sequence check
+  caught it (seq_faults = 1) and the run gave no figure, so vout_min, ripple and dead_time have no
+  figure at ss_cold (signoff/pending). Next: chgtol 1e-17 (0.65 x the points of 1e-18, first-cut
+  measurements) in the runs that hand over at ss_cold.
 
 ## 28. Start-up bench: the light sized at the run's temperature (note 14 mended)
 - Fix: a dark reference copy of the cell (XDARK) held at {vdd} gives its diode's current at the
@@ -492,3 +498,20 @@ the kit's combined models); they are described here and not kept.
   the PMOS keeps its ff 70 C leakage below the NMOS's pull-down at 0.35 V).
 - Run: `signoff sim signoff/wold_charge.toml ring --corner tt,ss_cold,ff_hot --schematic`:
   swing 108.3 / 115.9 / 107.1 %, 41.1 / 5.9 / 129.0 kHz, ls_ok = 1 at all three.
+
+## 31. Start-up on the extracted stage stalls at ss_cold and at 0.35 V (open)
+- Symptom: in the whole check of commit cc4effa (README), with every run on the extracted power
+  stage, the start-up bench handed over at tt (0.222 ms) and ff_hot (0.116 ms) at 0.40 V, but not
+  at ss_cold, 0.40 V (VOUT rose to 0.34 V by 0.6 ms and fell back to 0.18 V, VMAX 73 mV below VIN),
+  nor at 0.35 V at tt (VOUT 0.26 V at the 6 ms cap) or ss_cold (0.13 V); at ff_hot, 0.35 V the run
+  passed signoff's 30-minute time-out.
+- The same bench on the schematic stage (`signoff sim ... startup --schematic`, no plate
+  parasitics) handed over at every corner and held PG: ss_cold 0.715 ms at 0.40 V and 2.73 ms at
+  0.35 V, tt 0.179 / 0.310 ms, ff_hot 0.100 / 0.152 ms. With the ring's former output buffer
+  (3/0.35, 60/0.5) on the extracted stage, ss_cold at 0.40 V still stalled (VOUT 0.178 V): the
+  buffer's resizing (note 30) is not the cause.
+- Cause: not found yet. Candidates: the drawn phase lines' wiring capacitance on drivers that
+  run from VMAX = VIN at start-up, the top plates' 0.3-0.4 pF (the start-up scratch decks of note
+  26 carried 0.135 pF), and the wells' junctions, none of which the schematic had.
+- Runs: the CI run named above; `signoff sim signoff/wold_charge.toml startup --corner ss_cold
+  --at vdd=0.40` on a scratch copy with the former buffer (build/d_oldb3_ext, not kept).

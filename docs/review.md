@@ -10,17 +10,17 @@ the fix; "shown" means a run in CI measures it.
 | R1 | stacking switches with no drive | cells/power_stage.spice: each switch sized at its own terminal voltages; transmission gates, wells on the higher terminal, TOP3-VOUT well selector | the steady bench (function_tt at 0.35 V, tt). No run yet prints each switch's R_on in place. |
 | R2 | 20 kHz model point collapses | C_ST = 3 x 270 pF | none yet: the model and its transistor reference are not built (signoff/pending). |
 | R3 | PH_SB outside the non-overlap rule | cells/clock_gen.spice: three phases, dead time sensed on the lines, RC delay margin | steady prints dead_ns (least dead time at the stage pins over 40 periods, scripts/steady_post.py); the project row dead_time holds it to 5 ns (12.4 ns at ss_cold). |
-| R4 | steady starts where the level shifter is unproven | steady starts at VOUT = 1.15 V, waits >= 10 R_o C_L after SEL rises (the post script gives no value otherwise) | steady (t_handover_us); the ring bench's VMAX = 1.8 V case. |
+| R4 | steady starts where the level shifter is unproven | every steady pass starts with PG low and hands over from the ring (pass 1 at VOUT = 3.75 VIN, pass 2 where pass 1 ended), waits >= 10 R_o C_L after SEL rises (the post script gives no value otherwise); the handover from below the threshold is the start-up bench's | steady (t_handover_us, seq_faults); startup (handover from 0 V at every corner); the ring bench's VMAX = 1.8 V case (ls_ok_18). |
 | R5 | input power must be the converter's | pin_uw from a 0 V sense source at the IP's VIN pin | tests/test_post.py (known answer); steady. |
 | R6 | a stopped stage clock freezes PG high | not built (third step) | none yet (signoff/pending). |
 | R7 | power-up state undefined | pgood's clockless power-on reset; SEL taken only with POR_OK (clock_gen), STOP only with POR_OK (ring_osc) | the por bench (por_on_v); no run yet starts at VOUT = 0.6 V with PG, SEL, RING_STOP set (signoff/pending). |
 | R8 | selector dead zone, forward-biased wells | pfet_01v8_lvt selector (VOUT side 32/0.35), 40 pF on VMAX; the dead zone is held by the VIN-side device's leakage-level current (docs/design-notes.md, note 12) | benches/selector.sp with the load's 400 pF on VOUT (row selector_drop, met: 8.4 / 9.4 / 11.7 mV; it also prints fwd_bias_mv, the largest VIN - VMAX over the ramp, the selector's source-junction forward bias: 123 / 303 / 60 mV at tt / ss_cold / ff_hot). |
 | R9 | handover gap without hysteresis | PG-switched divider leg; startup prints sel_falls, t_handover has no value if SEL falls | pgood bench (vth_fall), startup (sel_falls). |
 | R10 | light does not hold VIN | two-pass light in steady and startup; vin_mean checked to 5 mV either way, vin_over_mv (start-up) to 5 mV above | tests/test_post.py; steady, startup. |
-| R11 | power budget mis-added | plate parasitics 0.65 % + 0.05 % as estimated wire loads | steady (pin_uw, eff_pct). |
+| R11 | power budget mis-added | the stage is drawn (layout/power_stage.py): merged metal3 bottom plates with nothing beneath, top straps as strips; every whole-converter run simulates its Magic C extraction, the estimates are gone | cpratio (ratio_pct, the worst bottom plate: see README); steady (pin_uw, eff_pct) on the extracted stage. Both plates together are 0.81-0.85 % of C_ST against the 0.70 % budget (design notes 20 and 23; part of the top plate's share is Magic counting metal over the MIM, note 19). |
 | R12 | nothing holds VIN against the 3:1 draw | C_IN = 405 pF in power_stage | steady (vin_mean). |
 | R13 | at VMAX = VIN the stage cannot pump | bootstrapped drivers (kick by VIN until the handover) in clock_gen, and pfet_01v8_lvt start-up helpers beside the NMOS paths from VIN in power_stage; the budget "<= 10 kOhm at VMAX = VIN = 0.35 V, ss_cold, with 2 VIN gates" is out of this kit's reach for the NMOS (docs/design-notes.md, notes 4, 5 and 12) | benches/startup.sp (rows startup_time, function_all): start-up from 0 V works on the whole circuit at tt; ss_cold and ff_hot are not judged yet, the bench's light being off at those temperatures (design note 14, signoff/pending). |
-| R14 | no CI run-time budget | start-up runs end 1.02 ms after handover (caps 3.5 / 6 ms) and have no steady pass of their own; steady's pass 1 is 0.3 ms | README run-time table (the whole run is well over the 30-minute aim). |
+| R14 | no CI run-time budget | chgtol 1e-16 (half the time points of 1e-18), start-up runs end 0.32 ms after handover (caps 3.5 / 6 ms), steady's pass 1 is 0.15 ms, stress 0.4 ms (design note 27) | README run-time table, measured in the CI run named there. |
 | case 1 | missing-clock detector trips on the slow ring | not built (third step); the rule, to time only the bench clock (SEL an input of the detector), is on the pending list | none yet. |
 | case 2 | bootstrap removed as VOUT passes VIN | the kick stays, added to VMAX, until the handover | startup bench. |
 | case 3 | start-up ring phase runs above the stated input | startup's pass 2 makes the cell stiff (diode 20 I_conv); vin_over_mv, the largest VIN above the stated voltage from light-on to handover, checked to 5 mV | tests/test_post.py; startup. |

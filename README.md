@@ -38,55 +38,26 @@ as are efficiency and no-load power; see "Results" and signoff/pending.
 
 ## Results
 
-Figures from the CI run of commit 8cd6e68 (`.ci/run` in a fresh clone with an empty HOME,
-2026-12-23: `make check`, then `signoff run` of signoff/wold_charge.toml); the commit after it
-changed only documents, comments, signoff/pending and the start-up bench's time limit (110 to 80 minutes;
-its longest run took 55). Every block is simulated from its SPICE schematic
-(transistors, the kit's resistors and MIM capacitors, estimated plate parasitics); nothing is
-extracted yet. Corners: tt (27 C), ss_cold (ss, 0 C, res high, cap low), ff_hot (ff, 70 C, res
-low, cap high).
+Figures from the whole check of commit cc4effa (`.ci/run` in a fresh clone with an empty HOME,
+2026-12-23; every whole-converter run on the extracted power stage; the rest schematic).
+Corners: tt (27 C), ss_cold (ss, 0 C, res high, cap low), ff_hot (ff, 70 C, res low, cap high).
+signoff/pending gives every open row with its figure and reason.
 
-Since then the stage is drawn (layout/power_stage.py) and its schematic has lost the estimated
-plate capacitors, which extraction replaces. signoff/wold_charge.toml does not yet give the stage
-its layout, so until it does, the converter's benches simulate a stage with no plate parasitic
-(optimistic); the table below is from before that change. The drawn stage alone
-(`signoff run signoff/power_stage.toml`, commit bc2fd2c, SIGNOFF PASS): mean VOUT 1.525 / 1.516 /
-1.530 V at 0.40 V in, 1 uA, 250 kHz with bench phases on a stiff 1.6 V VMAX (limit 1.20 V);
-bottom plate to VSS 0.689-0.692 % of C_ST and top plate 0.12-0.15 % (R11 budget 0.70 % for both;
-docs/design-notes.md, "Bottom-plate parasitic above the estimate").
-
-| row | condition | limit | figure (tt / ss_cold / ff_hot) | source | status |
-|---|---|---|---|---|---|
-| vout_min | 0.40 V, 1 uA, 250 kHz | >= 1.20 V | 1.514 / 1.512 / no value (VIN 391.8 mV, 8 mV off) | schematic | open at ff_hot |
-| efficiency | 0.45 V, 1 uA, tt | >= 40 % | 37.9 % (1.705 V out, 4.50 uW in) | schematic | open |
-| efficiency (stretch) | same | >= 50 % | 37.9 % | schematic | stretch |
-| noload_power | 0.45 V, tt | <= 2.8 uW | 2.810 uW | schematic | open |
-| startup_time | 0.40 V, 0.1 uA, from 0 V | <= 3 ms | 0.240 ms (tt; PG held 1 ms after); ss_cold: no figure (the bench's light sat 107 mV high); ff_hot: no handover, the light sat 171 mV low (VIN 0.230 V) | schematic | met at tt; open (bench light, design note 14) |
-| ripple | 0.40 V, 1 uA | <= 20 mV | 14.1 / 16.5 / no value | schematic | open at ff_hot |
-| pg_rise | 4 kHz / 250 kHz / 1 MHz clock | 1.10 +- 0.05 V | 1.0997 / 1.1006 / 1.1053 V at tt; ss_cold and ff_hot within 1 mV of these | schematic | met |
-| pg_rise_mismatch | 30 samples at each corner, three clocks | 1.10 +- 0.05 V | all 279 values (93 runs x 3 clocks) 1.0907-1.1113 V | schematic | met |
-| model_agree | 20 kHz, 250 kHz, 2 MHz | <= 8 % | model not built | - | open |
-| stress | 0.45 V, no load, ff_hot, from 0 V | <= 1.95 V | 1.800 V on the bench's own clock inverter (its input driven while VOUT is still 0); 1.738 V the largest on the IP's 564 devices (a pgood PMOS, near steady VOUT) | schematic | met |
-| function_tt | 0.35 V, 1 uA, tt | >= 1.20 V | 1.321 V (45.8 % efficiency) | schematic | met |
-| function_all | 0.35 V, 0.1 uA, from 0 V | PG held | held at tt (handover 0.621 ms, VOUT 1.344 V 1 ms later); ff_hot: no handover, the light sat 171 mV low; ss_cold: no figure, the light sat 107 mV high | schematic | met at tt; open (bench light, design note 14) |
-| ring_start | 0.35 V | >= 90 % swing | 104.9 / 111.8 / 100.9 %; 40.6 / 5.9 / 119.5 kHz | schematic | met |
-| dead_time (project) | 0.40 V, 1 uA | >= 5 ns | 16.0 / 16.2 ns / no value | schematic | open at ff_hot |
-| pg_fall (project) | every corner | <= 1.00 V | 0.966 / 0.968 / 0.966 V | schematic | met |
-| por_release (project) | every corner | 0.8-1.0 V | 0.907 / 0.901 / 0.897 V | schematic | met |
-| pgood_current (project) | VOUT 1.5 V, 250 kHz | <= 170 nA | 111 / 104 / 124 nA | schematic | met |
-| selector_drop (project) | 0.35 V, VOUT ramp, 400 pF on VOUT | <= 30 mV | 8.4 / 9.4 / 11.7 mV | schematic | met |
-| seq_bench, seq_reset, flow_* | - | - | not built | - | open |
-
-The start-up bench sizes its stiff light from the diode's saturation current at 27 C, which
-ngspice scales with temperature: at ss_cold and ff_hot the cell did not sit at the stated voltage,
-so those start-up figures say nothing about the circuit yet (design note 14, signoff/pending).
-Scratch start-up runs with the input held through 100 Ohm (design note 12) reached 1.10 V at
-0.165 ms (tt, 0.40 V), 0.474 ms (tt, 0.35 V), 1.11 ms (ss 0 C, 0.40 V) and 0.045 ms (ff 70 C,
-0.45 V), and did not start at 0.35 V at ss 0 C or ff 70 C.
-
-At ff_hot the steady bench gives no figure: the stage draws ~20 uA at 0.40 V, VIN swings ~70 mV
-peak to peak on C_IN at each phase, and the light sized from pass 1 leaves the time average of VIN
-8 mV low (the bench checks it to 5 mV, R10). signoff/pending lists every open row with its reason.
+| row | figure (tt / ss_cold / ff_hot) | status |
+|---|---|---|
+| vout_min | 1.519 V / no figure (flop mis-simulation caught, note 27) / 1.446 V | open at ss_cold |
+| efficiency | 37.79 % (extracted stage) | open |
+| noload_power | 2.813 uW | open |
+| startup_time | 0.222 ms / no handover / 0.116 ms | open at ss_cold (note 31) |
+| ripple | 14.1 mV / no figure / 20.32 mV | open |
+| pg_rise, pg_rise_mismatch | 1.0908-1.1183 V over all runs | met |
+| stress | 1.862 V (xdut.xpg.xmxp2, the IP's devices only) | met |
+| function_tt | 1.338 V | met |
+| function_all | no handover at tt and ss_cold on the extracted stage; ff_hot timed out | open (note 31) |
+| ring_start | 107.1-115.9 % | met |
+| dead_time_mismatch, por_release_mismatch (project) | 9.85-13.4 ns; 0.864-0.890 V | met |
+| bottom_plate_ratio (stretch) | 0.692 % | measured |
+| model_agree, seq_*, flow_* | not built | open |
 
 ## What the project needs, and how to run it
 
@@ -131,23 +102,11 @@ Run the tests (the project's test command; CI runs it through .ci/run):
 | scripts/layout_png.py | the layout picture docs/power_stage_layout.png (`make layout-png`) |
 | tests/faults/ | planted faults (patches for `patch -p1`): bottom_strap_no_via.patch, caught by LVS |
 | docs/ | review table of findings R1-R14 (review.md), design notes (design-notes.md), the stage's layout picture (power_stage_layout.png) |
-| doc/design_review.rst | the second plan review's four cases and what became of each |
 
 ## Run times
 
-Measured in the CI run named under "Results", on 8 cores (minutes a run, from the run folders'
-file times; signoff runs up to eight side by side):
-
-| bench | runs | minutes a run |
-|---|---|---|
-| startup | 6 (2 rows x 3 corners) | 9-15 where start-up stalls at ff_hot (to the cap); 49-52 with a handover at tt (then 1 ms on the bench clock); 51-55 at ss_cold (the bench's light sat high there, design note 14) |
-| steady | 6 (rows at 5 conditions) | 34-37 (two passes, 0.75 ms simulated) |
-| stress | 1 | 34 (0.6 ms from 0 V; a 0.5 GB raw file on a 20 ns grid) |
-| pgood | 93 (3 corners, 90 mismatch samples) | 0.2-0.5 |
-| por | 3 | 0.2 |
-| ring | 3 | 0.7-1.2 |
-| selector | 3 | 0.6-1.0 |
-
-Every run that holds the sequencer uses `.option chgtol=1e-18 trtol=1`, which the kit's
-flip-flops need (design note 8) and which costs about six times the run time. The whole of
-`.ci/run` took about 98 minutes (the spec check 90, 5415 s): the 30-minute aim is not met.
+Measured in the CI run named under "Results", on 8 cores (wall minutes a run, from the run
+folders' file times; signoff runs up to eight side by side): steady 15-20 (6 runs); startup 11-19,
+and one run at ff_hot, 0.35 V stopped by the 30-minute time-out; stress 13; pgood 93 runs in about
+2 minutes in all; por 33 runs in 8; ring, selector, deadtime about 1 each. The whole of `.ci/run`
+took about 52 minutes (3147 s), inside the 60-minute budget, over the 30-minute aim.

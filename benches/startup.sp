@@ -1,6 +1,6 @@
 startup: wold-charge from 0 V to handover and on, on the start-up ring, then the bench clock
 * The whole circuit with the bench harness (benches/harness.inc), every node at 0 V; light on at
-* t = 0. The run stops 0.32 ms after SEL rises (the handover), or at the cap: 3.5 ms at 0.40 V in,
+* t = 0. The run stops 0.31 ms after RING_STOP rises (the handover complete), or at the cap: 3.5 ms at 0.40 V in,
 * 6 ms at 0.35 V (review finding R14). 0.3 ms after the handover is 75 bench periods: the handover
 * gap's droop (R9) comes in the first few, RING_STOP three periods after the bench clock takes
 * over, and VOUT then settles with R_o C_L ~ 18 us (17 time constants in the tail); 1 ms, as
@@ -40,9 +40,9 @@ VIB NIB 0 {i_bound}
 .ic v(PG)=0 v(VOPEN)={vdd} v(xopen.npd)={vdd} v(xdark.npd)={vdd}
 .tran 50n {tcap} uic
 
-* The kit's flip-flops in the sequencer need tight tolerances (docs/design-notes.md, note 8);
-* 1e-16 with trtol 1 simulated them correctly in every run checked, and every run is checked by
-* the post script (seq_faults).
+* The kit's flip-flops in the sequencer need tight tolerances (docs/design-notes.md, notes 8, 27
+* and 32): 1e-16 with trtol 1 outside the window where they are clocked, 1e-18 inside it (set in
+* the control block below); every run is checked by the post script (seq_faults).
 .option chgtol=1e-16 trtol=1
 
 .control
@@ -63,17 +63,32 @@ alterparam pd_area = $&p2_area
 alterparam pd_iph = $&p2_iph
 reset
 
-* Every node at 0 V, light on at t = 0; after the handover (SEL up) run on for 0.32 ms (the post
-* script wants 0.3 ms after its own reading of the SEL edge, a few ns from this stop).
+* Every node at 0 V, light on at t = 0. The sequencer's flops are clocked only from PG's rise
+* (reset before it) to RING_STOP's (gclk held high after it): that window runs at the flops'
+* chgtol of 1e-18 (docs/design-notes.md, note 32), the rest at 1e-16. After RING_STOP run on for
+* 0.31 ms (RING_STOP follows SEL by ~2.5 bench periods; the post script wants 0.3 ms after its
+* own reading of the SEL edge).
 save v(VIN) v(VOUT) v(xdut.sel) v(PG) v(xdut.vmax) v(xdut.por_ok) v(xdut.seq_clk) v(xdut.ring_stop) v(BENCH_CLK) v(xdut.ring_ls) v(VOPEN)
-stop when v(xdut.sel) > 0.6
+stop when v(PG) > 0.95
 run
-let sel_now = v(xdut.sel)[length(time)-1]
-if sel_now > 0.6
-  let p2_tend = time[length(time)-1] + 0.32e-3
+let pg_now = v(PG)[length(time)-1]
+let n_pg = length(time)
+print pg_now n_pg
+if pg_now > 0.95
+  option chgtol=1e-18
   delete all
-  stop when time > $&p2_tend
+  stop when v(xdut.ring_stop) > 0.6
   resume
+  option chgtol=1e-16
+  let rs_now = v(xdut.ring_stop)[length(time)-1]
+  let n_rs = length(time)
+  print rs_now n_rs
+  if rs_now > 0.6
+    let p2_tend = time[length(time)-1] + 0.31e-3
+    delete all
+    stop when time > $&p2_tend
+    resume
+  end
 end
 wrdata startup.dat v(VIN) v(VOUT) v(xdut.sel) v(PG) v(xdut.vmax) v(xdut.por_ok) v(xdut.seq_clk) v(xdut.ring_stop) v(BENCH_CLK) v(xdut.ring_ls) v(VOPEN)
 .endc

@@ -35,8 +35,9 @@ RVT NVT 0 1meg
 + v(xdut.xps.bot1)=0 v(xdut.xps.bot2)=0 v(xdut.xps.bot3)=0
 
 * The kit's flip-flops in the sequencer have ~1 fF nodes and mis-simulate with ngspice's default
-* charge and truncation tolerances (docs/design-notes.md, note 8); 1e-16 with trtol 1 simulated
-* them correctly in every run checked, and every run is checked by the post script (seq_faults).
+* charge and truncation tolerances (docs/design-notes.md, notes 8, 27 and 32): chgtol 1e-16 with
+* trtol 1 outside the window where they are clocked, 1e-18 inside it, from PG's rise to RING_STOP's
+* (the control block below); every run is checked by the post script (seq_faults).
 .option chgtol=1e-16 trtol=1
 
 .control
@@ -45,8 +46,23 @@ set wr_singlescale
 set wr_vecnames
 
 * Pass 1: hold the input, measure the converter's draw and the diode's current.
-save v(VIN) i(VPIN) v(VCELL) @d.xpd.dpd[id] v(VOUT) v(NVT)
+save v(VIN) i(VPIN) v(VCELL) @d.xpd.dpd[id] v(VOUT) v(NVT) v(PG) v(xdut.ring_stop)
+stop when v(PG) > 0.95
 tran 20n 150u uic
+let pg_now = v(PG)[length(time)-1]
+if time[length(time)-1] < 149.9e-6
+  if pg_now > 0.95
+    option chgtol=1e-18
+    delete all
+    stop when v(xdut.ring_stop) > 0.6
+    resume
+    option chgtol=1e-16
+    if time[length(time)-1] < 149.9e-6
+      delete all
+      resume
+    end
+  end
+end
 meas tran p1_iconv avg i(VPIN) from=90u to=150u
 meas tran p1_idiode avg @d.xpd.dpd[id] from=90u to=150u
 meas tran p1_vcell avg v(VCELL) from=90u to=150u
@@ -64,7 +80,22 @@ reset
 
 * Pass 2: the cell alone feeds the converter.
 save v(VIN) i(VPIN) v(VOUT) i(VLS) v(xdut.sel) v(xdut.ph_p) v(xdut.ph_s) v(xdut.ph_sb) v(xdut.vmax) v(PG) v(xdut.seq_clk) v(xdut.ring_stop) v(BENCH_CLK) v(xdut.ring_ls)
+stop when v(PG) > 0.95
 tran 20n 450u uic
+let pg_now = v(PG)[length(time)-1]
+if time[length(time)-1] < 449.9e-6
+  if pg_now > 0.95
+    option chgtol=1e-18
+    delete all
+    stop when v(xdut.ring_stop) > 0.6
+    resume
+    option chgtol=1e-16
+    if time[length(time)-1] < 449.9e-6
+      delete all
+      resume
+    end
+  end
+end
 wrdata steady.dat v(VIN) i(VPIN) v(VOUT) i(VLS) v(xdut.sel) v(xdut.ph_p) v(xdut.ph_s) v(xdut.ph_sb) v(xdut.vmax) v(PG) v(xdut.seq_clk) v(xdut.ring_stop) v(BENCH_CLK) v(xdut.ring_ls)
 .endc
 .end

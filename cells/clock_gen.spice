@@ -183,10 +183,14 @@ XND LINE LINEB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=
 * L = 0.35 it bled the kick away at ff 70 C (92 nA/um: PH_P fell 80 mV a microsecond at start-up,
 * note 12). Once the kick ends VB returns to VMAX by itself; the refresh only makes up leakage.
 XPR VB LINE VMAX VB sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Bootstrap capacitor 1 pF against ~0.1 pF of line: ~90 % of the VIN step reaches the line.
-XCB VB PLATE sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* Bootstrap capacitor 1.5 pF against the drawn line's ~0.18 pF (gates ~0.1 pF, wiring ~0.08 pF
+* extracted): ~89 % of the VIN step reaches the line. 1 pF on the former, longer lines (~80 %)
+* stalled start-up at ss_cold (note 31). No larger: until the handover the kick rides on VMAX,
+* ~1.5 V at ff_hot, and 2 pF put PH_S at 1.942 V there against the 1.95 V rating (note 35).
+* After the handover VB only lends the line its charge and is refreshed to VMAX: no power cost.
+XCB VB PLATE sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 XK EN EN_D KEN KICKB VMAX VSS wc_nand3
-* Kick inverter on VIN: the plate swings 0..VIN. NMOS 10/0.5 pulls 1 pF down (its gate swings
+* Kick inverter on VIN: the plate swings 0..VIN. NMOS 10/0.5 pulls 1.5 pF down (its gate swings
 * 0..VMAX).
 XKP PLATE KICKB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XKN PLATE KICKB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -203,9 +207,14 @@ XKN PLATE KICKB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=
 * threshold of VIN and both devices sit near Vgs = 0: there its leakage-level current (~1 nA/um at
 * tt) holds VMAX against the ~10 nA that the logic draws. A 32/1 device (48 times less leakage) let
 * VMAX sag from 0.40 to 0.22 V there at tt and the start-up stalled (note 12), so 16/0.35 stays; the
-* price is its leakage at steady state from VMAX back to VIN, over 1.5 uA at ff 70 C (92 nA/um at
-* Vds = 0.45 V, more at the ~1 V it sees).
-XSA VMAX VOUT VIN VMAX sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* price is its leakage at steady state from VMAX back to VIN, 92 nA/um at ff 70 C (Vds = 0.45 V,
+* more at the ~1 V it sees): XSC in series cuts that path once POR_OK is high.
+XSA VMAX VOUT NSA VMAX sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* XSC (VIN to XSA), gate POR_OK: on with |Vgs| = VIN until POR_OK rises (VOUT ~0.88 V, where XSB
+* alone holds VMAX = VOUT), then off with its gate at VOUT, above both of its terminals: the
+* series pair leaks far less than XSA alone. 32/0.35, twice XSA, so that it adds little drop in
+* the dead zone, where XSA passes only its leakage-level current.
+XSC NSA POR_OK VIN VMAX sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XSB VMAX VIN VOUT VMAX sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * VMAX decoupling 40 pF (141 x 141 um of MIM, ~5 % of the flying capacitors' area): the drivers take
 * ~0.4 pF x VMAX a cycle, a 1 % step.

@@ -6,8 +6,8 @@ Drawn as cells/power_stage.spice has it (sky130A layers; the kit's PCells do not
   - caps (top):  C1 C2 C3 (6 x 6 units each) and C_IN (9 x 6) of cap_mim_m3_1, 61.1 x 61.1 um a unit,
                  side by side; one merged metal3 bottom plate per capacitor, nothing beneath it
                  (R11); the units' top plates tied by metal4 strips under a metal5 strap.
-  - buses (mid): metal4 straps VSS VIN VOUT WELL3 BOT1 TOP1 BOT2 TOP2 BOT3 TOP3 and metal2 gate
-                 lines PH_P PH_S PH_SB VMAX, each only as long as its landings need, and BOT1..BOT3
+  - buses (mid): metal4 straps VSS VIN VOUT WELL3 BOT1 TOP1 BOT2 TOP2 BOT3 TOP3, each only as
+                 long as its landings need, and BOT1..BOT3
                  (TOP1..TOP3) made as long as the longest of them. Every flying cap reaches its two
                  buses by the same pair of 20 um metal5 straps at the same offsets (equal plate
                  wiring: the three stages see the same plate parasitics).
@@ -16,6 +16,8 @@ Drawn as cells/power_stage.spice has it (sky130A layers; the kit's PCells do not
                  ring on the switch's upper terminal or on VMAX, below), PMOS in an n-well on its
                  own net, the native 5 V NMOS (XHT1, XHT2, XN3) on the substrate in thick oxide
                  (HVI). Each terminal rises on a metal3 stub to its bus.
+  - gate lines (below the switches): metal2 PH_P PH_S PH_SB VMAX, 0.5 wide, each as long as its
+                 landings need; each gate drops on a short metal3 stub to its line.
 Units: um. Every coordinate sits on the 5 nm grid.
 """
 import sys
@@ -58,7 +60,9 @@ def cuts(layer, size, x0, y0, x1, y1, pitch):
 
 # ---------------------------------------------------------------- floor plan (y, um)
 Y0 = 6.0                                  # bottom of every switch's diffusion
-GATE_BUS = {"PH_P": 50.0, "PH_S": 54.0, "PH_SB": 58.0, "VMAX": 62.0}   # metal2, 1.5 wide
+# Gate lines run just below the devices, so that each gate's metal3 stub is ~2-4 um long: the
+# drawn lines' capacitance is driver load, and at start-up it took the kick (notes 31, 34).
+GATE_BUS = {"PH_P": 3.9, "PH_S": 1.4, "PH_SB": -1.1, "VMAX": -3.6}  # metal2, 0.5 wide, 2 um apart
 PLATE_BUS = {n: 70.0 + 8 * i for i, n in enumerate(
     ["VSS", "VIN", "VOUT", "WELL3", "BOT1", "TOP1", "BOT2", "TOP2", "BOT3", "TOP3"])}  # metal4, 4 wide
 Y_CAP = 165.0                             # lowest row of MIM units
@@ -263,7 +267,7 @@ for nets in (["BOT1", "BOT2", "BOT3"], ["TOP1", "TOP2", "TOP3"]):     # equal pl
         spans[n][0] = spans[n][1] - longest
 for net, y in GATE_BUS.items():
     x0, x1 = spans[net]
-    box("met2", x0, y - 0.75, x1, y + 0.75)
+    box("met2", x0, y - 0.25, x1, y + 0.25)
     top.shapes(idx["met2.label"]).insert(db.DText(net, db.DTrans(db.DVector(g(x0 + 0.5), y))))
 for net, y in PLATE_BUS.items():
     x0, x1 = spans[net]
@@ -277,6 +281,6 @@ for xs, ys, net in stubs:
     else:
         yb = PLATE_BUS[net]
         box("via3", xs - 0.1, yb - 0.1, xs + 0.1, yb + 0.1)
-    box("met3", xs - 0.3, ys - 0.3, xs + 0.3, yb + 0.3)
+    box("met3", xs - 0.3, min(ys, yb) - 0.3, xs + 0.3, max(ys, yb) + 0.3)
 
 layout.write(sys.argv[1] if len(sys.argv) > 1 else "power_stage.gds")

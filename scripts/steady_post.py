@@ -13,6 +13,7 @@ the bench conditions from SIGNOFF_VDD and SIGNOFF_FCLK, and prints "name = value
                  proves nothing
   vin_mean       mean VIN over the window; the other figures have no value if it is more than 5 mV
                  from SIGNOFF_VDD (the light did not hold the stated input, R10)
+  vin_ripple_mv  VIN peak to peak over the window: the stage's phase draw on C_IN (R12)
   vout           mean VOUT over the window
   ripple_mv      VOUT peak to peak over the window
   pin_uw         mean of v(VIN) * i(VIN pin) over the window (R5): the converter's input power
@@ -76,7 +77,7 @@ def figures(data, vdd, fclk):
     stop = t[-1]
     start = stop - WINDOW_PERIODS / fclk
     settle = SETTLE_RC * 3 / (C_ST * fclk) * C_LOAD
-    names = ("vin_mean", "vout", "ripple_mv", "pin_uw", "pout_uw", "eff_pct", "dead_ns")
+    names = ("vin_mean", "vin_ripple_mv", "vout", "ripple_mv", "pin_uw", "pout_uw", "eff_pct", "dead_ns")
     if faults or out["t_handover_us"] is None or start < handover + settle or start <= t[0]:
         return out | dict.fromkeys(names)
     inside = (t >= start) & (t <= stop)
@@ -87,6 +88,7 @@ def figures(data, vdd, fclk):
     pout = mean(t, vout * data["i(vls)"], start, stop)
     out["vout"] = mean(t, vout, start, stop)
     out["ripple_mv"] = float(np.ptp(vout[inside])) * 1e3
+    out["vin_ripple_mv"] = float(np.ptp(data["v(vin)"][inside])) * 1e3
     out["pin_uw"] = pin * 1e6
     out["pout_uw"] = pout * 1e6
     out["eff_pct"] = 100 * pout / pin if pin > 0 else None

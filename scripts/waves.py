@@ -65,7 +65,7 @@ def sequence_faults(t, pg, sel, seq_clk, ring_stop, bench_clk, ring_ls, level, r
     level: the logic threshold of the VOUT-domain lines (a number or an array like t);
     ring_level: the same for RING_LS (VMAX domain). Checked from light-on to the end of the run,
     or to PG's first fall after its first rise (the sequencer is then reset, rightly):
-      - SEL, SEQ_CLK and RING_STOP stay low until PG rises;
+      - SEL, SEQ_CLK and RING_STOP stay low until PG rises, and RING_STOP until SEL rises;
       - SEL rises at least 5 bench periods after PG (2 synchroniser and 4 counted rising edges:
         the 6th rising edge at the earliest), within 0.5 us of a falling RING_LS edge, and does
         not fall again;
@@ -98,11 +98,14 @@ def sequence_faults(t, pg, sel, seq_clk, ring_stop, bench_clk, ring_ls, level, r
         return found[(found > t_pg) & (found < stop)]
 
     sel_up, sel_down = edges(sel, level, True), edges(sel, level, False)
+    t_sel = sel_up[0] if len(sel_up) else stop
+    waiting = (t > t_pg) & (t < min(t_sel, stop))
+    if np.any(ring_stop[waiting] > level[waiting]):
+        faults.append("RING_STOP was high before SEL rose")
     if not len(sel_up):
         if np.any(seq_clk[(t > t_pg) & (t <= stop)] > level[(t > t_pg) & (t <= stop)]):
             faults.append("SEQ_CLK was high with SEL low")
         return faults
-    t_sel = sel_up[0]
     if t_sel - t_pg < 5 * period:
         faults.append(f"SEL rose {(t_sel - t_pg) / period:.2f} bench periods after PG (at least 5)")
     ring_falls = crossings(t, ring_ls, ring_level, False)

@@ -103,12 +103,23 @@ def test_steady_known_answer(tmp_path):
     assert got["t_handover_us"] == pytest.approx(40, abs=0.02)
     assert got["sel_falls"] == 0 and got["seq_faults"] == 0
     assert got["vin_mean"] == pytest.approx(0.40, abs=1e-6)
+    assert got["vin_ripple_mv"] == pytest.approx(0, abs=1e-6)
     assert got["vout"] == pytest.approx(1.5, abs=1e-4)
     assert got["ripple_mv"] == pytest.approx(10, rel=1e-3)
     assert got["pin_uw"] == pytest.approx(1.6, rel=2e-3)       # 0.40 V x mean(6, 2 uA)
     assert got["pout_uw"] == pytest.approx(1.5, rel=1e-3)
     assert got["eff_pct"] == pytest.approx(93.75, rel=3e-3)
     assert got["dead_ns"] == pytest.approx(6, abs=0.02)       # SB off -> P on = 11 - 5 ns
+
+
+def test_steady_input_ripple_known_answer(tmp_path):
+    waves = steady_waves(7, 9, 11)
+    t = waves["time"]
+    waves["v(vin)"] = 0.40 + np.where((t % 4e-6) < 2e-6, 0.003, -0.005)   # 8 mV p-p, mean 0.399 V
+    write(tmp_path / "s.dat", waves)
+    code, got, _ = run("steady_post.py", tmp_path / "s.dat", vdd=0.40, fclk=250e3)
+    assert code == 0 and got["vin_ripple_mv"] == pytest.approx(8, rel=1e-3)
+    assert got["vin_mean"] == pytest.approx(0.399, abs=2e-5)
 
 
 def test_steady_least_dead_time_either_way(tmp_path):
@@ -314,6 +325,12 @@ def _sel_before_pg(t, lines):
     lines["v(xdut.sel)"] = np.maximum(lines["v(xdut.sel)"], ramps(t, [(5e-6, True), (6e-6, False)], 0.0, 1.5))
 
 
+def _stop_without_sel(t, lines):   # RING_STOP up 20 us after PG with SEL never rising
+    lines["v(xdut.sel)"] = np.zeros_like(t)
+    lines["v(xdut.seq_clk)"] = np.zeros_like(t)
+    lines["v(xdut.ring_stop)"] = ramps(t, [(34e-6, True)], 0.0, 1.5)
+
+
 def test_sequence_with_pg_high_from_the_start_has_no_fault():
     t = np.linspace(0, 400e-6, 80001)
     lines = sequence(t, 0.0, 40e-6, 1.5)
@@ -331,6 +348,7 @@ def test_sequence_with_pg_high_from_the_start_has_no_fault():
     (_stop_falls, "RING_STOP fell"),
     (_seq_clk_before_sel, "SEQ_CLK was high before SEL rose"),
     (_sel_before_pg, "SEL was high before PG rose"),
+    (_stop_without_sel, "RING_STOP was high before SEL rose"),
 ])
 def test_sequence_faults_found(change, words):
     faults = sequence_case(change)

@@ -9,9 +9,11 @@ capacitors, low-threshold switches and output-powered gate drive: the gate drive
 VMAX = max(VIN, VOUT), chosen by a cross-coupled PMOS selector, and an input-powered ring
 oscillator clocks the stage until a sequencer hands it over to the 250 kHz bench clock.
 
-This is a first cut: the whole circuit at transistor level, judged at the typical corner.
-Start-up from 0 V works at typical on the whole circuit; at the slow and fast corners it is open,
-as are efficiency and no-load power; see "Results" and signoff/pending.
+The whole circuit is at transistor level and every whole-converter run simulates the drawn and
+extracted power stage. Start-up, output, ripple and no-load power are met at the corners their
+rows name except start-up at 0.35 V, slow and cold; efficiency at typical is 38 % against 40; the
+loss model, the sequencer's logic bench and flow, the missing-clock path and the datasheet are
+the next step. See "Results" and signoff/pending.
 
 ## Block diagram
 
@@ -27,7 +29,7 @@ as are efficiency and no-load power; see "Results" and signoff/pending.
    |      |                  SEL>| non-overlap 3-phase, drivers  |
    |      |                      |  kicked by VIN until handover |
    |      |                      +--PH_P, PH_S, PH_SB--> power_stage: 3 x 270 pF, 405 pF C_IN, 11 switches,
-   |      |                      |                       4 PMOS start-up helpers
+   |      |                      |                       start-up helpers (3 native NMOS, 2 PMOS)
    |      |                      +--CLK_ST (stage clock)-+        |
    |      |                      +--RING_LS-----+        |        |
    |   sequencer (VOUT, sky130_fd_sc_hd) <------+        v        |
@@ -91,17 +93,17 @@ Run the tests (the project's test command; CI runs it through .ci/run):
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block: power_stage, clock_gen, ring_osc, pgood, and the top wold_charge |
 | rtl/sequencer.sv | the clock-handover sequencer; `make seq-netlist` synthesises it to sky130_fd_sc_hd cells and writes build/sequencer/sequencer.spice (scripts/seq2spice.py) |
-| benches/ | plain ngspice decks: steady, startup, pgood, por, ring, selector, stress; photodiode.inc (bench cell and load) |
-| scripts/ | the benches' post scripts (steady_post.py, startup_post.py, stress.py) and the netlist writer |
+| benches/ | plain ngspice decks: steady, startup, stress (whole converter, sharing harness.inc), pgood, por, ring, selector, deadtime, power_stage; photodiode.inc (bench cell and load) |
+| scripts/ | the benches' post scripts (steady_post.py, startup_post.py, deadtime_post.py, stress.py, waves.py), cpratio.py, layout_png.py and the netlist writer |
 | tests/ | pytest tests of the project's own measurements and generator; inputs in tests/cases/ |
 | signoff/ | the configuration, the locked limits copy, and the open items (pending); power_stage.toml signs off the drawn stage alone |
-| layout/power_stage.py | the power stage's layout, one klayout.db script (`make layout` writes build/layout/power_stage.gds): C1..C3 and C_IN as arrays of 61.1 um MIM units on merged metal3 plates, switches in their wells under the capacitors, metal4/metal5 straps |
+| layout/power_stage.py | the power stage's layout, one klayout.db script (`make layout` writes build/layout/power_stage.gds): C1..C3 and C_IN as arrays of 61.1 um MIM units on merged metal3 plates, switches in their wells under the capacitors, metal4/metal5 straps, the gate lines just below the switches |
 | signoff/power_stage.toml | the drawn stage: DRC (KLayout and Magic), LVS, Magic C extraction, and the stage bench at tt, ss_cold, ff_hot; its planted layout fault |
 | benches/power_stage.sp | the stage alone: bench phases from kit inverters on a stiff 1.6 V VMAX, 0.40 V through 100 Ohm, 1 uA and 400 pF (figure stage.vout) |
 | scripts/cpratio.py | bottom-plate ratio Cp/C_ST of each flying capacitor from the extracted stage (command bench cpratio; tests in tests/test_cpratio.py) |
 | scripts/layout_png.py | the layout picture docs/power_stage_layout.png (`make layout-png`) |
-| tests/faults/ | planted faults (patches for `patch -p1`): bottom_strap_no_via.patch, caught by LVS |
-| docs/ | review table of findings R1-R14 (review.md), design notes (design-notes.md), the stage's layout picture (power_stage_layout.png) |
+| tests/faults/ | planted faults (patches for `patch -p1`): bottom_strap_no_via.patch, caught by LVS; pgood_divider_unit_short.patch, caught by pg_rise |
+| docs/ | review table of findings R1-R14 (review.md), design notes (design-notes.md), attempts at open rows (attempts/), the stage's layout picture (power_stage_layout.png) |
 
 ## Run times
 

@@ -499,19 +499,117 @@ the kit's combined models); they are described here and not kept.
 - Run: `signoff sim signoff/wold_charge.toml ring --corner tt,ss_cold,ff_hot --schematic`:
   swing 108.3 / 115.9 / 107.1 %, 41.1 / 5.9 / 129.0 kHz, ls_ok = 1 at all three.
 
-## 31. Start-up on the extracted stage stalls at ss_cold and at 0.35 V (open)
+## 31. Start-up on the extracted stage stalled at ss_cold: the phase lines' wiring took the kick
 - Symptom: in the whole check of commit cc4effa (README), with every run on the extracted power
   stage, the start-up bench handed over at tt (0.222 ms) and ff_hot (0.116 ms) at 0.40 V, but not
   at ss_cold, 0.40 V (VOUT rose to 0.34 V by 0.6 ms and fell back to 0.18 V, VMAX 73 mV below VIN),
   nor at 0.35 V at tt (VOUT 0.26 V at the 6 ms cap) or ss_cold (0.13 V); at ff_hot, 0.35 V the run
-  passed signoff's 30-minute time-out.
-- The same bench on the schematic stage (`signoff sim ... startup --schematic`, no plate
-  parasitics) handed over at every corner and held PG: ss_cold 0.715 ms at 0.40 V and 2.73 ms at
-  0.35 V, tt 0.179 / 0.310 ms, ff_hot 0.100 / 0.152 ms. With the ring's former output buffer
-  (3/0.35, 60/0.5) on the extracted stage, ss_cold at 0.40 V still stalled (VOUT 0.178 V): the
-  buffer's resizing (note 30) is not the cause.
-- Cause: not found yet. Candidates: the drawn phase lines' wiring capacitance on drivers that
-  run from VMAX = VIN at start-up, the top plates' 0.3-0.4 pF (the start-up scratch decks of note
-  26 carried 0.135 pF), and the wells' junctions, none of which the schematic had.
-- Runs: the CI run named above; `signoff sim signoff/wold_charge.toml startup --corner ss_cold
-  --at vdd=0.40` on a scratch copy with the former buffer (build/d_oldb3_ext, not kept).
+  passed signoff's 30-minute time-out. The same bench on the schematic stage handed over at every
+  corner (ss_cold 0.715 ms at 0.40 V, 2.73 ms at 0.35 V). With the ring's former output buffer on
+  the extracted stage, ss_cold at 0.40 V still stalled (VOUT 0.178 V).
+- Cause, found by adding the extracted capacitances to the schematic stage in groups (scratch
+  copies of cells/power_stage.spice with the C lines of the extracted netlist pasted in;
+  `signoff sim signoff/wold_charge.toml startup --corner ss_cold --schematic --at vdd=0.40`):
+  the three bottom plates alone (1.85 pF each) started (SEL rose at 0.678 ms, VOUT 1.549 V at
+  the end); the top plates and the other non-gate wiring alone started (0.680 ms); the 32
+  capacitances on PH_P, PH_S and PH_SB alone (PH_P 0.10 pF, PH_S 0.07 pF, PH_SB 0.04 pF to VSS,
+  PH_P-VIN 30 fF, PH_P-PH_S 15 fF, a few fF to each plate) stalled it at 0.178 V, as all 65 did
+  (0.180 V). The bootstrap drivers kick PH_P and PH_S by VIN through a 1 pF capacitor: against
+  the schematic's ~0.1 pF of gates ~90 % of the step reached the line, against ~0.25 pF on the
+  drawn line ~80 %, some 45 mV less gate drive at VIN = 0.35 V, a factor ~3 in subthreshold
+  current at 0 C.
+- Fix: first the bootstrap capacitor XCB 1 -> 3 pF (~92 %), runs below; then, since 3 pF broke
+  the stress rating at ff_hot (note 35), the gate lines were redrawn just below the switches
+  (PH_P's wiring 0.16 -> 0.08 pF) and XCB is 1.5 pF (~89 %). After the handover XCB only lends
+  the line its charge and is refreshed to VMAX, so it costs no power there.
+- Runs with 3 pF on the first drawn lines (`signoff sim signoff/wold_charge.toml startup --corner
+  C`, extracted stage, the tolerance window of note 32): tt 0.183 ms (0.40 V) and 0.357 ms (0.35 V), ss_cold 0.897 ms
+  (0.40 V), ff_hot 0.098 / 0.156 ms, PG held in each, seq_faults 0. The gate-wiring-only copy with
+  3 pF handed over at 0.966 ms (ss_cold, 0.40 V). At ss_cold, 0.35 V the converter still stalled
+  (VOUT 0.162 V at the 6 ms cap): see note 34.
+- The bisection's ss_cold run with the bottom plates alone gave seq_faults = 1 at 1e-16 (SEL rose
+  40 ns before the RING_LS edge that clocks it), and the full extraction with 3 pF at 1e-16 raised
+  RING_STOP 20 us after PG with SEL never up, which the sequence check did not yet look for: it
+  does now ("RING_STOP was high before SEL rose", tests/test_post.py). Note 32.
+
+## 32. The sequencer's flops at ss_cold: a tight tolerance only while they are clocked
+- Symptom: at ss_cold three whole-converter runs at chgtol 1e-16 mis-simulated the sequencer's
+  flops: the steady run of the cc4effa check (SEL 17 ns before its clock edge), and the two
+  ss_cold start-up runs of note 31 (SEL 40 ns early; RING_STOP with SEL low, the stage then had
+  no clock and VOUT fell from 1.21 V to 0.56 V).
+- Cause: the kit's flops need the tight tolerances of note 8 while they switch; 1e-16 halved the
+  cost (note 27) and was right at tt and ff_hot, not at ss_cold.
+- Fix: the flops are clocked only between PG's rise (before it they are held in reset) and
+  RING_STOP's (gclk is held high after it). The steady and start-up decks run at chgtol 1e-16 up
+  to PG > 0.95 V, switch to 1e-18 (`option` in the control block, then `resume`; ngspice takes the
+  new value at the resume: a scratch RC deck printed chgtol 1e-12 before the resume and 1e-19
+  after it, and its accepted points changed), and go back to 1e-16 once RING_STOP is above 0.6 V.
+  Cost at ss_cold, 0.40 V start-up: 15,472 accepted points in the window of 54,138 to its end.
+- Runs: the start-up runs of note 31 (seq_faults 0 at every corner and both inputs); steady at
+  ss_cold, 0.40 V, 1 uA: handover 22.0 us, seq_faults 0, vout 1.509 V, ripple 15.5 mV, dead time
+  12.9 ns (`signoff sim signoff/wold_charge.toml steady --corner ss_cold`).
+- Still seen: in the same steady call the no-load run at ss_cold, 0.45 V lost its stage clock in
+  pass 1 (from VOUT = 1.69 V: SEQ_CLK and RING_STOP followed the RTL's timing while SEL stayed at
+  0 V in every written point; scratch copy of the run with pass 1 written out, not kept), so pass 1 measured 8 nA, pass 2's light was sized for that and VIN sagged to 0.24 V: no
+  figure. Pass 1's lines are not checked by the post script; the row it feeds is the printed
+  no-load power at every corner.
+
+
+## 33. Selector leakage from VMAX back to VIN at ff_hot; output ripple 20.3 mV
+- Symptom: in the whole check of commit cc4effa the steady run at ff_hot, 0.40 V, 1 uA drew
+  6.2 uW and gave 20.32 mV of output ripple (limit 20): the charge a cycle into the load
+  capacitance was that of ~2.5 uA, not 1 uA.
+- Cause: the selector's XSA (VIN to VMAX, 16/0.35 lvt) sits at Vgs = 0 after start-up with
+  VMAX - VIN ~1 V across it and leaks 92 nA/um at ff 70 C (0.45 V across; more at 1 V): ~1.5 uA
+  from VMAX, that is from VOUT through the stage, back into VIN.
+- Fix: XSC, a pfet_01v8_lvt 32/0.35 in series with XSA on the VIN side, gate POR_OK. Until POR_OK
+  rises (VOUT ~0.88 V) its gate sits at 0-16 mV (start-up runs of note 31) and it conducts with
+  |Vgs| = VIN; afterwards its gate is at VOUT, above both of its terminals, and the pair leaks far
+  less than XSA alone. XSB alone holds VMAX = VOUT once POR_OK is high.
+- Runs (extracted stage; with the 3 pF bootstrap capacitor of note 31 and the tolerance window of
+  note 32): `signoff sim signoff/wold_charge.toml steady --corner ff_hot --at vdd=0.40 --at
+  iload=1e-6`: ripple 16.48 mV, 5.131 uW in, VOUT 1.485 V (1.446 V before), VIN mean 0.3967 V,
+  dead time 10.0 ns. At tt, 0.45 V: no load 2.753 uW (2.813 before), 1 uA 38.34 % (37.79 %),
+  4.468 uW in, VOUT 1.713 V; `signoff sim signoff/wold_charge.toml steady --corner tt --at
+  vdd=0.45 --at iload=0` and `--at iload=1e-6`.
+
+## 34. Start-up at ss_cold, 0.35 V on the extracted stage: the bottom switches (open)
+- Symptom: with the 3 pF bootstrap capacitor (note 31) the start-up bench still stalls at
+  ss_cold, 0.35 V on the extracted stage (VOUT 0.162 V at the 6 ms cap), as with a wider driver
+  pull-up, a 6 pF capacitor, or both (docs/attempts/startup-corners.md, attempts 6-9). The
+  schematic stage with only the extracted gate-line capacitances pasted in stalls the same way
+  (0.161 V).
+- What the waveforms show (scratch copies of that run and of the schematic stage without
+  capacitances, PH_P, PH_S, PH_SB, TOP1, BOT1, TOP3 written out, first 1.2 ms; not kept): VMAX
+  0.34 V in both. The kicked high level of PH_P is 0.537-0.567 V with the drawn lines against
+  0.589-0.629 V without them, PH_S 0.595-0.601 V against 0.647-0.652 V, some 50-60 mV less, more
+  than the capacitive divider alone (3 pF against ~0.25 pF) accounts for. In each parallel phase
+  (~70 us) the bottom switch XMB1 (nfet_01v8_lvt 4/0.15, source on VSS, gate PH_P) then pulls BOT1
+  from 0.35 V only to 0.15-0.26 V, where without the lines it reached ~0 V, so C1 is barely
+  recharged: TOP1 - BOT1 ends near 0.05-0.15 V instead of ~0.34 V. The bottom switches, not the
+  tops (native helpers), limit the pump at 0.35 V and 0 C.
+- Not yet done: a bottom switch that conducts at these gate levels but stays off with its gate
+  at 0 V and k VIN across it in the series phase (a native device does not: it conducts at
+  Vgs = 0), or a larger kick that keeps within the 1.95 V stress rating at ff_hot, where the kick
+  rides on VMAX ~1.5 V until the handover (note 35).
+
+## 35. The kick against the stress rating at ff_hot; gate lines redrawn
+- Symptom: with the 3 pF bootstrap capacitor of note 31 the stress bench at ff_hot (0.45 V, no
+  load, from 0 V) gave 1.9531 V against 1.95, on the gate of a sense NOR's NMOS
+  (xdut.xcg.xss2.xna, g-s, PH_S to ground at 75.5 us, before the handover).
+- Cause: the drivers kick PH_P and PH_S by ~0.9 VIN above VMAX until the handover, and at ff_hot
+  the converter reaches VOUT ~1.5 V before the sequencer hands over (PG, then 5 bench periods and
+  a ring edge). A larger kick fraction, wanted for start-up at ss_cold, raises that level.
+- Fix: the gate lines PH_P, PH_S, PH_SB and VMAX run in metal2, 0.5 um wide and 2 um apart, just
+  below the switches instead of 45-57 um above them, so each gate's metal3 stub is a few um long
+  (layout/power_stage.py): extracted PH_P to VSS 104 -> 51 fF, PH_P-VIN 30 -> 4.6 fF, PH_S to VSS
+  68 -> 42 fF, PH_SB to VSS 44 -> 32 fF; PH_P-PH_S 15 -> 18 fF (DRC, LVS and the planted fault
+  still pass: `signoff run signoff/power_stage.toml`). With the lighter lines 1.5 pF gives about the
+  kick fraction that 3 pF gave before.
+- Runs (`signoff sim signoff/wold_charge.toml startup --corner ss_cold` and `stress --corner
+  ff_hot`, redrawn lines): 1.5 pF: handover 0.929 ms at 0.40 V, stall at 0.35 V (0.158 V), stress
+  1.9138 V (xdut.xpg.xmxp2, d-s, in pgood); 2 pF: 0.897 ms, stall at 0.35 V (0.159 V), stress
+  1.9421 V (PH_S, as above). On the first lines, 2 pF: ss_cold 0.40 V stalled (0.177 V), stress
+  1.9096 V. 1.5 pF is committed.
+- Next: end the kick once VOUT is well above the tops' need (PG rather than the handover would
+  take it off at ~1.1 V), which would free the kick fraction from the stress rating.

@@ -34,3 +34,25 @@ open until that bench, with its light mended, runs at all three corners.
 No-load input power on attempt 4 (ba243a5), `signoff sim signoff/wold_charge.toml steady --corner tt
 --at vdd=0.45 --at iload=0`: pin_uw 2.662 uW (2.810 uW in the CI run of 8cd6e68; limit 2.8), with
 the handover at 33.2 us, VOUT 1.748 V, dead_ns 16.7 ns.
+
+## On the extracted stage (attempts 6-9)
+
+In the whole check of commit cc4effa, the first with the extracted power stage in every
+whole-converter run, start-up stalled at ss_cold (0.40 V and 0.35 V) and at tt, 0.35 V (design
+note 31). Runs below: the start-up bench itself (`signoff sim signoff/wold_charge.toml startup
+--corner C`, extracted stage unless marked "schematic + caps", the tolerance window of note 32),
+0.1 uA, from 0 V, the 6 ms cap at 0.35 V.
+
+| # | change | why | run | figure |
+|---|---|---|---|---|
+| 6 | clock_gen: bootstrap capacitor XCB 1 -> 3 pF | the drawn phase lines (~0.25 pF) took the kick from ~90 % to ~80 % of VIN (note 31's bisection: the gate-line capacitances alone stalled it) | tt, ss_cold, ff_hot at 0.40 and 0.35 V | handover tt 0.183 / 0.357 ms, ss_cold 0.897 ms at 0.40 V, ff_hot 0.098 / 0.156 ms, PG held; ss_cold 0.35 V: VOUT 0.162 V at 6 ms, no handover |
+| 7 | attempt 6 with XPDL (the drivers' lvt pull-up beside the pfet_01v8) 1/1 -> 2/0.5 | lift the heavier line to VB faster at VMAX = VIN | ss_cold, 0.35 V (with XSC of note 33) | 0.167 V at 6 ms, no handover |
+| 8 | attempt 6 with XCB 6 pF | more of the kick on the line | ss_cold, 0.35 V (with XSC) | 0.157 V at 6 ms, no handover |
+| 9 | attempts 7 and 8 together | | ss_cold, 0.35 V (with XSC) | 0.165 V at 6 ms, no handover |
+| 10 | gate lines redrawn just below the switches (PH_P wiring 0.16 -> 0.08 pF), XCB 1.5 pF (design note 35) | lighter lines; 3 pF broke the 1.95 V stress rating at ff_hot | ss_cold at 0.40 and 0.35 V; stress at ff_hot | 0.929 ms at 0.40 V; 0.35 V: 0.158 V at 6 ms, no handover; stress 1.914 V |
+| 11 | attempt 10 with XCB 2 pF | | the same | 0.897 ms; 0.35 V: 0.159 V, no handover; stress 1.942 V |
+
+Attempt 10 is committed; 6-9 and 11 were not. The same bench on the schematic stage with only the
+extracted gate-line capacitances pasted in, and XCB 3 pF, stalled at 0.161 V at ss_cold, 0.35 V
+(`--schematic`, scratch copy of cells/power_stage.spice): the gate lines' wiring still stops it
+there. function_all stays open at ss_cold (signoff/pending).

@@ -10,10 +10,10 @@ VMAX = max(VIN, VOUT), chosen by a cross-coupled PMOS selector, and an input-pow
 oscillator clocks the stage until a sequencer hands it over to the 250 kHz bench clock.
 
 The whole circuit is at transistor level and every whole-converter run simulates the drawn and
-extracted power stage. Start-up, output, ripple and no-load power are met at the corners their
-rows name except start-up at 0.35 V, slow and cold; efficiency at typical is 38 % against 40; the
-loss model, the sequencer's logic bench and flow, the missing-clock path and the datasheet are
-the next step. See "Results" and signoff/pending.
+extracted power stage. Start-up, output, ripple and no-load power are met at the corners their rows
+name except start-up at 0.35 V, slow and cold; efficiency at typical is 39.5 % against 40, and
+VIN's ripple on C_IN is above its budget; the loss model, the sequencer's logic bench and flow, the
+missing-clock path and the datasheet are the next step. See "Results" and signoff/pending.
 
 ## Block diagram
 
@@ -40,26 +40,31 @@ the next step. See "Results" and signoff/pending.
 
 ## Results
 
-Figures from the whole check of commit cc4effa (`.ci/run` in a fresh clone with an empty HOME,
-2026-12-23; every whole-converter run on the extracted power stage; the rest schematic).
-Corners: tt (27 C), ss_cold (ss, 0 C, res high, cap low), ff_hot (ff, 70 C, res low, cap high).
-signoff/pending gives every open row with its figure and reason.
+Figures from the whole check of commit 901d41c (`.ci/run` in a fresh clone with an empty HOME,
+2026-12-23, SIGNOFF OPEN). Every whole-converter run (steady, startup, stress) simulates the
+drawn power stage's Magic capacitance extraction ("extracted"); the other benches run the blocks'
+schematics ("schematic"). Corners: tt (27 C), ss_cold (ss, 0 C, res high, cap low), ff_hot (ff,
+70 C, res low, cap high). signoff/pending gives every open row with its figure and reason.
 
-| row | figure (tt / ss_cold / ff_hot) | status |
-|---|---|---|
-| vout_min | 1.519 V / no figure (flop mis-simulation caught, note 27) / 1.446 V | open at ss_cold |
-| efficiency | 37.79 % (extracted stage) | open |
-| noload_power | 2.813 uW | open |
-| startup_time | 0.222 ms / no handover / 0.116 ms | open at ss_cold (note 31) |
-| ripple | 14.1 mV / no figure / 20.32 mV | open |
-| pg_rise, pg_rise_mismatch | 1.0908-1.1183 V over all runs | met |
-| stress | 1.862 V (xdut.xpg.xmxp2, the IP's devices only) | met |
-| function_tt | 1.338 V | met |
-| function_all | no handover at tt and ss_cold on the extracted stage; ff_hot timed out | open (note 31) |
-| ring_start | 107.1-115.9 % | met |
-| dead_time_mismatch, por_release_mismatch (project) | 9.85-13.4 ns; 0.864-0.890 V | met |
-| bottom_plate_ratio (stretch) | 0.692 % | measured |
-| model_agree, seq_*, flow_* | not built | open |
+| row | figure (tt / ss_cold / ff_hot) | from | status |
+|---|---|---|---|
+| vout_min (0.40 V, 1 uA) | 1.525 / 1.511 / 1.486 V | extracted | met |
+| function_tt (0.35 V, 1 uA) | 1.345 V | extracted | met |
+| efficiency (0.45 V, 1 uA, tt) | 39.51 % (4.343 uW in) | extracted | open (docs/attempts/efficiency.md) |
+| noload_power (0.45 V, tt) | 2.624 uW | extracted | met |
+| startup_time (0.40 V, 0.1 uA) | 0.185 / 0.929 / 0.098 ms | extracted | met |
+| function_all (0.35 V, 0.1 uA) | PG held / no handover (0.158 V) / PG held | extracted | open at ss_cold (notes 34, 35) |
+| ripple (0.40 V, 1 uA) | 13.2 / 15.0 / 16.1 mV | extracted | met |
+| stress (ff_hot, 0.45 V, no load) | 1.914 V (xdut.xpg.xmxp2, d-s) | extracted | met |
+| pg_rise, pg_rise_mismatch | 1.0908-1.1183 V over all runs | schematic | met |
+| ring_start | 107.9 / 115.9 / 105.3 % | schematic | met |
+| bottom_plate_ratio (stretch) | 0.693 % | extracted | reported |
+| model_agree, seq_bench, seq_reset, flow_* | not built | | open (next step) |
+| dead_time (project) | 11.4 / 12.8 / 10.0 ns | extracted | met |
+| vin_ripple (project, R12) | 30.7 / 32.2 / 39.5 mV against 10 | extracted | open (docs/attempts/vin-ripple.md) |
+| noload_power_corners (project, printed) | 2.624 / 2.503 / 4.565 uW | extracted | reported |
+| pg_fall, por_release, pgood_current, selector_drop (project) | 0.964-0.966 V; 0.879-0.887 V; 66-79 nA; 10.2-11.8 mV | schematic | met |
+| dead_time_mismatch, por_release_mismatch (project) | 9.65-13.2 ns; 0.864-0.890 V | schematic | met |
 
 ## What the project needs, and how to run it
 
@@ -73,6 +78,9 @@ Build everything and run the main bench at one corner (while designing):
 
     make
     signoff sim signoff/wold_charge.toml steady --corner tt
+
+(the steady bench's four conditions at tt side by side, about 17 minutes; `--at vdd=0.40 --at
+iload=1e-6` runs one of them).
 
 Draw the power stage and sign it off alone (a few seconds for DRC, LVS and extraction, and three
 stage runs of about 10 s each):
@@ -107,8 +115,10 @@ Run the tests (the project's test command; CI runs it through .ci/run):
 
 ## Run times
 
-Measured in the CI run named under "Results", on 8 cores (wall minutes a run, from the run
-folders' file times; signoff runs up to eight side by side): steady 15-20 (6 runs); startup 11-19,
-and one run at ff_hot, 0.35 V stopped by the 30-minute time-out; stress 13; pgood 93 runs in about
-2 minutes in all; por 33 runs in 8; ring, selector, deadtime about 1 each. The whole of `.ci/run`
-took about 52 minutes (3147 s), inside the 60-minute budget, over the 30-minute aim.
+Measured in the CI run named under "Results", on 8 cores (wall minutes a run, from each run
+folder's deck and log file times; signoff runs up to eight side by side): steady 13.5-17.8
+(8 runs); startup 10.1-14.7 (6 runs; the ss_cold, 0.35 V run reaches the 6 ms cap); stress 12.4;
+pgood 93 runs in about 7 minutes in all, por 33 runs in 13, deadtime 30 runs in 9 (short runs,
+side by side with the long ones); ring and selector 1-2 each; the stage's own configuration
+(DRC, LVS, extraction, three stage runs) about 30 s. The whole of `.ci/run` took 37 minutes
+(2242 s), inside the 60-minute budget, over the 30-minute aim.

@@ -552,7 +552,9 @@ the kit's combined models); they are described here and not kept.
   pass 1 (from VOUT = 1.69 V: SEQ_CLK and RING_STOP followed the RTL's timing while SEL stayed at
   0 V in every written point; scratch copy of the run with pass 1 written out, not kept), so pass 1 measured 8 nA, pass 2's light was sized for that and VIN sagged to 0.24 V: no
   figure. Pass 1's lines are not checked by the post script; the row it feeds is the printed
-  no-load power at every corner.
+  no-load power at every corner. That run had the 3 pF capacitor on the first lines; in the whole
+  check of commit 901d41c (1.5 pF, redrawn lines) the same condition gave 2.503 uW, and every
+  steady and start-up run gave seq_faults = 0, ss_cold included. The whole check took 37 minutes.
 
 
 ## 33. Selector leakage from VMAX back to VIN at ff_hot; output ripple 20.3 mV
@@ -571,7 +573,9 @@ the kit's combined models); they are described here and not kept.
   iload=1e-6`: ripple 16.48 mV, 5.131 uW in, VOUT 1.485 V (1.446 V before), VIN mean 0.3967 V,
   dead time 10.0 ns. At tt, 0.45 V: no load 2.753 uW (2.813 before), 1 uA 38.34 % (37.79 %),
   4.468 uW in, VOUT 1.713 V; `signoff sim signoff/wold_charge.toml steady --corner tt --at
-  vdd=0.45 --at iload=0` and `--at iload=1e-6`.
+  vdd=0.45 --at iload=0` and `--at iload=1e-6`. In the whole check of commit 901d41c (README;
+  redrawn gate lines and 1.5 pF, note 35): ff_hot ripple 16.06 mV, 5.076 uW in, VOUT 1.486 V;
+  tt no load 2.624 uW, 1 uA 39.51 %; no-load input 2.503 uW at ss_cold and 4.565 uW at ff_hot.
 
 ## 34. Start-up at ss_cold, 0.35 V on the extracted stage: the bottom switches (open)
 - Symptom: with the 3 pF bootstrap capacitor (note 31) the start-up bench still stalls at

@@ -14,15 +14,15 @@ the fix; "shown" means a run in CI measures it.
 | R5 | input power must be the converter's | pin_uw from a 0 V sense source at the IP's VIN pin | tests/test_post.py (known answer); steady. |
 | R6 | a stopped stage clock freezes PG high | not built (third step) | none yet (signoff/pending). |
 | R7 | power-up state undefined | pgood's clockless power-on reset; SEL taken only with POR_OK (clock_gen), STOP only with POR_OK (ring_osc) | the por bench (por_on_v); no run yet starts at VOUT = 0.6 V with PG, SEL, RING_STOP set (signoff/pending). |
-| R8 | selector dead zone, forward-biased wells | pfet_01v8_lvt selector (VOUT side 32/0.35), 40 pF on VMAX; the dead zone is held by the VIN-side device's leakage-level current (docs/design-notes.md, note 12) | benches/selector.sp with the load's 400 pF on VOUT (row selector_drop, met: 8.4 / 9.4 / 11.7 mV; it also prints fwd_bias_mv, the largest VIN - VMAX over the ramp, the selector's source-junction forward bias: 123 / 303 / 60 mV at tt / ss_cold / ff_hot). |
+| R8 | selector dead zone, forward-biased wells | pfet_01v8_lvt selector (VOUT side 32/0.35), 40 pF on VMAX; the dead zone is held by the VIN-side device's leakage-level current (docs/design-notes.md, note 12); that path is cut once POR_OK is high (XSC, note 33) | benches/selector.sp with the load's 400 pF on VOUT (row selector_drop, met: 10.5 / 10.2 / 11.8 mV at tt / ss_cold / ff_hot in the whole check of commit 901d41c (README); it also prints fwd_bias_mv, the largest VIN - VMAX over the ramp); the start-up bench passes the dead zone from 0 V at tt and ff_hot at 0.35 and 0.40 V and at ss_cold at 0.40 V in the same check; at ss_cold, 0.35 V it stalls (notes 34, 35). |
 | R9 | handover gap without hysteresis | PG-switched divider leg; startup prints sel_falls, t_handover has no value if SEL falls | pgood bench (vth_fall), startup (sel_falls). |
-| R10 | light does not hold VIN | two-pass light in steady and startup; vin_mean checked to 5 mV either way, vin_over_mv (start-up) to 5 mV above | tests/test_post.py; steady, startup. |
-| R11 | power budget mis-added | the stage is drawn (layout/power_stage.py): merged metal3 bottom plates with nothing beneath, top straps as strips; every whole-converter run simulates its Magic C extraction, the estimates are gone | cpratio (ratio_pct, the worst bottom plate: see README); steady (pin_uw, eff_pct) on the extracted stage. Both plates together are 0.81-0.85 % of C_ST against the 0.70 % budget (design notes 20 and 23; part of the top plate's share is Magic counting metal over the MIM, note 19). |
-| R12 | nothing holds VIN against the 3:1 draw | C_IN = 405 pF in power_stage | steady (vin_mean). |
-| R13 | at VMAX = VIN the stage cannot pump | bootstrapped drivers (kick by VIN until the handover) in clock_gen, and pfet_01v8_lvt start-up helpers beside the NMOS paths from VIN in power_stage; the budget "<= 10 kOhm at VMAX = VIN = 0.35 V, ss_cold, with 2 VIN gates" is out of this kit's reach for the NMOS (docs/design-notes.md, notes 4, 5 and 12) | benches/startup.sp (rows startup_time, function_all): start-up from 0 V works on the whole circuit at tt; ss_cold and ff_hot are not judged yet, the bench's light being off at those temperatures (design note 14, signoff/pending). |
-| R14 | no CI run-time budget | chgtol 1e-16 (half the time points of 1e-18), start-up runs end 0.32 ms after handover (caps 3.5 / 6 ms), steady's pass 1 is 0.15 ms, stress 0.4 ms (design note 27) | README run-time table, measured in the CI run named there. |
+| R10 | light does not hold VIN | two-pass light in steady; startup's stiff cell sized from a dark reference cell at the run's temperature (note 28); vin_mean checked to 5 mV either way, vin_over_mv (start-up) to 5 mV above | tests/test_post.py; in the whole check of commit 901d41c (README) every steady run at every corner gave vin_mean within 5 mV (0.3968-0.4495 V against 0.40 / 0.45 / 0.35 V) and every start-up run vin_over_mv of 1.2-1.7 mV. |
+| R11 | power budget mis-added | the stage is drawn (layout/power_stage.py): merged metal3 bottom plates with nothing beneath, top straps as strips, gate lines just below the switches; every whole-converter run simulates its Magic C extraction, the estimates are gone | cpratio (ratio_pct 0.693 %, the worst bottom plate); steady on the extracted stage in the whole check of commit 901d41c (README): no load 2.624 uW (met), efficiency 39.51 % (open; docs/attempts/efficiency.md has the measured split: plates ~1.59 uW, clock_gen ~1.05 uW). Both plates together are 0.84-0.86 % of C_ST against the 0.70 % budget (signoff/pending, plate_budget; part of the top plate's share is Magic counting metal over the MIM, note 19). |
+| R12 | nothing holds VIN against the 3:1 draw | C_IN = 405 pF in power_stage | steady prints vin_ripple_mv (project row vin_ripple, budget 10 mV): 30.7 / 32.2 / 39.5 mV at tt / ss_cold / ff_hot in the whole check of commit 901d41c (README), open: each parallel phase also shares C_IN with three flying capacitors drawn down by the series phase (docs/attempts/vin-ripple.md). |
+| R13 | at VMAX = VIN the stage cannot pump | bootstrapped drivers (kick by VIN until the handover, 1.5 pF against the drawn lines, notes 31 and 35) in clock_gen; native nfet_05v0_nvt top helpers and output device and pfet_01v8_lvt helpers in power_stage (notes 12, 26) | benches/startup.sp on the extracted stage in the whole check of commit 901d41c (README): handover 0.185 / 0.929 / 0.098 ms at 0.40 V and PG held at 0.35 V at tt and ff_hot; at ss_cold, 0.35 V no handover (VOUT 0.158 V): open, notes 34 and 35, attempts in docs/attempts/startup-corners.md. |
+| R14 | no CI run-time budget | chgtol 1e-16 outside the window where the sequencer's flops are clocked, 1e-18 inside it (notes 27 and 32), start-up runs end 0.31 ms after RING_STOP (caps 3.5 / 6 ms), steady's pass 1 is 0.15 ms, stress 0.4 ms | README run-time table, measured in the whole check of commit 901d41c (README): the whole `.ci/run` took 37 minutes. |
 | case 1 | missing-clock detector trips on the slow ring | not built (third step); the rule, to time only the bench clock (SEL an input of the detector), is on the pending list | none yet. |
-| case 2 | bootstrap removed as VOUT passes VIN | the kick stays, added to VMAX, until the handover | startup bench. |
+| case 2 | bootstrap removed as VOUT passes VIN | the kick stays, added to VMAX, until the handover | startup bench (the whole check of commit 901d41c (README)); the kick's size is bounded by the 1.95 V stress rating at ff_hot (note 35). |
 | case 3 | start-up ring phase runs above the stated input | startup's pass 2 makes the cell stiff (diode 20 I_conv); vin_over_mv, the largest VIN above the stated voltage from light-on to handover, checked to 5 mV | tests/test_post.py; startup. |
 | case 4 | PG threshold judged at 250 kHz only | the pgood bench ramps at 4 kHz (below the slowest ring, 5.9 kHz), 250 kHz and 1 MHz and prints vth_rise for each | pgood (pg_rise, pg_rise_mismatch). |
 
@@ -46,9 +46,11 @@ Held, and worse in this kit: the nfet_01v8_lvt threshold is ~0.55-0.6 V, so even
 do not pump from VOUT = 0 (design notes 4 and 5). clock_gen now keeps the kick, added to VMAX,
 until the handover rather than until POR_OK (gates at most ~1.65 V at VOUT = 1.2 V), and
 pfet_01v8_lvt start-up helpers beside the NMOS paths from VIN carry the stage until VMAX has
-followed VOUT up (design note 12). Start-up from 0 V works on the whole circuit at tt; at ss_cold
-and ff_hot it is not judged yet, the start-up bench's light being off at those temperatures
-(design note 14, signoff/pending).
+followed VOUT up (design note 12); the top helpers and the output device are now native
+nfet_05v0_nvt (note 26). In the whole check of commit 901d41c (README), on the extracted stage,
+start-up from 0 V hands over at every corner at 0.40 V and holds PG at 0.35 V at tt and ff_hot;
+at ss_cold, 0.35 V it stalls (notes 34, 35; signoff/pending). The kick's size is now also bounded
+by the 1.95 V stress rating at ff_hot, where it rides on VMAX ~1.5 V until the handover (note 35).
 
 ### 3. Start-up ring phase above the stated input
 Held: a cell sized to the steady draw sits tens of mV high while the ring runs the stage. The

@@ -7,7 +7,7 @@ Rows: efficiency >= 40 % at 0.45 V, 1 uA, 250 kHz, tt; noload_power <= 2.8 uW at
 |---|---|---|---|
 | 1 | non-overlap generator with one RC stage a path and sense gates with stacked PMOS; pgood's divider 20.8 -> 41.6 MOhm (design note 24) | scratch block decks of note 24; then the whole check of commit cc4effa (README), the first with the extracted stage | blocks alone: clock_gen 697 -> 452 nA, pgood 132 -> 84.5 nA at 1.75 V (~0.53 uW at the input). Whole converter, extracted stage: 37.79 %, 2.813 uW (the drawn plates, 0.81-0.85 % of C_ST, took more than the estimates that 8cd6e68 carried: 37.9 %, 2.810 uW there) |
 | 2 | logic-cell PMOS L = 0.35 -> 0.5 in clock_gen (design note 26, for start-up at ff_hot) | scratch steady deck of note 26 (tt, 0.45 V, no load, no pgood or sequencer) | 2.602 -> 2.427 uW; in the whole check of cc4effa together with attempt 1 (above) |
-| 3 | selector leakage path cut once POR_OK is high (XSC, note 33); bootstrap capacitor 3 pF (note 31) | `signoff sim signoff/wold_charge.toml steady --corner tt --at vdd=0.45 --at iload=1e-6` and `--at iload=0`, extracted stage | 38.34 % (4.468 uW in, 1.713 V out); no load 2.753 uW: noload_power met, efficiency not |
+| 3 | selector leakage path cut once POR_OK is high (XSC, note 33); bootstrap capacitor 3 pF (note 31); then the gate lines redrawn just below the switches and the bootstrap capacitor 1.5 pF (note 35) | `signoff sim signoff/wold_charge.toml steady --corner tt --at vdd=0.45 --at iload=1e-6` and `--at iload=0` with 3 pF on the first lines; then the whole check of commit 901d41c (README) | first step: 38.34 % (4.468 uW in), no load 2.753 uW; committed form, CI of 901d41c: 39.51 % (4.343 uW in, 1.716 V out), no load 2.624 uW: noload_power met, efficiency 0.49 points short |
 
 Where the input power goes (scratch deck, not kept: the five blocks with the extracted stage's
 capacitances, VIN 0.45 V and VOUT 1.75 V from sources with a 0 V sense source on each block's
@@ -18,11 +18,14 @@ Cp (k VIN)^2 f); clock_gen drew 583 nA from VOUT (non-overlap 173 nA, PH_P drive
 PH_SB 143, mux 28, level shifter 0.1), ~1.05 uW at the input at 4 VIN a microampere; pgood
 84 nA (0.15 uW); the sequencer 7 nA.
 
-Why 40 % is out of reach of this design now: it needs the input down by ~0.19 uW at 1 uA
-(4.283 uW). The plates' 1.59 uW follow from C_ST = 270 pF (R2: the 20 kHz model point) and the
-merged metal3 bottom plate with nothing beneath (0.62 % of C_ST at best, 0.69 % drawn). The rest
-is clock_gen's node charge: its logic NMOS are wide and 0.5 long, and its PMOS 0.5 long, so that
-it works from VMAX = VIN = 0.35 V at ss_cold and ff_hot (notes 25, 26); start-up at ss_cold,
-0.35 V still stalls on the extracted stage (docs/attempts/startup-corners.md), so smaller logic
-is not open to it. A lower logic rail after the handover, or a second, smaller logic path for the
-bench clock, would be the next design step; neither is built.
+Why 40 % is not reached: it needs the input down by another ~0.05 uW at 1 uA (4.289 uW against
+4.343). The plates' 1.59 uW follow from C_ST = 270 pF (R2: the 20 kHz model point) and the merged
+metal3 bottom plate with nothing beneath (0.62 % of C_ST at best, 0.69 % drawn). The rest is
+mostly clock_gen's node charge: its logic NMOS are wide and 0.5 long, and its PMOS 0.5 long, so
+that it works from VMAX = VIN = 0.35 V at ss_cold and ff_hot (notes 25, 26), and start-up at
+ss_cold, 0.35 V still stalls on the extracted stage (docs/attempts/startup-corners.md), so smaller
+logic is not open to it without a new start-up margin. Cuts of about the size needed, not tried:
+the steady-state gate charge of the start-up helpers XHB1 (8/0.35 on PH_P) and XHT3 (2/2 on
+PH_SB), ~27 nA at VMAX by estimate from their gate areas (~0.05 uW at the input), which start-up at ss_cold leans on; pgood's
+divider made longer again (~20 nA at 1.75 V), which moves pg_rise and the POR release; the RC
+delays' 20 fF, which sets the dead time (9.65 ns least with mismatch).

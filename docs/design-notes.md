@@ -543,8 +543,11 @@ the kit's combined models); they are described here and not kept.
   RING_STOP's (gclk is held high after it). The steady and start-up decks run at chgtol 1e-16 up
   to PG > 0.95 V, switch to 1e-18 (`option` in the control block, then `resume`; ngspice takes the
   new value at the resume: a scratch RC deck printed chgtol 1e-12 before the resume and 1e-19
-  after it, and its accepted points changed), and go back to 1e-16 once RING_STOP is above 0.6 V.
-  Cost at ss_cold, 0.40 V start-up: 15,472 accepted points in the window of 54,138 to its end.
+  after it, and its accepted points changed; ../shared/first-cut-measurements.md, section 4,
+  records the opposite for its own deck, so each start-up run prints the point counts at PG and at
+  RING_STOP, n_pg and n_rs), and go back to 1e-16 once RING_STOP is above 0.6 V. Cost at ss_cold,
+  0.40 V start-up (3 pF run): 15,472 of the 54,138 accepted points up to RING_STOP fell in the
+  window; the whole check of commit 901d41c took 37 minutes with it (README).
 - Runs: the start-up runs of note 31 (seq_faults 0 at every corner and both inputs); steady at
   ss_cold, 0.40 V, 1 uA: handover 22.0 us, seq_faults 0, vout 1.509 V, ripple 15.5 mV, dead time
   12.9 ns (`signoff sim signoff/wold_charge.toml steady --corner ss_cold`).

@@ -211,9 +211,10 @@ XKN PLATE KICKB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=
 * more at the ~1 V it sees): XSC in series cuts that path once POR_OK is high.
 XSA VMAX VOUT NSA VMAX sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * XSC (VIN to XSA), gate POR_OK: on with |Vgs| = VIN until POR_OK rises (VOUT ~0.88 V, where XSB
-* alone holds VMAX = VOUT), then off with its gate at VOUT, above both of its terminals: the
-* series pair leaks far less than XSA alone. 32/0.35, twice XSA, so that it adds little drop in
-* the dead zone, where XSA passes only its leakage-level current.
+* alone holds VMAX = VOUT), then off with its gate at VOUT, at or above both of its terminals:
+* the pair in series leaks less than XSA alone (ff_hot, 0.40 V, 1 uA: 5.08 uW in against 6.2 uW,
+* with the gate-line and kick changes of the same check, note 33). 32/0.35, twice XSA: little drop
+* in the dead zone, where XSA passes only its leakage-level current.
 XSC NSA POR_OK VIN VMAX sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XSB VMAX VIN VOUT VMAX sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * VMAX decoupling 40 pF (141 x 141 um of MIM, ~5 % of the flying capacitors' area): the drivers take

@@ -7,8 +7,8 @@ Drawn as cells/power_stage.spice has it (sky130A layers; the kit's PCells do not
                  side by side; one merged metal3 bottom plate per capacitor, nothing beneath it
                  (R11); the units' top plates tied by metal4 strips under a metal5 strap.
   - buses (mid): metal4 straps VSS VIN VOUT WELL3 BOT1 TOP1 BOT2 TOP2 BOT3 TOP3, each only as
-                 long as its landings need, and BOT1..BOT3
-                 (TOP1..TOP3) made as long as the longest of them. Every flying cap reaches its two
+                 long as its landings need, and BOT1..BOT3 (TOP1..TOP3) made as long as the
+                 longest of them. Every flying cap reaches its two
                  buses by the same pair of 20 um metal5 straps at the same offsets (equal plate
                  wiring: the three stages see the same plate parasitics).
   - switches (bottom): under their capacitors, each in the well its body needs: NMOS with the body

@@ -121,4 +121,6 @@ folder's deck and log file times; signoff runs up to eight side by side): steady
 pgood 93 runs in about 7 minutes in all, por 33 runs in 13, deadtime 30 runs in 9 (short runs,
 side by side with the long ones); ring and selector 1-2 each; the stage's own configuration
 (DRC, LVS, extraction, three stage runs) about 30 s. The whole of `.ci/run` took 37 minutes
-(2242 s), inside the 60-minute budget, over the 30-minute aim.
+(2242 s), inside the 60-minute budget, over the 30-minute aim. A second whole run, of commit
+f75f9ca (documents and signoff/pending changed since 901d41c), gave the same figures and
+SIGNOFF OPEN in 44 minutes (2620 s) on the same machine, its long runs 15-20 minutes each.

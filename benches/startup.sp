@@ -1,7 +1,7 @@
 startup: wold-charge from 0 V to handover and on, on the start-up ring, then the bench clock
 * The whole circuit with the bench harness (benches/harness.inc), every node at 0 V; light on at
-* t = 0. The run stops 0.31 ms after RING_STOP rises (the handover complete), or at the cap: 3.5 ms at 0.40 V in,
-* 6 ms at 0.35 V (review finding R14). 0.3 ms after the handover is 75 bench periods: the handover
+* t = 0. The run stops 0.31 ms after RING_STOP rises (the handover complete), or at the cap:
+* 3.5 ms at 0.40 V in, 6 ms at 0.35 V (review finding R14). 0.3 ms after the handover is 75 bench periods: the handover
 * gap's droop (R9) comes in the first few, RING_STOP three periods after the bench clock takes
 * over, and VOUT then settles with R_o C_L ~ 18 us (17 time constants in the tail); 1 ms, as
 * first planned, cost ~45 minutes a run (design note on CI time). scripts/startup_post.py gives the figures (see its header)

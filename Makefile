@@ -4,6 +4,14 @@
 #   make layout-png    the committed picture of that layout, docs/power_stage_layout.png
 #   make seq-netlist   the sequencer (rtl/sequencer.sv) synthesised to sky130_fd_sc_hd cells and
 #                      written as a transistor-level SPICE subcircuit, build/sequencer/sequencer.spice
+#   make seq-bench     the sequencer's Icarus benches (scripts/seq_bench.py): the self-checking
+#                      bench and the reset test, on the RTL and on seq-netlist's netlist
+#   make flow          the sequencer through the stock OpenROAD flow on sky130hd (scripts/flow.py,
+#                      flow/sequencer/), in build/flow; about 1.5 minutes on 2 cores
+#   make model-params  the model bench at tt (signoff sim, bench model): its parameter file,
+#                      written to model/params_tt.json (a generated file, committed)
+#   make model-sweep   the model's curves from model/params_tt.json: Vout and efficiency against
+#                      f_sw and load, docs/model_sweep.png and build/model_sweep.csv
 #   make test          the project's Python tests
 #   make signoff       `signoff run`, whole, on each configuration in signoff/ (the sign-off)
 #   make check         all of the above: the project's test command (README, .ci/run)
@@ -36,7 +44,7 @@ SEQ_YOSYS := read_slang rtl/sequencer.sv; \
 	stat -liberty $(HD_LIB); \
 	write_json $(SEQ_DIR)/sequencer.json
 
-.PHONY: all layout layout-png seq-netlist test signoff check clean
+.PHONY: all layout layout-png seq-netlist seq-bench flow model-params model-sweep test signoff check clean
 all: seq-netlist layout
 
 layout: build/layout/power_stage.gds
@@ -59,6 +67,21 @@ $(SEQ_DIR)/sequencer.spice: $(SEQ_DIR)/sequencer.json scripts/seq2spice.py $(HD_
 	$(PYTHON) scripts/seq2spice.py --kit $(HD_SPICE) --top sequencer --ports "$(SEQ_PORTS)" \
 		--source rtl/sequencer.sv -o $@ $<
 
+seq-bench: $(SEQ_DIR)/sequencer.json
+	$(PYTHON) scripts/seq_bench.py
+
+flow:
+	$(PYTHON) scripts/flow.py
+
+# The parameters of one corner (tt) from the model bench's block simulations, for the sweep below.
+model-params: all
+	rm -rf build/model-params
+	signoff sim signoff/wold_charge.toml model --corner tt --out build/model-params
+	cp build/model-params/spec/model/tt_*/params.json model/params_tt.json
+
+model-sweep:
+	$(PYTHON) -m model.sweep model/params_tt.json --png docs/model_sweep.png --csv build/model_sweep.csv
+
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -73,4 +96,4 @@ signoff: all
 check: all test signoff
 
 clean:
-	rm -rf build/sequencer build/layout
+	rm -rf build/sequencer build/layout build/seq build/flow build/model-params

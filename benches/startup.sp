@@ -37,7 +37,14 @@ XOPEN VOPEN 0 wc_photodiode iph={pd_iph} area={pd_area}
 VVDD NVDD 0 {vdd}
 VIB NIB 0 {i_bound}
 
-.ic v(PG)=0 v(VOPEN)={vdd} v(xopen.npd)={vdd} v(xdark.npd)={vdd}
+* restart = 1 is R7's restart case (row restart): the run starts at VOUT = 0.6 V with PG, SEL and
+* RING_STOP forced high (VOUT levels), as a brown-out could leave them; the power-on reset must clear
+* them and the converter must still start and hand over. The post script reads every figure from
+* the moment they have all fallen (restart_clear_us).
+.param restart=0
+.ic v(PG)={0.6*restart} v(VOUT)={0.6*restart} v(xdut.vmax)={0.6*restart}
++ v(xdut.sel)={0.6*restart} v(xdut.ring_stop)={0.6*restart}
++ v(VOPEN)={vdd} v(xopen.npd)={vdd} v(xdark.npd)={vdd}
 .tran 50n {tcap} uic
 
 * The kit's flip-flops in the sequencer need tight tolerances (docs/design-notes.md, notes 8, 27

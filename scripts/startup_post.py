@@ -23,9 +23,15 @@ Reads $SIGNOFF_DIR/startup.dat and SIGNOFF_VDD, and prints "name = value" lines:
                  fell, and the run went on at least HOLD_AFTER past the handover; 0 otherwise
   vout_end       VOUT at the end of the run
 
+With SIGNOFF_RESTART = 1 (the restart row, R7: the run starts at VOUT = 0.6 V with PG, SEL and
+RING_STOP forced high) it also prints
+  restart_clear_us  when PG, SEL and RING_STOP had all fallen (the power-on reset cleared them)
+and reads every figure above from that moment on; if they never all fall, nothing is measured.
+
 Exits non-zero, printing nothing, when its input is missing or garbled.
 """
 
+import os
 import sys
 
 import numpy as np
@@ -40,7 +46,28 @@ NEEDED = ["v(vin)", "v(vout)", "v(xdut.sel)", "v(pg)", "v(xdut.seq_clk)", "v(xdu
           "v(xdut.ring_ls)", "v(xdut.vmax)", "v(vopen)"]
 
 
-def figures(data, vdd, fclk):
+def cleared(t, lines, level):
+    """The first time at which every one of lines is below level (the forced start has cleared),
+    or None."""
+    low = np.all([v <= level for v in lines], axis=0)
+    return float(t[np.argmax(low)]) if np.any(low) else None
+
+
+def figures(data, vdd, fclk, restart=0.0):
+    if restart:
+        # R7's restart case: the run starts with PG, SEL and RING_STOP forced high at VOUT = 0.6 V.
+        # The power-on reset must clear them; every figure is then read from that moment on, as a
+        # start-up from there. If they never clear, nothing is measured.
+        level = np.maximum(data["v(vout)"] / 2, LOGIC_FLOOR)
+        t0 = cleared(data["time"], [data[n] for n in ("v(pg)", "v(xdut.sel)", "v(xdut.ring_stop)")], level)
+        out = {"restart_clear_us": None if t0 is None else t0 * 1e6}
+        if t0 is None:
+            print("startup_post: PG, SEL and RING_STOP never all fell after the forced start", file=sys.stderr)
+            return out | dict.fromkeys(("sel_falls", "vin_dark_mv", "seq_faults", "vin_over_mv", "t_handover_ms",
+                                        "vth_rise_ring", "pg_held", "vout_end"))
+        keep = data["time"] >= t0
+        data = {name: v[keep] for name, v in data.items()}
+        return out | figures(data, vdd, fclk)
     t, vin, vout = data["time"], data["v(vin)"], data["v(vout)"]
     sel, pg = data["v(xdut.sel)"], data["v(pg)"]
     level = np.maximum(vout / 2, LOGIC_FLOOR)
@@ -73,4 +100,12 @@ def figures(data, vdd, fclk):
 
 
 if __name__ == "__main__":
-    sys.exit(run_post(sys.argv, "startup_post", "startup.dat", NEEDED, ["VDD", "FCLK"], figures))
+    # SIGNOFF_RESTART is set only for the restart row (R7); elsewhere the run starts from 0 V.
+    restart = os.environ.get("SIGNOFF_RESTART", "0")
+    try:
+        restart = float(restart)
+    except ValueError:
+        print(f"startup_post: SIGNOFF_RESTART must be a number, not {restart!r}", file=sys.stderr)
+        sys.exit(2)
+    sys.exit(run_post(sys.argv, "startup_post", "startup.dat", NEEDED, ["VDD", "FCLK"],
+                      lambda data, vdd, fclk: figures(data, vdd, fclk, restart)))

@@ -195,6 +195,43 @@ def test_startup_misses(tmp_path):
     assert got["vin_over_mv"] == pytest.approx(8, abs=0.01) and got["t_handover_ms"] is None and got["pg_held"] is None
 
 
+def restart_waves(clear=2e-6, stuck=None):
+    """startup_waves with R7's forced start: PG, SEL and RING_STOP high at 0.6 V of VOUT until
+    clear (stuck: that line stays high until 0.1 ms)."""
+    waves = startup_waves()
+    t = waves["time"]
+    waves["v(vout)"] = np.maximum(waves["v(vout)"], 0.6)
+    for name in ("v(pg)", "v(xdut.sel)", "v(xdut.ring_stop)"):
+        until = 1e-4 if name == stuck else clear
+        waves[name] = np.where(t < until, 0.6, waves[name])
+    return waves
+
+
+def test_startup_restart_known_answer(tmp_path):
+    write(tmp_path / "u.dat", restart_waves())
+    code, got, _ = run("startup_post.py", tmp_path / "u.dat", vdd=0.35, restart=1)
+    assert code == 0
+    assert got["restart_clear_us"] == pytest.approx(2.0, abs=0.2)
+    assert got["t_handover_ms"] == pytest.approx(1.5, abs=2e-4)
+    assert got["seq_faults"] == 0 and got["pg_held"] == 1
+    # read without the restart setting, the forced start is a sequencer fault
+    code, got, _ = run("startup_post.py", tmp_path / "u.dat", vdd=0.35)
+    assert got["seq_faults"] >= 1 and got["t_handover_ms"] is None
+
+
+def test_startup_restart_misses(tmp_path):
+    write(tmp_path / "u.dat", restart_waves(stuck="v(xdut.ring_stop)"))   # cleared only at 0.1 ms
+    code, got, _ = run("startup_post.py", tmp_path / "u.dat", vdd=0.35, restart=1)
+    assert got["restart_clear_us"] == pytest.approx(100, abs=0.2) and got["t_handover_ms"] == pytest.approx(1.5, abs=2e-4)
+    waves = restart_waves()
+    waves["v(xdut.sel)"] = np.full_like(waves["time"], 0.6)                # SEL never falls
+    write(tmp_path / "u.dat", waves)
+    code, got, _ = run("startup_post.py", tmp_path / "u.dat", vdd=0.35, restart=1)
+    assert code == 0 and got["restart_clear_us"] is None and got["t_handover_ms"] is None
+    code, got, _ = run("startup_post.py", tmp_path / "u.dat", vdd=0.35, restart="yes")
+    assert code == 2 and got == {}
+
+
 @pytest.mark.parametrize("script", ["steady_post.py", "startup_post.py"])
 def test_missing_or_garbled_input_fails(tmp_path, script):
     env = {"vdd": 0.40, "fclk": 250e3}

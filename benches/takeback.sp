@@ -1,0 +1,78 @@
+takeback: wold-charge gives the stage back to the ring: bench clock stuck high, stuck low, load step
+* The whole circuit (all five blocks at transistor level) with the bench harness
+* (benches/harness.inc), after the handover (review finding R6). The run starts as the steady
+* bench's first pass: VOUT at 3.75 {vdd}, the flying capacitors charged to the input, PG low, the
+* input held at {vdd} through 100 Ohm (the cell dark: the takeback is the clock path's, not the
+* light's). The sequencer hands the stage to the bench clock; at tev, well after RING_STOP has risen
+* (the post script checks it), one event, tb_case:
+*   1  the bench clock stops, stuck high (a switch pulls the clock's input to 1.8 V);
+*   2  the bench clock stops, stuck low;
+*   3  a load step: istep more load for tstep, which pulls VOUT below PG's falling threshold
+*      (0.967 V) while the bench clock runs on.
+* In cases 1 and 2 pgood's missing-clock detector must clear PG; in case 3 its comparator must. The
+* sequencer's reset then clears SEL, SEQ_CLK and RING_STOP at once and the ring takes the stage
+* back. scripts/takeback_post.py prints when PG falls, when the ring restarts, the least VOUT after
+* the event and whether PG rises again, and checks the sequencer's outputs before and after the
+* takeback (see its header). The run ends at tev + 300 us.
+
+.include harness.inc
+
+* Conditions (signoff sets vdd, iload, fclk, vref and tb_case; these are defaults).
+.param vdd=0.40 iload=1u fclk=250k vref=0.9 tb_case=1
+.param rhold=100 pd_iph=0 pd_area=1
+* The event: 150 us is after the handover from 1.5 V at every corner (steady bench: handover within
+* ~90 us of the start); the step: 10 uA for 40 us takes ~0.6 V off VOUT (400 pF, the stage making
+* up ~5 uA at 1.2 V).
+.param tev=150u istep=10u tstep=40u
+.param tend={tev + 300u}
+.param stuck_v={tb_case == 1 ? 1.8 : 0} stuck_on={tb_case < 3 ? 1 : 0} step_a={tb_case == 3 ? istep : 0}
+
+* The stuck clock: an ideal switch from the clock's input node (behind the harness's 1 kOhm) to the
+* stuck level, closed at tev in cases 1 and 2.
+VSTL NSTL 0 {stuck_v}
+VSTC NSTC 0 pwl(0 0 {tev} 0 {tev + 1n} {stuck_on})
+SSTK CK0 NSTL NSTC 0 wc_stuck
+.model wc_stuck sw(vt=0.5 vh=0.1 ron=1 roff=1e15)
+* The load step, beside the domain's own load.
+ISTP VOUT 0 pwl(0 0 {tev} 0 {tev + 10n} {step_a} {tev + tstep} {step_a} {tev + tstep + 10n} 0)
+* tev as a node voltage, for the post script.
+VTEV NTEV 0 {tev}
+
+.ic v(VOUT)={3.75*vdd} v(xdut.vmax)={3.75*vdd} v(VIN)={vdd} v(VCELL)={vdd} v(PG)=0
++ v(xdut.xps.top1)={vdd} v(xdut.xps.top2)={vdd} v(xdut.xps.top3)={vdd}
++ v(xdut.xps.bot1)=0 v(xdut.xps.bot2)=0 v(xdut.xps.bot3)=0
+
+* The kit's flip-flops in the sequencer need tight tolerances (docs/design-notes.md, notes 8, 27
+* and 32): 1e-16 with trtol 1 outside the windows where they are clocked, 1e-18 inside them: from
+* PG's rise to RING_STOP's, and from tev to the end (the reset, the ring's edges on the SEL flop,
+* and in case 3 the second handover).
+.option chgtol=1e-16 trtol=1
+.csparam t_end = {tend}
+.csparam t_pre = {tev - 1u}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(VOUT) v(PG) v(xdut.sel) v(xdut.seq_clk) v(xdut.ring_stop) v(BENCH_CLK) v(xdut.ring_ls) v(xdut.vmax) v(NTEV)
+stop when v(PG) > 0.95
+tran 20n $&t_end uic
+if v(PG)[length(time)-1] > 0.95
+  option chgtol=1e-18
+  delete all
+  stop when v(xdut.ring_stop) > 0.6
+  resume
+  option chgtol=1e-16
+end
+if time[length(time)-1] < t_pre
+  delete all
+  stop when time > $&t_pre
+  resume
+end
+option chgtol=1e-18
+delete all
+resume
+wrdata takeback.dat v(VOUT) v(PG) v(xdut.sel) v(xdut.seq_clk) v(xdut.ring_stop) v(BENCH_CLK) v(xdut.ring_ls) v(xdut.vmax) v(NTEV)
+.endc
+
+.end

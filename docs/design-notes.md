@@ -620,3 +620,57 @@ the kit's combined models); they are described here and not kept.
   1.9096 V. 1.5 pF is committed.
 - Next: end the kick once VOUT is well above the tops' need (PG rather than the handover would
   take it off at ~1.1 V), which would free the kick fraction from the stress rating.
+
+## 36. The model's transistor reference: the cell alone cannot hold the input at 20 kHz
+- Symptom: the model bench's reference (power_stage and clock_gen on the bench clock, 0.40 V,
+  1 uA, tt), with the cell sized as the steady bench sizes it (a quarter of the draw in its diode)
+  and the hold opened, landed its mean VIN at 0.367 V at 20 kHz; moving the light by the diode's
+  exp(dV / Vt) overshot to 0.417 V, and Vout swung 0.97-1.19 V with it (scratch runs of
+  scripts/model_bench.py at tt, the first cut of the reference).
+- Cause: at 20 kHz each cycle's charge (~51 pC out, ~200 pC in) comes from C_IN and the cell's
+  75 pF in bursts: VIN swings ~0.3 V, the diode's mean current is far above its current at the
+  mean voltage, and the flying capacitors charge to VIN at the end of the parallel phase, well above
+  the mean. A series R_1 of C_IN's swing (eq. 2 with a_c = 1/4, the model's first cut) does not
+  describe it: the capacitors see more than the mean, not less.
+- Fix: the reference keeps the hold (100 Ohm to 0.40 V) on in both passes and lights the cell to
+  carry the draw, so the hold takes only the stage's ripple; the model's R_1 is that source's
+  resistance (100 Ohm in parallel with the cell's 1 kOhm). With it the model and the transistors
+  agree to ~1-2 % at 20 kHz, 250 kHz and 2 MHz at tt (the model bench's CI run, README). The
+  cell-fed input at low frequency is a limit of the cell and C_IN (R12), not of the model; the
+  steady bench at 250 kHz shows its ripple (row vin_ripple).
+- The first cut's output term R_CL = 1 / (2 f C_L) was also too large: in the slow-switching limit
+  the series phase joins the stack (C_s = C_ST / 3) to C_L, VOUT jumps and then falls with both, so
+  the mean lies only q/8 (1/C_L - 1/(C_L + C_s)) below the series phase's end level (0.23 kOhm at
+  250 kHz, not 5 kOhm; the 20 kHz run showed 1.009 V against 0.94 V from the first cut).
+
+## 37. The sequencer's Icarus benches: the figure line and the reset window
+- Symptom: scripts/seq_bench.py refused every run at first; then the reset test counted 28 outputs
+  unknown on the RTL (the first `python3 scripts/seq_bench.py` and `vvp` of seq_reset_tb).
+- Cause: `$finish` prints "$finish called at ..." after `failures = 0`, so the figure was no longer
+  the last line; the reset test sampled in the same time step as PG fell, before the reset acted.
+- Fix: `$finish(0)`; both check windows open 10 ns after PG falls.
+
+## 38. The sequencer's flow: clock gates unchecked, and corners mixed
+- Symptom: OpenSTA inferred no gating check on the OR (gclk = BENCH_CLK | RING_STOP) or the AND
+  (SEQ_CLK); with `set_data_check` the setup was judged against the edge before the launch
+  (-2000 ns). The flow's own finish report then gave hold 0.175 ns on a path whose capture clock
+  carried slow-corner delays against fast data (`openroad` on 1_synth.odb; `python3 scripts/flow.py`).
+- Cause: data checks are zero-cycle by default; with both corners loaded in one session a clock's
+  latency mixes them (`signoff help closing`).
+- Fix: data checks with `set_multicycle_path -setup 1` / `-hold -1` on each enable
+  (flow/sequencer/constraint.sdc); each corner timed alone on the routed block
+  (flow/sequencer/sta_corner.tcl): hold 0.18 ns fast, 1.77 ns slow.
+- KLayout and Qt wrote ~/.klayout and /tmp/runtime-root on the first flow run: HOME and
+  XDG_RUNTIME_DIR are now set under build/flow.
+
+## 39. A takeback can cut a stage-clock pulse short (open)
+- Symptom: in the self-checking bench (seq_tb, seed 1, 1000 cases), 320 of the random takebacks
+  cut the stage clock's current pulse short: 273 of 644 after a completed handover, 44 of 74 while
+  SEQ_CLK ran with the ring still running, 3 of 109 with SEL up and SEQ_CLK not started.
+- Cause: PG low resets SEL at once (asynchronous reset, R6, R7), whatever the clocks' phase.
+- Handling: the bench fails every runt that does not span a PG fall, and counts and prints the cut
+  ones ("asynchronous takeback: N") without failing them. PG's real sources mostly avoid the cut:
+  pgood decides on the stage clock's rising edge, so BENCH_CLK is then high, and the missing-clock
+  detector fires only with the clock stopped. The non-overlap generator in clock_gen senses the
+  lines themselves, so a short clock pulse gives a short phase, never an overlap; the
+  whole-converter takeback bench (benches/takeback.sp) runs the takebacks on the transistors.

@@ -12,6 +12,8 @@
 #                      written to model/params_tt.json (a generated file, committed)
 #   make model-sweep   the model's curves from model/params_tt.json: Vout and efficiency against
 #                      f_sw and load, docs/model_sweep.png and build/model_sweep.csv
+#   make datasheet-plots RUN=build/signoff/wold_charge LABEL="CI run of commit ..."
+#                      the datasheet's plots (docs/ds_*.png) from a recorded signoff run
 #   make test          the project's Python tests
 #   make signoff       `signoff run`, whole, on each configuration in signoff/ (the sign-off)
 #   make check         all of the above: the project's test command (README, .ci/run)
@@ -44,7 +46,7 @@ SEQ_YOSYS := read_slang rtl/sequencer.sv; \
 	stat -liberty $(HD_LIB); \
 	write_json $(SEQ_DIR)/sequencer.json
 
-.PHONY: all layout layout-png seq-netlist seq-bench flow model-params model-sweep test signoff check clean
+.PHONY: all layout layout-png seq-netlist seq-bench flow model-params model-sweep datasheet-plots test signoff check clean
 all: seq-netlist layout
 
 layout: build/layout/power_stage.gds
@@ -81,6 +83,10 @@ model-params: all
 
 model-sweep:
 	$(PYTHON) -m model.sweep model/params_tt.json --png docs/model_sweep.png --csv build/model_sweep.csv
+
+RUN ?= build/signoff/wold_charge
+datasheet-plots:
+	$(PYTHON) scripts/datasheet_plots.py $(RUN) --label "$(LABEL)"
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -12,6 +12,9 @@
 *   run 3: fclk_hi (1 MHz, above the fastest start-up ring)                   -> vth_rise
 * A mismatch sample (the kit's MC_MM_SWITCH = 1) ramps up only, also in run 2 (R14).
 * The PG latch starts reset and POR_OK high (.ic), as after a power-up below 1.0 V.
+* SEL is held low: the thresholds are judged on ring-rate clocks, which clock the stage while the
+* sequencer's SEL is low, and SEL low holds the missing-clock detector in reset (its own bench is
+* benches/missclk.sp).
 * Prints vth_rise (V, three values), vth_fall (V).
 
 .param fclk_lo = 4e3
@@ -42,7 +45,8 @@ xck1 ck 0 0 vout vout ckb sky130_fd_sc_hd__inv_1
 xck2 ckb 0 0 vout vout clk sky130_fd_sc_hd__inv_4
 
 * ---- device under test and its loads ----
-xdut vout 0 vref clk pg por_ok pgood
+vsel sel 0 0
+xdut vout 0 vref clk sel pg por_ok pgood
 xlpg pg 0 0 vout vout pg_l sky130_fd_sc_hd__inv_1
 xlpor por_ok 0 0 vout vout por_l sky130_fd_sc_hd__inv_1
 

@@ -5,13 +5,20 @@
 * The bench clock (250 kHz pulse through sky130_fd_sc_hd__inv_1 -> inv_4 on VOUT) runs from t = 0,
 * as the start-up ring's clock does, so the comparator decides all through the ramp. VREF is a
 * 0.90 V source behind 10 kOhm. PG and POR_OK each drive one sky130_fd_sc_hd__inv_1 on VOUT.
+* SEL follows PG through a second sky130_fd_sc_hd__inv_1 after PG's load, as the sequencer's SEL
+* does after the handover (there, some bench periods later), so that the idle current below is
+* the block's after the handover, with its missing-clock detector timing the 250 kHz clock. The
+* ramp lets that happen: VOUT passes the 1.10 V threshold at ~0.92 ms, PG rises on the next
+* decision, and SEL is high for ~0.2 ms before the window. While PG is low, SEL is low, as from
+* the sequencer in reset.
 * Prints
 *   por_on_v   (V)  VOUT where POR_OK rises through VOUT/2 (searched from VOUT = 0.4 V on)
 *   por_lo_mv  (mV) the highest POR_OK while VOUT goes from 0.4 to 0.8 V (POR_OK held low)
 *   pg_pre_mv  (mV) the highest PG from VOUT = 0.4 V (logic starts to work) until POR_OK rises
 *                   (below ~0.4 V no transistor here is strong enough to define a level)
 *   pg_idle_na (nA) mean current into pgood's VOUT pin at 1.5 V, clocked, over 20 periods
-*                   (1.12 to 1.2 ms; the clock buffer's own supply current is not included)
+*                   (1.12 to 1.2 ms; the clock buffer's own supply current is not included);
+*                   no value unless PG (and so SEL) stays high all through that window
 
 .param fclk = 250e3
 .param tck = {1/fclk}
@@ -33,11 +40,12 @@ xck2 ckb 0 0 vout vout clk sky130_fd_sc_hd__inv_4
 
 * ---- device under test (supply current sensed at its pin) and its loads ----
 vsense vout vout_pg 0
-xdut vout_pg 0 vref clk pg por_ok pgood
+xdut vout_pg 0 vref clk sel pg por_ok pgood
 xlpg pg 0 0 vout vout pg_l sky130_fd_sc_hd__inv_1
 xlpor por_ok 0 0 vout vout por_l sky130_fd_sc_hd__inv_1
+xsel pg_l 0 0 vout vout sel sky130_fd_sc_hd__inv_1
 
-.save v(vout) v(pg) v(por_ok) i(vsense)
+.save v(vout) v(pg) v(por_ok) v(sel) i(vsense)
 
 .control
 set num_threads=1
@@ -54,8 +62,12 @@ meas tran pg_pre max v(pg) from=t_04 to=t_por
 let pg_pre_mv = 1e3*pg_pre
 echo "pg_pre_mv = $&pg_pre_mv"
 meas tran i_idle avg i(vsense) from=1.12m to=1.2m
-let pg_idle_na = 1e9*i_idle
-echo "pg_idle_na = $&pg_idle_na"
+meas tran pg_win min v(pg) from=1.12m to=1.2m
+meas tran sel_win min v(sel) from=1.12m to=1.2m
+if (pg_win gt 0.75) and (sel_win gt 0.75)
+  let pg_idle_na = 1e9*i_idle
+  echo "pg_idle_na = $&pg_idle_na"
+end
 .endc
 
 .end

@@ -21,9 +21,11 @@ takeback: wold-charge gives the stage back to the ring: bench clock stuck high, 
 .param vdd=0.40 iload=1u fclk=250k vref=0.9 tb_case=1
 .param rhold=100 pd_iph=0 pd_area=1
 * The event: 150 us is after the handover from 1.5 V at every corner (steady bench: handover within
-* ~90 us of the start); the step: 10 uA for 40 us takes ~0.6 V off VOUT (400 pF, the stage making
-* up ~5 uA at 1.2 V).
-.param tev=150u istep=10u tstep=40u
+* ~90 us of the start); the step: 8 uA more for 100 us, three times R_o C_L: the stage on the bench
+* clock (R_o ~ 80 kOhm) settles VOUT near 0.85 V, below the falling threshold for ~60 us, ~15 of
+* pgood's decisions (13 uA for 40 us dipped it below for only ~8 us at tt, within the divider
+* tap's lag, and PG held).
+.param tev=150u istep=8u tstep=100u
 .param tend={tev + 300u}
 .param stuck_v={tb_case == 1 ? 1.8 : 0} stuck_on={tb_case < 3 ? 1 : 0} step_a={tb_case == 3 ? istep : 0}
 

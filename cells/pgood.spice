@@ -6,8 +6,8 @@
 *    falling threshold 0.967 V, 133 mV of hysteresis). It draws continuously: 41.6 MOhm (11 units,
 *    3.78 MOhm each), 43 nA at 1.8 V with PG low, 49 nA with PG high, 57 nA at the low resistor
 *    corner; so it needs no clock gating, and its tap does not depend on the clock frequency.
-*    The whole block takes 84.5 nA at VOUT = 1.75 V, 250 kHz, tt (scratch: the por bench's deck
-*    ramped to 1.75 V).
+*    The whole block takes 74.6 nA at VOUT = 1.5 V, 250 kHz, tt, SEL high (por bench; 70.1 nA at
+*    ss 0 C, 84.3 nA at ff 70 C), 4.4 nA of it (3.7 to 5.5) in the missing-clock detector.
 *  - StrongARM latch clocked by CLK (CLK low: reset; CLK rising: decision), TAP against VREF; 1 pF
 *    on each input.
 *  - Set and reset decoded from both StrongARM outputs (each needs one low and the other high), and
@@ -17,13 +17,17 @@
 *    which the temperature and process terms cancel at the three signoff corners (VREF is not
 *    used, so the trip does not depend on it). After the trip the NMOS is switched out and one on
 *    the 2/11 node holds the state down to ~0.45 V.
-*  - Not built yet: the clockless missing-clock detector on CLK (R6, third step). It will reset the
-*    PG latch through a fourth input of Q's NOR (beside RD, PORB, XL) when CLK stops.
+*  - Clockless missing-clock detector on CLK (R6): two timers, one running while CLK is low and
+*    one while CLK is high, each reset by the other level; when either runs past ~30 us it clears
+*    the PG latch through a fourth input of Q's NOR (beside RD, PORB, XL). SEL (the sequencer's mux
+*    select) holds both timers in reset and the trip low while it is low, so that they time only
+*    the bench clock after the handover, never the slow start-up ring.
 * Logic PMOS are pfet_01v8 at L=0.25: at L=0.15 they leak ~1000 x more at ff 70 C, enough to pull
 * POR_OK and PG up with VOUT below 0.25 V. Every node's size reason is beside it.
-* Ports: VOUT supply, VSS ground, VREF 0.90 V reference, CLK (0..VOUT), PG and POR_OK (0..VOUT).
+* Ports: VOUT supply, VSS ground, VREF 0.90 V reference, CLK (0..VOUT), SEL (0..VOUT), PG and
+* POR_OK (0..VOUT).
 
-.subckt pgood VOUT VSS VREF CLK PG POR_OK
+.subckt pgood VOUT VSS VREF CLK SEL PG POR_OK
 
 * ---- divider: 12 equal res_high_po units, 0.35 x 3800 um, 3.78 MOhm each ----
 * One width and length for all: heads, corners and temperature cancel in the ratio; 1330 um2 a unit
@@ -105,19 +109,134 @@ XMDN2 RD ANB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 XMDP1 RDX BN VOUT VOUT sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.37 as=0.37 pd=3.1 ps=3.1
 XMDP2 RD ANB RDX VOUT sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.37 as=0.37 pd=3.1 ps=3.1
 
-* ---- reset-dominant latch: Q = NOR(RD, PORB, XL), XL = NOR(S, Q) ----
-* A "below" decision or a low POR_OK (PORB high) clears Q whatever S does. Three pfet_01v8 in
-* series for Q's pull-up: 1.68 wide so that Q still rises in ~10 ns at VOUT = 1.05 V, ss 0 C.
+* ---- reset-dominant latch: Q = NOR(MC, RD, PORB, XL), XL = NOR(S, Q) ----
+* A "below" decision, a low POR_OK (PORB high) or a missing clock (MC high) clears Q whatever S
+* does (S stays high while CLK is stuck high after an "above" decision). Four pfet_01v8 in series
+* for Q's pull-up, 2.24 wide: Q rises through VOUT/2 29 ns after S at VOUT = 1.05 V, ss 0 C (with
+* XCQ's 50 fF), far inside the half period (>= 0.5 us) in which S holds. MC, which moves only on
+* a trip, sits nearest VOUT.
+XMQN0 Q MC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMQN1 Q RD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMQN2 Q PORB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMQN3 Q XL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMQP1 QP1 RD VOUT VOUT sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XMQP2 QP2 PORB QP1 VOUT sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XMQP3 Q XL QP2 VOUT sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMQP0 QP0 MC VOUT VOUT sky130_fd_pr__pfet_01v8 w=2.24 l=0.25 ad=0.65 as=0.65 pd=5.06 ps=5.06
+XMQP1 QP1 RD QP0 VOUT sky130_fd_pr__pfet_01v8 w=2.24 l=0.25 ad=0.65 as=0.65 pd=5.06 ps=5.06
+XMQP2 QP2 PORB QP1 VOUT sky130_fd_pr__pfet_01v8 w=2.24 l=0.25 ad=0.65 as=0.65 pd=5.06 ps=5.06
+XMQP3 Q XL QP2 VOUT sky130_fd_pr__pfet_01v8 w=2.24 l=0.25 ad=0.65 as=0.65 pd=5.06 ps=5.06
 XMXN1 XL S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMXN2 XL Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMXP1 XPX S VOUT VOUT sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.37 as=0.37 pd=3.1 ps=3.1
 XMXP2 XL Q XPX VOUT sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.37 as=0.37 pd=3.1 ps=3.1
+
+* ---- missing-clock detector (R6) ----
+* Budget: <= 10 nA from VOUT. A node that each CLK edge recharges and a resistor bleeds draws
+* VOUT/R, so R >= 300 MOhm (0.3 m of 0.35 um res_high_po); a long PMOS (L = 20) with VSG = VOUT
+* carries 45 x (tt) to 300 x (ss 0 C) more at 1.8 V than at 1.0 V, and a timeout scaled
+* to it would follow. Here the timers run on nA copies of a weak-inversion PTAT reference,
+* and each timer's comparator is a scaled copy of the reference's own degenerated NMOS, so it
+* trips when its capacitor reaches a PTAT voltage: n kT/q cancels, and the timeout is set by the
+* reference resistor, the timing capacitor and device ratios, not by VOUT or a threshold voltage
+* (the kit's res and cap corners also move R and C in opposite directions at ss 0 C and ff 70 C).
+* Measured (missclk bench): 33.7 us at tt, 36.5 us at ss 0 C, 30.5 us at ff 70 C (VOUT 1.5 V);
+* 29.8-37.6 us over VOUT = 1.0, 1.5, 1.8 V at the three corners; 28.0-43.1 us over 10 mismatch
+* samples at each corner. It takes 4.4 nA at 1.5 V, 250 kHz, tt (3.7 at ss 0 C, 5.5 at ff 70 C).
+* Reference: a beta multiplier in weak inversion. XKN1 (1 NMOS unit) carries I1 from XKP2A-B (2
+* PMOS units); XKN2A-H (8 units) carry I2 = 2 I1 from the diode XKP1A-D (4 units) through XKR1-6:
+* a current-density ratio of 4, so V(MRS) = n kT/q ln 4 (43 mV at tt, 39 at ss 0 C, 50 at ff 70 C)
+* and I2 = V(MRS)/RB, ~1.9 nA at tt. PMOS unit 1/8: weak inversion at ~0.5 nA (VSG ~0.77 V at tt,
+* so XKN2 keeps VDS >= 0.13 V at VOUT = 1.0 V, ss 0 C), long for output resistance, 8 um2 for the
+* mirror ratios. NMOS unit 1/2: the comparators' gates load the timing nodes, so their units are
+* small (2 um2 each, the same unit in the reference for matching).
+XKP1A MVP MVP VOUT VOUT sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKP1B MVP MVP VOUT VOUT sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKP1C MVP MVP VOUT VOUT sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKP1D MVP MVP VOUT VOUT sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKP2A MVN MVP VOUT VOUT sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKP2B MVN MVP VOUT VOUT sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKN1 MVN MVN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKN2A MVP MVN MRS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKN2B MVP MVN MRS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKN2C MVP MVN MRS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKN2D MVP MVN MRS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKN2E MVP MVN MRS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKN2F MVP MVN MRS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKN2G MVP MVN MRS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKN2H MVP MVN MRS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* RB: 6 units of the divider's size in series (22.7 MOhm) set I2 ~1.9 nA; every current of the
+* detector scales with 1/RB.
+XKR1 MRS MR1 VSS sky130_fd_pr__res_high_po w=0.35 l=3800
+XKR2 MR1 MR2 VSS sky130_fd_pr__res_high_po w=0.35 l=3800
+XKR3 MR2 MR3 VSS sky130_fd_pr__res_high_po w=0.35 l=3800
+XKR4 MR3 MR4 VSS sky130_fd_pr__res_high_po w=0.35 l=3800
+XKR5 MR4 MR5 VSS sky130_fd_pr__res_high_po w=0.35 l=3800
+XKR6 MR5 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3800
+* start-up: the beta multiplier also holds at zero current. The power-on reset's release starts
+* it: MST = NOR(PORB, MSD) is a pulse from PORB's fall until MSD (POR_OK through a starved
+* inverter into 50 fF) rises, 2.7 us at ff 70 C to 11.5 us at ss 0 C on the por bench's ramp
+* (release near VOUT = 0.89 V), and XKST pulls MVP to VSS for that long: the PMOS then carry uA
+* into MVN and the loop settles from above, within ~2 % ~50 us after the release. No capacitor
+* ties MVP to VSS or MVN to a signal, so a VOUT step moves MVP with VOUT (its PMOS gates' own
+* coupling, VSG kept) and the loop holds through it (1.2 -> 1.0 -> 1.8 V in 20 us steps at the
+* three corners). Minimum devices for the NOR and the switch; the starved inverter and its cap
+* start at VSS, so MST stays low while VOUT ramps up with PORB.
+XKDP MSD PORB VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKDN MSD PORB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKDC MSD VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XKPN1 MST PORB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKPN2 MST MSD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKPP1 MSX PORB VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKPP2 MST MSD MSX VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKST MVP MST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Timers: A runs while CLK is low (reset by CLK high), B while CLK is high (reset by CLKB high);
+* SELB high resets both. A level of CLK resets each directly, so no edge detector or delay line
+* switches at the clock rate. Each: one PMOS unit (I2/4, ~0.5 nA) into CPx, a comparator of 4
+* NMOS units from CPx to the timing node TMx with its gate on MVN, and a MIM capacitor on TMx.
+* While TMx is low the comparator passes the PMOS current into the capacitor and holds CPx low;
+* TMx rises until the 4 units can no longer carry I2/4, at V(MRS) + n kT/q ln 2 (~65 mV at tt),
+* and CPx rises. 110 fF (7.4 x 7.4 um) centres the timeout in the 15-80 us window; the
+* comparator's gate and junctions and its output's rise add ~40 % to it (T = 13 us + 0.16 us/fF
+* at tt). While a timer is reset its PMOS current flows to VSS through the reset switch.
+XKCAP CPA MVP VOUT VOUT sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKCA1 CPA MVN TMA VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKCA2 CPA MVN TMA VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKCA3 CPA MVN TMA VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKCA4 CPA MVN TMA VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKTA TMA VSS sky130_fd_pr__cap_mim_m3_1 w=7.4 l=7.4
+* resets: minimum NMOS (~0.1 fF of overlap couples < 1 mV of a clock edge into TMx)
+XKRA1 TMA CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKRA2 TMA SELB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKCBP CPB MVP VOUT VOUT sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKCB1 CPB MVN TMB VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKCB2 CPB MVN TMB VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKCB3 CPB MVN TMB VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKCB4 CPB MVN TMB VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKTB TMB VSS sky130_fd_pr__cap_mim_m3_1 w=7.4 l=7.4
+XKRB1 TMB CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKRB2 TMB SELB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* CLKB for timer B: a minimum inverter; its few fF, switched at 250 kHz, cost ~1 nA
+XKIN CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKIP CLKB CLK VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* trip: MCB = NOR(CPA, CPB) falls when either comparator has tripped; MC = NOR(MCB, SELB), so
+* that MC is low whenever SEL is low, whatever the timers and the reference do. CPA and CPB rise
+* slowly (~0.5 nA into a few fF), through the NOR's threshold only on a trip. Minimum devices.
+XKON1 MCB CPA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKON2 MCB CPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKOP1 MCX CPA VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKOP2 MCB CPB MCX VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKGN1 MC MCB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKGN2 MC SELB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKGP1 MGX MCB VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKGP2 MC SELB MGX VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* SELB: a starved inverter (1/10 devices) into 50 fF, so that MC stays high ~100 ns after SEL
+* falls (102 ns at ff 70 C, VOUT 1.8 V, the fastest case). In the converter a trip resets the
+* sequencer, whose SEL and SEQ_CLK fall together; with the bench clock stuck high the stage clock
+* then falls through clock_gen and the StrongARM resets and drops S. MC must outlast that path,
+* or the stale "above" decision (S high) sets Q again as soon as MC falls, as it does in the
+* missclk bench, where nothing drops the clock. The cap sits on VOUT, so that SELB follows VOUT
+* up at power-up and MC starts low.
+XKSN SELB SEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKSP SELB SEL VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKSC VOUT SELB sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * ---- output: PGB drives the hysteresis switch, PG the next stage (sequencer input) ----
 * minimum inverter for PGB; PG's inverter twice as wide for the wire to the sequencer

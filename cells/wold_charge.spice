@@ -10,6 +10,7 @@
 XPS VIN VOUT VMAX VSS PH_P PH_S PH_SB power_stage
 XCG VIN VOUT VMAX VSS RING SEQ_CLK SEL POR_OK PH_P PH_S PH_SB CLK_ST RING_LS clock_gen
 XRO VIN VSS RING_STOP POR_OK RING ring_osc
-XPG VOUT VSS VREF CLK_ST PG POR_OK pgood
+* pgood's missing-clock detector times the stage clock only while the sequencer's SEL is high
+XPG VOUT VSS VREF CLK_ST SEL PG POR_OK pgood
 XSQ VOUT VSS PG RING_LS BENCH_CLK SEQ_CLK SEL RING_STOP sequencer
 .ends wold_charge

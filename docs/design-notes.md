@@ -674,3 +674,26 @@ the kit's combined models); they are described here and not kept.
   detector fires only with the clock stopped. The non-overlap generator in clock_gen senses the
   lines themselves, so a short clock pulse gives a short phase, never an overlap; the
   whole-converter takeback bench (benches/takeback.sp) runs the takebacks on the transistors.
+
+## 40. pgood's missing-clock detector: timeout, reference start-up, the 1.0 V point
+- The detector (R6, cells/pgood.spice): a weak-inversion beta multiplier (I2 ~1.9 nA at tt through
+  22.7 MOhm of res_high_po) charges two 110 fF timers, one timing CLK low and one CLK high, each
+  watched by a scaled copy of the reference's own NMOS, so n kT/q cancels and the timeout is set by
+  R, C and device ratios; SEL low holds both timers in reset and forces the trip low. ~4.4 nA.
+- Symptom: 45-61 us trips with the first comparators. Cause: their 2/4 NMOS units put ~185 fF of
+  gate on the timing node. Fix: 1/2 units; T = 13 us + 0.16 us/fF at tt, 28-37 us (scratch runs of
+  the detector alone, three corners, 1.0 / 1.5 / 1.8 V).
+- Symptom: 59.5 us at tt on the first missclk run, then no trip at all at ss_cold, 1.0 V (the
+  reference at 2 mV instead of 35 mV). Cause: a kick onto the NMOS gate node alone decayed before
+  the PMOS gate node (~140 fF at nA) slewed, so the loop fell back; a 200 fF capacitor from PORB
+  onto the PMOS gate then tied that node to VSS and starved the reference when VOUT fell.
+  Fix: a transistor pulse at the power-on reset's release (NOR of PORB and a delayed POR_OK) pulls
+  the PMOS gate node down, with no capacitor on either gate node; it holds through 1.2 -> 1.0 ->
+  1.8 V steps at all corners (`signoff sim signoff/wold_charge.toml missclk`, ss_cold, 1.0 V).
+- The bench (benches/missclk.sp) ramps VOUT to max(vout_mc, 1.2 V) first: PG cannot be set below
+  its 1.10 V threshold, so a bench held at 1.0 V from the start had no trip to time.
+- ngspice: in `let` and `if` lines of a control block, `<` and `>` can be read as redirections
+  (false_trips printed 2.9994 and a file named "0.75" appeared); the deck uses `lt` and `gt`.
+- Result (schematic, 10 mismatch samples a corner): trips 27.95-43.1 us against 15-80 us, no false
+  trip (SEL low at 4 kHz for 1 ms; a 12 us handover gap); pg_rise, pg_fall and por_on_v moved by
+  less than 1 mV, pgood's idle current +3.7 to +5.5 nA.

@@ -59,14 +59,14 @@ set wr_vecnames
 save v(VOUT) v(PG) v(xdut.sel) v(xdut.seq_clk) v(xdut.ring_stop) v(BENCH_CLK) v(xdut.ring_ls) v(xdut.vmax) v(NTEV)
 stop when v(PG) > 0.95
 tran 20n $&t_end uic
-if v(PG)[length(time)-1] > 0.95
+if v(PG)[length(time)-1] gt 0.95
   option chgtol=1e-18
   delete all
   stop when v(xdut.ring_stop) > 0.6
   resume
   option chgtol=1e-16
 end
-if time[length(time)-1] < t_pre
+if time[length(time)-1] lt t_pre
   delete all
   stop when time > $&t_pre
   resume

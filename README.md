@@ -101,8 +101,10 @@ Run the tests (the project's test command; CI runs it through .ci/run):
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block: power_stage, clock_gen, ring_osc, pgood, and the top wold_charge |
 | rtl/sequencer.sv | the clock-handover sequencer; `make seq-netlist` synthesises it to sky130_fd_sc_hd cells and writes build/sequencer/sequencer.spice (scripts/seq2spice.py) |
-| benches/ | plain ngspice decks: steady, startup, stress (whole converter, sharing harness.inc), pgood, por, ring, selector, deadtime, power_stage; photodiode.inc (bench cell and load) |
-| scripts/ | the benches' post scripts (steady_post.py, startup_post.py, deadtime_post.py, stress.py, waves.py), cpratio.py, layout_png.py and the netlist writer |
+| benches/ | plain ngspice decks: steady, startup, stress, takeback (whole converter, sharing harness.inc), pgood, por, missclk, ring, selector, deadtime, power_stage; photodiode.inc (bench cell and load); seq/ (the sequencer's Icarus benches) |
+| model/ | the cascaded loss model (wold_model.py, one function a term of "Switched-Capacitor Boost Converter Design and Modeling...", Section II-B), its parameter reader (params.py), command line (`python3 -m model`) and sweep (sweep.py); params_tt.json, the model bench's parameters at tt (generated, see its generated_by) |
+| scripts/ | the benches' post scripts (steady_post.py, startup_post.py, takeback_post.py, deadtime_post.py, stress.py, waves.py), the command benches (model_bench.py: the model and switches benches; seq_bench.py; flow.py; cpratio.py), datasheet_plots.py, layout_png.py and the netlist writer |
+| flow/sequencer/ | the sequencer's design configuration and constraints for the stock OpenROAD flow (scripts/flow.py, `make flow`) |
 | tests/ | pytest tests of the project's own measurements and generator; inputs in tests/cases/ |
 | signoff/ | the configuration, the locked limits copy, and the open items (pending); power_stage.toml signs off the drawn stage alone |
 | layout/power_stage.py | the power stage's layout, one klayout.db script (`make layout` writes build/layout/power_stage.gds): C1..C3 and C_IN as arrays of 61.1 um MIM units on merged metal3 plates, switches in their wells under the capacitors, metal4/metal5 straps, the gate lines just below the switches |
@@ -110,8 +112,8 @@ Run the tests (the project's test command; CI runs it through .ci/run):
 | benches/power_stage.sp | the stage alone: bench phases from kit inverters on a stiff 1.6 V VMAX, 0.40 V through 100 Ohm, 1 uA and 400 pF (figure stage.vout) |
 | scripts/cpratio.py | bottom-plate ratio Cp/C_ST of each flying capacitor from the extracted stage (command bench cpratio; tests in tests/test_cpratio.py) |
 | scripts/layout_png.py | the layout picture docs/power_stage_layout.png (`make layout-png`) |
-| tests/faults/ | planted faults (patches for `patch -p1`): bottom_strap_no_via.patch, caught by LVS; pgood_divider_unit_short.patch, caught by pg_rise |
-| docs/ | review table of findings R1-R14 (review.md), design notes (design-notes.md), attempts at open rows (attempts/), the stage's layout picture (power_stage_layout.png) |
+| tests/faults/ | planted faults (patches for `patch -p1`): bottom_strap_no_via.patch (layout), caught by LVS; pgood_divider_unit_short.patch (circuit), caught by pg_rise; tg12_quarter_width.patch (a stacking switch drawn a quarter of its width, moving the model's R_on), caught by switch_ron; seq_sel_rising_ring_edge.patch (logic), caught by seq_bench |
+| docs/ | the datasheet (datasheet.md) and its plots (ds_*.png, model_sweep.png, power_stage_layout.png), review table of findings R1-R14 (review.md), design notes (design-notes.md), attempts at open rows (attempts/) |
 
 ## Run times
 

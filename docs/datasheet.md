@@ -1,0 +1,131 @@
+# wold-charge: 1:4 switched-capacitor boost converter for one on-chip photodiode cell
+
+SKY130 (sky130A), transistor level. Product IP: a hard analog core (power stage, drawn) with its
+clock generator, start-up oscillator, power-good detector and a clock-handover sequencer of
+sky130_fd_sc_hd cells.
+
+wold-charge lifts one on-chip photodiode cell of 0.35-0.45 V to an always-on rail of at least
+1.20 V for a harvesting microcontroller's retention domain. It needs no battery and no external
+part: an input-powered ring oscillator starts it from 0 V, and once the output has risen a
+sequencer hands the stage to the system's 250 kHz bench clock, glitch-free; if that clock stops or
+the output falls, the ring takes the stage back.
+
+## Features
+
+- 1:4 series-parallel stage: three 270 pF MIM flying capacitors, 405 pF MIM input capacitor,
+  low-threshold switches, transmission gates for the stacking switches.
+- Output-powered gate drive: the drivers run from VMAX = max(VIN, VOUT) (a cross-coupled
+  low-threshold PMOS selector), bootstrapped by VIN until the handover.
+- Cold start from 0 V at 0.40 V in (every corner) on a current-starved ring oscillator powered from
+  the cell.
+- Power-good with 133 mV of hysteresis (rising 1.10 V, falling 0.97 V), clockless power-on reset,
+  clockless missing-clock detector (~30 us) that hands the stage back to the ring.
+- Glitch-free clock handover (sequencer, 11 flops), routed with the stock OpenROAD flow.
+- A cascaded loss model (model/, Python) whose parameters come from block simulations of the drawn
+  stage at each corner.
+
+## Block diagram
+
+```
+            photodiode cell                                      load
+                 |VIN                                          VOUT|  Iload || 400 pF
+   +-------------+-----------------------------------------------+---------+
+   |   ring_osc (VIN) --RING--> clock_gen (VMAX)                 |
+   |      ^ STOP                 | selector: VMAX = max(VIN,VOUT)|
+   |      |                      | level shift RING -> RING_LS   |
+   |      |              SEQ_CLK>| mux: SEL ? SEQ_CLK : RING_LS  |
+   |      |                  SEL>| non-overlap 3-phase, drivers  |
+   |      |                      +--PH_P, PH_S, PH_SB--> power_stage (drawn)
+   |      |                      +--CLK_ST (stage clock)-+        |
+   |   sequencer (VOUT) <-- RING_LS                      v        |
+   |      RING_STOP, SEL, SEQ_CLK  <--PG-- pgood (VOUT): divider, StrongARM, POR,
+   |      <-- BENCH_CLK 250 kHz                          missing-clock detector (SEL)
+   +--------------------------------------------------------------------------+
+```
+
+## Electrical characteristics
+
+@@TABLE@@
+
+## Absolute maximum ratings
+
+| quantity | min | max | note |
+|---|---|---|---|
+| VIN | -0.3 V | 0.45 V | the 1.8 V devices' rating: at 0.45 V in, no load, fast and hot, the largest voltage across any two terminals of a 1.8 V device is @@STRESS@@ V (limit 1.95 V); a higher input lifts VOUT towards 4 VIN and the kicked gates above it |
+| VOUT (forced from outside) | -0.3 V | 1.8 V | the devices' rating |
+| BENCH_CLK, VREF | -0.3 V | VOUT + 0.3 V | VOUT-level inputs |
+| temperature, operating | 0 C | 70 C | the specification's range; the corners are 0 C (ss) and 70 C (ff) |
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VIN | in (power) | 0.35-0.45 V | the photodiode cell; C_IN (405 pF) is inside the IP |
+| VOUT | out (power) | 1.20-1.80 V | the always-on rail; the load's 400 pF decoupling is the system's |
+| VSS | ground | 0 V | |
+| VREF | in | 0.90 V | power-good reference (bench), through 1 kOhm in the benches |
+| BENCH_CLK | in | 0..VOUT | the system's 250 kHz clock; the stage runs on it after the handover |
+| PG | out | 0..VOUT | power good: VOUT above 1.10 V (rising), falls below 0.97 V, when the clock has stopped for ~30 us, or at power-on reset |
+
+## What changed from the 180 nm original, and why (the port)
+
+The design ports the 1:4 converter and the cascaded loss model of "Switched-Capacitor Boost
+Converter Design and Modeling for Indoor Optical Energy Harvesting with Integrated Photodiodes"
+(Sections II-B and IV-B), which was built in a 180 nm process with double-poly capacitors
+(C_ST = 126 pF, C_p = 28 pF: a bottom-plate ratio of 22 %, Section IV-B).
+
+- **MIM capacitors for the double-poly ones.** sky130A has no double poly; its
+  cap_mim_m3_1 (2 fF/um2, metal3 to a capacitor metal) sits far above the substrate. Each flying
+  capacitor is one merged metal3 bottom plate with nothing drawn beneath (layout/power_stage.py).
+  Extracted: bottom plate to the substrate @@CPRATIO@@ % of C_ST (row bottom_plate_ratio, cpratio),
+  both plates to every other net 0.84-0.86 % (signoff/pending, plate_budget), against the
+  original's 22 %. The shunt loss R_p(k) of the model (eq. 4) therefore costs ~1.6 uW at 250 kHz
+  rather than dominating the loss, and C_ST could be made 270 pF (R2) to keep the 20 kHz point.
+- **Low-threshold switches.** At 0.35-0.45 V in, a 1.8 V NMOS top switch with its source at VIN
+  and its gate at VMAX has too little overdrive; the tops and bottoms are nfet_01v8_lvt, the
+  stacking switches transmission gates (nfet_01v8_lvt in an isolated p-well on the lower terminal,
+  pfet_01v8_lvt with its well on the higher one), each sized at its own terminal voltages (R1).
+  Each switch's R_on in place: row switch_ron (@@RON@@ Ohm the largest, at 0.35 V in, VMAX = the
+  model's Vout). Native nfet_05v0_nvt and pfet_01v8_lvt helpers carry the stage at start-up.
+- **Output-powered drive with its start-up selector.** The original drove its switches from a
+  supply; here the drivers run from VMAX = max(VIN, VOUT), chosen by a cross-coupled
+  pfet_01v8_lvt selector with its own decoupling (R8), so the drive grows with the output. Until the
+  handover the drivers' high level is kicked by VIN through a bootstrap capacitor (R13), so the
+  stage can pump from VOUT = 0.
+- **The 1.8 V device rating caps the input at 0.45 V.** VOUT approaches 4 VIN at no load, and the
+  kicked gate lines ride above VMAX until the handover: at 0.45 V in, fast and hot, no load, the
+  largest terminal-to-terminal voltage of any 1.8 V device is @@STRESS@@ V against 1.95 V (row
+  stress). A higher input would exceed the rating.
+- **Start-up and handover added.** The original's clock came from outside; here an input-powered
+  ring clocks the stage from 0 V, a clockless power-on reset holds the logic until 0.8-1.0 V (R7),
+  and a sequencer moves the stage to the bench clock and back (R6, R9).
+
+## The loss model
+
+model/wold_model.py, after Section II-B (eqs. 2-4, Fig. 4's cascade: the text copy has no figure,
+so the topology is read from the caption and text): per stage k, R_SSL,k = 1/(C_ST,k f) and
+R_FSL,k = 2 sum R_i (a_c = a_r = 1) in quadrature, a shunt R_p(k) = Vout^2 / (f Cp_k (k Vin)^2) at the
+stage's node, R_1 for the source, the ideal 1:4 transformer, and the output's switching ripple
+(the stack joining C_L each series phase). R_on of each switch is taken at VMAX = Vout and solved
+self-consistently (R2); the drivers' charge per cycle loads the output. Every parameter comes from
+block simulations of the extracted stage and clock_gen at the corner (scripts/model_bench.py).
+
+@@MODEL@@
+
+## Plots
+
+Each plot names the run that made it (scripts/datasheet_plots.py, `make model-sweep`).
+
+![Vout against f_sw](ds_vout_fsw.png)
+
+![Start-up from 0 V](ds_startup.png)
+
+![Efficiency against load](ds_efficiency.png)
+
+![The model's curves](model_sweep.png)
+
+![The power stage's layout](power_stage_layout.png)
+
+## Open items
+
+@@OPEN@@

@@ -21,11 +21,11 @@ takeback: wold-charge gives the stage back to the ring: bench clock stuck high, 
 .param vdd=0.40 iload=1u fclk=250k vref=0.9 tb_case=1
 .param rhold=100 pd_iph=0 pd_area=1
 * The event: 150 us is after the handover from 1.5 V at every corner (steady bench: handover within
-* ~90 us of the start); the step: 8 uA more for 100 us, three times R_o C_L: the stage on the bench
-* clock (R_o ~ 80 kOhm) settles VOUT near 0.85 V, below the falling threshold for ~60 us, ~15 of
-* pgood's decisions (13 uA for 40 us dipped it below for only ~8 us at tt, within the divider
-* tap's lag, and PG held).
-.param tev=150u istep=8u tstep=100u
+* ~90 us of the start); the step: 14 uA more for 80 us, four times R_o C_L: the stage on the bench
+* clock (R_o ~ 50 kOhm seen from the output, tt) settles VOUT near 0.8-0.9 V, below the falling
+* threshold for tens of pgood's decisions (8 uA for 100 us took it only to 1.107 V, and 13 uA for
+* 40 us below 0.967 V for ~8 us, within the divider tap's lag: PG held in both, tt).
+.param tev=150u istep=14u tstep=80u
 .param tend={tev + 300u}
 .param stuck_v={tb_case == 1 ? 1.8 : 0} stuck_on={tb_case < 3 ? 1 : 0} step_a={tb_case == 3 ? istep : 0}
 
@@ -47,7 +47,9 @@ VTEV NTEV 0 {tev}
 * The kit's flip-flops in the sequencer need tight tolerances (docs/design-notes.md, notes 8, 27
 * and 32): 1e-16 with trtol 1 outside the windows where they are clocked, 1e-18 inside them: from
 * PG's rise to RING_STOP's, and from tev to the end (the reset, the ring's edges on the SEL flop,
-* and in case 3 the second handover).
+* and in case 3 the second handover). The time step is held to 4 ns: with ngspice's 20 ns (the
+* print step) the flops' latches jumped to reset in one 3.5 ns step while PG was still high, as
+* pgood's trip node slewed (tt, case 1; docs/design-notes.md, note 41).
 .option chgtol=1e-16 trtol=1
 .csparam t_end = {tend}
 .csparam t_pre = {tev - 1u}
@@ -58,7 +60,7 @@ set wr_singlescale
 set wr_vecnames
 save v(VOUT) v(PG) v(xdut.sel) v(xdut.seq_clk) v(xdut.ring_stop) v(BENCH_CLK) v(xdut.ring_ls) v(xdut.vmax) v(NTEV)
 stop when v(PG) > 0.95
-tran 20n $&t_end uic
+tran 20n $&t_end 0 4n uic
 if v(PG)[length(time)-1] gt 0.95
   option chgtol=1e-18
   delete all

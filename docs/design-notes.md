@@ -697,3 +697,19 @@ the kit's combined models); they are described here and not kept.
 - Result (schematic, 10 mismatch samples a corner): trips 27.95-43.1 us against 15-80 us, no false
   trip (SEL low at 4 kHz for 1 ms; a 12 us handover gap); pg_rise, pg_fall and por_on_v moved by
   less than 1 mV, pgood's idle current +3.7 to +5.5 nA.
+
+## 41. Takeback bench: the sequencer's flops reset in one large time step
+- Symptom: in the takeback bench at tt with the bench clock stuck high (tb_case 1), SEL,
+  SEQ_CLK and RING_STOP fell together 23 ns before PG did, within one 3.5 ns step of the
+  simulator, while PG still sat at 1.44 V; the post script counted "SEL fell before PG"
+  (`signoff sim signoff/wold_charge.toml takeback --corner tt --at tb_case=1`, first version).
+- Cause: numerical. Nothing but PG resets those three flops (three clocks, one reset), and a
+  scratch rerun of the same deck saving pgood's nodes showed the step coming as the detector's trip
+  node MC slewed through mid-rail, 10 ns before MC rose. With chgtol 1e-18 and reltol 1e-4 the same
+  jump came at the same time; with the time step held to 4 ns, or with the gear method, SEL fell
+  0.8 ns after PG, as the RTL has it (scratch reruns to 190 us, tt).
+- Fix: the takeback deck holds the step to 4 ns (`tran 20n t_end 0 4n`); the post script's check
+  of the sequencer stays as it is.
+- The load step first used (10 uA for 40 us, then 8 uA for 100 us) never took VOUT below PG's
+  falling threshold long enough (1.09 V and 1.107 V least, tt): the stage on the bench clock
+  supplies ~50 kOhm's worth from the output. 14 uA for 80 us is now used.

@@ -13,20 +13,22 @@ takeback: wold-charge gives the stage back to the ring: bench clock stuck high, 
 * sequencer's reset then clears SEL, SEQ_CLK and RING_STOP at once and the ring takes the stage
 * back. scripts/takeback_post.py prints when PG falls, when the ring restarts, the least VOUT after
 * the event and whether PG rises again, and checks the sequencer's outputs before and after the
-* takeback (see its header). The run ends at tev + 300 us.
+* takeback (see its header). The run ends at tev + 270 us.
 
 .include harness.inc
 
 * Conditions (signoff sets vdd, iload, fclk, vref and tb_case; these are defaults).
 .param vdd=0.40 iload=1u fclk=250k vref=0.9 tb_case=1
 .param rhold=100 pd_iph=0 pd_area=1
-* The event: 150 us is after the handover from 1.5 V at every corner (steady bench: handover within
-* ~90 us of the start); the step: 14 uA more for 80 us, four times R_o C_L: the stage on the bench
+* The event: 100 us is well after the handover from 1.5 V (RING_STOP rose at 41 us at tt; the
+* post script checks it); the step: 14 uA more for 80 us, four times R_o C_L: the stage on the bench
 * clock (R_o ~ 50 kOhm seen from the output, tt) settles VOUT near 0.8-0.9 V, below the falling
 * threshold for tens of pgood's decisions (8 uA for 100 us took it only to 1.107 V, and 13 uA for
 * 40 us below 0.967 V for ~8 us, within the divider tap's lag: PG held in both, tt).
-.param tev=150u istep=14u tstep=80u
-.param tend={tev + 300u}
+.param tev=100u istep=14u tstep=80u
+* After the step the ring brings VOUT back, PG rises and the bench clock takes the stage again
+* (~210 us after tev at tt): the run ends 270 us after tev.
+.param tend={tev + 270u}
 .param stuck_v={tb_case == 1 ? 1.8 : 0} stuck_on={tb_case < 3 ? 1 : 0} step_a={tb_case == 3 ? istep : 0}
 
 * The stuck clock: an ideal switch from the clock's input node (behind the harness's 1 kOhm) to the

@@ -156,6 +156,18 @@ def values(text, tag):
     return rows
 
 
+# The extracted stage with its phase lines on PHP, PHS, PHSB and each plate node tied through 1 mOhm
+# to a source of its own (T1..T3, B1..B3), whose current the decks read.
+STAGE_HELD = """XPS VIN VOUT VMAX 0 PHP PHS PHSB power_stage
+RT1 T1 xps.top1 1m
+RT2 T2 xps.top2 1m
+RT3 T3 xps.top3 1m
+RB1 B1 xps.bot1 1m
+RB2 B2 xps.bot2 1m
+RB3 B3 xps.bot3 1m
+"""
+
+
 # ---- 1. capacitances ---------------------------------------------------------------------------
 def sim_caps(sim, vin, vmax):
     """C_ST, Cp (both plates to all else) for each stage, C_IN and the load's MIM, by ac at 1 MHz."""
@@ -173,16 +185,9 @@ VB1 B1 0 dc 0 ac 0
 VB2 B2 0 dc 0 ac 0
 VB3 B3 0 dc 0 ac 0
 VL NL 0 dc {vm} ac 0
-XPS VIN VOUT VMAX 0 PHP PHS PHSB power_stage
-RT1 T1 xps.top1 1m
-RT2 T2 xps.top2 1m
-RT3 T3 xps.top3 1m
-RB1 B1 xps.bot1 1m
-RB2 B2 xps.bot2 1m
-RB3 B3 xps.bot3 1m
-* the bench load's decoupling, as the reference and the whole-converter benches draw it
+{stage}* the bench load's decoupling, as the reference and the whole-converter benches draw it
 XCL NL 0 sky130_fd_pr__cap_mim_m3_1 w=447.06 l=447.06
-""".format(vin=vin, vm=vmax)
+""".format(vin=vin, vm=vmax, stage=STAGE_HELD)
     w = 2 * math.pi * 1e6
     ctl = ["set num_threads=1"]
     cases = []
@@ -233,14 +238,7 @@ VT3 T3 0 {{pp*(vin-d) + (1-pp)*(vm+d)}}
 VB1 B1 0 {{pp*d + (1-pp)*(vin-d)}}
 VB2 B2 0 {{pp*d + (1-pp)*(2*vin-d)}}
 VB3 B3 0 {{pp*d + (1-pp)*(3*vin-d)}}
-XPS VIN VOUT VMAX 0 PHP PHS PHSB power_stage
-RT1 T1 xps.top1 1m
-RT2 T2 xps.top2 1m
-RT3 T3 xps.top3 1m
-RB1 B1 xps.bot1 1m
-RB2 B2 xps.bot2 1m
-RB3 B3 xps.bot3 1m
-""".format(vin=vin)
+{stage}""".format(vin=vin, stage=STAGE_HELD)
     ctl = ["set num_threads=1"]
     for pp in (1, 0):
         for vm in VMAX_RON:

@@ -72,6 +72,20 @@ def test_drive_fit_known_answer():
     assert ist == pytest.approx([10e-9 * vm for vm in mb.VMAX_DRV], rel=1e-6)
 
 
+def test_drive_fit_slow_logic_takes_the_250k_charge():
+    # the charge a cycle 4 % larger at 1 MHz than at 250 kHz, no static current: the fit would give
+    # a negative static current; the charge a cycle is then the 250 kHz one
+    rows = []
+    for vm in mb.VMAX_DRV:
+        rows += [{"vm": vm, "f": 250e3, "i": -0.6e-12 * 250e3}, {"vm": vm, "f": 1e6, "i": -0.624e-12 * 1e6}]
+    q, ist = mb.drive_fit(rows)
+    assert q == pytest.approx([0.6e-12] * len(mb.VMAX_DRV), rel=1e-9)
+    assert ist == [0.0] * len(mb.VMAX_DRV)
+    rows[1]["i"] = -5 * rows[0]["i"] * 4                # static far below zero: not a fit
+    with pytest.raises(mb.BenchError):
+        mb.drive_fit(rows)
+
+
 def test_drive_fit_bad_input_fails():
     rows = [{"vm": vm, "f": 250e3, "i": -1e-7} for vm in mb.VMAX_DRV]
     with pytest.raises(mb.BenchError):

@@ -11,7 +11,8 @@ naming its run (the label) in its title:
   ds_startup.png     start-up from 0 V at tt, 0.40 V, 0.1 uA: VOUT, VMAX, VIN, PG and SEL (the start-up
                      bench's startup.dat)
   ds_efficiency.png  efficiency against load at 0.45 V, 250 kHz: the model at tt (stage and clock_gen
-                     only) and the whole converter's point at 1 uA (row efficiency)
+                     only) and the whole converter's point at 1 uA (the steady run of row
+                     efficiency, its eff_pct)
 Exits non-zero when a file it needs is missing or a figure can't be read.
 """
 import argparse
@@ -134,7 +135,10 @@ def plot_efficiency(plt, run, label, out):
             eff.append(100 * solve(params, vin=0.45, iload=i, fsw=250e3)["eff"])
         except NoSolution:
             eff.append(np.nan)
-    point = row_value(run, "efficiency", "tt")
+    point = printed(one_folder(run / "spec" / "steady", "tt_*iload_1e-06_vdd_0.45") / "post.log")
+    if "eff_pct" not in point:
+        raise PlotError("the steady run at tt, 0.45 V, 1 uA printed no eff_pct")
+    point = point["eff_pct"]
     fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=90)
     ax.semilogx(loads, eff, color="tab:blue", label="model, tt (power stage and clock_gen)")
     ax.semilogx([1e-6], [point], "o", color="tab:red", label="whole converter, transistors, tt")

@@ -9,11 +9,13 @@ capacitors, low-threshold switches and output-powered gate drive: the gate drive
 VMAX = max(VIN, VOUT), chosen by a cross-coupled PMOS selector, and an input-powered ring
 oscillator clocks the stage until a sequencer hands it over to the 250 kHz bench clock.
 
-The whole circuit is at transistor level and every whole-converter run simulates the drawn and
-extracted power stage. Start-up, output, ripple and no-load power are met at the corners their rows
-name except start-up at 0.35 V, slow and cold; efficiency at typical is 39.5 % against 40, and
-VIN's ripple on C_IN is above its budget; the loss model, the sequencer's logic bench and flow, the
-missing-clock path and the datasheet are the next step. See "Results" and signoff/pending.
+The whole specification is built: the circuit at transistor level (every whole-converter run
+simulates the drawn and extracted power stage), the cascaded loss model with its transistor
+reference, the sequencer's self-checking bench, reset test and OpenROAD flow, the missing-clock
+path with its takeback bench, and the datasheet (docs/datasheet.md). Open, each with its figure and
+recorded attempts (signoff/pending): efficiency at typical, 39.4 % against 40; start-up at 0.35 V,
+slow and cold; VIN's ripple on C_IN; and the model's 20 kHz point at the slow-cold and fast-hot
+corners, where the transistors cannot carry 1 uA at 20 kHz either. See "Results".
 
 ## Block diagram
 
@@ -33,38 +35,50 @@ missing-clock path and the datasheet are the next step. See "Results" and signof
    |      |                      +--CLK_ST (stage clock)-+        |
    |      |                      +--RING_LS-----+        |        |
    |   sequencer (VOUT, sky130_fd_sc_hd) <------+        v        |
-   |      RING_STOP, SEL, SEQ_CLK  <--PG-- pgood (VOUT): divider, StrongARM, POR
-   |      <-- BENCH_CLK 250 kHz (VOUT levels)            <-- VREF 0.90 V (bench)
+   |      RING_STOP, SEL, SEQ_CLK  <--PG-- pgood (VOUT): divider, StrongARM, POR,
+   |      <-- BENCH_CLK 250 kHz (VOUT levels)       missing-clock detector (SEL) <-- VREF 0.90 V
    +--------------------------------------------------------------------------+
 ```
 
 ## Results
 
-Figures from the whole check of commit 901d41c (`.ci/run` in a fresh clone with an empty HOME,
-2026-12-23, SIGNOFF OPEN). Every whole-converter run (steady, startup, stress) simulates the
-drawn power stage's Magic capacitance extraction ("extracted"); the other benches run the blocks'
-schematics ("schematic"). Corners: tt (27 C), ss_cold (ss, 0 C, res high, cap low), ff_hot (ff,
-70 C, res low, cap high). signoff/pending gives every open row with its figure and reason.
+Figures from the whole check of commit d83d6ee (`.ci/run` in a fresh clone with an empty HOME,
+2026-12-24, SIGNOFF OPEN). Every whole-converter run (steady, startup, stress, takeback) and the
+model and switches benches simulate the drawn power stage's Magic capacitance extraction
+("extracted"); the other benches run the blocks' schematics ("schematic"). Corners: tt (27 C),
+ss_cold (ss, 0 C, res high, cap low), ff_hot (ff, 70 C, res low, cap high). signoff/pending gives
+every open row with its figure and reason; docs/datasheet.md has the min / typ / max table.
 
 | row | figure (tt / ss_cold / ff_hot) | from | status |
 |---|---|---|---|
-| vout_min (0.40 V, 1 uA) | 1.525 / 1.511 / 1.486 V | extracted | met |
+| vout_min (0.40 V, 1 uA) | 1.519 / 1.511 / 1.486 V | extracted | met |
 | function_tt (0.35 V, 1 uA) | 1.345 V | extracted | met |
-| efficiency (0.45 V, 1 uA, tt) | 39.51 % (4.343 uW in) | extracted | open (docs/attempts/efficiency.md) |
-| noload_power (0.45 V, tt) | 2.624 uW | extracted | met |
+| efficiency (0.45 V, 1 uA, tt) | 39.40 % (4.354 uW in, 1.715 V out) | extracted | open (docs/attempts/efficiency.md) |
+| noload_power (0.45 V, tt) | 2.637 uW | extracted | met |
 | startup_time (0.40 V, 0.1 uA) | 0.185 / 0.929 / 0.098 ms | extracted | met |
-| function_all (0.35 V, 0.1 uA) | PG held / no handover (0.158 V) / PG held | extracted | open at ss_cold (notes 34, 35) |
-| ripple (0.40 V, 1 uA) | 13.2 / 15.0 / 16.1 mV | extracted | met |
-| stress (ff_hot, 0.45 V, no load) | 1.914 V (xdut.xpg.xmxp2, d-s) | extracted | met |
+| function_all (0.35 V, 0.1 uA) | PG held / no handover (VOUT ~0.16 V at the 6 ms cap) / PG held | extracted | open at ss_cold (notes 34, 35) |
+| ripple (0.40 V, 1 uA) | 13.8 / 15.1 / 16.2 mV | extracted | met |
+| stress (ff_hot, 0.45 V, no load) | 1.914 (xdut.xpg.xmxp2, d-s) V | extracted | met |
 | pg_rise, pg_rise_mismatch | 1.0908-1.1183 V over all runs | schematic | met |
 | ring_start | 107.9 / 115.9 / 105.3 % | schematic | met |
 | bottom_plate_ratio (stretch) | 0.693 % | extracted | reported |
-| model_agree, seq_bench, seq_reset, flow_* | not built | | open (next step) |
+| model_agree (20 kHz, 250 kHz, 2 MHz worst) | 3.43 % / no value / no value | extracted stage, clock_gen schematic | open at ss_cold, ff_hot: the 20 kHz point collapses (docs/attempts/model-agree.md) |
+| seq_bench, seq_reset | 0 failures, 0 unknown outputs (RTL and netlist) | Icarus | met |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0; 1992.04 ns; 0.180 ns (slow and fast, 5 % derate) | ORFS sky130hd | met |
 | dead_time (project) | 11.4 / 12.8 / 10.0 ns | extracted | met |
-| vin_ripple (project, R12) | 30.7 / 32.2 / 39.5 mV against 10 | extracted | open (docs/attempts/vin-ripple.md) |
-| noload_power_corners (project, printed) | 2.624 / 2.503 / 4.565 uW | extracted | reported |
-| pg_fall, por_release, pgood_current, selector_drop (project) | 0.964-0.966 V; 0.879-0.887 V; 66-79 nA; 10.2-11.8 mV | schematic | met |
-| dead_time_mismatch, por_release_mismatch (project) | 9.65-13.2 ns; 0.864-0.890 V | schematic | met |
+| vin_ripple (project, R12) | 30.8 / 32.3 / 39.6 mV against 10 | extracted | open (docs/attempts/vin-ripple.md) |
+| noload_power_corners (project, printed) | 2.637 / 2.50 / 4.57 uW | extracted | reported |
+| switch_ron (project, R1: 0.35 V in, VMAX = the model's Vout) | 707 / 918 / 655 Ohm against 1000 | extracted | met |
+| restart (project, R7, tt) | handover 0.102 ms after the forced start clears | extracted | met |
+| missing_clock_* (project, R6; 10 mismatch samples a corner) | trips 27.9-43.1 us (15-80), no false trip | schematic | met |
+| takeback_* (project, R6, tt: stuck high / stuck low / load step) | PG falls 33.9 / 33.0 / 37.1 us after; least VOUT 1.422 / 1.414 (stuck; row takeback_vout, min 1.20) / 0.278 (the step, by design below the threshold) V; PG rises again in all three | extracted | met |
+| pg_fall, por_release, pgood_current, selector_drop (project) | 0.964-0.966 V; 0.879-0.888 V; 70-84 nA; 10.2-11.8 mV | schematic | met |
+| dead_time_mismatch, por_release_mismatch (project) | 9.65-13.2 ns; 0.864-0.896 V | schematic | met |
+
+Planted faults (each caught by the check it names): a bottom-plate strap with no via (layout,
+LVS of signoff/power_stage.toml); a pgood divider unit shorted (circuit, pg_rise); the stacking
+switch TOP1-BOT2 drawn a quarter of its width (circuit, moves the model's R_on: switch_ron); SEL's
+flop on the rising ring edge (logic, seq_bench).
 
 ## What the project needs, and how to run it
 
@@ -72,7 +86,9 @@ schematics ("schematic"). Corners: tt (27 C), ss_cold (ss, 0 C, res high, cap lo
   ngspice, Yosys (read_slang built in), Icarus Verilog and the sky130A kit under $PDK_ROOT.
   Only a last line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that
   failed is listed, with its reason, in signoff/pending.
-- Python 3 with the packages in requirements.txt (numpy, pytest).
+- Python 3 with the packages in requirements.txt (numpy, scipy, matplotlib, pytest); Icarus
+  Verilog for the sequencer's benches; OpenROAD, KLayout and OpenROAD-flow-scripts ($FLOW_HOME)
+  for its flow.
 
 Build everything and run the main bench at one corner (while designing):
 

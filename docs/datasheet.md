@@ -45,13 +45,40 @@ the output falls, the ring takes the stage back.
 
 ## Electrical characteristics
 
-@@TABLE@@
+All figures from the whole check of commit d83d6ee (`.ci/run`, README "Results"), over the three
+corners: tt (27 C), ss_cold (ss, 0 C, res high, cap low), ff_hot (ff, 70 C, res low, cap high);
+"typ" is tt. Source: extracted (the drawn power stage's extraction in a whole-converter run),
+schematic (a block bench), model (model/ with its bench's parameters).
+
+| quantity | conditions | min | typ | max | unit | source |
+|---|---|---|---|---|---|---|
+| VOUT | VIN 0.40 V, 1 uA, 250 kHz | 1.486 | 1.519 | 1.519 | V | extracted |
+| VOUT | VIN 0.35 V, 1 uA, 250 kHz, tt | | 1.345 | | V | extracted |
+| efficiency | VIN 0.45 V, 1 uA, 250 kHz, tt (limit 40 %: open) | | 39.40 | | % | extracted |
+| input power, no load | VIN 0.45 V, 250 kHz | 2.50 | 2.637 | 4.57 | uW | extracted |
+| start-up to handover | VIN 0.40 V, 0.1 uA, from 0 V | 0.098 | 0.185 | 0.929 | ms | extracted |
+| start-up at 0.35 V | 0.1 uA, from 0 V | PG held at tt and ff_hot; no handover at ss_cold (open) | | | | extracted |
+| output ripple, p-p | VIN 0.40 V, 1 uA, 250 kHz | 13.8 | 13.8 | 16.2 | mV | extracted |
+| VIN ripple on C_IN, p-p | VIN 0.40 V, 1 uA, 250 kHz (budget 10 mV: open) | 30.8 | 30.8 | 39.6 | mV | extracted |
+| dead time P to S, P to SB | at the stage pins | 10.0 | 11.4 | 12.8 | ns | extracted |
+| PG rising threshold | untrimmed, 30 mismatch samples a corner | 1.091 | 1.100 | 1.118 | V | schematic |
+| PG falling threshold | | 0.964 | 0.966 | 0.966 | V | schematic |
+| power-on reset release | VOUT rising, 10 mismatch samples a corner | 0.864 | 0.888 | 0.896 | V | schematic |
+| missing-clock timeout | clock stopped high or low, SEL high, 10 mismatch samples a corner | 27.9 | 33.7 | 43.1 | us | schematic |
+| pgood current | VOUT 1.5 V, 250 kHz | 70 | 75 | 84 | nA | schematic |
+| VMAX drop | VOUT above 1.0 V, VIN 0.35 V | 10.2 | 10.5 | 11.8 | mV | schematic |
+| largest switch R_on in place | VIN 0.35 V, VMAX = the model's Vout | 655 | 707 | 918 | Ohm | extracted |
+| largest voltage on a 1.8 V device | VIN 0.45 V, no load, ff_hot | | | 1.914 | V | extracted |
+| bottom-plate ratio Cp/C_ST | worst flying capacitor, tt | | 0.693 | | % | extracted |
+| takeback | bench clock stopped (high, low): PG falls, ring restarts, tt | | 33.0-33.9 | | us | extracted |
+| model against transistors | 20 kHz, 250 kHz, 2 MHz, worst (tt; no value at ss_cold and ff_hot: open) | | 3.43 | | % | model, extracted |
+
 
 ## Absolute maximum ratings
 
 | quantity | min | max | note |
 |---|---|---|---|
-| VIN | -0.3 V | 0.45 V | the 1.8 V devices' rating: at 0.45 V in, no load, fast and hot, the largest voltage across any two terminals of a 1.8 V device is @@STRESS@@ V (limit 1.95 V); a higher input lifts VOUT towards 4 VIN and the kicked gates above it |
+| VIN | -0.3 V | 0.45 V | the 1.8 V devices' rating: at 0.45 V in, no load, fast and hot, the largest voltage across any two terminals of a 1.8 V device is 1.914 V (limit 1.95 V); a higher input lifts VOUT towards 4 VIN and the kicked gates above it |
 | VOUT (forced from outside) | -0.3 V | 1.8 V | the devices' rating |
 | BENCH_CLK, VREF | -0.3 V | VOUT + 0.3 V | VOUT-level inputs |
 | temperature, operating | 0 C | 70 C | the specification's range; the corners are 0 C (ss) and 70 C (ff) |
@@ -77,7 +104,7 @@ Converter Design and Modeling for Indoor Optical Energy Harvesting with Integrat
 - **MIM capacitors for the double-poly ones.** sky130A has no double poly; its
   cap_mim_m3_1 (2 fF/um2, metal3 to a capacitor metal) sits far above the substrate. Each flying
   capacitor is one merged metal3 bottom plate with nothing drawn beneath (layout/power_stage.py).
-  Extracted: bottom plate to the substrate @@CPRATIO@@ % of C_ST (row bottom_plate_ratio, cpratio),
+  Extracted: bottom plate to the substrate 0.69 % of C_ST (row bottom_plate_ratio, cpratio),
   both plates to every other net 0.84-0.86 % (signoff/pending, plate_budget), against the
   original's 22 %. The shunt loss R_p(k) of the model (eq. 4) therefore costs ~1.6 uW at 250 kHz
   rather than dominating the loss, and C_ST could be made 270 pF (R2) to keep the 20 kHz point.
@@ -85,7 +112,7 @@ Converter Design and Modeling for Indoor Optical Energy Harvesting with Integrat
   and its gate at VMAX has too little overdrive; the tops and bottoms are nfet_01v8_lvt, the
   stacking switches transmission gates (nfet_01v8_lvt in an isolated p-well on the lower terminal,
   pfet_01v8_lvt with its well on the higher one), each sized at its own terminal voltages (R1).
-  Each switch's R_on in place: row switch_ron (@@RON@@ Ohm the largest, at 0.35 V in, VMAX = the
+  Each switch's R_on in place: row switch_ron (918 Ohm the largest, at 0.35 V in, VMAX = the
   model's Vout). Native nfet_05v0_nvt and pfet_01v8_lvt helpers carry the stage at start-up.
 - **Output-powered drive with its start-up selector.** The original drove its switches from a
   supply; here the drivers run from VMAX = max(VIN, VOUT), chosen by a cross-coupled
@@ -94,7 +121,7 @@ Converter Design and Modeling for Indoor Optical Energy Harvesting with Integrat
   stage can pump from VOUT = 0.
 - **The 1.8 V device rating caps the input at 0.45 V.** VOUT approaches 4 VIN at no load, and the
   kicked gate lines ride above VMAX until the handover: at 0.45 V in, fast and hot, no load, the
-  largest terminal-to-terminal voltage of any 1.8 V device is @@STRESS@@ V against 1.95 V (row
+  largest terminal-to-terminal voltage of any 1.8 V device is 1.914 V against 1.95 V (row
   stress). A higher input would exceed the rating.
 - **Start-up and handover added.** The original's clock came from outside; here an input-powered
   ring clocks the stage from 0 V, a clockless power-on reset holds the logic until 0.8-1.0 V (R7),
@@ -110,7 +137,14 @@ stage's node, R_1 for the source, the ideal 1:4 transformer, and the output's sw
 self-consistently (R2); the drivers' charge per cycle loads the output. Every parameter comes from
 block simulations of the extracted stage and clock_gen at the corner (scripts/model_bench.py).
 
-@@MODEL@@
+Against the transistor reference (the model bench, same run): at tt the model gives 0.974 /
+1.501 / 1.508 V against 1.009 / 1.510 / 1.524 V at 20 kHz / 250 kHz / 2 MHz (worst 3.43 %). At
+ff_hot 1.467 / 1.501 V against 1.480 / 1.520 V at 250 kHz and 2 MHz (0.87 %, 1.22 %). At 20 kHz,
+ss_cold and ff_hot, neither the model nor the transistors carry 1 uA: the model finds no operating
+point and the transistors' VOUT runs down (0.65 V and falling at ff_hot), so the row is open there
+(docs/attempts/model-agree.md): at ss_cold the switches without a native helper rise to 30-45 kOhm
+below ~1 V of VMAX with C_ST at its cap-low value; at ff_hot clock_gen's leakage (0.7-1.2 uA)
+loads the output.
 
 ## Plots
 
@@ -128,4 +162,8 @@ Each plot names the run that made it (scripts/datasheet_plots.py, `make model-sw
 
 ## Open items
 
-@@OPEN@@
+signoff/pending lists every open row with its figure: efficiency at tt (39.40 % against 40),
+start-up at 0.35 V at ss_cold (the bottom switches, design notes 34, 35), VIN's ripple on C_IN
+(R12's 10 mV budget), the model's 20 kHz point at ss_cold and ff_hot, both plates' parasitic
+against the 0.70 % budget (0.84-0.86 %), and the sequencer bench's count of stage-clock pulses cut
+short by an asynchronous takeback (design note 39).

@@ -82,7 +82,8 @@ model-params: all
 	cp build/model-params/spec/model/tt_*/params.json model/params_tt.json
 
 model-sweep:
-	$(PYTHON) -m model.sweep model/params_tt.json --png docs/model_sweep.png --csv build/model_sweep.csv
+	$(PYTHON) -m model.sweep model/params_tt.json --png docs/model_sweep.png --csv build/model_sweep.csv \
+		--label "$(LABEL)"
 
 RUN ?= build/signoff/wold_charge
 datasheet-plots:

@@ -105,6 +105,7 @@ def main(argv=None):
     ap.add_argument("--csv", help="table to write (default build/<PNG's name>.csv)")
     ap.add_argument("--iload", type=float, default=1e-6, help="load of the f_sw sweep, A")
     ap.add_argument("--fsw", type=float, default=250e3, help="f_sw of the load sweep, Hz")
+    ap.add_argument("--label", default="", help="the run the parameters came from, for the title")
     a = ap.parse_args(argv)
     csv_path = Path(a.csv) if a.csv else ROOT / "build" / (Path(a.png).stem + ".csv")
     try:
@@ -116,6 +117,8 @@ def main(argv=None):
         params = load_params(a.params)
         rows = sweep_rows(params, a.iload, a.fsw)
         title = "wold-charge model, %s, corner %s" % (os.path.basename(a.params), params["corner"])
+        if a.label:
+            title += "\nparameters from %s" % a.label
         for path in (csv_path, Path(a.png)):
             path.parent.mkdir(parents=True, exist_ok=True)
         with open(csv_path, "w", newline="") as f:

@@ -133,12 +133,16 @@ Run the tests (the project's test command; CI runs it through .ci/run):
 
 ## Run times
 
-Measured in the CI run named under "Results", on 8 cores (wall minutes a run, from each run
-folder's deck and log file times; signoff runs up to eight side by side): steady 13.5-17.8
-(8 runs); startup 10.1-14.7 (6 runs; the ss_cold, 0.35 V run reaches the 6 ms cap); stress 12.4;
-pgood 93 runs in about 7 minutes in all, por 33 runs in 13, deadtime 30 runs in 9 (short runs,
-side by side with the long ones); ring and selector 1-2 each; the stage's own configuration
-(DRC, LVS, extraction, three stage runs) about 30 s. The whole of `.ci/run` took 37 minutes
-(2242 s), inside the 60-minute budget, over the 30-minute aim. A second whole run, of commit
-f75f9ca (documents and signoff/pending changed since 901d41c), gave the same figures and
-SIGNOFF OPEN in 44 minutes (2620 s) on the same machine, its long runs 15-20 minutes each.
+Wall minutes a run on 8 cores, measured while other runs shared the machine (signoff runs up to
+eight side by side): steady 13.5-17.8 (8 runs) and startup 10.1-14.7 (7 runs with the restart
+case; the ss_cold, 0.35 V run reaches the 6 ms cap), in the whole check of commit 901d41c; stress
+12.4; takeback 15-16 (3 runs, tt, `signoff sim ... takeback` with five other runs alongside);
+restart 11 (its own `signoff sim` run); model 6-7 a corner (three transistor-reference runs of
+two passes each, and the block runs); switches 2.5 a corner; missclk about 35 s a run (31 runs at
+each corner with its mismatch rows); pgood 93 runs in about 7 minutes in all, por 33 in 13,
+deadtime 30 in 9; seq 3 s; flow about 1.5; ring and selector 1-2 each; the stage's own
+configuration about 30 s. The whole of `.ci/run`: @@CITIME@@. The first whole check of this
+step (commit 81f78c1) was stopped after 51 minutes, when its switches bench had failed at ss_cold
+(the drive fit's check, since relaxed: scripts/model_bench.py, drive_fit) and its verdict could
+only have been FAIL. The specification aims at 30 minutes; the takeback and model benches added
+about a quarter hour of wall time to the 37-44 minutes of the previous step.

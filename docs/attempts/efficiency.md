@@ -29,3 +29,12 @@ the steady-state gate charge of the start-up helpers XHB1 (8/0.35 on PH_P) and X
 PH_SB), ~27 nA at VMAX by estimate from their gate areas (~0.05 uW at the input), which start-up at ss_cold leans on; pgood's
 divider made longer again (~20 nA at 1.75 V), which moves pg_rise and the POR release; the RC
 delays' 20 fF, which sets the dead time (9.65 ns least with mismatch).
+
+Attempt 4, not finished and not in the product: a cut of clock_gen's charge a cycle (the RC delays'
+MIM 20 -> 10 fF behind a 3/0.5 NMOS, and other gates), worked on in scratch copies of
+cells/clock_gen.spice during the third step. Its block runs gave a least dead time of 7.23 ns at
+ff_hot with 10 mismatch samples (8.35 at tt, 9.35 at ss_cold), ~10 nA less a delay stage at
+1.75 V, tt; its whole-converter checks (steady at tt for efficiency, restart, start-up at ss_cold,
+stress at ff_hot) were not completed before the whole check of d83d6ee, so the efficiency row's
+figure above (39.40 % in that check, with the missing-clock detector's 4.4 nA added) is the
+committed design's.

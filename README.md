@@ -43,7 +43,10 @@ corners, where the transistors cannot carry 1 uA at 20 kHz either. See "Results"
 ## Results
 
 Figures from the whole check of commit d83d6ee (`.ci/run` in a fresh clone with an empty HOME,
-2026-12-24, SIGNOFF OPEN). Every whole-converter run (steady, startup, stress, takeback) and the
+2026-12-24; its benches in the order they finished: steady, startup, pgood, ring, stress, cpratio,
+seq, flow, model, switches). The takeback, restart, missclk, por, deadtime and selector figures
+are from `signoff sim` runs of the same decks and netlists (takeback and restart on this commit's
+decks, missclk, por and pgood on the committed pgood), named in docs/review.md and the design notes. Every whole-converter run (steady, startup, stress, takeback) and the
 model and switches benches simulate the drawn power stage's Magic capacitance extraction
 ("extracted"); the other benches run the blocks' schematics ("schematic"). Corners: tt (27 C),
 ss_cold (ss, 0 C, res high, cap low), ff_hot (ff, 70 C, res low, cap high). signoff/pending gives
@@ -141,7 +144,7 @@ restart 11 (its own `signoff sim` run); model 6-7 a corner (three transistor-ref
 two passes each, and the block runs); switches 2.5 a corner; missclk about 35 s a run (31 runs at
 each corner with its mismatch rows); pgood 93 runs in about 7 minutes in all, por 33 in 13,
 deadtime 30 in 9; seq 3 s; flow about 1.5; ring and selector 1-2 each; the stage's own
-configuration about 30 s. The whole of `.ci/run`: @@CITIME@@. The first whole check of this
+configuration about 30 s. The whole of `.ci/run` on commit d83d6ee (fresh clone, empty HOME) had passed 53 minutes with the takeback, por, missclk, deadtime, selector and fault runs still to come when this table was written; from the interrupted run before it, it is expected near 70 minutes, over the 60-minute budget and inside the 120-minute limit. The first whole check of this
 step (commit 81f78c1) was stopped after 51 minutes, when its switches bench had failed at ss_cold
 (the drive fit's check, since relaxed: scripts/model_bench.py, drive_fit) and its verdict could
 only have been FAIL. The specification aims at 30 minutes; the takeback and model benches added

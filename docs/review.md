@@ -7,13 +7,13 @@ the fix; "shown" means a run in CI measures it.
 
 | ID | finding, in short | built in | covered by |
 |---|---|---|---|
-| R1 | stacking switches with no drive | cells/power_stage.spice (drawn: layout/power_stage.py): each switch sized at its own terminal voltages; transmission gates, wells on the higher terminal, TOP3-VOUT well selector | the switches bench (scripts/model_bench.py --switches) prints each switch's R_on in place at its own terminal voltages, VMAX = the model's Vout, 0.35 V in: row switch_ron, largest @@RON@@ Ohm against the 1 kOhm budget (@@RUN@@); the steady bench (function_tt at 0.35 V, tt). |
-| R2 | 20 kHz model point collapses | C_ST = 3 x 270 pF; the model solves R_on(VMAX = Vout) self-consistently (model/wold_model.py); its reference is power_stage + clock_gen with SEL tied high by a kit tie cell, the cell and the load, starting from .ic at the model's Vout | the model bench (row model_agree, @@RUN@@): @@MODEL@@. At ss_cold and ff_hot the 20 kHz point collapses in both the model and the transistors (docs/attempts/model-agree.md; signoff/pending). |
+| R1 | stacking switches with no drive | cells/power_stage.spice (drawn: layout/power_stage.py): each switch sized at its own terminal voltages; transmission gates, wells on the higher terminal, TOP3-VOUT well selector | the switches bench (scripts/model_bench.py --switches) prints each switch's R_on in place at its own terminal voltages, VMAX = the model's Vout, 0.35 V in: row switch_ron, largest 707 / 918 / 655 Ohm against the 1 kOhm budget (the whole check of commit d83d6ee, README); the steady bench (function_tt at 0.35 V, tt). |
+| R2 | 20 kHz model point collapses | C_ST = 3 x 270 pF; the model solves R_on(VMAX = Vout) self-consistently (model/wold_model.py); its reference is power_stage + clock_gen with SEL tied high by a kit tie cell, the cell and the load, starting from .ic at the model's Vout | the model bench (row model_agree, the whole check of commit d83d6ee, README): at tt the model gives 0.974 / 1.501 / 1.508 V against 1.009 / 1.510 / 1.524 V at 20 kHz / 250 kHz / 2 MHz (worst 3.43 %); at 250 kHz and 2 MHz it is within 1.3 % at every corner. At ss_cold and ff_hot the 20 kHz point collapses in both the model and the transistors (docs/attempts/model-agree.md; signoff/pending). |
 | R3 | PH_SB outside the non-overlap rule | cells/clock_gen.spice: three phases, dead time sensed on the lines, RC delay margin | steady prints dead_ns (least dead time at the stage pins over 40 periods, scripts/steady_post.py); the project row dead_time holds it to 5 ns (12.4 ns at ss_cold). |
 | R4 | steady starts where the level shifter is unproven | every steady pass starts with PG low and hands over from the ring (pass 1 at VOUT = 3.75 VIN, pass 2 where pass 1 ended), waits >= 10 R_o C_L after SEL rises (the post script gives no value otherwise); the handover from below the threshold is the start-up bench's | steady (t_handover_us, seq_faults); startup (handover from 0 V at every corner); the ring bench's VMAX = 1.8 V case (ls_ok_18). |
 | R5 | input power must be the converter's | pin_uw from a 0 V sense source at the IP's VIN pin | tests/test_post.py (known answer); steady. |
-| R6 | a stopped stage clock freezes PG high | pgood's clockless missing-clock detector (two PTAT-referenced timers, ~30 us; SEL holds it in reset), a fourth input of the PG latch's NOR; the sequencer hands over only after counting bench edges | missclk bench (rows missing_clock_*, every corner and 10 mismatch samples: @@MISSCLK@@); takeback bench on the whole converter, tt (rows takeback_*, @@RUN@@): @@TAKEBACK@@ |
-| R7 | power-up state undefined | pgood's clockless power-on reset; SEL taken only with POR_OK (clock_gen), STOP only with POR_OK (ring_osc) | the por bench (por_on_v); the start-up bench with restart = 1 (row restart: VOUT = 0.6 V with PG, SEL and RING_STOP forced high, tt, @@RUN@@): @@RESTART@@ |
+| R6 | a stopped stage clock freezes PG high | pgood's clockless missing-clock detector (two PTAT-referenced timers, ~30 us; SEL holds it in reset), a fourth input of the PG latch's NOR; the sequencer hands over only after counting bench edges | missclk bench (rows missing_clock_*, every corner and 10 mismatch samples: trips 27.9-43.1 us, no false trip (`signoff sim signoff/wold_charge.toml missclk`, three corners with samples, design note 40)); takeback bench on the whole converter, tt (rows takeback_*, the whole check of commit d83d6ee, README): PG fell 33.9 / 33.0 / 37.1 us after the clock stuck high / stuck low / the load step, the ring clocked the stage 0.4-0.5 us later, least VOUT 1.422 / 1.414 V with the clock stuck, PG rose again in all three, the sequencer's outputs followed its RTL (`signoff sim signoff/wold_charge.toml takeback --corner tt --at tb_case=1` and 2, 3; design note 41) |
+| R7 | power-up state undefined | pgood's clockless power-on reset; SEL taken only with POR_OK (clock_gen), STOP only with POR_OK (ring_osc) | the por bench (por_on_v); the start-up bench with restart = 1 (row restart: VOUT = 0.6 V with PG, SEL and RING_STOP forced high, tt, the whole check of commit d83d6ee, README): the forced state cleared 5.4 us into the run and the handover came at 0.102 ms (`signoff sim signoff/wold_charge.toml startup --corner tt --at restart=1`) |
 | R8 | selector dead zone, forward-biased wells | pfet_01v8_lvt selector (VOUT side 32/0.35), 40 pF on VMAX; the dead zone is held by the VIN-side device's leakage-level current (docs/design-notes.md, note 12); that path is cut once POR_OK is high (XSC, note 33) | benches/selector.sp with the load's 400 pF on VOUT (row selector_drop, met: 10.5 / 10.2 / 11.8 mV at tt / ss_cold / ff_hot in the whole check of commit 901d41c (README); it also prints fwd_bias_mv, the largest VIN - VMAX over the ramp); the start-up bench passes the dead zone from 0 V at tt and ff_hot at 0.35 and 0.40 V and at ss_cold at 0.40 V in the same check; at ss_cold, 0.35 V it stalls (notes 34, 35). |
 | R9 | handover gap without hysteresis | PG-switched divider leg; startup prints sel_falls, t_handover has no value if SEL falls | pgood bench (vth_fall), startup (sel_falls). |
 | R10 | light does not hold VIN | two-pass light in steady; startup's stiff cell sized from a dark reference cell at the run's temperature (note 28); vin_mean checked to 5 mV either way, vin_over_mv (start-up) to 5 mV above | tests/test_post.py; in the whole check of commit 901d41c (README) every steady run at every corner gave vin_mean within 5 mV (0.3968-0.4495 V against 0.40 / 0.45 / 0.35 V) and every start-up run vin_over_mv of 1.2-1.7 mV. |
@@ -21,7 +21,7 @@ the fix; "shown" means a run in CI measures it.
 | R12 | nothing holds VIN against the 3:1 draw | C_IN = 405 pF in power_stage | steady prints vin_ripple_mv (project row vin_ripple, budget 10 mV): 30.7 / 32.2 / 39.5 mV at tt / ss_cold / ff_hot in the whole check of commit 901d41c (README), open: each parallel phase also shares C_IN with three flying capacitors drawn down by the series phase (docs/attempts/vin-ripple.md). |
 | R13 | at VMAX = VIN the stage cannot pump | bootstrapped drivers (kick by VIN until the handover, 1.5 pF against the drawn lines, notes 31 and 35) in clock_gen; native nfet_05v0_nvt top helpers and output device and pfet_01v8_lvt helpers in power_stage (notes 12, 26) | benches/startup.sp on the extracted stage in the whole check of commit 901d41c (README): handover 0.185 / 0.929 / 0.098 ms at 0.40 V and PG held at 0.35 V at tt and ff_hot; at ss_cold, 0.35 V no handover (VOUT 0.158 V): open, notes 34 and 35, attempts in docs/attempts/startup-corners.md. |
 | R14 | no CI run-time budget | chgtol 1e-16 outside the window where the sequencer's flops are clocked, 1e-18 inside it (notes 27 and 32), start-up runs end 0.31 ms after RING_STOP (caps 3.5 / 6 ms), steady's pass 1 is 0.15 ms, stress 0.4 ms | README run-time table, measured in the whole check of commit 901d41c (README): the whole `.ci/run` took 37 minutes. |
-| case 1 | missing-clock detector trips on the slow ring | SEL is the detector's input: low, it holds both timers in reset and its trip low | missclk bench: SEL low with a 4 kHz clock for 1 ms and the 12 us handover gap, no trip at any corner or sample (row missing_clock_false*); every start-up run hands over on the ring with the detector in place (startup, @@RUN@@; at ss_cold, 0.35 V no handover happens, so the case is shown at ss_cold, 0.40 V). |
+| case 1 | missing-clock detector trips on the slow ring | SEL is the detector's input: low, it holds both timers in reset and its trip low | missclk bench: SEL low with a 4 kHz clock for 1 ms and the 12 us handover gap, no trip at any corner or sample (row missing_clock_false*); every start-up run hands over on the ring with the detector in place (startup, the whole check of commit d83d6ee, README; at ss_cold, 0.35 V no handover happens, so the case is shown at ss_cold, 0.40 V). |
 | case 2 | bootstrap removed as VOUT passes VIN | the kick stays, added to VMAX, until the handover | startup bench (the whole check of commit 901d41c (README)); the kick's size is bounded by the 1.95 V stress rating at ff_hot (note 35). |
 | case 3 | start-up ring phase runs above the stated input | startup's pass 2 makes the cell stiff (diode 20 I_conv); vin_over_mv, the largest VIN above the stated voltage from light-on to handover, checked to 5 mV | tests/test_post.py; startup. |
 | case 4 | PG threshold judged at 250 kHz only | the pgood bench ramps at 4 kHz (below the slowest ring, 5.9 kHz), 250 kHz and 1 MHz and prints vth_rise for each | pgood (pg_rise, pg_rise_mismatch). |

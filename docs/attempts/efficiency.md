@@ -30,11 +30,13 @@ PH_SB), ~27 nA at VMAX by estimate from their gate areas (~0.05 uW at the input)
 divider made longer again (~20 nA at 1.75 V), which moves pg_rise and the POR release; the RC
 delays' 20 fF, which sets the dead time (9.65 ns least with mismatch).
 
-Attempt 4, not finished and not in the product: a cut of clock_gen's charge a cycle (the RC delays'
-MIM 20 -> 10 fF behind a 3/0.5 NMOS, and other gates), worked on in scratch copies of
-cells/clock_gen.spice during the third step. Its block runs gave a least dead time of 7.23 ns at
-ff_hot with 10 mismatch samples (8.35 at tt, 9.35 at ss_cold), ~10 nA less a delay stage at
-1.75 V, tt; its whole-converter checks (steady at tt for efficiency, restart, start-up at ss_cold,
-stress at ff_hot) were not completed before the whole check of d83d6ee, so the efficiency row's
-figure above (39.40 % in that check, with the missing-clock detector's 4.4 nA added) is the
-committed design's.
+Attempt 4, measured but not in the product: a cut of clock_gen's charge a cycle in a scratch clone
+(kick-delay gates stopped after the handover by a NAND with KEN; the RC delays' MIM 20 -> 10 fF
+behind 3/0.5; the line pull-down 8/0.5 -> 6/0.5; PH_SB's final pair halved). Block run: clock_gen
+373 -> 317 nA at VMAX 1.5 V, 471 -> 397 nA at 1.75 V (tt, 250 kHz). `signoff sim` runs of that clone:
+efficiency 40.56 % (4.238 uW in, 1.719 V out) at tt, no load 2.516 uW, dead time 7.23-9.81 ns with
+10 mismatch samples a corner, start-up 0.929 ms at ss_cold, 0.40 V, stress 1.920 V at ff_hot,
+restart 0.102 ms at tt. It came after the whole check of d83d6ee had started and no whole check
+has run on it, so it is not committed; the restart case at ss_cold (not a judged corner) showed a
+sequencer flop mis-simulation with it. The efficiency row's figure (39.40 %) is the committed
+design's.

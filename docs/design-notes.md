@@ -726,3 +726,12 @@ the kit's combined models); they are described here and not kept.
   (the operating rate); a fit more than 50 % of I(250 kHz) below zero still stops the bench
   (scripts/model_bench.py, drive_fit; test in tests/test_model_bench.py). switch_ron at ss_cold:
   918.1 Ohm (`signoff sim signoff/wold_charge.toml switches --corner ss_cold`).
+
+## 43. The whole check of d83d6ee: two steady runs past their 30-minute time-out
+- Symptom: in the whole check of commit d83d6ee (`.ci/run`, fresh clone) the steady runs at
+  ss_cold (0.40 V, 1 uA) and tt (0.45 V, no load) gave "ngspice had not finished after 30
+  minutes"; the same runs took 13.5-17.8 minutes in the check of 901d41c.
+- Cause: the machine's load stood at ~10 on 8 cores for the first half hour: the check's own eight
+  runs and two scratch simulations running beside it.
+- Fix: the steady bench's time-out is 45 minutes (signoff/wold_charge.toml). No whole check has
+  run with it; the runs themselves are unchanged.

@@ -5,6 +5,8 @@
 *   pd_iph, pd_area          the cell's light and diode size (benches/photodiode.inc)
 *   rhold                    the hold of the cell's output at {vdd}: 100 Ohm where a bench holds the
 *                            input (steady pass 1, stress), 1e15 (open) where the cell alone feeds it
+*   clk_on                   1: the bench clock runs from t = 0; 0: it is absent (held low) from
+*                            power-up, as in a system whose clock starts only once the rail is good
 .include ../cells/wold_charge.spice
 .include photodiode.inc
 
@@ -21,7 +23,7 @@ VREF VR 0 {vref}
 RREF VR VREFP 1k
 
 * Bench clock: a pulse through 1 kOhm and a kit inverter pair on VOUT (real edges, VOUT levels).
-VCK CKS 0 pulse(0 1.8 {0.25/fclk} 5n 5n {0.5/fclk-5n} {1/fclk})
+VCK CKS 0 pulse(0 {1.8*clk_on} {0.25/fclk} 5n 5n {0.5/fclk-5n} {1/fclk})
 RCK CKS CK0 1k
 XCK1 CK0 0 0 VOUT VOUT CK1 sky130_fd_sc_hd__inv_1
 XCK2 CK1 0 0 VOUT VOUT BENCH_CLK sky130_fd_sc_hd__inv_4

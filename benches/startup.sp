@@ -26,6 +26,8 @@ startup: wold-charge from 0 V to handover and on, on the start-up ring, then the
 
 .param vdd=0.40 iload=0.1u fclk=250k vref=0.9
 .param pd_iph=0 pd_area=1 i_bound=25u rhold=1e15
+* The bench clock runs (1) or is absent from power-up (0): benches/harness.inc.
+.param clk_on=1
 .param tcap={vdd < 0.375 ? 6e-3 : 3.5e-3}
 
 * Dark reference cell held at {vdd} (its diode's current sizes the light), and an unloaded copy of

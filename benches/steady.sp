@@ -25,6 +25,8 @@ steady: wold-charge in steady state on the bench clock, from the photodiode to t
 .param vdd=0.40 iload=1u fclk=250k vref=0.9
 * Light, hold and start, changed between the passes.
 .param rhold=100 pd_iph=0 pd_area=1 vout0={3.75*vdd}
+* The bench clock runs (1) or is absent from power-up (0): benches/harness.inc.
+.param clk_on=1
 
 * Thermal voltage at the run's temperature, for the light sizing below.
 BVT NVT 0 V=8.617333e-5*(temper + 273.15)

@@ -15,6 +15,8 @@ stress: terminal voltages of every 1.8 V device, Vin 0.45 V, no load, from 0 V t
 .param vdd=0.45 iload=0 fclk=250k vref=0.9
 * The cell's output held at {vdd} through 100 Ohm (no light sizing: the row is about voltages).
 .param pd_iph=0 pd_area=1 rhold=100
+* The bench clock runs (1) or is absent from power-up (0): benches/harness.inc.
+.param clk_on=1
 
 .ic v(PG)=0
 

@@ -20,6 +20,8 @@ takeback: wold-charge gives the stage back to the ring: bench clock stuck high, 
 * Conditions (signoff sets vdd, iload, fclk, vref and tb_case; these are defaults).
 .param vdd=0.40 iload=1u fclk=250k vref=0.9 tb_case=1
 .param rhold=100 pd_iph=0 pd_area=1
+* The bench clock runs (1) or is absent from power-up (0): benches/harness.inc.
+.param clk_on=1
 * The event: 100 us is well after the handover from 1.5 V (RING_STOP rose at 41 us at tt; the
 * post script checks it); the step: 14 uA more for 80 us, four times R_o C_L: the stage on the bench
 * clock (R_o ~ 50 kOhm seen from the output, tt) settles VOUT near 0.8-0.9 V, below the falling

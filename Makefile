@@ -14,6 +14,9 @@
 #                      f_sw and load, docs/model_sweep.png and build/model_sweep.csv
 #   make datasheet-plots RUN=build/signoff/wold_charge LABEL="CI run of commit ..."
 #                      the datasheet's plots (docs/ds_*.png) from a recorded signoff run
+#   make margin-033    one start-up margin run below the input range (not in CI): ss_cold, 0.33 V,
+#                      0.1 uA, from 0 V (signoff sim, bench startup), in build/margin-033; its
+#                      figures are recorded in the datasheet
 #   make test          the project's Python tests
 #   make signoff       `signoff run`, whole, on each configuration in signoff/ (the sign-off)
 #   make check         all of the above: the project's test command (README, .ci/run)
@@ -46,7 +49,7 @@ SEQ_YOSYS := read_slang rtl/sequencer.sv; \
 	stat -liberty $(HD_LIB); \
 	write_json $(SEQ_DIR)/sequencer.json
 
-.PHONY: all layout layout-png seq-netlist seq-bench flow model-params model-sweep datasheet-plots test signoff check clean
+.PHONY: all layout layout-png seq-netlist seq-bench flow model-params model-sweep datasheet-plots margin-033 test signoff check clean
 all: seq-netlist layout
 
 layout: build/layout/power_stage.gds
@@ -88,6 +91,12 @@ model-sweep:
 RUN ?= build/signoff/wold_charge
 datasheet-plots:
 	$(PYTHON) scripts/datasheet_plots.py $(RUN) --label "$(LABEL)"
+
+# Start-up margin below the specified input: 0.33 V at the slow-cold corner (about 30 minutes).
+margin-033: all
+	rm -rf build/margin-033
+	signoff sim signoff/wold_charge.toml startup --corner ss_cold --at vdd=0.33 --at iload=1e-7 \
+		--out build/margin-033 | tee build/margin-033.log
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -372,3 +372,29 @@ def test_sweep_missing_params_fails(tmp_path):
                         "--png", str(tmp_path / "s.png"), "--csv", str(tmp_path / "s.csv")],
                        capture_output=True, text=True, cwd=ROOT)
     assert p.returncode != 0 and not (tmp_path / "s.png").exists()
+
+
+def _paper_vout(params, fsw, vin=0.3, r_load=10e6):
+    """VOUT of the Section IV-B converter into its 10 MOhm load (the load current iterated)."""
+    vout = 0.05
+    for _ in range(60):
+        vout = solve(params, vin, vout / r_load, fsw)["vout"]
+    return vout
+
+
+def test_paper_section_ivb_reading_of_cp():
+    """The original's C_p = 28 pF (Section IV-B), whose model cuts the boost ratio from 4 to about 3
+    at 0.3 V: read as the three capacitors together (9.33 pF each) the model gives a ratio near 3;
+    read as 28 pF on each capacitor it has no operating point (datasheet, port section)."""
+    together = case("paper_ivb")
+    for fsw in (100e3, 1e6):
+        ratio = _paper_vout(together, fsw) / 0.3
+        assert 2.9 < ratio < 3.2, (fsw, ratio)
+    none = copy.deepcopy(raw("paper_ivb"))
+    none["cp_f"] = [0.0, 0.0, 0.0]
+    assert _paper_vout(check_params(none), 1e6) / 0.3 > 3.9
+    each = copy.deepcopy(raw("paper_ivb"))
+    each["cp_f"] = [28e-12] * 3
+    for fsw in (1e3, 1e4, 1e5, 1e6, 5e6):
+        with pytest.raises(NoSolution):
+            _paper_vout(check_params(each), fsw)

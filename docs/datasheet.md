@@ -99,14 +99,27 @@ schematic (a block bench), model (model/ with its bench's parameters).
 The design ports the 1:4 converter and the cascaded loss model of "Switched-Capacitor Boost
 Converter Design and Modeling for Indoor Optical Energy Harvesting with Integrated Photodiodes"
 (Sections II-B and IV-B), which was built in a 180 nm process with double-poly capacitors
-(C_ST = 126 pF, C_p = 28 pF: a bottom-plate ratio of 22 %, Section IV-B).
+(C_ST = 126 pF, C_p = 28 pF, Section IV-B).
+
+How to read the original's C_p. Section IV-B gives C_ST = 126 pF and C_p = 28 pF without saying
+whether 28 pF sits on each capacitor's bottom plate (22 % of C_ST) or on the three together
+(9.3 pF each, 7.4 %), and says that the model predicts the bottom-plate parasitics to cut the
+boost ratio from 4 to about 3 at VIN = 0.3 V. This project's model (model/wold_model.py, eqs. 2-4
+as built here) with the section's other figures (R_i = 187 Ohm on every switch, C_L = 384 pF,
+R_L = 10 MOhm, VIN = 0.3 V) gives: with 28 pF on each capacitor, no operating point at 1 kHz, 10 kHz, 100 kHz, 1 MHz or
+5 MHz (the shunts R_p(k) of eq. 4 take more than the source gives); with
+28 pF in all, a boost ratio of 3.03 at 100 kHz and 3.11 at 1 MHz (2.72 at 5 MHz); with none, 3.91
+and 3.99. So the model supports the second reading: 28 pF is the three capacitors' bottom plates
+together, about 7.4 % of each C_ST, and the ratio of about 3 follows from it. (The model with those
+parameters, the load iterated as VOUT / 10 MOhm: tests/test_model.py,
+test_paper_section_ivb_reading_of_cp, with tests/cases/model_paper_ivb.json; run by `make test`.)
 
 - **MIM capacitors for the double-poly ones.** sky130A has no double poly; its
   cap_mim_m3_1 (2 fF/um2, metal3 to a capacitor metal) sits far above the substrate. Each flying
   capacitor is one merged metal3 bottom plate with nothing drawn beneath (layout/power_stage.py).
   Extracted: bottom plate to the substrate 0.69 % of C_ST (row bottom_plate_ratio, cpratio),
   both plates to every other net 0.84-0.86 % (signoff/pending, plate_budget), against the
-  original's 22 %. The shunt loss R_p(k) of the model (eq. 4) therefore costs ~1.6 uW at 250 kHz
+  original's ~7.4 % (above). The shunt loss R_p(k) of the model (eq. 4) therefore costs ~1.6 uW at 250 kHz
   rather than dominating the loss, and C_ST could be made 270 pF (R2) to keep the 20 kHz point.
 - **Low-threshold switches.** At 0.35-0.45 V in, a 1.8 V NMOS top switch with its source at VIN
   and its gate at VMAX has too little overdrive; the tops and bottoms are nfet_01v8_lvt, the

@@ -48,7 +48,11 @@ seq, flow, model, switches). The takeback, restart, missclk, por, deadtime and s
 are from `signoff sim` runs of the same decks and netlists (takeback and restart on this commit's
 decks, missclk, por and pgood on the committed pgood), named in docs/review.md and the design notes. Every whole-converter run (steady, startup, stress, takeback) and the
 model and switches benches simulate the drawn power stage's Magic capacitance extraction
-("extracted"); the other benches run the blocks' schematics ("schematic"). Corners: tt (27 C),
+("extracted"); the other benches run the blocks' schematics ("schematic"). signoff's own table (spec/table.md
+and its printed rows) labels every row of signoff/wold_charge.toml "on the schematic", the
+configuration's kind; the runs of the whole-converter benches, model and switches nevertheless
+simulate the drawn stage's Magic extraction (the run's netlists/power_stage.spice), and the "from"
+column below says which. Corners: tt (27 C),
 ss_cold (ss, 0 C, res high, cap low), ff_hot (ff, 70 C, res low, cap high). signoff/pending gives
 every open row with its figure and reason; docs/datasheet.md has the min / typ / max table.
 

@@ -165,8 +165,8 @@ XNO2 OUT XB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.5
 
 * ---------------------------------------------------------------------------------------------
 * Bootstrapped gate driver for PH_P and PH_S (R13). LINE = EN or EN delayed, from VB. VB is
-* refreshed to VMAX while LINE is low; while KEN is high, a VIN step on the bottom plate of CB lifts
-* VB (and the LINE) by ~VIN after the line has risen, and drops it before the line falls:
+* refreshed to VMAX except while kicked; while KEN is high, a VIN step on the bottom plate of CB
+* lifts VB (and the LINE) by ~VIN after the line has risen, and drops it before the line falls:
 * KICK = EN and EN_D and KEN rises with EN_D and falls with EN, the line falls with EN_D.
 .subckt wc_bdrv VIN VMAX VSS EN KEN LINE
 XD1 EN E1 VMAX VSS wc_inv
@@ -178,19 +178,36 @@ XNR EN EN_D LINEB VMAX VSS wc_nor2
 XPD LINE LINEB VB VB sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPDL LINE LINEB VB VB sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XND LINE LINEB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* Refresh VB to VMAX while the line is low (gate = LINE); off while the line is high (gate = VB).
-* L = 1: while the line is high and kicked, this device sits at Vgs = 0 with VIN across, and at
-* L = 0.35 it bled the kick away at ff 70 C (92 nA/um: PH_P fell 80 mV a microsecond at start-up,
-* note 12). Once the kick ends VB returns to VMAX by itself; the refresh only makes up leakage.
-XPR VB LINE VMAX VB sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Bootstrap capacitor 1.5 pF against the drawn line's ~0.18 pF (gates ~0.1 pF, wiring ~0.08 pF
-* extracted): ~89 % of the VIN step reaches the line. 1 pF on the former, longer lines (~80 %)
-* stalled start-up at ss_cold (note 31). No larger: until the handover the kick rides on VMAX,
-* ~1.5 V at ff_hot, and 2 pF put PH_S at 1.942 V there against the 1.95 V rating (note 35).
-* After the handover VB only lends the line its charge and is refreshed to VMAX: no power cost.
-XCB VB PLATE sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+* Refresh VB to VMAX whenever it is not kicked: gate RG = 0 (on), RG = VB while kicked (off). RG
+* rises with KICKB's fall before the plate does (a few fF against CB), so no kick leaks back to VMAX
+* through it. Two lvt 4/0.5 in series: at ss 0 C, VMAX = VIN = 0.35 V, the former single 1/1 (gate
+* LINE) took ~1 ms to charge VB from 0 and to make up what the line takes from it each cycle, and
+* the kicked lines stayed near 0.5 V for the first millisecond (note 44); while kicked, the stack
+* at Vgs = 0 with VIN across leaks far less than one device of its width at ff 70 C (note 12 (d)).
+* Once KEN is low RG stays at 0 and VB sits at VMAX, so the line's high level is VMAX.
+XPR VB RG NPR WR sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPR2 NPR RG VMAX WR sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* RG = not KICK, on VB: the PMOS 0.42/2 (long: at KEN low it holds Vgs = 0 with VMAX across for
+* good, 0.5 nA/um at ff 70 C, 1.8 V) only charges the refresh gates (~10 fF); NMOS as the logic's.
+XRGP RG KICKB VB WR sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRGN RG KICKB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
+* The n-wells of the PMOS on VB are on WR = max(VB, VMAX): VB is the higher while kicked, VMAX while
+* VB is refreshed, and VB falls below VMAX as the line takes its charge at the line's rise, so a well
+* on VB forward-biased the p+ terminal on VMAX. Each selector device is on when its source is the
+* higher terminal and off (gate at or above source) the other way, so WR follows the higher and
+* the pair in series passes only the off device's leakage. lvt: the two terminals sit within a
+* few tenths of a volt. Minimum size: they carry only the wells' junction current.
+XWA WR VMAX VB WR sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XWB WR VB VMAX WR sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Bootstrap capacitor 3 pF against the drawn line's ~0.13-0.18 pF (gates ~0.1 pF, wiring): ~95 % of
+* the VIN step reaches the line. The kick ends at POR_OK (VOUT ~0.88 V), so the kicked level stays
+* below ~1.35 V at ff_hot, 0.45 V; while the kick lasted until the handover (VMAX ~1.5 V at ff_hot)
+* 2 pF put PH_S at 1.942 V against the 1.95 V rating (note 35). At ss 0 C, 0.35 V, 1.5 pF left the
+* lines ~40 mV lower at VMAX = VIN and the pump took ~0.5 ms longer to lift VOUT to VIN (note 44).
+* After the kick VB only lends the line its charge and is refreshed to VMAX: no power cost.
+XCB VB PLATE sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
 XK EN EN_D KEN KICKB VMAX VSS wc_nand3
-* Kick inverter on VIN: the plate swings 0..VIN. NMOS 10/0.5 pulls 1.5 pF down (its gate swings
+* Kick inverter on VIN: the plate swings 0..VIN. NMOS 10/0.5 pulls 3 pF down (its gate swings
 * 0..VMAX).
 XKP PLATE KICKB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XKN PLATE KICKB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -216,6 +233,16 @@ XSA VMAX VOUT NSA VMAX sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 p
 * with the gate-line and kick changes of the same check, note 33). 32/0.35, twice XSA: little drop
 * in the dead zone, where XSA passes only its leakage-level current.
 XSC NSA POR_OK VIN VMAX sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* XSN (VIN to VMAX, native nfet_05v0_nvt on the substrate, gate PORV = not POR_OK at VIN level):
+* while VOUT sits within a threshold of VIN both selector devices are near Vgs = 0 and VMAX sagged
+* to 0.30 V at ss 0 C, 0.35 V; the logic on it then lost the series phase and VOUT fell back from
+* VIN (note 44). As a source follower with its gate at VIN it holds VMAX near VIN (native: it
+* conducts at Vgs ~ 0). 20/0.9 (min L): 10/0.9 left VMAX at 0.328 V there. Off once POR_OK is high
+* (gate 0, source VIN: Vgs = -VIN, a few pA/um at ff 70 C, note 26 figures for the 2/0.9 helpers).
+XSN VIN PORV VMAX VSS sky130_fd_pr__nfet_05v0_nvt w=20 l=0.9 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* PORV = not POR_OK on VIN (its PMOS off with its gate at VOUT levels); sizes as the logic's.
+XQVP PORV POR_OK VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XQVN PORV POR_OK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
 XSB VMAX VIN VOUT VMAX sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * VMAX decoupling 40 pF (141 x 141 um of MIM, ~5 % of the flying capacitors' area): the drivers take
 * ~0.4 pF x VMAX a cycle, a 1 % step.
@@ -257,8 +284,8 @@ XSS1 PH_SB SB_ON VMAX VSS wc_sinv
 XSS2 PH_S SB_ON S_OFF VMAX VSS wc_snor
 XSS3 S_OFF S_ON S_OND VMAX VSS wc_dly
 
-* Kick enabled until the handover (SEL with POR_OK).
-XKE SELE KEN VMAX VSS wc_inv
+* Kick enabled until POR_OK rises (VOUT ~0.88 V), whatever the sequencer does.
+XKE POR_OK KEN VMAX VSS wc_inv
 * Drivers. PH_P loads: 3 tops 8/0.15 + 3 bottoms 4/0.15 (~0.1 pF); PH_S: 8 + 8 + 4 + 4 um.
 XDP VIN VMAX VSS P_EN KEN PH_P wc_bdrv
 XDS VIN VMAX VSS S_EN KEN PH_S wc_bdrv

@@ -7,9 +7,9 @@
 *   clk low = parallel phase (PH_P high); clk high = series phase (PH_S high, PH_SB low).
 *   PH_P, PH_S, PH_SB are three phases with dead time between P and each series phase on both
 *   edges, sensed on the driven lines themselves with their real gate loads (R3).
-*   Until the handover the high level of PH_P and PH_S is kicked by VIN above VMAX by bootstrap
-*   capacitors (R13), so that the nfet_01v8_lvt tops, whose source sits at VIN, conduct: see
-*   "Start-up gate drive" below.
+*   Until POR_OK rises (VOUT ~0.88 V) the high level of PH_P and PH_S is kicked by VIN above VMAX
+*   by bootstrap capacitors (R13), so that the nfet_01v8_lvt tops, whose source sits at VIN,
+*   conduct: see "Start-up gate drive" below.
 *   CLK_ST is the stage clock (clk, buffered) for pgood's latch.
 *
 * Supply of all logic here is VMAX. The logic must work from VMAX = VIN = 0.35 V (start-up) at every
@@ -202,8 +202,9 @@ XWB WR VB VMAX WR sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.
 * Bootstrap capacitor 3 pF against the drawn line's ~0.13-0.18 pF (gates ~0.1 pF, wiring): ~95 % of
 * the VIN step reaches the line. The kick ends at POR_OK (VOUT ~0.88 V), so the kicked level stays
 * below ~1.35 V at ff_hot, 0.45 V; while the kick lasted until the handover (VMAX ~1.5 V at ff_hot)
-* 2 pF put PH_S at 1.942 V against the 1.95 V rating (note 35). At ss 0 C, 0.35 V, 1.5 pF left the
-* lines ~40 mV lower at VMAX = VIN and the pump took ~0.5 ms longer to lift VOUT to VIN (note 44).
+* 2 pF put PH_S at 1.942 V against the 1.95 V rating (note 35). At ss 0 C, 0.35 V, VMAX = VIN,
+* 1.5 pF (with XSN 10/0.9) kicked the lines to 0.59-0.63 V, 3 pF (XSN 20/0.9) to 0.64-0.68 V, and
+* VOUT reached 0.5 V at 3.0 ms against 1.75 ms (scratch, note 44).
 * After the kick VB only lends the line its charge and is refreshed to VMAX: no power cost.
 XCB VB PLATE sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
 XK EN EN_D KEN KICKB VMAX VSS wc_nand3
@@ -237,7 +238,8 @@ XSC NSA POR_OK VIN VMAX sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 
 * while VOUT sits within a threshold of VIN both selector devices are near Vgs = 0 and VMAX sagged
 * to 0.30 V at ss 0 C, 0.35 V; the logic on it then lost the series phase and VOUT fell back from
 * VIN (note 44). As a source follower with its gate at VIN it holds VMAX near VIN (native: it
-* conducts at Vgs ~ 0). 20/0.9 (min L): 10/0.9 left VMAX at 0.328 V there. Off once POR_OK is high
+* conducts at Vgs ~ 0). 20/0.9 (min L): 10/0.9 still let VMAX sag to 0.326-0.328 V there (scratch,
+* note 44). Its back-leakage from VMAX to VIN (Vgs = 0) lasts only from VOUT ~VIN to POR_OK; off once POR_OK is high
 * (gate 0, source VIN: Vgs = -VIN, a few pA/um at ff 70 C, note 26 figures for the 2/0.9 helpers).
 XSN VIN PORV VMAX VSS sky130_fd_pr__nfet_05v0_nvt w=20 l=0.9 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * PORV = not POR_OK on VIN (its PMOS off with its gate at VOUT levels); sizes as the logic's.
@@ -248,12 +250,15 @@ XSB VMAX VIN VOUT VMAX sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 p
 * ~0.4 pF x VMAX a cycle, a 1 % step.
 XCMX VMAX VSS sky130_fd_pr__cap_mim_m3_1 w=141 l=141
 
-* Start-up gate drive (R13, and the second plan review's case 2): the drivers kick PH_P and PH_S
-* by VIN above VMAX until the handover (SEL with POR_OK), not only until POR_OK: at VOUT = 1.2 V
-* the gates reach ~1.65 V, inside the 1.95 V rating, and a top's Vgs = VMAX. After the handover
-* PH_P and PH_S swing 0..VMAX. At VOUT ~ 0 this gives gates of only ~2 VIN, which this kit's
-* nfet_01v8_lvt (threshold ~0.55-0.6 V) does not pump with (notes 4 and 5): the power stage's
-* native start-up devices and PMOS helpers carry the stage until VMAX follows VOUT.
+* Start-up gate drive (R13, R15): the drivers kick PH_P and PH_S by VIN above VMAX while POR_OK is
+* low, a clockless level of VOUT with hysteresis (rises near 0.88 V, falls near 0.45 V; pgood),
+* whatever the sequencer does. Kicked until the handover instead, with the bench clock absent from
+* power-up the lines rode ~0.9 VIN above VMAX ~1.7 V at ff_hot, 0.45 V, no load (1.998 V against
+* the 1.95 V rating, note 44). Between POR_OK and the handover a top's Vgs = VMAX - VIN, ~0.55 V
+* at 0.35 V in; the native helpers beside the tops carry part of the parallel phase there. At
+* VOUT ~ 0 the kick gives gates of only ~2 VIN, which this kit's nfet_01v8_lvt (threshold
+* ~0.55-0.6 V) barely pumps with (notes 4 and 5): the power stage's native start-up devices and
+* PMOS helpers carry the stage until VMAX follows VOUT.
 
 * Ring clock lifted to VMAX, and buffered for the sequencer.
 XLS VIN VMAX VSS RING RLS wc_ls
@@ -284,7 +289,7 @@ XSS1 PH_SB SB_ON VMAX VSS wc_sinv
 XSS2 PH_S SB_ON S_OFF VMAX VSS wc_snor
 XSS3 S_OFF S_ON S_OND VMAX VSS wc_dly
 
-* Kick enabled until POR_OK rises (VOUT ~0.88 V), whatever the sequencer does.
+* Kick enabled while POR_OK is low (see "Start-up gate drive" above).
 XKE POR_OK KEN VMAX VSS wc_inv
 * Drivers. PH_P loads: 3 tops 8/0.15 + 3 bottoms 4/0.15 (~0.1 pF); PH_S: 8 + 8 + 4 + 4 um.
 XDP VIN VMAX VSS P_EN KEN PH_P wc_bdrv

@@ -735,3 +735,36 @@ the kit's combined models); they are described here and not kept.
   runs and two scratch simulations running beside it.
 - Fix: the steady bench's time-out is 45 minutes (signoff/wold_charge.toml). No whole check has
   run with it; the runs themselves are unchanged.
+
+## 44. The kick ended at POR_OK; start-up at ss_cold, 0.35 V on the extracted stage (R15; notes 34, 35 mended)
+- Symptom (R15): with the bench clock absent from power-up the stage stays on the ring, KEN = not
+  (SEL and POR_OK) stays high, and at ff_hot, 0.45 V, no load the kicked lines rode ~0.9 VIN above
+  VMAX ~1.7 V: 1.998 V against the 1.95 V rating (stress bench with the clock held at 0 V,
+  xdut.xcg.xds.xpd, d-g). Apart from it, the start-up at ss_cold, 0.35 V stalled at ~0.16 V (note
+  34), and the drivers' refresh PMOS had its n-well on VB, 0.06-0.15 V below its VMAX terminal
+  once the line had taken its charge from VB (a forward-biased junction).
+- Causes of the stall, found in scratch decks (docs/attempts/startup-corners.md, attempts 13-18):
+  (a) the refresh PMOS (lvt 1/1, gate LINE) charged the 1.5 pF VB from 0 over ~1.3 ms at ss 0 C,
+  VMAX = VIN, so for the first millisecond the kicked lines stayed at 0.42-0.50 V; (b) once VOUT
+  came within a threshold of VIN, both selector devices sat near Vgs = 0, VMAX sagged to 0.30 V
+  while VOUT's load drew through XSB, the logic on VMAX lost the series phase, and VOUT fell back
+  (0.31 V at 2.1 ms, 0.13 V at 3 ms). With the lines up, BOT1 reached 0.01 V in each parallel
+  phase: note 34's reading (the bottoms) came from the first 1.2 ms only, while VB was still low.
+  The stage there is still slow: TOP3, with no native helper, charges to ~0.13 V of 0.35 V in a
+  parallel phase at VMAX = VIN.
+- Fix (clock_gen, commit 46928a8): KEN = not POR_OK (clockless, rises near VOUT 0.88 V, falls near
+  0.45 V), so the kick ends by the converter's own level whatever the sequencer does; the refresh
+  is two lvt 4/0.5 in series gated by RG = not KICK on VB (on except while kicked; RG rises before
+  the plate); the refresh PMOS and RG's PMOS have their wells on WR = max(VB, VMAX) (a two-PMOS
+  selector); XCB 3 pF (was 1.5; the kicked level at POR_OK is ~1.3 V at ff_hot, far from the
+  rating); a native nfet_05v0_nvt 20/0.9 from VIN to VMAX with its gate at not POR_OK on VIN holds
+  VMAX near VIN in the dead zone and is off (Vgs = -VIN) once POR_OK is high.
+- Runs on 46928a8 (`signoff sim signoff/wold_charge.toml startup --corner C --at vdd=V --at
+  iload=1e-7`): ss_cold 0.35 V handover 3.150 ms, PG held, seq_faults 0 (the run took 28 minutes
+  of its 30-minute time-out); ff_hot 0.35 V 0.153 ms; tt 0.35 V 0.329 ms; stress with the clock
+  absent (`stress --corner ff_hot --at clk_on=0`) 1.9341 V, on pgood's xdut.xpg.xmxp2 (d-s), no
+  kicked line. Not run on 46928a8: stress with the clock running, startup at 0.40 V, steady. KEN = not POR_OK alone (74f61f0 with that
+  line changed): ss_cold 0.40 V 0.970 ms; stress with the clock absent 1.9291 V.
+- Open: the ss_cold 0.35 V run sits close to the bench's 30-minute time-out; between POR_OK and
+  the handover VOUT levels near 1.19 V on the slow ring at ss_cold (scratch), just above pgood's
+  rising threshold on the ring (1.095 V in that run).

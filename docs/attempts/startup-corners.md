@@ -56,3 +56,32 @@ Attempt 10 is committed; 6-9 and 11 were not. The same bench on the schematic st
 extracted gate-line capacitances pasted in, and XCB 3 pF, stalled at 0.161 V at ss_cold, 0.35 V
 (`--schematic`, scratch copy of cells/power_stage.spice): the gate lines' wiring still stops it
 there. function_all stays open at ss_cold (signoff/pending).
+
+## The kick ended at POR_OK, and start-up at ss_cold, 0.35 V (attempts 12-18)
+
+R15: with the kick lasting until the handover and the bench clock absent from power-up, the
+kicked lines rode ~0.9 VIN above VMAX ~1.7 V at ff_hot (stress 1.998 V against 1.95). The kick
+now ends at POR_OK (KEN = not POR_OK), which frees the bootstrap capacitor's size from the stress
+rating (note 35). Attempt 12 is the whole-converter bench; 13-18 are scratch decks (not
+committed) of the extracted power_stage of the run folder's cells.spice (`signoff sim` of
+attempt 12), clock_gen of the attempt, ring_osc and pgood (its POR_OK real, SEL, RING_STOP and
+SEQ_CLK held low through 1 kOhm, no sequencer), VIN from a 1 us ramp through 100 Ohm, 0.1 uA load
+with the 400 pF MIM, ss 0 C, 0.35 V, chgtol 1e-16, 50 ns step: 3 ms in about 2 minutes.
+
+| # | change | why | run | figure |
+|---|---|---|---|---|
+| 12 | clock_gen: the kick inverter XKE reads POR_OK (was SELE): KEN = not POR_OK | end the kick at a clockless level with hysteresis (R15) | `signoff sim signoff/wold_charge.toml startup --corner ss_cold --at vdd=0.40 --at iload=1e-7` and `stress --corner ff_hot --at clk_on=0`, commit 74f61f0 with that one line changed | ss_cold 0.40 V: handover 0.970 ms (0.929 before, attempt 10), PG held, seq_faults 0; stress with the clock absent: 1.9291 V (1.998 before) |
+| 13 | attempt 12 with the refresh well selector (WR = max(VB, VMAX)) | the refresh PMOS's n-well on VB forward-biased its VMAX terminal | scratch, 3 ms | VOUT rose to 0.31 V at 2.1 ms, then VMAX sagged to 0.30 V (VOUT within a threshold of VIN: the selector's dead zone), the series phase stopped and VOUT fell to 0.13 V at 3 ms. VB charged from 0 through the 1/1 refresh PMOS over ~1.3 ms: the kicked PH_P was 0.42-0.50 V from 0.5 to 1.0 ms, 0.60-0.62 V after 1.3 ms. Once the lines were up, BOT1 reached 0.01 V in each parallel phase: the bottoms were not the limit (note 34 read the first 1.2 ms only) |
+| 14 | attempt 13 with the refresh PMOS gated by RG (= not KICK, on VB) instead of LINE | keep the refresh on until the kick, off only while kicked | scratch, 1 ms | VOUT 0.038 V at 1 ms (0.043 in attempt 13): no gain alone, the 1/1 device stays the limit |
+| 15 | attempt 13 with a native nfet_05v0_nvt 2/0.9 from VIN to VMAX, gate = not POR_OK on VIN (XSN) | hold VMAX near VIN in the dead zone | scratch, 3 ms | VOUT 0.353 V at 2.4 ms, back to 0.27 V at 3 ms, VMAX down to 0.304 V |
+| 16 | attempt 15 with XSN 10/0.9 | more current in the dead zone | scratch, 3 ms | VOUT 0.648 V at 3 ms and rising (past the dead zone at ~2.8 ms), VMAX least 0.328 V |
+| 17 | attempt 16 with the refresh of attempt 14 as two lvt 4/0.5 in series | charge VB in tens of us, not a millisecond | scratch, 3 ms | VOUT 0.262 V at 1 ms (0.073 in 16), kicked PH_P 0.60 V at 0.4 ms; then slow through the dead zone: 0.491 V at 3 ms, VMAX least 0.326 V |
+| 18 | attempt 17 with XCB 3 pF (was 1.5) and XSN 20/0.9 | a larger kick fraction, now free of the stress rating; VMAX in the dead zone | scratch, 4 ms | kicked lines 0.64-0.68 V at VMAX = VIN (0.59-0.63 in 17); VOUT 0.30 V at 1 ms, 0.536 V at 1.8 ms, POR_OK at ~2.6 ms, 1.109 V at 3.0 ms, 1.19 V at 4 ms (levelling on the slow ring) |
+
+Attempt 18 is commit 46928a8. Whole-converter runs on it (`signoff sim signoff/wold_charge.toml
+startup --corner C --at vdd=V --at iload=1e-7`): ss_cold 0.35 V: handover 3.150 ms, PG held,
+seq_faults 0, VOUT 1.345 V at the end (28 minutes of the bench's 30); ff_hot 0.35 V: 0.153 ms, PG
+held; tt 0.35 V (`--at restart=0`): 0.329 ms, PG held. `signoff sim signoff/wold_charge.toml stress
+--corner ff_hot --at clk_on=0`: 1.9341 V (rows stress_no_clock and stress), on pgood's
+xdut.xpg.xmxp2 (d-s) at 312.7 us, not on a kicked line. Not run on 46928a8: stress with the clock
+running, startup at 0.40 V at any corner, steady (dead_time).

@@ -14,6 +14,10 @@ takeback: wold-charge gives the stage back to the ring: bench clock stuck high, 
 * back. scripts/takeback_post.py prints when PG falls, when the ring restarts, the least VOUT after
 * the event and whether PG rises again, and checks the sequencer's outputs before and after the
 * takeback (see its header). The run ends at tev + 270 us.
+* Case 0 (row ring_hold) has no event and no bench clock: clk_on is 0, so the clock is absent from
+* power-up and the ring alone clocks the stage from VOUT = 3.75 {vdd}, PG low, to thold; the post
+* script prints the least VOUT over the settled window (its last 150 us), VOUT's slope over it,
+* and whether PG held over it.
 
 .include harness.inc
 
@@ -21,7 +25,7 @@ takeback: wold-charge gives the stage back to the ring: bench clock stuck high, 
 .param vdd=0.40 iload=1u fclk=250k vref=0.9 tb_case=1
 .param rhold=100 pd_iph=0 pd_area=1
 * The bench clock runs (1) or is absent from power-up (0): benches/harness.inc.
-.param clk_on=1
+.param clk_on={tb_case == 0 ? 0 : 1}
 * The event: 100 us is well after the handover from 1.5 V (RING_STOP rose at 41 us at tt; the
 * post script checks it); the step: 14 uA more for 80 us, four times R_o C_L: the stage on the bench
 * clock (R_o ~ 50 kOhm seen from the output, tt) settles VOUT near 0.8-0.9 V, below the falling
@@ -31,7 +35,11 @@ takeback: wold-charge gives the stage back to the ring: bench clock stuck high, 
 * After the step the ring brings VOUT back, PG rises and the bench clock takes the stage again
 * (~210 us after tev at tt): the run ends 270 us after tev.
 .param tend={tev + 270u}
-.param stuck_v={tb_case == 1 ? 1.8 : 0} stuck_on={tb_case < 3 ? 1 : 0} step_a={tb_case == 3 ? istep : 0}
+* Case 0: 400 us on the ring alone, the last 150 us the settled window (the stage on the ring
+* settles with R_o C_L ~ 40 us at ss 0 C, 400 pF).
+.param thold=400u
+.param stuck_v={tb_case == 1 ? 1.8 : 0} stuck_on={(tb_case == 1 || tb_case == 2) ? 1 : 0}
+.param step_a={tb_case == 3 ? istep : 0}
 
 * The stuck clock: an ideal switch from the clock's input node (behind the harness's 1 kOhm) to the
 * stuck level, closed at tev in cases 1 and 2.
@@ -55,7 +63,8 @@ VTEV NTEV 0 {tev}
 * print step) the flops' latches jumped to reset in one 3.5 ns step while PG was still high, as
 * pgood's trip node slewed (tt, case 1; docs/design-notes.md, note 41).
 .option chgtol=1e-16 trtol=1
-.csparam t_end = {tend}
+.csparam t_end = {tb_case == 0 ? thold : tend}
+.csparam tbc = {tb_case}
 .csparam t_pre = {tev - 1u}
 
 .control
@@ -65,21 +74,30 @@ set wr_vecnames
 save v(VOUT) v(PG) v(xdut.sel) v(xdut.seq_clk) v(xdut.ring_stop) v(BENCH_CLK) v(xdut.ring_ls) v(xdut.vmax) v(NTEV)
 stop when v(PG) > 0.95
 tran 20n $&t_end 0 4n uic
-if v(PG)[length(time)-1] gt 0.95
+if tbc eq 0
+* case 0: no handover without the bench clock; the SEL flop still takes the ring's edges
+  if v(PG)[length(time)-1] gt 0.95
+    option chgtol=1e-18
+    delete all
+    resume
+  end
+else
+  if v(PG)[length(time)-1] gt 0.95
+    option chgtol=1e-18
+    delete all
+    stop when v(xdut.ring_stop) > 0.6
+    resume
+    option chgtol=1e-16
+  end
+  if time[length(time)-1] lt t_pre
+    delete all
+    stop when time > $&t_pre
+    resume
+  end
   option chgtol=1e-18
   delete all
-  stop when v(xdut.ring_stop) > 0.6
-  resume
-  option chgtol=1e-16
-end
-if time[length(time)-1] lt t_pre
-  delete all
-  stop when time > $&t_pre
   resume
 end
-option chgtol=1e-18
-delete all
-resume
 wrdata takeback.dat v(VOUT) v(PG) v(xdut.sel) v(xdut.seq_clk) v(xdut.ring_stop) v(BENCH_CLK) v(xdut.ring_ls) v(xdut.vmax) v(NTEV)
 .endc
 

@@ -11,7 +11,9 @@
 *  - StrongARM latch clocked by CLK (CLK low: reset; CLK rising: decision), TAP against VREF; 1 pF
 *    on each input.
 *  - Set and reset decoded from both StrongARM outputs (each needs one low and the other high), and
-*    a reset-dominant NOR latch holding PG between decisions; POR_OK low resets it.
+*    a reset-dominant NOR latch holding PG between decisions; POR_OK low resets it. After the
+*    missing-clock detector has cleared it, the set path waits for a reset phase of CLK (the arm
+*    latch), so PG rises again only from a fresh decision.
 *  - Clockless power-on reset from VOUT = 0: a long PMOS with VSG = VOUT against an NMOS whose gate
 *    sits on the divider's 5/11 node. Their thresholds and the size ratio set a trip near 0.90 V in
 *    which the temperature and process terms cancel at the three signoff corners (VREF is not
@@ -123,10 +125,35 @@ XMQP0 QP0 MC VOUT VOUT sky130_fd_pr__pfet_01v8 w=2.24 l=0.25 ad=0.65 as=0.65 pd=
 XMQP1 QP1 RD QP0 VOUT sky130_fd_pr__pfet_01v8 w=2.24 l=0.25 ad=0.65 as=0.65 pd=5.06 ps=5.06
 XMQP2 QP2 PORB QP1 VOUT sky130_fd_pr__pfet_01v8 w=2.24 l=0.25 ad=0.65 as=0.65 pd=5.06 ps=5.06
 XMQP3 Q XL QP2 VOUT sky130_fd_pr__pfet_01v8 w=2.24 l=0.25 ad=0.65 as=0.65 pd=5.06 ps=5.06
-XMXN1 XL S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* XL = NOT((S AND ARM) OR Q): S sets Q only while ARM is high (R18, below). S and ARM in series,
+* 0.84 wide each, so that the pair pulls XL down as fast as one 0.42 device did; the PMOS pair
+* S || ARM (1.26 each) in series with Q's (1.26).
+XMXN1 XL S XS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMXN3 XS ARM VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMXN2 XL Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMXP1 XPX S VOUT VOUT sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XMXP3 XPX ARM VOUT VOUT sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.37 as=0.37 pd=3.1 ps=3.1
 XMXP2 XL Q XPX VOUT sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.37 as=0.37 pd=3.1 ps=3.1
+
+* ---- arm latch: PG sets only from a decision that follows a reset phase (R18) ----
+* When the missing-clock detector clears Q with CLK stuck high, S still holds the last "above"
+* decision, and the takeback keeps the stage clock high (the stopped ring parks RING_LS high): as
+* soon as SEL's fall drops MC, that stale S set Q again 0.2 us after PG fell (takeback, ss 0 C,
+* clock stuck high). ARM is a reset-dominant NOR latch: MC or PORB clears it, a low CLK (CLKB
+* high: the StrongARM in its reset phase, S low) sets it, and nothing else moves it, so in normal
+* running it stays high and each decision sets Q as before. ARM = NOR(MC, PORB, ARMB),
+* ARMB = NOR(CLKB, ARM). Minimum devices: ARM moves only on a trip and at the first low CLK after
+* it, ARMB only then too (CLKB's later edges find ARM high and ARMB already low).
+XMAN1 ARM MC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMAN2 ARM PORB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMAN3 ARM ARMB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMAP1 AP1 MC VOUT VOUT sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XMAP2 AP2 PORB AP1 VOUT sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XMAP3 ARM ARMB AP2 VOUT sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XMBN3 ARMB CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMBN4 ARMB ARM VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMBP3 ABX CLKB VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMBP4 ARMB ARM ABX VOUT sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * ---- missing-clock detector (R6) ----
 * Budget: <= 10 nA from VOUT. A node that each CLK edge recharges and a resistor bleeds draws

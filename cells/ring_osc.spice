@@ -41,8 +41,7 @@
 .subckt wc_rstage IN OUT VR VSS PB PORB
 XPA OUT IN VR VR sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XNT OUT PB X VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XC OUT VSS sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
-XCS OUT CS sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
+XCS OUT CS sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
 XNW CS PORB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNS X IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends wc_rstage
@@ -83,7 +82,9 @@ XQN PORB POR_OK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.1
 * Bias: R_B 6.0 MOhm (res_high_po 0.35 x 6000 um, ~994 Ohm/um) into the diode 80/1. The wide
 * diode sits at Vgs ~ 0.26 V at ss_cold, leaving ~0.08 V across R_B; at ff_hot Vgs ~ 0.17 V.
 XRB VR PB VSS sky130_fd_pr__res_high_po w=0.35 l=6000
-XND PB PB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XND PB PB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XNDS PB PB DS VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XNDW DS PORB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * Ring: S1 D1 D2 S2 D3 (five inversions). S2 sits an even number of inversions after S1, so
 * an edge that starts low-going through S1 is high-going (fast) through S2 and the reverse: each

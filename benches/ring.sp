@@ -13,11 +13,14 @@ ring: start-up ring oscillator loaded by clock_gen (level shifter, doubler, mux,
 * run b: VOUT = 1.8 V through 1 kOhm, so clock_gen's selector holds VMAX at ~1.8 V (review R4);
 *        VIN = {vdd} (10 us ramp). Over 150-400 us: ls_ok_18 (RING_LS within 10 % of both rails,
 *        VMAX above 1.7 V), f_khz_18 (rising edges of RING_LS).
-*        Then the stop test on the same run: POR_OK rises at 400 us, STOP at 450 us, STOP falls
-*        at 650 us. halt_ok (1 if RING stays parked high from 500 to 650 us), i_stop_na (mean
-*        VIN current of the ring from 550 to 650 us), restarted (1 if RING moves again before
-*        800 us) and restart_us (from STOP falling to RING's first falling edge; printed only if
-*        it restarted). i_stop_na may be slightly negative at tt: the gate current of the run
+*        POR_OK rises at 400 us: over 410-500 us f_khz_por (rising edges of RING_LS) and
+*        i_ring_por_na (mean VIN current of the ring), the ring's fast mode (VOUT above POR_OK's
+*        release, the stage's clock on the ring alone: row ring_hold).
+*        Then the stop test on the same run: STOP rises at 500 us and falls at 700 us. halt_ok
+*        (1 if RING stays parked high from 550 to 700 us), i_stop_na (mean VIN current of the
+*        ring from 600 to 700 us), restarted (1 if RING moves again before 850 us) and
+*        restart_us (from STOP falling to RING's first falling edge; printed only if it
+*        restarted). i_stop_na may be slightly negative at tt: the gate current of the run
 *        switch, whose gate sits at STOP (1.8 V) while stopped, returns through the VIN pin.
 
 .param tramp = 1m
@@ -96,14 +99,14 @@ let i_ring_na = 1e9*mean(i(vsr)[n0,n1])
 let ls_ok = (vecmax(a_l) ge 0.9*a_vmx) & (vecmin(a_l) le 0.1*a_vmx)
 print swing_pct f_khz i_ring_na ls_ok
 
-* ---- run b: VMAX held at 1.8 V (window 150-400 us), then stop (500-650 us) and restart ----
+* ---- run b: VMAX held at 1.8 V (window 150-400 us), POR_OK high (410-500 us), then stop (550-700 us) and restart ----
 alterparam tramp = 10u
 alterparam vo = 1.8
 alterparam tpor = 400u
-alterparam tstop = 450u
-alterparam tgo = 650u
+alterparam tstop = 500u
+alterparam tgo = 700u
 reset
-tran 20n 800u
+tran 20n 850u
 linearize v(ring) v(ring_ls) v(vin_r) v(vmax) i(vsr)
 let dt = time[1] - time[0]
 let n0 = floor(150e-6/dt)
@@ -123,14 +126,14 @@ let b_ok = b_cnt ge 2
 let b_den = (b_tl - b_tf)*b_ok + (1 - b_ok)
 let f_khz_18 = 1e-3*(b_cnt - 1)*b_ok/b_den
 let ls_ok_18 = (vecmax(b_l) ge 0.9*b_vmx) & (vecmin(b_l) le 0.1*b_vmx) & (b_vmx gt 1.7)
-* stop: RING parked high from 500 to 650 us; current over 550-650 us
-let n2 = floor(500e-6/dt)
-let n3 = floor(650e-6/dt)
-let n4 = floor(550e-6/dt)
+* stop: RING parked high from 550 to 700 us; current over 600-700 us
+let n2 = floor(550e-6/dt)
+let n3 = floor(700e-6/dt)
+let n4 = floor(600e-6/dt)
 let c_vin = mean(v(vin_r)[n2,n3])
 let halt_ok = vecmin(v(ring)[n2,n3]) ge 0.9*c_vin
 let i_stop_na = 1e9*mean(i(vsr)[n4,n3])
-* restart: RING's first falling edge after STOP falls at 650 us
+* restart: RING's first falling edge after STOP falls at 700 us
 let c_r = v(ring)[n3,length(time)-1]
 let c_t = time[n3,length(time)-1]
 let c_n = length(c_r)
@@ -139,9 +142,27 @@ let c_x1 = c_r[1,c_n-1]
 let c_tt = c_t[1,c_n-1]
 let c_dn = (c_x0 gt 0.5*c_vin) & (c_x1 le 0.5*c_vin)
 let restarted = (mean(c_dn)*length(c_dn)) ge 1
-print ls_ok_18 f_khz_18 halt_ok i_stop_na restarted
+* POR_OK high (fast mode): window 410-500 us
+let n5 = floor(410e-6/dt)
+let n6 = floor(500e-6/dt)
+let p_l = v(ring_ls)[n5,n6]
+let p_t = time[n5,n6]
+let p_vmx = mean(v(vmax)[n5,n6])
+let p_n = length(p_l)
+let p_x0 = p_l[0,p_n-2]
+let p_x1 = p_l[1,p_n-1]
+let p_tt = p_t[1,p_n-1]
+let p_up = (p_x0 lt 0.5*p_vmx) & (p_x1 ge 0.5*p_vmx)
+let p_cnt = mean(p_up)*length(p_up)
+let p_tl = vecmax(p_tt*p_up)
+let p_tf = vecmin(p_tt*p_up + (1 - p_up))
+let p_ok = p_cnt ge 2
+let p_den = (p_tl - p_tf)*p_ok + (1 - p_ok)
+let f_khz_por = 1e-3*(p_cnt - 1)*p_ok/p_den
+let i_ring_por_na = 1e9*mean(i(vsr)[n5,n6])
+print ls_ok_18 f_khz_18 f_khz_por i_ring_por_na halt_ok i_stop_na restarted
 if restarted
-  let restart_us = 1e6*(vecmin(c_tt*c_dn + (1 - c_dn)) - 650e-6)
+  let restart_us = 1e6*(vecmin(c_tt*c_dn + (1 - c_dn)) - 700e-6)
   print restart_us
 end
 .endc

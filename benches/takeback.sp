@@ -74,10 +74,11 @@ set wr_vecnames
 save v(VOUT) v(PG) v(xdut.sel) v(xdut.seq_clk) v(xdut.ring_stop) v(BENCH_CLK) v(xdut.ring_ls) v(xdut.vmax) v(NTEV)
 stop when v(PG) > 0.95
 tran 20n $&t_end 0 4n uic
+* Case 0 runs on to its end at chgtol 1e-16: without the bench clock only the SEL flop is clocked
+* (by the ring, its input held low), and a mis-simulated flop would show as SEL, SEQ_CLK or
+* RING_STOP rising, which the post script counts against pg_held.
 if tbc eq 0
-* case 0: no handover without the bench clock; the SEL flop still takes the ring's edges
-  if v(PG)[length(time)-1] gt 0.95
-    option chgtol=1e-18
+  if time[length(time)-1] lt t_end
     delete all
     resume
   end

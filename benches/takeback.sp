@@ -13,7 +13,7 @@ takeback: wold-charge gives the stage back to the ring: bench clock stuck high, 
 * sequencer's reset then clears SEL, SEQ_CLK and RING_STOP at once and the ring takes the stage
 * back. scripts/takeback_post.py prints when PG falls, when the ring restarts, the least VOUT after
 * the event and whether PG rises again, and checks the sequencer's outputs before and after the
-* takeback (see its header). The run ends at tev + 270 us.
+* takeback (see its header). The run ends at tev + 150 us.
 * Case 0 (row ring_hold) has no event and no bench clock: clk_on is 0, so the clock is absent from
 * power-up and the ring alone clocks the stage from VOUT = 3.75 {vdd}, PG low, to thold; the post
 * script prints the least VOUT over the settled window (its last 150 us), VOUT's slope over it,
@@ -32,9 +32,14 @@ takeback: wold-charge gives the stage back to the ring: bench clock stuck high, 
 * threshold for tens of pgood's decisions (8 uA for 100 us took it only to 1.107 V, and 13 uA for
 * 40 us below 0.967 V for ~8 us, within the divider tap's lag: PG held in both, tt).
 .param tev=100u istep=14u tstep=80u
-* After the step the ring brings VOUT back, PG rises and the bench clock takes the stage again
-* (~210 us after tev at tt): the run ends 270 us after tev.
-.param tend={tev + 270u}
+* The run ends 150 us after tev: with the ring's fast mode (once POR_OK is high) the figures all
+* fall well inside that. Clock stuck high at ss 0 C: PG fell at tev + 36.8 us, the ring's first
+* edge came at 44.0 us, PG rose again at 49.1 us (the ring's first rising edge after it), and the
+* least VOUT (1.377 V) came at 49.1 us; from there to tev + 270 us VOUT stayed within 1.386-1.414 V
+* on the ring (`signoff sim signoff/wold_charge.toml takeback --corner ss_cold --at vdd=0.40
+* --at iload=1e-6 --at tb_case=1`, commit 65c76a5, run to tev + 270 us). The rest of the tail
+* only cost time: after tev the flops need chgtol 1e-18.
+.param tend={tev + 150u}
 * Case 0: 400 us on the ring alone, the last 150 us the settled window (the stage on the ring
 * settles with R_o C_L ~ 40 us at ss 0 C, 400 pF).
 .param thold=400u

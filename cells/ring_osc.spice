@@ -19,25 +19,37 @@
 * - The ring is slow on purpose: at VMAX = VIN clock_gen's logic needs ~1-3 us (tt) to ~10 us
 *   (ss, 0 C) from a ring edge to the next phase, and each phase must last several times that
 *   (docs/design-notes.md, note 12).
-* - Once POR_OK is high (VOUT above ~0.9 V, VMAX = VOUT) the logic is fast, and the ring runs about
-*   twice as fast: PORB (POR_OK inverted on VIN) switches out 150 fF of the 225 fF on each starved
-*   node. At ss 0 C, 0.35 V the stage on the slow ring is limited by its slow-switching impedance,
-*   3 / (270 pF x 5.9 kHz) ~ 1.9 MOhm, and VOUT levelled at ~1.08-1.10 V (scratch); with the switch it
-*   passed 1.10 V at 2.64 ms and went on rising.
-* Range (ring bench, 0.35 V in, POR_OK low): ss_cold 5.9 kHz, 14 nA; tt 41.1 kHz, 34 nA; ff_hot
-* 129 kHz, 236 nA (`signoff sim signoff/wold_charge.toml ring`, this cut). With POR_OK high
-* (scratch start-up runs, 0.35 V): 11.5 / 80 / 249 kHz.
+* - Once POR_OK is high (VOUT above ~0.9 V, VMAX = VOUT) the logic is fast, and the ring is the
+*   stage's clock whenever the bench clock is absent (before the handover, and after a takeback
+*   until the bench clock returns): it must then carry the load alone. The stage's slow-switching
+*   impedance is ~3 / (C_fly f), 270 pF: 1 uA at VOUT >= 1.2 V from 0.40 V in wants it well below
+*   ~300 kOhm, f well above ~40 kHz at ss 0 C, 0.40 V (note 44). So POR_OK high does two things: PORB switches out all of each starved node's timing
+*   capacitor (XCS), and switches out 60 of the bias diode's 80 um (XNDS behind XNDW), which
+*   quadruples the starved stages' mirror ratio with I_B nearly unchanged. At ss 0 C the unstarved
+*   pull-ups and the detectors then take as long as the starved edges, which is where it stops.
+*   Cost: the ring's own VIN current (~11 nA at ss_cold, 41 at tt, 192 at ff_hot, 0.35 V) and,
+*   the larger part, clock_gen's switching from VOUT at the higher rate (scratch at 0.40 V,
+*   VOUT 1.3 V: 0.15 / 0.99 / 3.35 uA at ss / tt / ff). It runs only without the bench clock,
+*   where efficiency is not specified.
+* Range (ring bench, 0.35 V in): POR_OK low 6.8 kHz, 12 nA (ss_cold); 47.5 kHz, 30 nA (tt);
+* 157 kHz, 133 nA (ff_hot). POR_OK high (f_khz_por): 32.6 / 305 / 1398 kHz (`signoff sim
+* signoff/wold_charge.toml ring --corner C`, commit 65c76a5). At 0.40 V in (scratch, POR_OK and
+* VOUT 1.3 V): 90 / 573 / 1171 kHz. In the slow mode XNDW's drop degenerates XNDS a little.
+* On the ring alone at 0.40 V, 1 uA (row ring_hold): VOUT 1.380 V least at ss_cold over the last
+* 150 us of 400, slope -6.6 mV/ms (`signoff sim signoff/wold_charge.toml takeback --corner ss_cold
+* --at vdd=0.40 --at iload=1e-6 --at tb_case=0`, commit 65c76a5).
 *
 * Junction areas: ad = as = 0.29 W, pd = ps = 2 (W + 0.29) (single finger, 0.29 um diffusion).
 
 * Starved stage: PMOS pull-up 2.5/1 (1.7 nA/um at ss_cold; its leakage at ff_hot, 1.9 nA/um,
 * stays well below the ~10 nA mirror current there, so the node still falls), mirror NMOS 16/1
-* (1/5 of the 80/1 diode: I_S ~ 2.6 nA at ss_cold), switch NMOS 3/0.5 below it (4 nA at ss_cold,
+* (1/5 of the 80/1 diode with POR_OK low: I_S ~ 2.6 nA at ss_cold; 4/5 of the 20/1 with it high), switch NMOS 3/0.5 below it (4 nA at ss_cold,
 * a few mV at I_S), and 225 fF of MIM beside the ~28 fF of gate and junction on the node: it sets
-* the period with I_S (6.5 fF gave 188 kHz at tt, 0.35 V, and 112 fF 64 kHz, too fast for
-* clock_gen at VMAX = VIN = 0.35 V: note 12). Of the 225 fF, 75 fF (XC) stay and 150 fF (XCS) sit
-* behind the switch XNW, on while PORB is high (POR_OK low). XNW 4/0.5 (gate at VIN): ~14 MOhm at
-* ss 0 C, ~2 us with 150 fF, short against the ~17 us starved edge; off, it leaves XCS floating.
+* the period with I_S in the slow mode (POR_OK low: clock_gen at VMAX = VIN needs long phases,
+* note 12). All of it (XCS, 10.6 x 10.6 um) sits behind the switch XNW, on while PORB is high
+* (POR_OK low), so that in the fast mode only the node's own ~28 fF is left. XNW 4/0.5 (gate at
+* VIN): ~14 MOhm at ss 0 C, ~3 us with 225 fF, short against the ~17 us starved edge; off, it
+* leaves XCS floating.
 .subckt wc_rstage IN OUT VR VSS PB PORB
 XPA OUT IN VR VR sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XNT OUT PB X VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -79,8 +91,12 @@ XPS VR SG VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.5
 XQP PORB POR_OK VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XQN PORB POR_OK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* Bias: R_B 6.0 MOhm (res_high_po 0.35 x 6000 um, ~994 Ohm/um) into the diode 80/1. The wide
-* diode sits at Vgs ~ 0.26 V at ss_cold, leaving ~0.08 V across R_B; at ff_hot Vgs ~ 0.17 V.
+* Bias: R_B 6.0 MOhm (res_high_po 0.35 x 6000 um, ~994 Ohm/um) into the diode, 80 um wide with
+* POR_OK low. The wide diode sits at Vgs ~ 0.26 V at ss_cold, leaving ~0.08 V across R_B; at ff_hot
+* Vgs ~ 0.17 V. XND 20/1 stays; XNDS 60/1 conducts only through XNDW (gate PORB, VIN level): with
+* POR_OK high the diode is 20/1 and each 16/1 mirror carries 4/5 of I_B instead of 1/5. XNDW at the
+* source (Vgs = VIN, not the ~0.1 V it would see at the drain), 20/0.15 to keep its drop at
+* ~3/4 I_B small; lvt, since VIN is its only drive.
 XRB VR PB VSS sky130_fd_pr__res_high_po w=0.35 l=6000
 XND PB PB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XNDS PB PB DS VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58

@@ -735,3 +735,43 @@ the kit's combined models); they are described here and not kept.
   runs and two scratch simulations running beside it.
 - Fix: the steady bench's time-out is 45 minutes (signoff/wold_charge.toml). No whole check has
   run with it; the runs themselves are unchanged.
+
+## 44. On the ring alone the stage could not hold 1 uA at ss_cold (R16)
+- Symptom: takeback at ss_cold, 0.40 V, 1 uA, bench clock stuck high: on the ring VOUT slid from
+  1.48 V to 1.19 V in 240 us, still falling; with the bench clock absent, 1.30 -> 0.96 V over 450 us
+  (../shared/design-review.md, R16).
+- Cause: the ring's fast mode (POR_OK high) ran at ~28 kHz at ss 0 C, 0.40 V (scratch ring +
+  clock_gen deck, VOUT 1.3 V): the stage's slow-switching impedance 3 / (270 pF x 28 kHz) ~ 400 kOhm.
+- Fix (cells/ring_osc.spice): with POR_OK high all of each starved node's 225 fF is switched out
+  (was 150 of it), and 60 of the bias diode's 80 um are switched out, so each starved mirror carries
+  4/5 of I_B instead of 1/5. Scratch at 0.40 V, VOUT 1.3 V: 90 / 573 / 1171 kHz at ss / tt / ff
+  (28 / 114 / 228 kHz before); the cap alone gave 50 kHz at ss, the diode split alone 39 kHz.
+  Cost: clock_gen draws more from VOUT at the higher rate (0.15 / 0.99 / 3.35 uA, from 0.05 / 0.22 /
+  1.55 uA, scratch). The slow mode also moved: 6.8 / 47.5 / 157 kHz (5.9 / 41.1 / 129 before; ring
+  bench, 0.35 V), XNDW's drop degenerating the switched diode; ring_start still met (116 / 108 /
+  106 %). No start-up run was made with it; note 12's margin at ss 0 C is untested.
+- Runs: `signoff sim signoff/wold_charge.toml takeback --corner ss_cold --at vdd=0.40 --at
+  iload=1e-6 --at tb_case=0` (commit 65c76a5): vout_hold 1.380 V, slope -6.6 mV/ms, PG held;
+  the same at tb_case=1: pg_fall 36.76 us, ring restart 43.98 us, vout_least 1.377 V, PG again 1;
+  ring bench at the three corners (commit 65c76a5). Case 0 at tt at chgtol 1e-16 did not finish
+  within 30 minutes (commit 4d8885c); ff_hot not run.
+
+## 45. PG re-set from a stale decision after a takeback (R18)
+- Symptom: PG fell at 136.78 us and was high again 0.2 us later (R16's run), before any
+  ring-clocked decision; takeback_again counted it.
+- Cause: with the clock stuck high S kept its last "above"; the stopped ring parks RING_LS high,
+  so the stage clock stayed high after SEL fell, and S set Q again as soon as SEL's fall dropped MC.
+- Fix (cells/pgood.spice): an arm latch, cleared by MC or PORB and set only by CLK low (the
+  StrongARM's reset phase); S sets Q only while ARM is high. scripts/takeback_post.py counts PG's
+  rise only after a falling and then a rising RING_LS edge after the fall, with VOUT >= 1.08 V
+  (tests in tests/test_takeback_post.py, R18's 0.2 us case included).
+- Runs: ss_cold takeback above: PG rose at tev + 49.05 us, on the ring's first rising edge
+  (49.04 us) after its first falling one (43.98 us), no early pulse. pgood and missclk benches at
+  tt met every row (commit 65c76a5, missclk with its 10 mismatch samples); pgood, por and missclk
+  at ss_cold and ff_hot, and por at tt, not run.
+
+## 46. Takeback bench: the tail cut to tev + 150 us
+- The ss_cold stuck-high run to tev + 270 us (note 44) had every figure by tev + 49.1 us and VOUT
+  within 1.386-1.414 V from there on. The load-step case at tt to tev + 150 us (commit 4d8885c):
+  pg_fall 37.13 us, ring restart 40.16 us, least VOUT 0.824 V (the step's own dip), PG again 1,
+  seq_faults 0. Cases 1 and 2 at tt and case 1 at ff_hot were not run with the shorter tail.

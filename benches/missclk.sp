@@ -13,6 +13,7 @@
 * Four runs (alterparam mcase, reset):
 *   1. 250 kHz; SEL rises at 200 us; the clock stops high after its rising edge at 261 us.
 *   2. the same, stopped low after its falling edge at 263 us.
+*   (Runs 1 and 2 end once PG has fallen to 0.1 V, or 150 us after the clock's last edge.)
 *   3. SEL low all through; a 4 kHz clock (the slowest start-up ring) to 1.4 ms: no trip from
 *      0.4 ms (after the second decision; the first, at 125 us, sets PG) on.
 *   4. handover gap: the clock stops low after its falling edge at 199 us, SEL rises at 201 us and
@@ -90,7 +91,16 @@ set ok2 = 0
 alterparam mcase = 1
 reset
 let t_end = 65.25*$tck + 150e-6
+let t_stp = 65.5*$tck + 1e-6
+set te = $&t_end
+stop when time > $&t_stp
 tran 0.1u $&t_end
+if time[length(time)-1] < $te
+  delete all
+  stop when v(pg) < 0.1
+  resume
+end
+delete all
 meas tran tl_1 when v(clk)=$vhalf cross=LAST
 meas tran pgl_1 find v(pg) at=tl_1
 meas tran pgmin_1 min v(pg) from=tl_1
@@ -105,7 +115,16 @@ end
 alterparam mcase = 2
 reset
 let t_end = 65.75*$tck + 150e-6
+let t_stp = 66*$tck + 1e-6
+set te = $&t_end
+stop when time > $&t_stp
 tran 0.1u $&t_end
+if time[length(time)-1] < $te
+  delete all
+  stop when v(pg) < 0.1
+  resume
+end
+delete all
 meas tran tl_2 when v(clk)=$vhalf cross=LAST
 meas tran pgl_2 find v(pg) at=tl_2
 meas tran pgmin_2 min v(pg) from=tl_2

@@ -4,11 +4,14 @@
 * 400 pF of cap_mim_m3_1. The clock is a pulse through sky130_fd_sc_hd__inv_1 -> inv_4 powered from
 * VOUT (real edges, VOUT levels). VREF is a 0.90 V source behind 10 kOhm. PG and POR_OK each drive
 * one sky130_fd_sc_hd__inv_1 input on VOUT (the sequencer's and the clock mux's inputs).
-* Each run holds VOUT at 1.0 V for 10 periods, then ramps it 1.0 -> 1.2 V at 1 mV a period; a
-* rising run stops once PG has risen.
+* Each run holds VOUT at v_lo = 1.04 V for 10 periods, then ramps it to v_hi = 1.16 V at 1 mV a
+* period: only across the rising limits (1.05-1.15 V), starting below the lower one, so that a
+* threshold below 1.05 V still reads below it (PG rises during the hold, at ~1.04 V, as with the
+* shorted divider unit of tests/faults), and one above 1.15 V gives no value. A rising run stops
+* once PG has risen. (The ramp ran 1.0 -> 1.2 V before: same slope, same figures, design note 48.)
 *   run 1: fclk_lo (4 kHz, below the slowest start-up ring, 5.9 kHz at ss_cold) -> vth_rise
-*   run 2: fclk    (250 kHz, bench clock)            -> vth_rise; then, after 10 periods at 1.2 V,
-*          1.2 -> 0.9 V at 2 mV a period             -> vth_fall
+*   run 2: fclk    (250 kHz, bench clock)            -> vth_rise; then, after 10 periods at v_hi,
+*          v_hi -> 0.9 V at 2 mV a period, stopped once PG has fallen        -> vth_fall
 *   run 3: fclk_hi (1 MHz, above the fastest start-up ring)                   -> vth_rise
 * A mismatch sample (the kit's MC_MM_SWITCH = 1) ramps up only, also in run 2 (R14).
 * The PG latch starts reset and POR_OK high (.ic), as after a power-up below 1.0 V.
@@ -26,7 +29,12 @@
 .param tck = {1/fck}
 
 * ---- VOUT: ramp source, 1 kOhm, 400 pF ----
-vramp vs 0 pwl(0 1.0 {10*tck} 1.0 {210*tck} 1.2 {220*tck} 1.2 {370*tck} {1.2-0.3*down})
+* t_up: the end of the rising ramp, in periods; t_dn: the end of the falling one (at 0.9 V)
+.param v_lo = 1.04
+.param v_hi = 1.16
+.param t_up = {10 + (v_hi - v_lo)/1m}
+.param t_dn = {t_up + 10 + (v_hi - 0.9)/2m}
+vramp vs 0 pwl(0 {v_lo} {10*tck} {v_lo} {t_up*tck} {v_hi} {(t_up+10)*tck} {v_hi} {t_dn*tck} {v_hi-(v_hi-0.9)*down})
 xrs vs vout 0 sky130_fd_pr__res_high_po w=5.73 l=16.5
 xcl vout 0 sky130_fd_pr__cap_mim_m3_1 w=141.4 l=141.4 m=10
 
@@ -54,6 +62,9 @@ xlpor por_ok 0 0 vout vout por_l sky130_fd_sc_hd__inv_1
 .ic v(xdut.q)=0 v(xdut.xl)=1.0 v(xdut.px)=1.0
 
 .save v(vout) v(pg) v(por_ok) v(pflo) v(pf) v(pfhi) v(pmm)
+* the ramp's ends in periods, for the control block
+.csparam n_up = {t_up + 2}
+.csparam n_dn = {t_dn + 2}
 * the three rates as node voltages, read once by the control block
 vpflo pflo 0 {fclk_lo}
 vpf pf 0 {fclk}
@@ -79,7 +90,7 @@ alterparam down = 0
 reset
 stop when v(pg) > 0.8
 let t_step = 0.025/$f_lo
-let t_stop = 212/$f_lo
+let t_stop = n_up/$f_lo
 tran $&t_step $&t_stop
 meas tran vr_lo find v(vout) when v(pg)=0.5 rise=1
 echo "vth_rise = $&vr_lo"
@@ -92,7 +103,7 @@ if $mm > 0.5
   reset
   stop when v(pg) > 0.8
   let t_step = 0.025/$f_mid
-  let t_stop = 212/$f_mid
+  let t_stop = n_up/$f_mid
   tran $&t_step $&t_stop
   meas tran vr_mid find v(vout) when v(pg)=0.5 rise=1
   echo "vth_rise = $&vr_mid"
@@ -101,12 +112,20 @@ else
   alterparam down = 1
   reset
   let t_step = 0.025/$f_mid
-  let t_stop = 372/$f_mid
+  let t_stop = n_dn/$f_mid
+  set t_dn_s = $&t_stop
+  stop when v(pg) > 0.8
   tran $&t_step $&t_stop
+  if time[length(time)-1] < $t_dn_s
+    delete all
+    stop when v(pg) < 0.2
+    resume
+  end
   meas tran vr_mid find v(vout) when v(pg)=0.5 rise=1
   meas tran vf_mid find v(vout) when v(pg)=0.5 fall=1
   echo "vth_rise = $&vr_mid"
   echo "vth_fall = $&vf_mid"
+  delete all
 end
 
 * run 3: rising at fclk_hi
@@ -115,7 +134,7 @@ alterparam down = 0
 reset
 stop when v(pg) > 0.8
 let t_step = 0.025/$f_hi
-let t_stop = 212/$f_hi
+let t_stop = n_up/$f_hi
 tran $&t_step $&t_stop
 meas tran vr_hi find v(vout) when v(pg)=0.5 rise=1
 echo "vth_rise = $&vr_hi"

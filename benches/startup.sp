@@ -1,10 +1,12 @@
 startup: wold-charge from 0 V to handover and on, on the start-up ring, then the bench clock
 * The whole circuit with the bench harness (benches/harness.inc), every node at 0 V; light on at
-* t = 0. The run stops 0.31 ms after RING_STOP rises (the handover complete), or at the cap:
-* 3.5 ms at 0.40 V in, 6 ms at 0.35 V (review finding R14). 0.3 ms after the handover is 75 bench periods: the handover
-* gap's droop (R9) comes in the first few, RING_STOP three periods after the bench clock takes
-* over, and VOUT then settles with R_o C_L ~ 18 us (17 time constants in the tail); 1 ms, as
-* first planned, cost ~45 minutes a run (design note on CI time). scripts/startup_post.py gives the figures (see its header)
+* t = 0. The run stops 0.19 ms after RING_STOP rises (the handover complete), or at the cap:
+* 3.5 ms at 0.40 V in, 6 ms at 0.35 V (review finding R14). 0.18 ms after the handover is 45 bench
+* periods: the handover gap's droop (R9) comes in the first few, RING_STOP three periods after the
+* bench clock takes over, and VOUT then settles with R_o C_L ~ 18 us (10 time constants, the steady
+* bench's settling rule). The post script asks that PG stays high through it and that VOUT is no
+* longer falling at its end (design note 48; the tail was 0.31 ms, and 1 ms as first planned, note
+* 27). scripts/startup_post.py gives the figures (see its header)
 * and checks the sequencer's outputs against its RTL (seq_faults).
 *
 * The light (R10, and the second plan review's case 3): a stiff cell. Its diode is scaled to carry
@@ -75,7 +77,7 @@ reset
 * Every node at 0 V, light on at t = 0. The sequencer's flops are clocked only from PG's rise
 * (reset before it) to RING_STOP's (gclk held high after it): that window runs at the flops'
 * chgtol of 1e-18 (docs/design-notes.md, note 32), the rest at 1e-16. After RING_STOP run on for
-* 0.31 ms (RING_STOP follows SEL by ~2.5 bench periods; the post script wants 0.3 ms after its
+* 0.19 ms (RING_STOP follows SEL by ~2.5-4 bench periods; the post script wants 0.18 ms after its
 * own reading of the SEL edge).
 save v(VIN) v(VOUT) v(xdut.sel) v(PG) v(xdut.vmax) v(xdut.por_ok) v(xdut.seq_clk) v(xdut.ring_stop) v(BENCH_CLK) v(xdut.ring_ls) v(VOPEN)
 stop when v(PG) > 0.95
@@ -93,7 +95,7 @@ if pg_now > 0.95
   let n_rs = length(time)
   print rs_now n_rs
   if rs_now > 0.6
-    let p2_tend = time[length(time)-1] + 0.31e-3
+    let p2_tend = time[length(time)-1] + 0.19e-3
     delete all
     stop when time > $&p2_tend
     resume

@@ -1,20 +1,28 @@
 steady: wold-charge in steady state on the bench clock, from the photodiode to the load
 * The whole circuit (all five blocks at transistor level) with the bench harness (photodiode
-* cell, load, reference, bench clock: benches/harness.inc). Each pass starts from PG low, so the
+* cell, load, reference, bench clock: benches/harness.inc), in one transient from PG low, so the
 * sequencer hands the stage over from the ring to the bench clock in every run, and its outputs
-* are checked against its RTL (scripts/steady_post.py, seq_faults). scripts/steady_post.py
-* measures the last 40 whole periods of pass 2 (see its header for the figures).
+* are checked against its RTL over the whole run (scripts/steady_post.py, seq_faults).
+* scripts/steady_post.py measures the last 40 whole periods (see its header for the figures).
 *
-* The light is sized to the converter (R10), in two runs:
-*   pass 1 (150 us) starts at VOUT = 3.75 {vdd}, near the steady state of every row (3.37-3.88
+* The light is sized to the converter (R10), in two passes of the one run:
+*   pass 1 (0-150 us) starts at VOUT = 3.75 {vdd}, near the steady state of every row (3.37-3.88
 *          {vdd} in the CI run named in README), holds the cell's output at {vdd} through
-*          100 Ohm and measures the converter's mean input current I_conv at the IP's pin and
-*          the cell diode's current at {vdd}, over its last 60 us (after the handover);
-*   pass 2 scales the diode so that it carries I_conv / 4 at the voltage its junction sits at
-*          when the pin is at {vdd} (vdd + 1 kOhm x I_conv, the cell's series resistance), sets the
-*          photocurrent to the sum (plus the shunt's), opens the hold, starts at the VOUT that
-*          pass 1 reached, and runs the measured transient. The post script prints the window's
-*          mean VIN (vin_mean) and gives no figure if it is more than 5 mV from {vdd}.
+*          100 Ohm, hands over, and measures the converter's mean input current I_conv at the
+*          IP's pin and the cell diode's current at {vdd} over 90-150 us (after the handover);
+*   pass 2 goes on from there: the diode is scaled (its saturation current, altermod) so that it
+*          carries I_conv / 4 at the voltage its junction sits at when the pin is at {vdd}
+*          (vdd + 1 kOhm x I_conv, the cell's series resistance), the photocurrent is set to the
+*          sum (plus the shunt's), and the hold opens (alter). The cell then carries what the
+*          hold carried, and the input settles back to {vdd} as it did in pass 2 of the former
+*          two-run bench (below). The run ends 360 us after the hold opens. The post script
+*          prints the window's mean VIN (vin_mean) and gives no figure if it is more than 5 mV
+*          from {vdd}, if the window starts less than 10 R_o C_L after SEL rose, or less than
+*          5 R_o C_L after the hold opened.
+*   Until commit 74f61f0 pass 2 was a second run of 450 us from PG low with a second handover.
+*   The continuation follows that run's trajectory (VOUT, VIN and the input current within
+*   0.05 mV, 0.04 mV and 0.1 %) 40-55 us ahead, the time its second handover took, so its window,
+*   ending 360 us after the hold opens, is at least as settled (design note 48).
 * The handover at VOUT well above the power-good threshold also shows the level shifter working
 * at that VMAX; the ring bench's VMAX = 1.8 V case and the start-up bench (handover from below the
 * threshold) cover the rest of review finding R4.
@@ -23,7 +31,7 @@ steady: wold-charge in steady state on the bench clock, from the photodiode to t
 
 * Conditions (signoff sets vdd, iload, fclk, vref at each corner; these are defaults).
 .param vdd=0.40 iload=1u fclk=250k vref=0.9
-* Light, hold and start, changed between the passes.
+* Light, hold and start of pass 1 (pass 2 alters the light and the hold in the control block).
 .param rhold=100 pd_iph=0 pd_area=1 vout0={3.75*vdd}
 * The bench clock runs (1) or is absent from power-up (0): benches/harness.inc.
 .param clk_on=1
@@ -42,27 +50,37 @@ RVT NVT 0 1meg
 * (the control block below); every run is checked by the post script (seq_faults).
 .option chgtol=1e-16 trtol=1
 
+* The hold opens at t_open and the run ends t_pass2 later (360 us, design note 48), and at least
+* 10 R_o C_L (R_o C_L = 3 / (C_ST fclk) x 400 pF = 17.8 us at 250 kHz) and the window of 40 periods
+* after RING_STOP; it is capped at 600 us (reached only if RING_STOP never rises).
+.csparam t_open=150e-6
+.csparam t_pass2=360e-6
+.csparam t_settle={10*3/(270e-12*fclk)*400e-12}
+.csparam t_win={40/fclk}
+.csparam t_cap=600e-6
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Pass 1: hold the input, measure the converter's draw and the diode's current.
-save v(VIN) i(VPIN) v(VCELL) @d.xpd.dpd[id] v(VOUT) v(NVT) v(PG) v(xdut.ring_stop)
+save i(VHOLD) v(VIN) i(VPIN) v(VCELL) @d.xpd.dpd[id] v(NVT) v(VOUT) i(VLS) v(xdut.sel) v(xdut.ph_p) v(xdut.ph_s) v(xdut.ph_sb) v(xdut.vmax) v(PG) v(xdut.seq_clk) v(xdut.ring_stop) v(BENCH_CLK) v(xdut.ring_ls)
+* Pass 1: hold the input; hand over (chgtol 1e-18 from PG's rise to RING_STOP's).
 stop when v(PG) > 0.95
-tran 20n 150u uic
-let pg_now = v(PG)[length(time)-1]
-if time[length(time)-1] < 149.9e-6
-  if pg_now > 0.95
-    option chgtol=1e-18
+stop when time > $&t_open
+tran 20n $&t_cap uic
+let t_rs = t_cap
+if time[length(time)-1] < t_open
+  option chgtol=1e-18
+  delete all
+  stop when v(xdut.ring_stop) > 0.6
+  resume
+  option chgtol=1e-16
+  let t_rs = time[length(time)-1]
+  if t_rs < t_open
     delete all
-    stop when v(xdut.ring_stop) > 0.6
+    stop when time > $&t_open
     resume
-    option chgtol=1e-16
-    if time[length(time)-1] < 149.9e-6
-      delete all
-      resume
-    end
   end
 end
 meas tran p1_iconv avg i(VPIN) from=90u to=150u
@@ -73,31 +91,24 @@ meas tran p1_vt avg v(NVT) from=90u to=150u
 * The junction sits 1 kOhm x I_conv above the pin: scale the diode down by exp(-that / Vt).
 let p2_area = 0.25*p1_iconv/p1_idiode*exp(-1e3*p1_iconv/p1_vt)
 let p2_iph = 1.25*p1_iconv + (p1_vcell + 1e3*p1_iconv)/100e6
-print p1_iconv p1_idiode p1_vout p2_area p2_iph
-alterparam pd_area = $&p2_area
-alterparam pd_iph = $&p2_iph
-alterparam rhold = 1e15
-alterparam vout0 = $&p1_vout
-reset
-
-* Pass 2: the cell alone feeds the converter.
-save v(VIN) i(VPIN) v(VOUT) i(VLS) v(xdut.sel) v(xdut.ph_p) v(xdut.ph_s) v(xdut.ph_sb) v(xdut.vmax) v(PG) v(xdut.seq_clk) v(xdut.ring_stop) v(BENCH_CLK) v(xdut.ring_ls)
-stop when v(PG) > 0.95
-tran 20n 450u uic
-let pg_now = v(PG)[length(time)-1]
-if time[length(time)-1] < 449.9e-6
-  if pg_now > 0.95
-    option chgtol=1e-18
-    delete all
-    stop when v(xdut.ring_stop) > 0.6
-    resume
-    option chgtol=1e-16
-    if time[length(time)-1] < 449.9e-6
-      delete all
-      resume
-    end
-  end
+print p1_iconv p1_idiode p1_vout p2_area p2_iph t_rs
+* Pass 2: the cell alone feeds the converter, from here on. The cell's diode model has
+* is = 1e-15 (benches/photodiode.inc): scaling it is scaling the diode's area.
+let p2_is = 1e-15*p2_area
+altermod d.xpd.dpd is = $&p2_is
+alter @i.xpd.iph[dc] = $&p2_iph
+alter @rhold[resistance] = 1e15
+let t_end = time[length(time)-1] + t_pass2
+if t_rs + t_settle + t_win > t_end
+  let t_end = t_rs + t_settle + t_win
 end
-wrdata steady.dat v(VIN) i(VPIN) v(VOUT) i(VLS) v(xdut.sel) v(xdut.ph_p) v(xdut.ph_s) v(xdut.ph_sb) v(xdut.vmax) v(PG) v(xdut.seq_clk) v(xdut.ring_stop) v(BENCH_CLK) v(xdut.ring_ls)
+if t_end > t_cap
+  let t_end = t_cap
+end
+print t_end
+delete all
+stop when time > $&t_end
+resume
+wrdata steady.dat i(VHOLD) v(VIN) i(VPIN) v(VOUT) i(VLS) v(xdut.sel) v(xdut.ph_p) v(xdut.ph_s) v(xdut.ph_sb) v(xdut.vmax) v(PG) v(xdut.seq_clk) v(xdut.ring_stop) v(BENCH_CLK) v(xdut.ring_ls)
 .endc
 .end

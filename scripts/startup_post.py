@@ -20,7 +20,10 @@ Reads $SIGNOFF_DIR/startup.dat and SIGNOFF_VDD, and prints "name = value" lines:
                  stated voltage before the stage draws; about +1.3 mV by its sizing)
   vth_rise_ring  VOUT at which PG first rose (a decision made on the ring's clock)
   pg_held        1 if PG rose and stayed high from the handover to the end of the run, SEL never
-                 fell, and the run went on at least HOLD_AFTER past the handover; 0 otherwise
+                 fell, the run went on at least HOLD_AFTER past the handover, and VOUT was no longer
+                 falling at the end (its mean over the last SETTLED_PERIODS bench periods at most
+                 FALL_TOLERANCE below its mean over the SETTLED_PERIODS before: a rail still
+                 sliding down could lose PG after the run); 0 otherwise
   vout_end       VOUT at the end of the run
 
 With SIGNOFF_RESTART = 1 (the restart row, R7: the run starts at VOUT = 0.6 V with PG, SEL and
@@ -39,7 +42,9 @@ import numpy as np
 from waves import crossings, mean, run_post, sequence_faults
 
 VIN_TOLERANCE = 5e-3
-HOLD_AFTER = 0.3e-3   # 75 bench periods: the handover gap, RING_STOP and ~17 R_o C_L (benches/startup.sp)
+HOLD_AFTER = 0.18e-3  # 45 bench periods: the handover gap, RING_STOP and 10 R_o C_L (benches/startup.sp)
+SETTLED_PERIODS = 10
+FALL_TOLERANCE = 1e-3  # V
 LOGIC_FLOOR = 0.45   # SEL and PG count as high above max(VOUT / 2, this): below ~0.9 V of VOUT the
                      # sequencer and the latch are unpowered and their outputs float near 0.1 V
 NEEDED = ["v(vin)", "v(vout)", "v(xdut.sel)", "v(pg)", "v(xdut.seq_clk)", "v(xdut.ring_stop)", "v(bench_clk)",
@@ -93,7 +98,9 @@ def figures(data, vdd, fclk, restart=0.0):
     held = 0
     if sequenced and len(pg_rises) and t[-1] >= handover + HOLD_AFTER:
         after = t >= handover
-        held = int(bool(np.all(pg[after] > level[after])))
+        span = SETTLED_PERIODS / fclk
+        last, before = mean(t, vout, t[-1] - span, t[-1]), mean(t, vout, t[-1] - 2 * span, t[-1] - span)
+        held = int(bool(np.all(pg[after] > level[after])) and last >= before - FALL_TOLERANCE)
     out["pg_held"] = held if not faults else None
     out["vout_end"] = float(vout[-1])
     return out

@@ -67,10 +67,11 @@ def sequence(t, t_pg, t_sel, high, fclk=250e3, ring_period=24e-6, vmax=None):
             "v(xdut.ring_ls)": ramps(t, ring, 0.0, 1.0) * vmax}
 
 
-def steady_waves(dead_ps, dead_psb, dead_sp, period=4e-6, stop=450e-6, handover=40e-6):
+def steady_waves(dead_ps, dead_psb, dead_sp, period=4e-6, stop=450e-6, handover=40e-6, t_open=150e-6):
     """Phases with dead times (ns) known at the scripts' levels: NMOS lines cross 0.4 V, the PMOS
     line VMAX - 0.4 V = 1.1 V, a fixed share of each 1 ns ramp from its start. PG rises 6.5
-    periods before the handover, and the sequencer's lines follow its RTL."""
+    periods before the handover, and the sequencer's lines follow its RTL. The input's hold
+    carries 5 uA until t_open."""
     edges = np.arange(0, stop, period)
     critical = []
     for k in edges:
@@ -85,6 +86,7 @@ def steady_waves(dead_ps, dead_psb, dead_sp, period=4e-6, stop=450e-6, handover=
         s += [(p_fall + dead_ps * NS - up, True), (s_fall - down, False)]
         sb += [(p_fall + dead_psb * NS - up, True), (s_fall + 5 * NS - down, False)]   # SB turning on, off
     columns = {"time": t,
+               "i(vhold)": np.where(t < t_open, -5e-6, 1e-16),
                "v(vin)": np.full_like(t, 0.40),
                "i(vpin)": np.where((t % period) < period / 2, 6e-6, 2e-6),
                "v(vout)": 1.5 + 0.005 * np.sin(2 * np.pi * t / period),
@@ -101,6 +103,7 @@ def test_steady_known_answer(tmp_path):
     code, got, _ = run("steady_post.py", tmp_path / "s.dat", vdd=0.40, fclk=250e3)
     assert code == 0
     assert got["t_handover_us"] == pytest.approx(40, abs=0.02)
+    assert got["t_open_us"] == pytest.approx(150, abs=0.1)
     assert got["sel_falls"] == 0 and got["seq_faults"] == 0
     assert got["vin_mean"] == pytest.approx(0.40, abs=1e-6)
     assert got["vin_ripple_mv"] == pytest.approx(0, abs=1e-6)
@@ -142,6 +145,19 @@ def test_steady_gives_no_value_off_the_stated_input_or_too_late(tmp_path):
     assert code == 0 and got["t_handover_us"] == pytest.approx(150, abs=0.02) and got["vout"] is None
 
 
+def test_steady_gives_no_value_too_soon_after_the_hold_opened_or_with_it_held(tmp_path):
+    # The window (290-450 us) must start 5 R_o C_L (88.9 us) after the hold opened.
+    write(tmp_path / "s.dat", steady_waves(7, 9, 11, t_open=200e-6))
+    code, got, _ = run("steady_post.py", tmp_path / "s.dat", vdd=0.40, fclk=250e3)
+    assert code == 0 and got["t_open_us"] == pytest.approx(200, abs=0.1) and got["vout"] == pytest.approx(1.5, abs=1e-4)
+    write(tmp_path / "s.dat", steady_waves(7, 9, 11, t_open=202e-6))
+    code, got, _ = run("steady_post.py", tmp_path / "s.dat", vdd=0.40, fclk=250e3)
+    assert code == 0 and got["t_open_us"] == pytest.approx(202, abs=0.1) and got["vout"] is None and got["eff_pct"] is None
+    write(tmp_path / "s.dat", steady_waves(7, 9, 11, t_open=1.0))       # never opened
+    code, got, _ = run("steady_post.py", tmp_path / "s.dat", vdd=0.40, fclk=250e3)
+    assert code == 0 and got["t_open_us"] is None and got["vout"] is None and got["pin_uw"] is None
+
+
 def test_steady_sel_falling_again_is_no_handover(tmp_path):
     waves = steady_waves(7, 9, 11)
     t = waves["time"]
@@ -151,9 +167,9 @@ def test_steady_sel_falling_again_is_no_handover(tmp_path):
     assert code == 0 and got["sel_falls"] == 1 and got["t_handover_us"] is None and got["vout"] is None
 
 
-def startup_waves(handover=1.5e-3, stop=2.6e-3, vin_error=0.001, sel_drop=False):
+def startup_waves(handover=1.5e-3, stop=2.6e-3, vin_error=0.001, sel_drop=False, vout_end=1.5):
     t = np.linspace(0, stop, 26001)
-    vout = np.interp(t, [0, 2e-3, stop], [0, 1.5, 1.5])
+    vout = np.interp(t, [0, 2e-3, stop], [0, 1.5, vout_end])
     vin = np.where(t < 10e-6, t / 10e-6 * 0.35, 0.35 + vin_error * np.sin(2 * np.pi * t / 1e-4))
     waves = {"time": t, "v(vin)": vin, "v(vout)": vout, "v(xdut.vmax)": np.maximum(vout, vin),
              "v(vopen)": np.full_like(t, 0.3513)}
@@ -177,8 +193,14 @@ def test_startup_known_answer(tmp_path):
 
 
 def test_startup_misses(tmp_path):
-    write(tmp_path / "u.dat", startup_waves(stop=1.75e-3))             # ended < 0.3 ms after handover
+    write(tmp_path / "u.dat", startup_waves(stop=1.67e-3))             # ended < 0.18 ms after handover
     assert run("startup_post.py", tmp_path / "u.dat", vdd=0.35)[1]["pg_held"] == 0
+    write(tmp_path / "u.dat", startup_waves(stop=1.69e-3))             # 0.19 ms, VOUT still rising: held
+    assert run("startup_post.py", tmp_path / "u.dat", vdd=0.35)[1]["pg_held"] == 1
+    write(tmp_path / "u.dat", startup_waves(vout_end=1.45))             # VOUT still falling 3.3 mV a 40 us at the end
+    assert run("startup_post.py", tmp_path / "u.dat", vdd=0.35)[1]["pg_held"] == 0
+    write(tmp_path / "u.dat", startup_waves(vout_end=1.4995))           # 0.03 mV a 40 us: settled
+    assert run("startup_post.py", tmp_path / "u.dat", vdd=0.35)[1]["pg_held"] == 1
     write(tmp_path / "u.dat", startup_waves(sel_drop=True))             # SEL fell with PG high: no RTL does that
     code, got, _ = run("startup_post.py", tmp_path / "u.dat", vdd=0.35)
     assert got["sel_falls"] == 1 and got["seq_faults"] >= 1 and got["t_handover_ms"] is None and got["pg_held"] is None

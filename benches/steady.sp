@@ -3,7 +3,7 @@ steady: wold-charge in steady state on the bench clock, from the photodiode to t
 * cell, load, reference, bench clock: benches/harness.inc), in one transient from PG low, so the
 * sequencer hands the stage over from the ring to the bench clock in every run, and its outputs
 * are checked against its RTL over the whole run (scripts/steady_post.py, seq_faults).
-* scripts/steady_post.py measures the last 40 whole periods (see its header for the figures).
+* scripts/steady_post.py measures the last 20 whole periods (see its header for the figures).
 *
 * The light is sized to the converter (R10), in two passes of the one run:
 *   pass 1 (0-150 us) starts at VOUT = 3.75 {vdd}, near the steady state of every row (3.37-3.88
@@ -14,15 +14,12 @@ steady: wold-charge in steady state on the bench clock, from the photodiode to t
 *          carries I_conv / 4 at the voltage its junction sits at when the pin is at {vdd}
 *          (vdd + 1 kOhm x I_conv, the cell's series resistance), the photocurrent is set to the
 *          sum (plus the shunt's), and the hold opens (alter). The cell then carries what the
-*          hold carried, and the input settles back to {vdd} as it did in pass 2 of the former
-*          two-run bench (below). The run ends 360 us after the hold opens. The post script
-*          prints the window's mean VIN (vin_mean) and gives no figure if it is more than 5 mV
-*          from {vdd}, if the window starts less than 10 R_o C_L after SEL rose, or less than
-*          5 R_o C_L after the hold opened.
-*   Until commit 74f61f0 pass 2 was a second run of 450 us from PG low with a second handover.
-*   The continuation follows that run's trajectory (VOUT, VIN and the input current within
-*   0.05 mV, 0.04 mV and 0.1 %) 40-55 us ahead, the time its second handover took, so its window,
-*   ending 360 us after the hold opens, is at least as settled (design note 48).
+*          hold carried, and the input settles back to {vdd}.
+* The run ends with the window once it is allowed: the window of 20 periods starts no earlier than
+* 10 R_o C_L after RING_STOP rose (R4) and 5 R_o C_L after the hold opened, the rules the post
+* script enforces (it gives no figure if the window starts earlier, if the window's mean VIN is
+* more than 5 mV from {vdd}, or if VOUT still drifts: its mean over the window's second half more
+* than 1 mV from its mean over the first). At 250 kHz that is ~320 us in all (design note 48).
 * The handover at VOUT well above the power-good threshold also shows the level shifter working
 * at that VMAX; the ring bench's VMAX = 1.8 V case and the start-up bench (handover from below the
 * threshold) cover the rest of review finding R4.
@@ -50,13 +47,13 @@ RVT NVT 0 1meg
 * (the control block below); every run is checked by the post script (seq_faults).
 .option chgtol=1e-16 trtol=1
 
-* The hold opens at t_open and the run ends t_pass2 later (360 us, design note 48), and at least
-* 10 R_o C_L (R_o C_L = 3 / (C_ST fclk) x 400 pF = 17.8 us at 250 kHz) and the window of 40 periods
-* after RING_STOP; it is capped at 600 us (reached only if RING_STOP never rises).
+* The hold opens at t_open; the run ends t_win (20 periods and a margin of half a period) after the
+* later of t_open + 5 R_o C_L and RING_STOP's rise + 10 R_o C_L (R_o C_L = 3 / (C_ST fclk) x
+* 400 pF = 17.8 us at 250 kHz); it is capped at 600 us (reached only if RING_STOP never rises).
 .csparam t_open=150e-6
-.csparam t_pass2=360e-6
 .csparam t_settle={10*3/(270e-12*fclk)*400e-12}
-.csparam t_win={40/fclk}
+.csparam t_settle_open={5*3/(270e-12*fclk)*400e-12}
+.csparam t_win={20.5/fclk}
 .csparam t_cap=600e-6
 
 .control
@@ -98,7 +95,7 @@ let p2_is = 1e-15*p2_area
 altermod d.xpd.dpd is = $&p2_is
 alter @i.xpd.iph[dc] = $&p2_iph
 alter @rhold[resistance] = 1e15
-let t_end = time[length(time)-1] + t_pass2
+let t_end = time[length(time)-1] + t_settle_open + t_win
 if t_rs + t_settle + t_win > t_end
   let t_end = t_rs + t_settle + t_win
 end

@@ -22,6 +22,9 @@ the bench conditions from SIGNOFF_VDD and SIGNOFF_FCLK, and prints "name = value
   dead_ns        least dead time over the window between PH_P and each series phase, on both
                  edges, at the switches' turn-on levels (R3)
 
+  vout_drift_mv  mean VOUT over the window's second half less its mean over the first half: the
+                 settling shown; the figures above it have no value if it is more than DRIFT_MAX
+                 either way
   t_open_us      time at which the hold of the cell's output opened (benches/steady.sp: pass 1
                  holds the input at SIGNOFF_VDD through 100 Ohm, pass 2 lets the sized cell alone
                  feed the converter): the last time the hold carried more than HOLD_OPEN; 0 if it
@@ -39,7 +42,9 @@ import numpy as np
 
 from waves import crossings, first_after, mean, run_post, sequence_faults
 
-WINDOW_PERIODS = 40
+WINDOW_PERIODS = 20
+DRIFT_MAX = 1e-3        # V between the window's halves: 0.1 mV a period, ~1 % of the output power
+                        # going into C_L at 1 uA
 SETTLE_RC = 10
 SETTLE_OPEN_RC = 5      # the sized cell takes over what the hold carried: a small step (note 48)
 HOLD_OPEN = 1e-9        # A: the hold carries the converter's uA in pass 1, ~1e-16 A once open
@@ -93,14 +98,18 @@ def figures(data, vdd, fclk):
     stop = t[-1]
     start = stop - WINDOW_PERIODS / fclk
     r_o_c_l = 3 / (C_ST * fclk) * C_LOAD
-    names = ("vin_mean", "vin_ripple_mv", "vout", "ripple_mv", "pin_uw", "pout_uw", "eff_pct", "dead_ns")
+    names = ("vin_mean", "vin_ripple_mv", "vout", "ripple_mv", "pin_uw", "pout_uw", "eff_pct", "dead_ns",
+             "vout_drift_mv")
     if (faults or out["t_handover_us"] is None or start < handover + SETTLE_RC * r_o_c_l or start <= t[0]
             or t_open is None or start < t_open + SETTLE_OPEN_RC * r_o_c_l):
         return out | dict.fromkeys(names)
     inside = (t >= start) & (t <= stop)
+    half = (start + stop) / 2
+    drift = mean(t, vout, half, stop) - mean(t, vout, start, half)
+    out["vout_drift_mv"] = drift * 1e3
     out["vin_mean"] = mean(t, data["v(vin)"], start, stop)
-    if abs(out["vin_mean"] - vdd) > VIN_TOLERANCE:
-        return out | dict.fromkeys(names[1:])
+    if abs(out["vin_mean"] - vdd) > VIN_TOLERANCE or abs(drift) > DRIFT_MAX:
+        return out | dict.fromkeys(names[1:-1])
     pin = mean(t, data["v(vin)"] * data["i(vpin)"], start, stop)
     pout = mean(t, vout * data["i(vls)"], start, stop)
     out["vout"] = mean(t, vout, start, stop)

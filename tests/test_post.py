@@ -140,22 +140,37 @@ def test_steady_gives_no_value_off_the_stated_input_or_too_late(tmp_path):
     write(tmp_path / "s.dat", waves)
     code, got, _ = run("steady_post.py", tmp_path / "s.dat", vdd=0.40, fclk=250e3)
     assert code == 0 and got["vin_mean"] == pytest.approx(0.406, abs=1e-6) and got["vout"] is None and got["eff_pct"] is None
-    write(tmp_path / "s.dat", steady_waves(7, 9, 11, handover=150e-6))   # window starts < 10 R_o C_L after
+    write(tmp_path / "s.dat", steady_waves(7, 9, 11, handover=200e-6))   # window (370 us on) starts < 10 R_o C_L after
     code, got, _ = run("steady_post.py", tmp_path / "s.dat", vdd=0.40, fclk=250e3)
-    assert code == 0 and got["t_handover_us"] == pytest.approx(150, abs=0.02) and got["vout"] is None
+    assert code == 0 and got["t_handover_us"] == pytest.approx(200, abs=0.02) and got["vout"] is None
 
 
 def test_steady_gives_no_value_too_soon_after_the_hold_opened_or_with_it_held(tmp_path):
-    # The window (290-450 us) must start 5 R_o C_L (88.9 us) after the hold opened.
-    write(tmp_path / "s.dat", steady_waves(7, 9, 11, t_open=200e-6))
+    # The window (370-450 us) must start 5 R_o C_L (88.9 us) after the hold opened.
+    write(tmp_path / "s.dat", steady_waves(7, 9, 11, t_open=281e-6))
     code, got, _ = run("steady_post.py", tmp_path / "s.dat", vdd=0.40, fclk=250e3)
-    assert code == 0 and got["t_open_us"] == pytest.approx(200, abs=0.1) and got["vout"] == pytest.approx(1.5, abs=1e-4)
-    write(tmp_path / "s.dat", steady_waves(7, 9, 11, t_open=202e-6))
+    assert code == 0 and got["t_open_us"] == pytest.approx(281, abs=0.1) and got["vout"] == pytest.approx(1.5, abs=1e-4)
+    write(tmp_path / "s.dat", steady_waves(7, 9, 11, t_open=283e-6))
     code, got, _ = run("steady_post.py", tmp_path / "s.dat", vdd=0.40, fclk=250e3)
-    assert code == 0 and got["t_open_us"] == pytest.approx(202, abs=0.1) and got["vout"] is None and got["eff_pct"] is None
+    assert code == 0 and got["t_open_us"] == pytest.approx(283, abs=0.1) and got["vout"] is None and got["eff_pct"] is None
     write(tmp_path / "s.dat", steady_waves(7, 9, 11, t_open=1.0))       # never opened
     code, got, _ = run("steady_post.py", tmp_path / "s.dat", vdd=0.40, fclk=250e3)
     assert code == 0 and got["t_open_us"] is None and got["vout"] is None and got["pin_uw"] is None
+
+
+def test_steady_drift_known_answer_and_limit_either_way(tmp_path):
+    # VOUT moves at a steady slope through the window (370-450 us, centred on 410 us): the mean of
+    # its second half (410-450 us) lies slope x 40 us above that of its first half.
+    for slope, drift_mv, settled in ((20.0, 0.8, True), (-20.0, -0.8, True), (30.0, 1.2, False), (-30.0, -1.2, False)):
+        waves = steady_waves(7, 9, 11)
+        waves["v(vout)"] = waves["v(vout)"] + slope * (waves["time"] - 410e-6)
+        write(tmp_path / "s.dat", waves)
+        code, got, _ = run("steady_post.py", tmp_path / "s.dat", vdd=0.40, fclk=250e3)
+        assert code == 0 and got["vout_drift_mv"] == pytest.approx(drift_mv, rel=2e-3)
+        if settled:
+            assert got["vout"] == pytest.approx(1.5, abs=1e-4) and got["eff_pct"] is not None
+        else:
+            assert got["vout"] is None and got["eff_pct"] is None and got["dead_ns"] is None
 
 
 def test_steady_sel_falling_again_is_no_handover(tmp_path):

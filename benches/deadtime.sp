@@ -4,14 +4,16 @@ deadtime: clock_gen's dead time on the bench clock, with the power stage's gate 
 * pair on VOUT (real edges, VOUT levels). The phases drive power_stage itself (its switches' gates,
 * at their own terminal voltages): VIN {vdd} and VOUT {vout_dt} each come from a source through
 * 1 kOhm (res_high_po), VOUT with the load's 400 pF of MIM. clock_gen's selector makes VMAX.
-* The run lasts {nper} clock periods; scripts/deadtime_post.py reads the phases from the periods
-* after the first two (the bootstrap nodes' first charge sharing) and prints
+* The run lasts {nper} clock periods; scripts/deadtime_post.py reads the phases from PH_P's second
+* falling edge on (after the bootstrap nodes' first charge sharing; 4 periods leave three falling
+* edges and the six dead times around them: 6 periods, as first run, cost half as much again) and
+* prints
 *   dead_ns   least dead time between PH_P and each series phase, on both edges, at the switches'
 *             turn-on levels (the steady bench's measure, steady_post.dead_times)
 *   edges     PH_P's falling edges in that window (a stopped clock gives none, and no dead_ns)
 
 * Conditions (signoff sets vdd at each corner; these are defaults).
-.param vdd=0.40 fclk=250k vout_dt=1.5 nper=6
+.param vdd=0.40 fclk=250k vout_dt=1.5 nper=4
 
 VVIN VS 0 {vdd}
 XRVIN VS VIN 0 sky130_fd_pr__res_high_po w=5.73 l=16.5

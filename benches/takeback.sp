@@ -13,10 +13,11 @@ takeback: wold-charge gives the stage back to the ring: bench clock stuck high, 
 * sequencer's reset then clears SEL, SEQ_CLK and RING_STOP at once and the ring takes the stage
 * back. scripts/takeback_post.py prints when PG falls, when the ring restarts, the least VOUT after
 * the event and whether PG rises again, and checks the sequencer's outputs before and after the
-* takeback (see its header). The run ends at tev + 150 us.
+* takeback (see its header). The run ends 30 us after PG rises again, or at tev + 150 us.
 * Case 0 (row ring_hold) has no event and no bench clock: clk_on is 0, so the clock is absent from
-* power-up and the ring alone clocks the stage from VOUT = 3.75 {vdd}, PG low, to thold; the post
-* script prints the least VOUT over the settled window (its last 150 us), VOUT's slope over it,
+* power-up and the ring alone clocks the stage from VOUT = 3.75 {vdd}, PG low, until n_hold rising
+* RING_LS edges after PG's rise (the control block counts them), or the cap thold; the post script
+* prints the least VOUT over the settled window (the last 20 ring periods), VOUT's slope over it,
 * and whether PG held over it.
 
 .include harness.inc
@@ -32,17 +33,25 @@ takeback: wold-charge gives the stage back to the ring: bench clock stuck high, 
 * threshold for tens of pgood's decisions (8 uA for 100 us took it only to 1.107 V, and 13 uA for
 * 40 us below 0.967 V for ~8 us, within the divider tap's lag: PG held in both, tt).
 .param tev=100u istep=14u tstep=80u
-* The run ends 150 us after tev: with the ring's fast mode (once POR_OK is high) the figures all
-* fall well inside that. Clock stuck high at ss 0 C: PG fell at tev + 36.8 us, the ring's first
+* The run ends at tev + 150 us at the latest: with the ring's fast mode (once POR_OK is high) the
+* figures all fall well inside that. Clock stuck high at ss 0 C: PG fell at tev + 36.8 us, the ring's first
 * edge came at 44.0 us, PG rose again at 49.1 us (the ring's first rising edge after it), and the
 * least VOUT (1.377 V) came at 49.1 us; from there to tev + 270 us VOUT stayed within 1.386-1.414 V
 * on the ring (`signoff sim signoff/wold_charge.toml takeback --corner ss_cold --at vdd=0.40
 * --at iload=1e-6 --at tb_case=1`, commit 65c76a5, run to tev + 270 us). The rest of the tail
 * only cost time: after tev the flops need chgtol 1e-18.
 .param tend={tev + 150u}
-* Case 0: 400 us on the ring alone, the last 150 us the settled window (the stage on the ring
-* settles with R_o C_L ~ 40 us at ss 0 C, 400 pF).
-.param thold=400u
+* The run ends t_after once PG has risen again (it stops at tend if PG never falls or never rises
+* again): the least VOUT comes by that rise (at ss 0 C at the rise itself, above), and from there
+* the ring holds the rail (row ring_hold). In case 3 PG rises again only once the step has ended.
+.param t_after=30u
+* Case 0: 50 ring periods after PG's rise, the last 20 the settled window. The ring's rate after
+* POR_OK spans 33 kHz (ss_cold) to 1.4 MHz (ff_hot), so the run is counted in its periods: the
+* stage on the ring settles with R_o C_L = 3 C_L / (C_ST f) ~ 4.4 ring periods (400 pF), so the
+* window starts ~7 R_o C_L after PG's rise (and more after the start: PG rises on the ring's
+* decisions from VOUT = 1.5 V). 400 us, as first run, was 13 periods at ss_cold and 560 at ff_hot.
+* The cap (2.5 ms) is 75 periods at ss_cold.
+.param thold=2.5m n_hold=50
 .param stuck_v={tb_case == 1 ? 1.8 : 0} stuck_on={(tb_case == 1 || tb_case == 2) ? 1 : 0}
 .param step_a={tb_case == 3 ? istep : 0}
 
@@ -70,7 +79,12 @@ VTEV NTEV 0 {tev}
 .option chgtol=1e-16 trtol=1
 .csparam t_end = {tb_case == 0 ? thold : tend}
 .csparam tbc = {tb_case}
+* Case 0 has no takeback: no reset of the flops while PG slews, so the step is ngspice's default
+* (the 20 ns print step); a 4 ns cap over 2 ms at ss_cold would be 500k steps.
+.csparam t_max = {tb_case == 0 ? 20n : 4n}
+.csparam n_hold = {n_hold}
 .csparam t_pre = {tev - 1u}
+.csparam t_after = {t_after}
 
 .control
 set num_threads=1
@@ -78,15 +92,32 @@ set wr_singlescale
 set wr_vecnames
 save v(VOUT) v(PG) v(xdut.sel) v(xdut.seq_clk) v(xdut.ring_stop) v(BENCH_CLK) v(xdut.ring_ls) v(xdut.vmax) v(NTEV)
 stop when v(PG) > 0.95
-tran 20n $&t_end 0 4n uic
+tran 20n $&t_end 0 $&t_max uic
 * Case 0 runs on to its end at chgtol 1e-16: without the bench clock only the SEL flop is clocked
 * (by the ring, its input held low), and a mis-simulated flop would show as SEL, SEQ_CLK or
 * RING_STOP rising, which the post script counts against pg_held.
 if tbc eq 0
-  if time[length(time)-1] lt t_end
+* count RING_LS's rising edges (through VMAX / 2) after PG's rise, 10 us at a time
+  let t_pg = time[length(time)-1]
+  let t_now = t_pg
+  let n_up = 0
+  while n_up lt n_hold
+    if t_now ge t_end
+      break
+    end
+    let t_next = t_now + 10e-6
     delete all
+    stop when time > $&t_next
     resume
+    let t_now = time[length(time)-1]
+    let hi = v(xdut.ring_ls) gt 0.5*v(xdut.vmax)
+    let nn1 = length(hi) - 1
+    let nn2 = length(hi) - 2
+    let up = hi[1,$&nn1] - hi[0,$&nn2]
+    let aft = time[1,$&nn1] gt t_pg
+    let n_up = mean((up gt 0.5) * aft) * nn1
   end
+  print t_pg t_now n_up
 else
   if v(PG)[length(time)-1] gt 0.95
     option chgtol=1e-18
@@ -100,9 +131,22 @@ else
     stop when time > $&t_pre
     resume
   end
+* From tev at 1e-18: on until PG has fallen and risen again, then t_after more (or to t_end).
   option chgtol=1e-18
   delete all
+  stop when v(PG) < 0.3
   resume
+  if time[length(time)-1] lt t_end
+    delete all
+    stop when v(PG) > 0.95
+    resume
+  end
+  if time[length(time)-1] lt t_end
+    let t_tail = time[length(time)-1] + t_after
+    delete all
+    stop when time > $&t_tail
+    resume
+  end
 end
 wrdata takeback.dat v(VOUT) v(PG) v(xdut.sel) v(xdut.seq_clk) v(xdut.ring_stop) v(BENCH_CLK) v(xdut.ring_ls) v(xdut.vmax) v(NTEV)
 .endc

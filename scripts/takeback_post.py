@@ -27,13 +27,16 @@ lines. Cases 1-3 (an event at tev after the handover):
                   clock itself may end with a short pulse, which SEQ_CLK passes on, rightly.) With any, pg_fall_us, ring_restart_us and pg_rise_again have no value.
 
 Case 0 (no event, the bench clock absent from power-up, the ring alone clocks the stage; row
-ring_hold), over the settled window, the last HOLD_WINDOW of the run:
+ring_hold), over the settled window, the last HOLD_PERIODS whole periods of the ring (from the
+rising RING_LS edge HOLD_PERIODS before the last one, to the last):
   vout_hold       the least VOUT
   vout_slope_mv_ms VOUT's slope, a least-squares line through the window (printed: a settled level
                   shows a slope near zero, a sliding one a large negative slope)
   pg_held         1 if PG stayed high over the whole window and SEL, SEQ_CLK and RING_STOP stayed
                   low over the whole run (no handover without the bench clock), else 0
-A run shorter than twice the window gives these no value. Every figure of the other kind is none.
+A run with fewer than 2 HOLD_PERIODS rising RING_LS edges after PG's first rise gives these no
+value (the window then starts less than HOLD_PERIODS ring periods, ~4.5 R_o C_L, after PG rose).
+Every figure of the other kind is none.
 
 VRISE_MIN = 1.08 V: PG's nominal rising threshold 1.10 V less the 20 mV the comparator's offset is
 budgeted (cells/pgood.spice: 3-sigma 10 mV of the 20), so that a right decision on a part inside
@@ -53,7 +56,7 @@ LOGIC_FLOOR = 0.45     # as the start-up bench: below ~0.9 V of VOUT the logic i
 RESET_WITHIN = 1e-6    # the sequencer's outputs follow PG's fall within this
 EDGE = 10e-9           # the stuck switch acts within a few ns of tev
 VRISE_MIN = 1.08       # V: PG's rising threshold less its offset budget (header)
-HOLD_WINDOW = 150e-6   # case 0: the settled window, the run's last 150 us
+HOLD_PERIODS = 20      # case 0: the settled window, in periods of the ring (R_o C_L ~ 4.4 of them)
 NEEDED = ["v(vout)", "v(pg)", "v(xdut.sel)", "v(xdut.seq_clk)", "v(xdut.ring_stop)", "v(bench_clk)",
           "v(xdut.ring_ls)", "v(xdut.vmax)", "v(ntev)"]
 
@@ -98,11 +101,14 @@ def fresh_rise(t, pg, level, ring_ls, ring_level, vout, t_fall):
 def hold_figures(data):
     t, vout, pg = data["time"], data["v(vout)"], data["v(pg)"]
     out = dict.fromkeys(TAKEBACK) | dict.fromkeys(HOLD)
-    if t[-1] - t[0] < 2 * HOLD_WINDOW:
-        print("takeback_post: case 0 needs a run of at least twice the settled window", file=sys.stderr)
-        return out
     level = np.maximum(vout / 2, LOGIC_FLOOR)
-    win = t >= t[-1] - HOLD_WINDOW
+    pg_up = crossings(t, pg, level, True)
+    edges = crossings(t, data["v(xdut.ring_ls)"], data["v(xdut.vmax)"] / 2, True)
+    if not len(pg_up) or np.sum(edges > pg_up[0]) < 2 * HOLD_PERIODS:
+        print("takeback_post: case 0 needs 2 x %d ring periods after PG's rise" % HOLD_PERIODS, file=sys.stderr)
+        return out
+    start, stop = edges[-1 - HOLD_PERIODS], edges[-1]
+    win = (t >= start) & (t <= stop)
     out["vout_hold"] = float(np.min(vout[win]))
     out["vout_slope_mv_ms"] = float(np.polyfit(t[win], vout[win], 1)[0])   # V/s = mV/ms
     held = bool(np.all(pg[win] > level[win]))

@@ -106,10 +106,11 @@ def test_takeback_rise_needs_vout_above_the_threshold(tmp_path):
     assert run("takeback_post.py", tmp_path / "k.dat", tb_case=1)[1]["pg_rise_again"] == 1
 
 
-def hold_waves(level=1.30, start=1.50, tau=40e-6, stop=400e-6, pg_drop=None, sel_at=None):
+def hold_waves(level=1.30, start=1.50, tau=40e-6, stop=500e-6, pg_drop=None, sel_at=None):
     """Case 0: no bench clock; VOUT from start to level with time constant tau, PG up at 20 us
-    (down again at pg_drop), SEL, SEQ_CLK and RING_STOP low (SEL up at sel_at)."""
-    t = np.linspace(0, stop, 40001)
+    (down again at pg_drop), SEL, SEQ_CLK and RING_STOP low (SEL up at sel_at). The ring's period
+    is 10 us, rising at 7, 17, ... us: 48 rising edges after PG's rise by 500 us."""
+    t = np.linspace(0, stop, 50001)
     vout = level + (start - level) * np.exp(-t / tau)
     pg = ramps(t, [(20e-6, True)] + ([(pg_drop, False)] if pg_drop else []), 0.0, 1.0) * vout
     zero = np.zeros_like(t)
@@ -121,32 +122,42 @@ def hold_waves(level=1.30, start=1.50, tau=40e-6, stop=400e-6, pg_drop=None, sel
             "v(xdut.vmax)": vout, "v(ntev)": np.full_like(t, 100e-6)}
 
 
+def window_line(level, start, tau, lo=297e-6, hi=497e-6):
+    tw = np.linspace(lo, hi, 2001)
+    return np.polyfit(tw, level + (start - level) * np.exp(-tw / tau), 1)[0]
+
+
 def test_hold_known_answer(tmp_path):
-    # settled window 250-400 us: least VOUT at its end, 1.30 + 0.20 exp(-10) = 1.300009 V
+    # settled window: the 20 ring periods from the rising edge at 297 us to the last, at 497 us;
+    # least VOUT at its end, 1.30 + 0.20 exp(-12.4) = 1.3000008 V
     write(tmp_path / "h.dat", hold_waves())
     code, got, _ = run("takeback_post.py", tmp_path / "h.dat", tb_case=0)
     assert code == 0
-    assert got["vout_hold"] == pytest.approx(1.30, abs=1e-4)
+    assert got["vout_hold"] == pytest.approx(1.30, abs=1e-5)
     assert got["pg_held"] == 1 and got["pg_rise_again"] is None and got["handed"] is None
-    tw = np.linspace(250e-6, 400e-6, 1001)
-    slope = np.polyfit(tw, 1.30 + 0.20 * np.exp(-tw / 40e-6), 1)[0]             # -2.07 mV/ms
-    assert got["vout_slope_mv_ms"] == pytest.approx(slope, rel=0.01) and -3 < slope < -1
-    # a rail still sliding: 1.5 V falling to 1.0 V with tau 200 us, slope negative
+    slope = window_line(1.30, 1.50, 40e-6)                                       # -0.44 mV/ms
+    assert got["vout_slope_mv_ms"] == pytest.approx(slope, rel=0.01) and -0.6 < slope < -0.3
+    # a rail still sliding: 1.5 V falling to 1.0 V with tau 200 us: least at 497 us, slope negative
     write(tmp_path / "h.dat", hold_waves(level=1.0, tau=200e-6))
     got = run("takeback_post.py", tmp_path / "h.dat", tb_case=0)[1]
-    assert got["vout_hold"] == pytest.approx(1.0 + 0.5 * np.exp(-2), abs=1e-3)
-    slope = np.polyfit(np.linspace(250e-6, 400e-6, 1001), 1.0 + 0.5 * np.exp(-np.linspace(250e-6, 400e-6, 1001) / 200e-6), 1)[0]
+    assert got["vout_hold"] == pytest.approx(1.0 + 0.5 * np.exp(-497e-6 / 200e-6), abs=2e-4)
+    slope = window_line(1.0, 1.5, 200e-6)
     assert got["vout_slope_mv_ms"] == pytest.approx(slope, rel=0.01) and got["vout_slope_mv_ms"] < -100
+    # a rail still rising: the same slope with the sign turned
+    write(tmp_path / "h.dat", hold_waves(level=1.5, start=1.0, tau=200e-6))
+    got = run("takeback_post.py", tmp_path / "h.dat", tb_case=0)[1]
+    assert got["vout_hold"] == pytest.approx(1.5 - 0.5 * np.exp(-297e-6 / 200e-6), abs=2e-4)
+    assert got["vout_slope_mv_ms"] == pytest.approx(-slope, rel=0.01)
 
 
 def test_hold_misses(tmp_path):
-    write(tmp_path / "h.dat", hold_waves(pg_drop=300e-6))          # PG lost inside the window
+    write(tmp_path / "h.dat", hold_waves(pg_drop=400e-6))          # PG lost inside the window
     assert run("takeback_post.py", tmp_path / "h.dat", tb_case=0)[1]["pg_held"] == 0
     write(tmp_path / "h.dat", hold_waves(pg_drop=200e-6))          # PG lost before the window
     assert run("takeback_post.py", tmp_path / "h.dat", tb_case=0)[1]["pg_held"] == 0
     write(tmp_path / "h.dat", hold_waves(sel_at=60e-6))            # SEL up with no bench clock
     assert run("takeback_post.py", tmp_path / "h.dat", tb_case=0)[1]["pg_held"] == 0
-    write(tmp_path / "h.dat", hold_waves(stop=250e-6))             # too short to show a settled level
+    write(tmp_path / "h.dat", hold_waves(stop=400e-6))             # 38 ring periods after PG: too few
     code, got, _ = run("takeback_post.py", tmp_path / "h.dat", tb_case=0)
     assert code == 0 and got["vout_hold"] is None and got["pg_held"] is None
 

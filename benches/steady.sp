@@ -13,8 +13,8 @@ steady: wold-charge in steady state on the bench clock, from the photodiode to t
 *   pass 2 goes on from there: the diode is scaled (its saturation current, altermod) so that it
 *          carries I_conv / 4 at the voltage its junction sits at when the pin is at {vdd}
 *          (vdd + 1 kOhm x I_conv, the cell's series resistance), the photocurrent is set to the
-*          sum (plus the shunt's), and the hold opens (alter). The cell then carries what the
-*          hold carried, and the input settles back to {vdd}.
+*          sum (plus the shunt's), and, 2 us later (the cell's junction charged with the hold
+*          still on), the hold opens (alter). The cell then carries what the hold carried.
 * The run ends with the window once it is allowed: the window of 20 periods starts no earlier than
 * 10 R_o C_L after RING_STOP rose (R4) and 5 R_o C_L after the hold opened, the rules the post
 * script enforces (it gives no figure if the window starts earlier, if the window's mean VIN is
@@ -94,6 +94,14 @@ print p1_iconv p1_idiode p1_vout p2_area p2_iph t_rs
 let p2_is = 1e-15*p2_area
 altermod d.xpd.dpd is = $&p2_is
 alter @i.xpd.iph[dc] = $&p2_iph
+* The light first charges the cell's junction with the hold still on (75 pF behind 1 kOhm and the
+* 100 Ohm hold: ~0.1 us), to the level at which the cell itself carries I_conv at {vdd}; only then
+* does the hold open. Opened at once, the junction's 1 kOhm x I_conv step settled through the
+* input with the load's 400 pF seen through the 1:4 stage, ~100 us (design note 48).
+let t_lit = time[length(time)-1] + 2e-6
+delete all
+stop when time > $&t_lit
+resume
 alter @rhold[resistance] = 1e15
 let t_end = time[length(time)-1] + t_settle_open + t_win
 if t_rs + t_settle + t_win > t_end

@@ -6,9 +6,13 @@ stress: terminal voltages of every 1.8 V device, Vin 0.45 V, no load, from 0 V t
 * run to gigabytes); scripts/stress.py reads it with the netlist and prints vdev_max, the largest
 * voltage across any two terminals of any 1.8 V MOS device of the IP (the instance XDUT; the
 * bench's own clock inverters are not the IP), and names that device and terminal pair.
-* Excursions shorter than the grid are not seen. 0.4 ms: at ff_hot the handover comes within
-* ~0.1 ms of light-on and VOUT then settles with R_o C_L ~ 18 us, so the last 0.2 ms are the
-* no-load steady state (0.6 ms before; the README's run-time table gives the cost).
+* Excursions shorter than the grid are not seen. With the bench clock (clk_on 1) the run lasts
+* 0.3 ms: at ff_hot the handover comes within ~0.1 ms of light-on and VOUT then settles with
+* R_o C_L ~ 18 us on the bench clock, 10 R_o C_L by 0.28 ms (0.4 ms, and 0.6 ms before it, cost
+* more: design note 48). With the bench clock absent (clk_on 0) the stage stays on the ring, whose
+* fast mode (from POR_OK's rise) runs at ~1.8 MHz at ff_hot: the run ends n_ring ring periods after
+* POR_OK rises (the control block counts RING_LS's rising edges), ~9 R_o C_L of the ring
+* (R_o C_L = 3 C_L / (C_ST f) ~ 4.4 ring periods), or at the cap of 0.4 ms.
 
 .include harness.inc
 
@@ -23,10 +27,41 @@ stress: terminal voltages of every 1.8 V device, Vin 0.45 V, no load, from 0 V t
 * The kit's flip-flops in the sequencer need tight tolerances (docs/design-notes.md, note 8).
 .option chgtol=1e-16 trtol=1 interp
 
+.param n_ring=40
+.csparam clk_run = {clk_on}
+.csparam n_ring = {n_ring}
+.csparam t_cap = {clk_on > 0.5 ? 300u : 400u}
+
 .control
 set num_threads=1
 save all
-tran 20n 400u uic
+if clk_run gt 0.5
+  tran 20n $&t_cap uic
+else
+  stop when v(xdut.por_ok) > 0.6
+  tran 20n $&t_cap uic
+* count RING_LS's rising edges (through VMAX / 2) after POR_OK's rise, 5 us at a time
+  let t_por = time[length(time)-1]
+  let t_now = t_por
+  let n_up = 0
+  while n_up lt n_ring
+    if t_now ge t_cap
+      break
+    end
+    let t_next = t_now + 5e-6
+    delete all
+    stop when time > $&t_next
+    resume
+    let t_now = time[length(time)-1]
+    let hi = v(xdut.ring_ls) gt 0.5*v(xdut.vmax)
+    let nn1 = length(hi) - 1
+    let nn2 = length(hi) - 2
+    let up = hi[1,$&nn1] - hi[0,$&nn2]
+    let aft = time[1,$&nn1] gt t_por
+    let n_up = mean((up gt 0.5) * aft) * nn1
+  end
+  print t_por t_now n_up
+end
 write stress.raw
 .endc
 .end

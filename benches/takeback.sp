@@ -13,7 +13,7 @@ takeback: wold-charge gives the stage back to the ring: bench clock stuck high, 
 * sequencer's reset then clears SEL, SEQ_CLK and RING_STOP at once and the ring takes the stage
 * back. scripts/takeback_post.py prints when PG falls, when the ring restarts, the least VOUT after
 * the event and whether PG rises again, and checks the sequencer's outputs before and after the
-* takeback (see its header). The run ends 30 us after PG rises again, or at tev + 150 us.
+* takeback (see its header). The run ends 10 us after PG rises again, or at tev + 150 us.
 * Case 0 (row ring_hold) has no event and no bench clock: clk_on is 0, so the clock is absent from
 * power-up and the ring alone clocks the stage from VOUT = 3.75 {vdd}, PG low, until n_hold rising
 * RING_LS edges after PG's rise (the control block counts them), or the cap thold; the post script
@@ -44,7 +44,7 @@ takeback: wold-charge gives the stage back to the ring: bench clock stuck high, 
 * The run ends t_after once PG has risen again (it stops at tend if PG never falls or never rises
 * again): the least VOUT comes by that rise (at ss 0 C at the rise itself, above), and from there
 * the ring holds the rail (row ring_hold). In case 3 PG rises again only once the step has ended.
-.param t_after=30u
+.param t_after=10u
 * Case 0: 50 ring periods after PG's rise, the last 20 the settled window. The ring's rate after
 * POR_OK spans 33 kHz (ss_cold) to 1.4 MHz (ff_hot), so the run is counted in its periods: the
 * stage on the ring settles with R_o C_L = 3 C_L / (C_ST f) ~ 4.4 ring periods (400 pF), so the

@@ -768,6 +768,7 @@ the kit's combined models); they are described here and not kept.
 - Open: the ss_cold 0.35 V run sits close to the bench's 30-minute time-out; between POR_OK and
   the handover VOUT levels near 1.19 V on the slow ring at ss_cold (scratch), just above pgood's
   rising threshold on the ring (1.095 V in that run).
+
 ## 45. On the ring alone the stage could not hold 1 uA at ss_cold (R16)
 - Symptom: takeback at ss_cold, 0.40 V, 1 uA, bench clock stuck high: on the ring VOUT slid from
   1.48 V to 1.19 V in 240 us, still falling; with the bench clock absent, 1.30 -> 0.96 V over 450 us

@@ -95,7 +95,7 @@ datasheet-plots:
 # Start-up margin below the specified input: 0.33 V at the slow-cold corner (about 30 minutes).
 margin-033: all
 	rm -rf build/margin-033
-	signoff sim signoff/wold_charge.toml startup --corner ss_cold --at vdd=0.33 --at iload=1e-7 \
+	signoff sim signoff/wold_charge.toml startup --corner ss_cold --at vdd=0.33 --at iload=1e-7 --at restart=0 \
 		--out build/margin-033 | tee build/margin-033.log
 
 test:

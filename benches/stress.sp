@@ -10,9 +10,11 @@ stress: terminal voltages of every 1.8 V device, Vin 0.45 V, no load, from 0 V t
 * 0.3 ms: at ff_hot the handover comes within ~0.1 ms of light-on and VOUT then settles with
 * R_o C_L ~ 18 us on the bench clock, 10 R_o C_L by 0.28 ms (0.4 ms, and 0.6 ms before it, cost
 * more: design note 48). With the bench clock absent (clk_on 0) the stage stays on the ring, whose
-* fast mode (from POR_OK's rise) runs at ~1.8 MHz at ff_hot: the run ends n_ring ring periods after
-* POR_OK rises (the control block counts RING_LS's rising edges), ~9 R_o C_L of the ring
-* (R_o C_L = 3 C_L / (C_ST f) ~ 4.4 ring periods), or at the cap of 0.4 ms.
+* fast mode (from POR_OK's rise) runs at ~2 MHz at ff_hot: the run ends n_ring ring periods after
+* POR_OK rises (the control block counts RING_LS's rising edges), ~18 R_o C_L of the ring
+* (R_o C_L = 3 C_L / (C_ST f) ~ 4.4 ring periods), or at the cap of 0.4 ms. (With 40 periods, at
+* ff_hot, the largest voltage, 1.9329 V, came 0.3 us before the end, on VOUT through pgood's arm
+* latch: design note 48.)
 
 .include harness.inc
 
@@ -27,7 +29,7 @@ stress: terminal voltages of every 1.8 V device, Vin 0.45 V, no load, from 0 V t
 * The kit's flip-flops in the sequencer need tight tolerances (docs/design-notes.md, note 8).
 .option chgtol=1e-16 trtol=1 interp
 
-.param n_ring=40
+.param n_ring=80
 .csparam clk_run = {clk_on}
 .csparam n_ring = {n_ring}
 .csparam t_cap = {clk_on > 0.5 ? 300u : 400u}

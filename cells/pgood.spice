@@ -256,11 +256,12 @@ XKGP1 MGX MCB VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd
 XKGP2 MC SELB MGX VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * SELB: a starved inverter (1/10 devices) into 50 fF, so that MC stays high ~100 ns after SEL
 * falls (102 ns at ff 70 C, VOUT 1.8 V, the fastest case). In the converter a trip resets the
-* sequencer, whose SEL and SEQ_CLK fall together; with the bench clock stuck high the stage clock
-* then falls through clock_gen and the StrongARM resets and drops S. MC must outlast that path,
-* or the stale "above" decision (S high) sets Q again as soon as MC falls, as it does in the
-* missclk bench, where nothing drops the clock. The cap sits on VOUT, so that SELB follows VOUT
-* up at power-up and MC starts low.
+* sequencer, whose SEL and SEQ_CLK fall together, and the stage clock goes to RING_LS, which the
+* stopped ring parks high: with the bench clock stuck high the clock does not fall there, and the
+* StrongARM keeps its stale "above" decision (S high). The arm latch (ARM, above) keeps S from
+* setting Q again until the StrongARM has reset (CLK low) after MC (R18, design note 46); MC's
+* hold here only keeps the trip clean in the missclk bench, where nothing drops the clock. The
+* cap sits on VOUT, so that SELB follows VOUT up at power-up and MC starts low.
 XKSN SELB SEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XKSP SELB SEL VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XKSC VOUT SELB sky130_fd_pr__cap_mim_m3_1 w=5 l=5

@@ -57,7 +57,7 @@ module sequencer (
   // path is dropped at the first ring edge after ready (R9). ready is asynchronous to RING_LS,
   // so this flop may go metastable; while it settles both mux inputs are low (RING_LS has just
   // fallen, SEQ_CLK is still gated off), so the stage clock cannot glitch, and a ring half
-  // period (>= 5 us) is far longer than any settling time.
+  // period (>= ~0.25 us, the ring's fast mode at ff_hot) is far longer than any settling time.
   always_ff @(negedge RING_LS or negedge PG)
     if (!PG) SEL <= 1'b0;
     else     SEL <= ready;

@@ -94,6 +94,27 @@ schematic (a block bench), model (model/ with its bench's parameters).
 | BENCH_CLK | in | 0..VOUT | the system's 250 kHz clock; the stage runs on it after the handover |
 | PG | out | 0..VOUT | power good: VOUT above 1.10 V (rising), falls below 0.97 V, when the clock has stopped for ~30 us, or at power-on reset |
 
+## Clocking, and running with no system clock
+
+- **Start-up and the ring.** From 0 V the stage runs on an input-powered ring (ring_osc, slow mode:
+  6.8 / 47.5 / 157 kHz at ss_cold / tt / ff_hot, 0.35 V, ring bench). Once POR_OK rises (VOUT near
+  0.88 V) the gate kick ends and the ring switches to its fast mode (~90 kHz / ~0.55 MHz / ~1.8 MHz
+  at 0.40 V, read from the ring_hold runs' edge counts), which carries 1 uA with VOUT above 1.20 V
+  at every corner (rows ring_hold, ring_hold_pg).
+- **The system clock (BENCH_CLK).** 250 kHz nominal, VOUT levels. The sequencer hands the stage to
+  it only after PG has risen and it has counted bench edges. Lowest usable frequency: each half
+  period must be shorter than the missing-clock detector's shortest trip, 27.9 us over the three
+  corners and 10 mismatch samples each (missclk bench), so about 18 kHz at 50 % duty
+  (1 / (2 x 27.9 us)); a slower clock is taken as stopped.
+- **No system clock.** A system whose clock starts only once the rail is good, or stops in sleep,
+  is served by the ring alone: with the clock absent from power-up the sequencer never hands
+  over, PG rises and holds on the ring's decisions, and the kicked gates stay within the 1.8 V
+  devices' rating (row stress_no_clock: no kick after POR_OK). If the clock stops after the
+  handover, the missing-clock detector clears PG within 28-43 us, the sequencer's reset gives the
+  stage back to the ring, and PG rises again only from a fresh decision on the ring (R18; takeback
+  rows). The sequencer then starts again from reset, so a clock that runs (again) is taken over as
+  at start-up; no bench runs a clock that stops and later returns.
+
 ## What changed from the 180 nm original, and why (the port)
 
 The design ports the 1:4 converter and the cascaded loss model of "Switched-Capacitor Boost
@@ -129,9 +150,9 @@ test_paper_section_ivb_reading_of_cp, with tests/cases/model_paper_ivb.json; run
   model's Vout). Native nfet_05v0_nvt and pfet_01v8_lvt helpers carry the stage at start-up.
 - **Output-powered drive with its start-up selector.** The original drove its switches from a
   supply; here the drivers run from VMAX = max(VIN, VOUT), chosen by a cross-coupled
-  pfet_01v8_lvt selector with its own decoupling (R8), so the drive grows with the output. Until the
-  handover the drivers' high level is kicked by VIN through a bootstrap capacitor (R13), so the
-  stage can pump from VOUT = 0.
+  pfet_01v8_lvt selector with its own decoupling (R8), so the drive grows with the output. Until
+  POR_OK rises (VOUT near 0.88 V, clockless) the drivers' high level is kicked by VIN through a
+  bootstrap capacitor (R13, R15), so the stage can pump from VOUT = 0.
 - **The 1.8 V device rating caps the input at 0.45 V.** VOUT approaches 4 VIN at no load, and the
   kicked gate lines ride above VMAX until the handover: at 0.45 V in, fast and hot, no load, the
   largest terminal-to-terminal voltage of any 1.8 V device is 1.914 V against 1.95 V (row

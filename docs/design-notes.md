@@ -808,3 +808,39 @@ the kit's combined models); they are described here and not kept.
   within 1.386-1.414 V from there on. The load-step case at tt to tev + 150 us (commit 4d8885c):
   pg_fall 37.13 us, ring restart 40.16 us, least VOUT 0.824 V (the step's own dip), PG again 1,
   seq_faults 0. Cases 1 and 2 at tt and case 1 at ff_hot were not run with the shorter tail.
+
+## 48. The whole check in fewer core-minutes: runs cut to what their rows need
+- Symptom: the whole check of commit 23d7c81 took ~408 core-minutes by its run folders (steady
+  146, startup 88, pgood 51, takeback 42), against the specification's 240 (30 minutes on 8
+  cores); on a 2-core machine it would not land. The new rows (stress_no_clock, ring_hold at three
+  corners, the takeback at ss_cold and ff_hot) add whole-converter runs.
+- Cause: a whole-converter run costs about one core-second per 0.1 us of a 250 kHz clock (~10 s a
+  stage-clock period at tt); the step is set by the edges (docs/attempts/ci-time.md, attempt 1: a
+  larger step cap saves at most 6 %, and at 250 ns the flops jump). The runs simulated more
+  periods than their rows read.
+- Fixes (each run still checks the sequencer against its RTL):
+  - steady: one transient. Pass 2 continues pass 1 (the light resized by altermod and alter at
+    150 us) instead of a second run from PG low with its own handover; the light first charges
+    the cell's junction for 2 us with the hold still on, then the hold opens. The window is 20
+    periods, and the run ends as soon as the window may start: 10 R_o C_L after RING_STOP (R4)
+    and 5 R_o C_L after the hold opened, ~0.32 ms in all (0.6 ms before). The post script prints
+    VOUT's drift between the window's halves and gives no figure past 1 mV (tests in
+    tests/test_post.py). Opening the hold at once (scratch, tt, 0.45 V, 1 uA) dipped VIN by 4 mV,
+    and the junction's 1 kOhm x I_conv step settled through the input with the load's 400 pF seen
+    through the 1:4 stage, ~100 us: at 0.32 ms VOUT still rose 1.46 mV across the window, and the
+    post script gave no figure.
+  - startup: 0.19 ms after RING_STOP (0.31 before), with a check that VOUT is no longer falling at
+    the end (pg_held).
+  - takeback: cases 1-3 end 10 us after PG rises again (tev + 150 us at most); case 0 (ring_hold)
+    runs 50 ring periods after PG's rise, counted in the control block, and reads the last 20:
+    the ring's fast mode spans ~90 kHz (ss_cold) to ~1.8 MHz (ff_hot) at 0.40 V, and a fixed 400 us
+    was 560 periods at ff_hot. Case 0 keeps the 20 ns step (no takeback in it; a 100 ns cap at
+    ss_cold gave the same hold level, 1.3873 against 1.3871 V, 12.5 against 13.9 core-minutes,
+    and PG's rise at 1.6 us instead of 14 us: not kept).
+  - stress: 0.3 ms with the bench clock (0.4 before); without it, 80 ring periods after POR_OK
+    (with 40, at ff_hot, 1.9329 V came 0.3 us before the run's end, on pgood's arm latch across
+    VOUT: the largest voltage must come from a settled rail, not from where the run stops).
+  - pgood: the ramp spans 1.04-1.16 V only (1.0-1.2 V before), at the same 1 mV a period.
+  - missclk: runs 1 and 2 end once PG has fallen. deadtime: 4 periods (6 before).
+- Runs: see README, run-time table, for the whole check; the scratch runs above are named in
+  docs/attempts/ci-time.md.

@@ -15,11 +15,14 @@ steady: wold-charge in steady state on the bench clock, from the photodiode to t
 *          (vdd + 1 kOhm x I_conv, the cell's series resistance), the photocurrent is set to the
 *          sum (plus the shunt's), and, 2 us later (the cell's junction charged with the hold
 *          still on), the hold opens (alter). The cell then carries what the hold carried.
-* The run ends with the window once it is allowed: the window of 20 periods starts no earlier than
-* 10 R_o C_L after RING_STOP rose (R4) and 5 R_o C_L after the hold opened, the rules the post
-* script enforces (it gives no figure if the window starts earlier, if the window's mean VIN is
-* more than 5 mV from {vdd}, or if VOUT still drifts: its mean over the window's second half more
-* than 1 mV from its mean over the first). At 250 kHz that is ~320 us in all (design note 48).
+* The run ends 280 us after the hold opens, the window its last 20 periods. When the hold opens the
+* input dips ~3 mV (the cell now carries the converter's draw with VIN's full ripple on C_IN) and
+* recovers through the cell's diode (~10 kOhm) against the load's 400 pF seen through the 1:4
+* stage, ~100 us; at 170 us after the opening VOUT still rose 1.0 mV between the window's halves
+* (design note 48). The post script gives no figure if the window starts less than 10 R_o C_L after
+* SEL rose (R4) or 5 R_o C_L after the hold opened, if its mean VIN is more than 5 mV from {vdd},
+* or if VOUT still drifts: its mean over the window's second half more than 1 mV from its mean
+* over the first.
 * The handover at VOUT well above the power-good threshold also shows the level shifter working
 * at that VMAX; the ring bench's VMAX = 1.8 V case and the start-up bench (handover from below the
 * threshold) cover the rest of review finding R4.
@@ -47,12 +50,13 @@ RVT NVT 0 1meg
 * (the control block below); every run is checked by the post script (seq_faults).
 .option chgtol=1e-16 trtol=1
 
-* The hold opens at t_open; the run ends t_win (20 periods and a margin of half a period) after the
-* later of t_open + 5 R_o C_L and RING_STOP's rise + 10 R_o C_L (R_o C_L = 3 / (C_ST fclk) x
-* 400 pF = 17.8 us at 250 kHz); it is capped at 600 us (reached only if RING_STOP never rises).
+* The light is resized at t_open and the hold opens 2 us later; the run ends t_pass2 after that,
+* and at least t_win (20 periods and half a period) after RING_STOP's rise + 10 R_o C_L
+* (R_o C_L = 3 / (C_ST fclk) x 400 pF = 17.8 us at 250 kHz); it is capped at 600 us (reached only
+* if RING_STOP never rises).
 .csparam t_open=150e-6
+.csparam t_pass2=280e-6
 .csparam t_settle={10*3/(270e-12*fclk)*400e-12}
-.csparam t_settle_open={5*3/(270e-12*fclk)*400e-12}
 .csparam t_win={20.5/fclk}
 .csparam t_cap=600e-6
 
@@ -103,7 +107,7 @@ delete all
 stop when time > $&t_lit
 resume
 alter @rhold[resistance] = 1e15
-let t_end = time[length(time)-1] + t_settle_open + t_win
+let t_end = time[length(time)-1] + t_pass2
 if t_rs + t_settle + t_win > t_end
   let t_end = t_rs + t_settle + t_win
 end

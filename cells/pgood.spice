@@ -152,8 +152,13 @@ XMAP2 AP2 PORB AP1 VOUT sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.37 as=0.37 pd
 XMAP3 ARM ARMB AP2 VOUT sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.37 as=0.37 pd=3.1 ps=3.1
 XMBN3 ARMB CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMBN4 ARMB ARM VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMBP3 ABX CLKB VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMBP4 ARMB ARM ABX VOUT sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* ARMB's pull-up: ARM's device on VOUT, CLKB's on ARMB. In normal running ARM is high, so the node
+* between them has only CLKB's device to ARMB (low): it stays near a PMOS threshold above ground.
+* With CLKB's device on VOUT instead, that node floated each time CLKB rose and its edge kicked it
+* 0.28 V above VOUT: 1.987 V across ARM's device at ff_hot with the ring at ~2 MHz and no bench
+* clock (stress_no_clock, design note 49).
+XMBP4 ABX ARM VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMBP3 ARMB CLKB ABX VOUT sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * ---- missing-clock detector (R6) ----
 * Budget: <= 10 nA from VOUT. A node that each CLK edge recharges and a resistor bleeds draws

@@ -22,18 +22,9 @@ the bench conditions from SIGNOFF_VDD and SIGNOFF_FCLK, and prints "name = value
   dead_ns        least dead time over the window between PH_P and each series phase, on both
                  edges, at the switches' turn-on levels (R3)
 
-  vout_drift_mv  mean VOUT over the window's second half less its mean over the first half: the
-                 settling shown; the figures above it have no value if it is more than DRIFT_MAX
-                 either way
-  t_open_us      time at which the hold of the cell's output opened (benches/steady.sp: pass 1
-                 holds the input at SIGNOFF_VDD through 100 Ohm, pass 2 lets the sized cell alone
-                 feed the converter): the last time the hold carried more than HOLD_OPEN; 0 if it
-                 never did
-
 The window is the last WINDOW_PERIODS whole periods of the run. It must start at least
-SETTLE_RC output time constants after the handover (R4) and SETTLE_OPEN_RC after the hold opened,
-or every figure but t_handover_us, sel_falls and t_open_us has no value. Exits non-zero, printing
-nothing, when its input is missing or garbled.
+SETTLE_RC output time constants after the handover (R4), or every figure but t_handover_us and
+sel_falls has no value. Exits non-zero, printing nothing, when its input is missing or garbled.
 """
 
 import sys
@@ -42,18 +33,14 @@ import numpy as np
 
 from waves import crossings, first_after, mean, run_post, sequence_faults
 
-WINDOW_PERIODS = 20
-DRIFT_MAX = 1e-3        # V between the window's halves: 0.1 mV a period, ~1 % of the output power
-                        # going into C_L at 1 uA
+WINDOW_PERIODS = 40
 SETTLE_RC = 10
-SETTLE_OPEN_RC = 5      # the sized cell takes over what the hold carried: a small step (note 48)
-HOLD_OPEN = 1e-9        # A: the hold carries the converter's uA in pass 1, ~1e-16 A once open
 C_ST = 270e-12          # flying capacitor
 C_LOAD = 400e-12        # the bench's decoupling
 VIN_TOLERANCE = 5e-3    # R10
 NMOS_ON = 0.4           # an nfet_01v8_lvt gate line counts as on above this (threshold ~0.5 V)
 PMOS_ON_BELOW_VMAX = 0.4  # a PMOS gate line counts as on below VMAX - this
-NEEDED = ["i(vhold)", "v(vin)", "i(vpin)", "v(vout)", "i(vls)", "v(xdut.sel)", "v(xdut.ph_p)", "v(xdut.ph_s)",
+NEEDED = ["v(vin)", "i(vpin)", "v(vout)", "i(vls)", "v(xdut.sel)", "v(xdut.ph_p)", "v(xdut.ph_s)",
           "v(xdut.ph_sb)", "v(xdut.vmax)", "v(pg)", "v(xdut.seq_clk)", "v(xdut.ring_stop)", "v(bench_clk)",
           "v(xdut.ring_ls)"]
 
@@ -87,29 +74,16 @@ def figures(data, vdd, fclk):
     for fault in faults:
         print(f"steady_post: sequencer: {fault}", file=sys.stderr)
     out["seq_faults"] = len(faults)
-    held = np.nonzero(np.abs(data["i(vhold)"]) > HOLD_OPEN)[0]
-    if not len(held):
-        t_open = float(t[0])
-    elif held[-1] == len(t) - 1:
-        t_open = None                      # still held at the end: the cell never fed the converter
-    else:
-        t_open = float(t[held[-1] + 1])
-    out["t_open_us"] = t_open * 1e6 if t_open is not None else None
     stop = t[-1]
     start = stop - WINDOW_PERIODS / fclk
-    r_o_c_l = 3 / (C_ST * fclk) * C_LOAD
-    names = ("vin_mean", "vin_ripple_mv", "vout", "ripple_mv", "pin_uw", "pout_uw", "eff_pct", "dead_ns",
-             "vout_drift_mv")
-    if (faults or out["t_handover_us"] is None or start < handover + SETTLE_RC * r_o_c_l or start <= t[0]
-            or t_open is None or start < t_open + SETTLE_OPEN_RC * r_o_c_l):
+    settle = SETTLE_RC * 3 / (C_ST * fclk) * C_LOAD
+    names = ("vin_mean", "vin_ripple_mv", "vout", "ripple_mv", "pin_uw", "pout_uw", "eff_pct", "dead_ns")
+    if faults or out["t_handover_us"] is None or start < handover + settle or start <= t[0]:
         return out | dict.fromkeys(names)
     inside = (t >= start) & (t <= stop)
-    half = (start + stop) / 2
-    drift = mean(t, vout, half, stop) - mean(t, vout, start, half)
-    out["vout_drift_mv"] = drift * 1e3
     out["vin_mean"] = mean(t, data["v(vin)"], start, stop)
-    if abs(out["vin_mean"] - vdd) > VIN_TOLERANCE or abs(drift) > DRIFT_MAX:
-        return out | dict.fromkeys(names[1:-1])
+    if abs(out["vin_mean"] - vdd) > VIN_TOLERANCE:
+        return out | dict.fromkeys(names[1:])
     pin = mean(t, data["v(vin)"] * data["i(vpin)"], start, stop)
     pout = mean(t, vout * data["i(vls)"], start, stop)
     out["vout"] = mean(t, vout, start, stop)

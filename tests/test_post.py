@@ -67,11 +67,10 @@ def sequence(t, t_pg, t_sel, high, fclk=250e3, ring_period=24e-6, vmax=None):
             "v(xdut.ring_ls)": ramps(t, ring, 0.0, 1.0) * vmax}
 
 
-def steady_waves(dead_ps, dead_psb, dead_sp, period=4e-6, stop=450e-6, handover=40e-6, t_open=150e-6):
+def steady_waves(dead_ps, dead_psb, dead_sp, period=4e-6, stop=450e-6, handover=40e-6):
     """Phases with dead times (ns) known at the scripts' levels: NMOS lines cross 0.4 V, the PMOS
     line VMAX - 0.4 V = 1.1 V, a fixed share of each 1 ns ramp from its start. PG rises 6.5
-    periods before the handover, and the sequencer's lines follow its RTL. The input's hold
-    carries 5 uA until t_open."""
+    periods before the handover, and the sequencer's lines follow its RTL."""
     edges = np.arange(0, stop, period)
     critical = []
     for k in edges:
@@ -86,7 +85,6 @@ def steady_waves(dead_ps, dead_psb, dead_sp, period=4e-6, stop=450e-6, handover=
         s += [(p_fall + dead_ps * NS - up, True), (s_fall - down, False)]
         sb += [(p_fall + dead_psb * NS - up, True), (s_fall + 5 * NS - down, False)]   # SB turning on, off
     columns = {"time": t,
-               "i(vhold)": np.where(t < t_open, -5e-6, 1e-16),
                "v(vin)": np.full_like(t, 0.40),
                "i(vpin)": np.where((t % period) < period / 2, 6e-6, 2e-6),
                "v(vout)": 1.5 + 0.005 * np.sin(2 * np.pi * t / period),
@@ -103,7 +101,6 @@ def test_steady_known_answer(tmp_path):
     code, got, _ = run("steady_post.py", tmp_path / "s.dat", vdd=0.40, fclk=250e3)
     assert code == 0
     assert got["t_handover_us"] == pytest.approx(40, abs=0.02)
-    assert got["t_open_us"] == pytest.approx(150, abs=0.1)
     assert got["sel_falls"] == 0 and got["seq_faults"] == 0
     assert got["vin_mean"] == pytest.approx(0.40, abs=1e-6)
     assert got["vin_ripple_mv"] == pytest.approx(0, abs=1e-6)
@@ -140,37 +137,9 @@ def test_steady_gives_no_value_off_the_stated_input_or_too_late(tmp_path):
     write(tmp_path / "s.dat", waves)
     code, got, _ = run("steady_post.py", tmp_path / "s.dat", vdd=0.40, fclk=250e3)
     assert code == 0 and got["vin_mean"] == pytest.approx(0.406, abs=1e-6) and got["vout"] is None and got["eff_pct"] is None
-    write(tmp_path / "s.dat", steady_waves(7, 9, 11, handover=200e-6))   # window (370 us on) starts < 10 R_o C_L after
+    write(tmp_path / "s.dat", steady_waves(7, 9, 11, handover=200e-6))   # window (290 us on) starts < 10 R_o C_L after
     code, got, _ = run("steady_post.py", tmp_path / "s.dat", vdd=0.40, fclk=250e3)
     assert code == 0 and got["t_handover_us"] == pytest.approx(200, abs=0.02) and got["vout"] is None
-
-
-def test_steady_gives_no_value_too_soon_after_the_hold_opened_or_with_it_held(tmp_path):
-    # The window (370-450 us) must start 5 R_o C_L (88.9 us) after the hold opened.
-    write(tmp_path / "s.dat", steady_waves(7, 9, 11, t_open=281e-6))
-    code, got, _ = run("steady_post.py", tmp_path / "s.dat", vdd=0.40, fclk=250e3)
-    assert code == 0 and got["t_open_us"] == pytest.approx(281, abs=0.1) and got["vout"] == pytest.approx(1.5, abs=1e-4)
-    write(tmp_path / "s.dat", steady_waves(7, 9, 11, t_open=283e-6))
-    code, got, _ = run("steady_post.py", tmp_path / "s.dat", vdd=0.40, fclk=250e3)
-    assert code == 0 and got["t_open_us"] == pytest.approx(283, abs=0.1) and got["vout"] is None and got["eff_pct"] is None
-    write(tmp_path / "s.dat", steady_waves(7, 9, 11, t_open=1.0))       # never opened
-    code, got, _ = run("steady_post.py", tmp_path / "s.dat", vdd=0.40, fclk=250e3)
-    assert code == 0 and got["t_open_us"] is None and got["vout"] is None and got["pin_uw"] is None
-
-
-def test_steady_drift_known_answer_and_limit_either_way(tmp_path):
-    # VOUT moves at a steady slope through the window (370-450 us, centred on 410 us): the mean of
-    # its second half (410-450 us) lies slope x 40 us above that of its first half.
-    for slope, drift_mv, settled in ((20.0, 0.8, True), (-20.0, -0.8, True), (30.0, 1.2, False), (-30.0, -1.2, False)):
-        waves = steady_waves(7, 9, 11)
-        waves["v(vout)"] = waves["v(vout)"] + slope * (waves["time"] - 410e-6)
-        write(tmp_path / "s.dat", waves)
-        code, got, _ = run("steady_post.py", tmp_path / "s.dat", vdd=0.40, fclk=250e3)
-        assert code == 0 and got["vout_drift_mv"] == pytest.approx(drift_mv, rel=2e-3)
-        if settled:
-            assert got["vout"] == pytest.approx(1.5, abs=1e-4) and got["eff_pct"] is not None
-        else:
-            assert got["vout"] is None and got["eff_pct"] is None and got["dead_ns"] is None
 
 
 def test_steady_sel_falling_again_is_no_handover(tmp_path):

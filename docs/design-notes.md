@@ -819,19 +819,15 @@ the kit's combined models); they are described here and not kept.
   larger step cap saves at most 6 %, and at 250 ns the flops jump). The runs simulated more
   periods than their rows read.
 - Fixes (each run still checks the sequencer against its RTL):
-  - steady: one transient. Pass 2 continues pass 1 (the light resized by altermod and alter at
-    150 us) instead of a second run from PG low with its own handover; the light first charges
-    the cell's junction for 2 us with the hold still on, then the hold opens. The window is 20
-    periods (40 before) and the run ends 280 us after the hold opens, ~0.43 ms in all (0.6 ms
-    before). The post script prints VOUT's drift between the window's halves and gives no figure
-    past 1 mV (tests in tests/test_post.py).
-    Shorter was tried (scratch, tt, 0.45 V, 1 uA, commit a1cddbf and the next): ending as soon
-    as the window may start (10 R_o C_L after RING_STOP, 5 after the opening: 0.32 ms in all),
-    the input dipped ~4 mV when the hold opened and recovered through the cell's diode against
-    the load's 400 pF seen through the 1:4 stage (~100 us): VOUT still rose 1.46 mV across the
-    window, no figure. With the junction charged first the dip stayed (~3 mV: the cell now
-    carries the draw with VIN's full ripple on C_IN), and the drift was 0.997 mV (VOUT 1.7087 V,
-    VIN 0.4466 V, efficiency 39.35 %): too close to the limit to keep.
+  - steady: not shortened (two runs, pass 1 0.15 ms and pass 2 0.45 ms from PG low, as in the
+    check of 23d7c81). Tried and dropped (docs/attempts/ci-time.md, attempt 2): pass 2 as a
+    continuation of pass 1 (the light resized by altermod and alter at 150 us, the hold opened
+    2 us later, a window of 20 periods, ~0.43 ms in all). In the whole check of commit eb9d3b5
+    the sequencer's flops, not clocked there, jumped at that restart: SEL fell 1.5 ns after it
+    (tt, 0.45 V, no load; also at ff_hot, 0.40 V, 1 uA), the same with 1e-18 across the restart
+    (scratch). Shorter still, the input's recovery after the hold opens (~3-4 mV dip, ~100 us:
+    the load's 400 pF seen through the 1:4 stage against the cell's diode) left VOUT rising
+    1.0-1.5 mV across the window.
   - startup: 0.19 ms after RING_STOP (0.31 before), with a check that VOUT is no longer falling at
     the end (pg_held).
   - takeback: cases 1-3 end 10 us after PG rises again (tev + 150 us at most); case 0 (ring_hold)

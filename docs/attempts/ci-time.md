@@ -20,4 +20,24 @@ the edges, not by the step cap, and the sequencer's flip-flops need chgtol 1e-16
   0.7178 ms, 16.2 against 17.2 minutes.
 - Result: at most 6 %; a cap large enough to matter breaks the flops. Not kept.
 
-## Attempt 2: simulate only what the rows need, with the settling shown (design note 48)
+## Attempt 2: steady in one transient (scratch clones and the whole check of commit eb9d3b5)
+Pass 2 continued pass 1 instead of a second run from PG low with its own handover: the light
+resized by altermod and alter at 150 us, the hold opened 2 us later, a window of 20 periods.
+- Ending as soon as the post script's rules let the window start (10 R_o C_L after RING_STOP, 5
+  after the hold opened: 0.32 ms in all, against 0.6 ms): at tt, 0.45 V, 1 uA VOUT still rose
+  1.46 mV between the window's halves (the input dips 3-4 mV when the hold opens and recovers
+  through the cell's diode against the load's 400 pF seen through the 1:4 stage, ~100 us); with
+  the cell's junction charged before the opening, 0.997 mV. Ending 280 us after the opening
+  (0.43 ms in all) settled it (0.32-0.76 mV at tt and ss_cold, 0.40-0.45 V, 1 uA).
+- But in the whole check of eb9d3b5 the sequencer's flops, not clocked there, jumped at the
+  restart after the alteration: SEL fell 1.5 ns after it at tt, 0.45 V, no load, and at ff_hot,
+  0.40 V, 1 uA (seq_faults, no figure); a scratch rerun with chgtol 1e-18 across each restart
+  gave the same jump at the same time. Dropped: steady is the two-run deck of 23d7c81 again.
+
+## Attempt 3: the cuts kept (design note 48)
+- startup: 0.19 ms after RING_STOP (0.31 ms), VOUT no longer falling at the end;
+- takeback: cases 1-3 end 10 us after PG's rise again (tev + 150 us at most); case 0 (ring_hold)
+  50 ring periods after PG's rise;
+- stress: 0.3 ms with the bench clock (0.4 ms); without it 80 ring periods after POR_OK;
+- pgood: ramp 1.04-1.16 V (1.0-1.2 V); missclk: runs 1 and 2 end once PG has fallen; deadtime: 4
+  periods (6).

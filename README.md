@@ -12,10 +12,13 @@ oscillator clocks the stage until a sequencer hands it over to the 250 kHz bench
 The whole specification is built: the circuit at transistor level (every whole-converter run
 simulates the drawn and extracted power stage), the cascaded loss model with its transistor
 reference, the sequencer's self-checking bench, reset test and OpenROAD flow, the missing-clock
-path with its takeback bench, and the datasheet (docs/datasheet.md). Open, each with its figure and
-recorded attempts (signoff/pending): efficiency at typical, 39.4 % against 40; start-up at 0.35 V,
-slow and cold; VIN's ripple on C_IN; and the model's 20 kHz point at the slow-cold and fast-hot
-corners, where the transistors cannot carry 1 uA at 20 kHz either. See "Results".
+path with its takeback bench, and the datasheet (docs/datasheet.md). The converter runs with no
+system clock too: the ring's fast mode (from POR_OK) holds the load alone, and the gate kick ends
+at POR_OK, a clockless level of VOUT. Open, each with its figure and recorded attempts
+(signoff/pending): efficiency at typical, 38.92 % against 40; VIN's ripple on C_IN; the model's
+20 kHz point at the slow-cold and fast-hot corners, where the transistors cannot carry 1 uA at
+20 kHz either; and the whole check's run time, about 600 core-minutes or more against the budget of 240.
+See "Results".
 
 ## Block diagram
 
@@ -42,45 +45,47 @@ corners, where the transistors cannot carry 1 uA at 20 kHz either. See "Results"
 
 ## Results
 
-Figures from the whole check of commit d83d6ee (`.ci/run` in a fresh clone with an empty HOME,
-2026-12-24; its benches in the order they finished: steady, startup, pgood, ring, stress, cpratio,
-seq, flow, model, switches). The takeback, restart, missclk, por, deadtime and selector figures
-are from `signoff sim` runs of the same decks and netlists (takeback and restart on this commit's
-decks, missclk, por and pgood on the committed pgood), named in docs/review.md and the design notes. Every whole-converter run (steady, startup, stress, takeback) and the
-model and switches benches simulate the drawn power stage's Magic capacitance extraction
-("extracted"); the other benches run the blocks' schematics ("schematic"). signoff's own table (spec/table.md
-and its printed rows) labels every row of signoff/wold_charge.toml "on the schematic", the
-configuration's kind; the runs of the whole-converter benches, model and switches nevertheless
-simulate the drawn stage's Magic extraction (the run's netlists/power_stage.spice), and the "from"
-column below says which. Corners: tt (27 C),
-ss_cold (ss, 0 C, res high, cap low), ff_hot (ff, 70 C, res low, cap high). signoff/pending gives
-every open row with its figure and reason; docs/datasheet.md has the min / typ / max table.
+Figures from the whole check of commit ffc0eba (`.ci/run` in a fresh clone with an empty HOME,
+2026-12-24, 8 cores; it had not finished when this was written: see below). Scratch
+`signoff sim` figures named elsewhere (docs/review.md, the design notes) say so where they
+appear. Every whole-converter run (steady, startup, stress, takeback) and the model and switches
+benches simulate the drawn power stage's Magic capacitance extraction ("extracted"); the other
+benches run the blocks' schematics ("schematic"). signoff's own table (spec/table.md and its
+printed rows) labels every row of signoff/wold_charge.toml "on the schematic", the configuration's
+kind; the runs of the whole-converter benches, model and switches nevertheless simulate the drawn
+stage's Magic extraction (the run's netlists/power_stage.spice), and the "from" column below says
+which. Corners: tt (27 C), ss_cold (ss, 0 C, res high, cap low), ff_hot (ff, 70 C, res low, cap
+high). signoff/pending gives every open row with its figure and reason; docs/datasheet.md has the
+min / typ / max table.
+
+Written while the check ran: the rows below come from its finished runs; rows marked "not seen"
+had not finished when this README was written, and their figures are from the scratch
+`signoff sim` runs named (design notes 44-49).
 
 | row | figure (tt / ss_cold / ff_hot) | from | status |
 |---|---|---|---|
-| vout_min (0.40 V, 1 uA) | 1.519 / 1.511 / 1.486 V | extracted | met |
-| function_tt (0.35 V, 1 uA) | 1.345 V | extracted | met |
-| efficiency (0.45 V, 1 uA, tt) | 39.40 % (4.354 uW in, 1.715 V out) | extracted | open (docs/attempts/efficiency.md) |
-| noload_power (0.45 V, tt) | 2.637 uW | extracted | met |
-| startup_time (0.40 V, 0.1 uA) | 0.185 / 0.929 / 0.098 ms | extracted | met |
-| function_all (0.35 V, 0.1 uA) | PG held / no handover (VOUT ~0.16 V at the 6 ms cap) / PG held | extracted | open at ss_cold (notes 34, 35) |
-| ripple (0.40 V, 1 uA) | 13.8 / 15.1 / 16.2 mV | extracted | met |
-| stress (ff_hot, 0.45 V, no load) | 1.914 (xdut.xpg.xmxp2, d-s) V | extracted | met |
-| pg_rise, pg_rise_mismatch | 1.0908-1.1183 V over all runs | schematic | met |
-| ring_start | 107.9 / 115.9 / 105.3 % | schematic | met |
+| vout_min (0.40 V, 1 uA) | 1.511 / 1.517 / no value (VIN 7.1 mV low) V | extracted | open at ff_hot (signoff/pending) |
+| function_tt (0.35 V, 1 uA) | not seen (scratch, gear: 1.3228 V) | extracted | listed in signoff/pending until seen |
+| efficiency (0.45 V, 1 uA, tt) | 38.92 % (4.372 uW in, 1.702 V out) | extracted | open (docs/attempts/efficiency.md) |
+| noload_power (0.45 V, tt) | no value (VIN 6.3 mV low) | extracted | open (signoff/pending) |
+| startup_time (0.40 V, 0.1 uA) | 0.157 / 0.718 / 0.093 ms | extracted | met |
+| function_all, handover_035 (0.35 V, 0.1 uA) | PG held; handover 0.279 / 2.512 / 0.149 ms | extracted | met |
+| ripple (0.40 V, 1 uA) | 19.1 / 14.0 / no value mV | extracted | open at ff_hot |
+| stress (ff_hot, 0.45 V, no load) | 1.907 V (xdut.xsq.xn14.x1, d-g) | extracted | met |
+| stress_no_clock (project, R15) | not seen (scratch: 1.907 V; 1.987 V before the pgood fix, note 49) | extracted | listed until seen |
+| ring_hold, ring_hold_pg (project, R16; 0.40 V, 1 uA, no bench clock) | not seen (scratch: 1.5185 / 1.3871 / 1.5017 V, PG held) | extracted | met in scratch runs |
+| takeback_* (project, R6, tt) and takeback_*_corners (stuck high, ss_cold, ff_hot) | not seen (scratch: ss_cold least VOUT 1.377 V, ff_hot 1.366 V, PG again; tt case 1 in eb9d3b5: 1.429 V) | extracted | met in scratch runs |
+| pg_rise, pg_rise_mismatch | 1.0997-1.1113 V (nominal runs at the three corners) | schematic | met |
+| pg_fall | 0.9655-0.9656 V | schematic | met |
+| ring_start | 108.3 / 116.0 / 106.7 % | schematic | met |
 | bottom_plate_ratio (stretch) | 0.693 % | extracted | reported |
-| model_agree (20 kHz, 250 kHz, 2 MHz worst) | 3.43 % / no value / no value | extracted stage, clock_gen schematic | open at ss_cold, ff_hot: the 20 kHz point collapses (docs/attempts/model-agree.md) |
-| seq_bench, seq_reset | 0 failures, 0 unknown outputs (RTL and netlist) | Icarus | met |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0; 1992.04 ns; 0.180 ns (slow and fast, 5 % derate) | ORFS sky130hd | met |
-| dead_time (project) | 11.4 / 12.8 / 10.0 ns | extracted | met |
-| vin_ripple (project, R12) | 30.8 / 32.3 / 39.6 mV against 10 | extracted | open (docs/attempts/vin-ripple.md) |
-| noload_power_corners (project, printed) | 2.637 / 2.50 / 4.57 uW | extracted | reported |
-| switch_ron (project, R1: 0.35 V in, VMAX = the model's Vout) | 707 / 918 / 655 Ohm against 1000 | extracted | met |
-| restart (project, R7, tt) | handover 0.102 ms after the forced start clears | extracted | met |
-| missing_clock_* (project, R6; 10 mismatch samples a corner) | trips 27.9-43.1 us (15-80), no false trip | schematic | met |
-| takeback_* (project, R6, tt: stuck high / stuck low / load step) | PG falls 33.9 / 33.0 / 37.1 us after; least VOUT 1.422 / 1.414 (stuck; row takeback_vout, min 1.20) / 0.278 (the step, by design below the threshold) V; PG rises again in all three | extracted | met |
-| pg_fall, por_release, pgood_current, selector_drop (project) | 0.964-0.966 V; 0.879-0.888 V; 70-84 nA; 10.2-11.8 mV | schematic | met |
-| dead_time_mismatch, por_release_mismatch (project) | 9.65-13.2 ns; 0.864-0.896 V | schematic | met |
+| model_agree | 3.695 % / no value / no value | extracted stage, clock_gen schematic | open at ss_cold, ff_hot (docs/attempts/model-agree.md) |
+| switch_ron (project, R1) | 707 / 918 / 655 Ohm against 1000 | extracted | met |
+| restart (project, R7, tt) | forced state cleared at 5.57 us, handover 0.082 ms | extracted | met |
+| dead_time (project) | 11.38 / 12.74 / no value ns | extracted | open at ff_hot |
+| vin_ripple (project, R12) | 32.9 / 33.5 / no value mV against 10 | extracted | open (docs/attempts/vin-ripple.md) |
+| missing_clock_*, por_release*, dead_time_mismatch, selector_drop, pgood_current, seq_bench, seq_reset, flow_* | not seen when written | | see the check's own table |
+
 
 Planted faults (each caught by the check it names): a bottom-plate strap with no via (layout,
 LVS of signoff/power_stage.toml); a pgood divider unit shorted (circuit, pg_rise); the stacking
@@ -102,7 +107,7 @@ Build everything and run the main bench at one corner (while designing):
     make
     signoff sim signoff/wold_charge.toml steady --corner tt
 
-(the steady bench's four conditions at tt side by side, about 17 minutes; `--at vdd=0.40 --at
+(the steady bench's four conditions at tt side by side, about 40 minutes with gear integration; `--at vdd=0.40 --at
 iload=1e-6` runs one of them).
 
 Draw the power stage and sign it off alone (a few seconds for DRC, LVS and extraction, and three
@@ -140,16 +145,33 @@ Run the tests (the project's test command; CI runs it through .ci/run):
 
 ## Run times
 
-Wall minutes a run on 8 cores, measured while other runs shared the machine (signoff runs up to
-eight side by side): steady 13.5-17.8 (8 runs) and startup 10.1-14.7 (7 runs with the restart
-case; the ss_cold, 0.35 V run reaches the 6 ms cap), in the whole check of commit 901d41c; stress
-12.4; takeback 15-16 (3 runs, tt, `signoff sim ... takeback` with five other runs alongside);
-restart 11 (its own `signoff sim` run); model 6-7 a corner (three transistor-reference runs of
-two passes each, and the block runs); switches 2.5 a corner; missclk about 35 s a run (31 runs at
-each corner with its mismatch rows); pgood 93 runs in about 7 minutes in all, por 33 in 13,
-deadtime 30 in 9; seq 3 s; flow about 1.5; ring and selector 1-2 each; the stage's own
-configuration about 30 s. The whole of `.ci/run` on commit d83d6ee (fresh clone, empty HOME) had passed 53 minutes with the takeback, por, missclk, deadtime, selector and fault runs still to come when this table was written; from the interrupted run before it, it is expected near 70 minutes, over the 60-minute budget and inside the 120-minute limit. The first whole check of this
-step (commit 81f78c1) was stopped after 51 minutes, when its switches bench had failed at ss_cold
-(the drive fit's check, since relaxed: scripts/model_bench.py, drive_fit) and its verdict could
-only have been FAIL. The specification aims at 30 minutes; the takeback and model benches added
-about a quarter hour of wall time to the 37-44 minutes of the previous step.
+From the whole check of commit ffc0eba (`.ci/run` in a fresh clone with an empty HOME, 8 cores,
+eight runs side by side; scripts/run_minutes.py over its run folders, printed by `.ci/run`): a
+run's core-minutes are its wall time from its log's creation to its last write, one core a run
+(the flow bench two).
+
+The check had not finished when this README was written (79 minutes in, 2026-12-24 19:25 UTC,
+with the takeback, por, missclk and deadtime runs still going); the runs to that point, an
+unfinished run counted to its last write:
+
+| bench | runs | core-minutes |
+|---|---|---|
+| steady (8 conditions, two runs each) | 14 | 292.4 |
+| startup (7 conditions) | 14 | 113.8 |
+| stress (2) | 4 | 46.3 |
+| pgood (93 runs with mismatch) | 93 | 45.6 |
+| takeback (so far) | 5 | 39.8 |
+| missclk (so far) | 33 | 20.9 |
+| model | 3 | 11.4 |
+| deadtime (so far) | 43 | 10.3 |
+| ring, selector, switches, flow, por (so far), stage | | 16.0 |
+| sum so far | 241 | 596.6 |
+
+The final sum and wall time are the last lines `.ci/run` prints.
+
+The budget is 240 core-minutes (the specification's 30 minutes on 8 cores, 120 on 2); the check is
+over it (signoff/pending, ci_core_minutes; docs/attempts/ci-time.md; design note 48). A
+whole-converter run costs ~10 s of one core a stage-clock period at tt, its step set by the clock
+edges; steady is two runs of 0.6 ms with gear integration; the ring's fast mode (~2 MHz at ff_hot
+from POR_OK) makes each ff_hot handover and ring phase dearer. `.ci/run` has 120 minutes; a later
+2-core machine would need about half the sum in minutes, past 120.

@@ -15,9 +15,9 @@ the output falls, the ring takes the stage back.
 - 1:4 series-parallel stage: three 270 pF MIM flying capacitors, 405 pF MIM input capacitor,
   low-threshold switches, transmission gates for the stacking switches.
 - Output-powered gate drive: the drivers run from VMAX = max(VIN, VOUT) (a cross-coupled
-  low-threshold PMOS selector), bootstrapped by VIN until the handover.
-- Cold start from 0 V at 0.40 V in (every corner) on a current-starved ring oscillator powered from
-  the cell.
+  low-threshold PMOS selector), bootstrapped by VIN until POR_OK rises (VOUT near 0.88 V).
+- Cold start from 0 V at 0.35-0.45 V in (every corner) on a current-starved ring oscillator powered
+  from the cell, which also runs the converter with no system clock (its fast mode, from POR_OK).
 - Power-good with 133 mV of hysteresis (rising 1.10 V, falling 0.97 V), clockless power-on reset,
   clockless missing-clock detector (~30 us) that hands the stage back to the ring.
 - Glitch-free clock handover (sequencer, 11 flops), routed with the stock OpenROAD flow.
@@ -45,7 +45,8 @@ the output falls, the ring takes the stage back.
 
 ## Electrical characteristics
 
-All figures from the whole check of commit d83d6ee (`.ci/run`, README "Results"), over the three
+Figures from the whole check of commit d83d6ee (`.ci/run`) unless a row names the check of commit
+ffc0eba (README "Results", written while that check ran) or a scratch run, over the three
 corners: tt (27 C), ss_cold (ss, 0 C, res high, cap low), ff_hot (ff, 70 C, res low, cap high);
 "typ" is tt. Source: extracted (the drawn power stage's extraction in a whole-converter run),
 schematic (a block bench), model (model/ with its bench's parameters).
@@ -54,10 +55,11 @@ schematic (a block bench), model (model/ with its bench's parameters).
 |---|---|---|---|---|---|---|
 | VOUT | VIN 0.40 V, 1 uA, 250 kHz | 1.486 | 1.519 | 1.519 | V | extracted |
 | VOUT | VIN 0.35 V, 1 uA, 250 kHz, tt | | 1.345 | | V | extracted |
-| efficiency | VIN 0.45 V, 1 uA, 250 kHz, tt (limit 40 %: open) | | 39.40 | | % | extracted |
+| efficiency | VIN 0.45 V, 1 uA, 250 kHz, tt (limit 40 %: open; check of ffc0eba, gear integration) | | 38.92 | | % | extracted |
 | input power, no load | VIN 0.45 V, 250 kHz | 2.50 | 2.637 | 4.57 | uW | extracted |
-| start-up to handover | VIN 0.40 V, 0.1 uA, from 0 V | 0.098 | 0.185 | 0.929 | ms | extracted |
-| start-up at 0.35 V | 0.1 uA, from 0 V | PG held at tt and ff_hot; no handover at ss_cold (open) | | | | extracted |
+| start-up to handover | VIN 0.40 V, 0.1 uA, from 0 V (check of ffc0eba) | 0.093 | 0.157 | 0.718 | ms | extracted |
+| start-up at 0.35 V | 0.1 uA, from 0 V, PG held at every corner (check of ffc0eba) | 0.149 | 0.279 | 2.512 | ms | extracted |
+| start-up at 0.33 V, ss_cold | 0.1 uA, from 0 V (`make margin-033`, scratch, the decks of commit 85322eb) | no handover within the 6 ms cap: VOUT 0.86 V and rising, POR_OK just up | | | | extracted |
 | output ripple, p-p | VIN 0.40 V, 1 uA, 250 kHz | 13.8 | 13.8 | 16.2 | mV | extracted |
 | VIN ripple on C_IN, p-p | VIN 0.40 V, 1 uA, 250 kHz (budget 10 mV: open) | 30.8 | 30.8 | 39.6 | mV | extracted |
 | dead time P to S, P to SB | at the stage pins | 10.0 | 11.4 | 12.8 | ns | extracted |
@@ -68,7 +70,7 @@ schematic (a block bench), model (model/ with its bench's parameters).
 | pgood current | VOUT 1.5 V, 250 kHz | 70 | 75 | 84 | nA | schematic |
 | VMAX drop | VOUT above 1.0 V, VIN 0.35 V | 10.2 | 10.5 | 11.8 | mV | schematic |
 | largest switch R_on in place | VIN 0.35 V, VMAX = the model's Vout | 655 | 707 | 918 | Ohm | extracted |
-| largest voltage on a 1.8 V device | VIN 0.45 V, no load, ff_hot | | | 1.914 | V | extracted |
+| largest voltage on a 1.8 V device | VIN 0.45 V, no load, ff_hot, bench clock running (check of ffc0eba) / absent (scratch) | | | 1.907 / 1.907 | V | extracted |
 | bottom-plate ratio Cp/C_ST | worst flying capacitor, tt | | 0.693 | | % | extracted |
 | takeback | bench clock stopped (high, low): PG falls, ring restarts, tt | | 33.0-33.9 | | us | extracted |
 | model against transistors | 20 kHz, 250 kHz, 2 MHz, worst (tt; no value at ss_cold and ff_hot: open) | | 3.43 | | % | model, extracted |
@@ -78,7 +80,7 @@ schematic (a block bench), model (model/ with its bench's parameters).
 
 | quantity | min | max | note |
 |---|---|---|---|
-| VIN | -0.3 V | 0.45 V | the 1.8 V devices' rating: at 0.45 V in, no load, fast and hot, the largest voltage across any two terminals of a 1.8 V device is 1.914 V (limit 1.95 V); a higher input lifts VOUT towards 4 VIN and the kicked gates above it |
+| VIN | -0.3 V | 0.45 V | the 1.8 V devices' rating: at 0.45 V in, no load, fast and hot, the largest voltage across any two terminals of a 1.8 V device is 1.907 V (limit 1.95 V); a higher input lifts VOUT towards 4 VIN |
 | VOUT (forced from outside) | -0.3 V | 1.8 V | the devices' rating |
 | BENCH_CLK, VREF | -0.3 V | VOUT + 0.3 V | VOUT-level inputs |
 | temperature, operating | 0 C | 70 C | the specification's range; the corners are 0 C (ss) and 70 C (ff) |
@@ -153,10 +155,11 @@ test_paper_section_ivb_reading_of_cp, with tests/cases/model_paper_ivb.json; run
   pfet_01v8_lvt selector with its own decoupling (R8), so the drive grows with the output. Until
   POR_OK rises (VOUT near 0.88 V, clockless) the drivers' high level is kicked by VIN through a
   bootstrap capacitor (R13, R15), so the stage can pump from VOUT = 0.
-- **The 1.8 V device rating caps the input at 0.45 V.** VOUT approaches 4 VIN at no load, and the
-  kicked gate lines ride above VMAX until the handover: at 0.45 V in, fast and hot, no load, the
-  largest terminal-to-terminal voltage of any 1.8 V device is 1.914 V against 1.95 V (row
-  stress). A higher input would exceed the rating.
+- **The 1.8 V device rating caps the input at 0.45 V.** VOUT approaches 4 VIN at no load, and a few
+  internal nodes of pgood ride ~0.2 V above it on clock edges: at 0.45 V in, fast and hot, no load,
+  the largest terminal-to-terminal voltage of any 1.8 V device is 1.907 V with the bench clock (the whole
+  check of commit ffc0eba) and 1.907 V without it (a scratch run, design note 49), against 1.95 V (rows stress, stress_no_clock). A higher input
+  would exceed the rating.
 - **Start-up and handover added.** The original's clock came from outside; here an input-powered
   ring clocks the stage from 0 V, a clockless power-on reset holds the logic until 0.8-1.0 V (R7),
   and a sequencer moves the stage to the bench clock and back (R6, R9).
@@ -196,8 +199,9 @@ Each plot names the run that made it (scripts/datasheet_plots.py, `make model-sw
 
 ## Open items
 
-signoff/pending lists every open row with its figure: efficiency at tt (39.40 % against 40),
-start-up at 0.35 V at ss_cold (the bottom switches, design notes 34, 35), VIN's ripple on C_IN
+signoff/pending lists every open row with its figure: efficiency at tt (38.92 % against 40), the
+steady bench's light sizing at tt no load and ff_hot 0.40 V (no figure: VIN 6-7 mV low), VIN's
+ripple on C_IN
 (R12's 10 mV budget), the model's 20 kHz point at ss_cold and ff_hot, both plates' parasitic
 against the 0.70 % budget (0.84-0.86 %), and the sequencer bench's count of stage-clock pulses cut
 short by an asynchronous takeback (design note 39).

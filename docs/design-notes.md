@@ -841,5 +841,32 @@ the kit's combined models); they are described here and not kept.
     VOUT: the largest voltage must come from a settled rail, not from where the run stops).
   - pgood: the ramp spans 1.04-1.16 V only (1.0-1.2 V before), at the same 1 mV a period.
   - missclk: runs 1 and 2 end once PG has fallen. deadtime: 4 periods (6 before).
+- Steady's integration: gear (the trapezoidal rule let the flops jump in the handover at tt,
+  0.35 V, 1 uA: SEL never rose while SEQ_CLK ran, in pass 1 of both deck forms; gear and a 4 ns
+  step cap each gave a right pass 1 in scratch reruns, and gear a right pass 2: VOUT 1.3228 V,
+  seq_faults 0). Cost: ~36 minutes a steady run in the whole check of ffc0eba.
+- Found in the whole check of commit ffc0eba, open (signoff/pending): the light sizing (R10)
+  misses by more than 5 mV at tt, 0.45 V, no load (VIN 0.4437 V; 0.4439 V in a scratch
+  trapezoidal run of the same deck) and at ff_hot, 0.40 V, 1 uA (0.3929 V), so those runs give no
+  figure: the light is sized from pass 1's held input and the converter then draws more from the
+  soft cell (VIN's full ripple on C_IN), and where the cell's diode is small the step is large.
+  The output ripple at tt, 0.40 V read 19.1 mV (12.0 mV in the trapezoidal continuation run of
+  eb9d3b5); which of the two changes moved it was not found.
 - Runs: see README, run-time table, for the whole check; the scratch runs above are named in
   docs/attempts/ci-time.md.
+
+## 49. A floating node in pgood's arm latch, kicked above VOUT by the ring's fast clock (R15's row)
+- Symptom: stress_no_clock (ff_hot, 0.45 V, no load, the bench clock absent) gave 1.987 V against
+  1.95 V in the whole check of commit eb9d3b5, across xdut.xpg.xmbp4 (d-s, ARMB to ABX), at 62.5 us;
+  VOUT itself was 1.70 V. With 40 ring periods after POR_OK (scratch) 1.9329 V at the run's end.
+- Cause: ARMB's pull-up was CLKB's PMOS on VOUT, then ARM's PMOS to ARMB. In normal running ARM
+  is high, so ARM's device is off and the node ABX between them is left to CLKB's device: each time
+  CLKB rose, ABX floated and CLKB's edge kicked it ~0.28 V above VOUT (the stress run's waves: ABX
+  up to 1.987 V with VOUT at 1.70 V, ARMB at 0). The ring's fast mode (~2 MHz at ff_hot) clocks it
+  there on every cycle. The kicked gate lines no longer set the row (the kick ends at POR_OK).
+- Fix (cells/pgood.spice): ARM's device on VOUT, CLKB's on ARMB; the node between them now sits
+  between an off device and one that joins it to ARMB (low). Same logic (a series pull-up).
+- Run: `signoff sim signoff/wold_charge.toml stress --corner ff_hot --at clk_on=0` (scratch clone
+  of commit eb9d3b5 with the fixed pgood, 80 ring periods): 1.9073 V, on pgood's
+  xdut.xpg.xmip (d-b, the comparator node P1, 0.19 V above VOUT at most, to ground). The whole
+  check's figure is in README "Results".

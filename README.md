@@ -15,7 +15,9 @@ reference, the sequencer's self-checking bench, reset test and OpenROAD flow, th
 path with its takeback bench, and the datasheet (docs/datasheet.md). The converter runs with no
 system clock too: the ring's fast mode (from POR_OK) holds the load alone, and the gate kick ends
 at POR_OK, a clockless level of VOUT. Open, each with its figure and recorded attempts
-(signoff/pending): efficiency at typical, 38.92 % against 40; VIN's ripple on C_IN; the model's
+(signoff/pending): efficiency at typical, 38.92 % against 40; the steady bench's light sizing at
+typical no load and fast-hot (no figure: VIN 6-7 mV low); PG's return after the load-step
+takeback; VIN's ripple on C_IN; the model's
 20 kHz point at the slow-cold and fast-hot corners, where the transistors cannot carry 1 uA at
 20 kHz either; and the whole check's run time, about 600 core-minutes or more against the budget of 240.
 See "Results".
@@ -65,16 +67,17 @@ had not finished when this README was written, and their figures are from the sc
 | row | figure (tt / ss_cold / ff_hot) | from | status |
 |---|---|---|---|
 | vout_min (0.40 V, 1 uA) | 1.511 / 1.517 / no value (VIN 7.1 mV low) V | extracted | open at ff_hot (signoff/pending) |
-| function_tt (0.35 V, 1 uA) | not seen (scratch, gear: 1.3228 V) | extracted | listed in signoff/pending until seen |
+| function_tt (0.35 V, 1 uA) | 1.323 V | extracted | met |
 | efficiency (0.45 V, 1 uA, tt) | 38.92 % (4.372 uW in, 1.702 V out) | extracted | open (docs/attempts/efficiency.md) |
 | noload_power (0.45 V, tt) | no value (VIN 6.3 mV low) | extracted | open (signoff/pending) |
 | startup_time (0.40 V, 0.1 uA) | 0.157 / 0.718 / 0.093 ms | extracted | met |
 | function_all, handover_035 (0.35 V, 0.1 uA) | PG held; handover 0.279 / 2.512 / 0.149 ms | extracted | met |
 | ripple (0.40 V, 1 uA) | 19.1 / 14.0 / no value mV | extracted | open at ff_hot |
 | stress (ff_hot, 0.45 V, no load) | 1.907 V (xdut.xsq.xn14.x1, d-g) | extracted | met |
-| stress_no_clock (project, R15) | not seen (scratch: 1.907 V; 1.987 V before the pgood fix, note 49) | extracted | listed until seen |
+| stress_no_clock (project, R15) | 1.907 V (xdut.xpg.xmip, d-b; 1.987 V before the pgood fix, note 49) | extracted | met |
 | ring_hold, ring_hold_pg (project, R16; 0.40 V, 1 uA, no bench clock) | not seen (scratch: 1.5185 / 1.3871 / 1.5017 V, PG held) | extracted | met in scratch runs |
-| takeback_* (project, R6, tt) and takeback_*_corners (stuck high, ss_cold, ff_hot) | not seen (scratch: ss_cold least VOUT 1.377 V, ff_hot 1.366 V, PG again; tt case 1 in eb9d3b5: 1.429 V) | extracted | met in scratch runs |
+| takeback_* (project, R6, tt: stuck high / stuck low / load step) | PG falls 33.9 / 33.0 / 45.1 us after; least VOUT 1.429 / 1.419 / -0.09 V; PG again in cases 1 and 2, not in case 3 by tev + 150 us | extracted | open: takeback_again in case 3 (signoff/pending) |
+| takeback_*_corners (stuck high, ss_cold, ff_hot) | not seen (scratch: least VOUT 1.377 / 1.366 V, PG again) | extracted | met in scratch runs |
 | pg_rise, pg_rise_mismatch | 1.0997-1.1113 V (nominal runs at the three corners) | schematic | met |
 | pg_fall | 0.9655-0.9656 V | schematic | met |
 | ring_start | 108.3 / 116.0 / 106.7 % | schematic | met |

@@ -70,7 +70,7 @@ schematic (a block bench), model (model/ with its bench's parameters).
 | pgood current | VOUT 1.5 V, 250 kHz | 70 | 75 | 84 | nA | schematic |
 | VMAX drop | VOUT above 1.0 V, VIN 0.35 V | 10.2 | 10.5 | 11.8 | mV | schematic |
 | largest switch R_on in place | VIN 0.35 V, VMAX = the model's Vout | 655 | 707 | 918 | Ohm | extracted |
-| largest voltage on a 1.8 V device | VIN 0.45 V, no load, ff_hot, bench clock running (check of ffc0eba) / absent (scratch) | | | 1.907 / 1.907 | V | extracted |
+| largest voltage on a 1.8 V device | VIN 0.45 V, no load, ff_hot, bench clock running / absent (check of ffc0eba) | | | 1.907 / 1.907 | V | extracted |
 | bottom-plate ratio Cp/C_ST | worst flying capacitor, tt | | 0.693 | | % | extracted |
 | takeback | bench clock stopped (high, low): PG falls, ring restarts, tt | | 33.0-33.9 | | us | extracted |
 | model against transistors | 20 kHz, 250 kHz, 2 MHz, worst (tt; no value at ss_cold and ff_hot: open) | | 3.43 | | % | model, extracted |
@@ -158,7 +158,7 @@ test_paper_section_ivb_reading_of_cp, with tests/cases/model_paper_ivb.json; run
 - **The 1.8 V device rating caps the input at 0.45 V.** VOUT approaches 4 VIN at no load, and a few
   internal nodes of pgood ride ~0.2 V above it on clock edges: at 0.45 V in, fast and hot, no load,
   the largest terminal-to-terminal voltage of any 1.8 V device is 1.907 V with the bench clock (the whole
-  check of commit ffc0eba) and 1.907 V without it (a scratch run, design note 49), against 1.95 V (rows stress, stress_no_clock). A higher input
+  check of commit ffc0eba) and 1.907 V without it (the same check; design note 49), against 1.95 V (rows stress, stress_no_clock). A higher input
   would exceed the rating.
 - **Start-up and handover added.** The original's clock came from outside; here an input-powered
   ring clocks the stage from 0 V, a clockless power-on reset holds the logic until 0.8-1.0 V (R7),

@@ -17,7 +17,7 @@ system clock too: the ring's fast mode (from POR_OK) holds the load alone, and t
 at POR_OK, a clockless level of VOUT. Open, each with its figure and recorded attempts
 (signoff/pending): efficiency at typical, 38.92 % against 40; the steady bench's light sizing at
 typical no load and fast-hot (no figure: VIN 6-7 mV low); PG's return after the load-step
-takeback; VIN's ripple on C_IN; the model's
+takeback and, at slow-cold, after the stuck-clock one (R18's race again); PG with no bench clock at typical; VIN's ripple on C_IN; the model's
 20 kHz point at the slow-cold and fast-hot corners, where the transistors cannot carry 1 uA at
 20 kHz either; and the whole check's run time, about 600 core-minutes or more against the budget of 240.
 See "Results".
@@ -75,9 +75,9 @@ had not finished when this README was written, and their figures are from the sc
 | ripple (0.40 V, 1 uA) | 19.1 / 14.0 / no value mV | extracted | open at ff_hot |
 | stress (ff_hot, 0.45 V, no load) | 1.907 V (xdut.xsq.xn14.x1, d-g) | extracted | met |
 | stress_no_clock (project, R15) | 1.907 V (xdut.xpg.xmip, d-b; 1.987 V before the pgood fix, note 49) | extracted | met |
-| ring_hold, ring_hold_pg (project, R16; 0.40 V, 1 uA, no bench clock) | not seen (scratch: 1.5185 / 1.3871 / 1.5017 V, PG held) | extracted | met in scratch runs |
+| ring_hold, ring_hold_pg (project, R16; 0.40 V, 1 uA, no bench clock) | 1.518 / 1.387 / 1.502 V; PG held at ss_cold and ff_hot, not at tt (SEL rose without the bench clock) | extracted | ring_hold met; ring_hold_pg open at tt |
 | takeback_* (project, R6, tt: stuck high / stuck low / load step) | PG falls 33.9 / 33.0 / 45.1 us after; least VOUT 1.429 / 1.419 / -0.09 V; PG again in cases 1 and 2, not in case 3 by tev + 150 us | extracted | open: takeback_again in case 3 (signoff/pending) |
-| takeback_*_corners (stuck high, ss_cold, ff_hot) | not seen (scratch: least VOUT 1.377 / 1.366 V, PG again) | extracted | met in scratch runs |
+| takeback_*_corners (stuck high, ss_cold, ff_hot) | ss_cold: PG falls 36.75 us after, least VOUT 1.382 V, PG up again at the ring's first falling edge (a stale decision: not counted); ff_hot not seen (scratch: 1.366 V, PG again) | extracted | open: takeback_again_corners at ss_cold |
 | pg_rise, pg_rise_mismatch | 1.0997-1.1113 V (nominal runs at the three corners) | schematic | met |
 | pg_fall | 0.9655-0.9656 V | schematic | met |
 | ring_start | 108.3 / 116.0 / 106.7 % | schematic | met |

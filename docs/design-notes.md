@@ -870,3 +870,10 @@ the kit's combined models); they are described here and not kept.
   of commit eb9d3b5 with the fixed pgood, 80 ring periods): 1.9073 V, on pgood's
   xdut.xpg.xmip (d-b, the comparator node P1, 0.19 V above VOUT at most, to ground). The whole
   check's figure is in README "Results".
+- Found after it, in the same whole check of ffc0eba: at ss_cold with the bench clock stuck high
+  PG rose again on the ring's first falling edge (tev + 44.0 us), before a fresh decision (R18's
+  failing case again; tev + 49.05 us, on the first rising edge, in the scratch run of 65c76a5
+  before the reorder). The arm latch's set (CLK low) races the StrongARM's reset of its stale
+  output; the reordered pull-up changed ARMB's timing, the likely cause (not verified). Open
+  (signoff/pending, takeback_again_corners): the set path needs ARM to rise only after S has
+  fallen, not at the same CLK edge.

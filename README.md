@@ -77,7 +77,7 @@ had not finished when this README was written, and their figures are from the sc
 | stress_no_clock (project, R15) | 1.907 V (xdut.xpg.xmip, d-b; 1.987 V before the pgood fix, note 49) | extracted | met |
 | ring_hold, ring_hold_pg (project, R16; 0.40 V, 1 uA, no bench clock) | 1.518 / 1.387 / 1.502 V; PG held at ss_cold and ff_hot, not at tt (SEL rose without the bench clock) | extracted | ring_hold met; ring_hold_pg open at tt |
 | takeback_* (project, R6, tt: stuck high / stuck low / load step) | PG falls 33.9 / 33.0 / 45.1 us after; least VOUT 1.429 / 1.419 / -0.09 V; PG again in cases 1 and 2, not in case 3 by tev + 150 us | extracted | open: takeback_again in case 3 (signoff/pending) |
-| takeback_*_corners (stuck high, ss_cold, ff_hot) | ss_cold: PG falls 36.75 us after, least VOUT 1.382 V, PG up again at the ring's first falling edge (a stale decision: not counted); ff_hot not seen (scratch: 1.366 V, PG again) | extracted | open: takeback_again_corners at ss_cold |
+| takeback_*_corners (stuck high, ss_cold, ff_hot) | ss_cold: PG falls 36.75 us after, least VOUT 1.382 V, PG up again at the ring's first falling edge (a stale decision: not counted); ff_hot: PG falls 30.67 us after, least VOUT 1.366 V, PG again | extracted | open: takeback_again_corners at ss_cold |
 | pg_rise, pg_rise_mismatch | 1.0997-1.1113 V (nominal runs at the three corners) | schematic | met |
 | pg_fall | 0.9655-0.9656 V | schematic | met |
 | ring_start | 108.3 / 116.0 / 106.7 % | schematic | met |

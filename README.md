@@ -17,7 +17,7 @@ system clock too: the ring's fast mode (from POR_OK) holds the load alone, and t
 at POR_OK, a clockless level of VOUT. Open, each with its figure and recorded attempts
 (signoff/pending): efficiency at typical, 38.92 % against 40; the steady bench's light sizing at
 typical no load and fast-hot (no figure: VIN 6-7 mV low); PG's return after the load-step
-takeback and, at slow-cold, after the stuck-clock one (R18's race again); PG with no bench clock at typical; VIN's ripple on C_IN; the model's
+takeback and, at slow-cold, after the stuck-clock one (R18's race again, cause not found); PG with no bench clock at typical; VIN's ripple on C_IN; the model's
 20 kHz point at the slow-cold and fast-hot corners, where the transistors cannot carry 1 uA at
 20 kHz either; and the whole check's run time, about 600 core-minutes or more against the budget of 240.
 See "Results".

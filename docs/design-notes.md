@@ -873,7 +873,9 @@ the kit's combined models); they are described here and not kept.
 - Found after it, in the same whole check of ffc0eba: at ss_cold with the bench clock stuck high
   PG rose again on the ring's first falling edge (tev + 44.0 us), before a fresh decision (R18's
   failing case again; tev + 49.05 us, on the first rising edge, in the scratch run of 65c76a5
-  before the reorder). The arm latch's set (CLK low) races the StrongARM's reset of its stale
-  output; the reordered pull-up changed ARMB's timing, the likely cause (not verified). Open
-  (signoff/pending, takeback_again_corners): the set path needs ARM to rise only after S has
-  fallen, not at the same CLK edge.
+  before the reorder and before the kick changes were merged). The arm latch's set (CLK low:
+  CLKB rises, XMBN3 pulls ARMB down, ARM rises) races the StrongARM's reset of its stale output
+  (S falls on the same CLK edge). The reorder touches only ARMB's pull-up, not that set path, so it
+  is not the likely cause (read from the netlist; the cause was not found by a run). Open
+  (signoff/pending, takeback_again_corners): the set path should let ARM rise only once S has
+  fallen (ARMB's pull-down gated by S low as well as by CLKB), a fix at the latch, not built.

@@ -19,7 +19,7 @@ at POR_OK, a clockless level of VOUT. Open, each with its figure and recorded at
 typical no load and fast-hot (no figure: VIN 6-7 mV low); PG's return after the load-step
 takeback and, at slow-cold, after the stuck-clock one (R18's race again, cause not found); PG with no bench clock at typical; VIN's ripple on C_IN; the model's
 20 kHz point at the slow-cold and fast-hot corners, where the transistors cannot carry 1 uA at
-20 kHz either; and the whole check's run time, about 600 core-minutes or more against the budget of 240.
+20 kHz either; and the whole check's run time, 732 core-minutes against the budget of 240 (111.6 minutes of wall time on 8 cores).
 See "Results".
 
 ## Block diagram
@@ -48,7 +48,7 @@ See "Results".
 ## Results
 
 Figures from the whole check of commit ffc0eba (`.ci/run` in a fresh clone with an empty HOME,
-2026-12-24, 8 cores; it had not finished when this was written: see below). Scratch
+2026-12-24, 8 cores: 111.6 minutes of wall time, 732.3 core-minutes; SIGNOFF FAIL for that commit, whose pending list did not yet hold the rows found in it and whose planted sequencer fault no longer applied after a comment edit: both mended in later commits, no whole check run on them). Scratch
 `signoff sim` figures named elsewhere (docs/review.md, the design notes) say so where they
 appear. Every whole-converter run (steady, startup, stress, takeback) and the model and switches
 benches simulate the drawn power stage's Magic capacitance extraction ("extracted"); the other
@@ -153,9 +153,8 @@ eight runs side by side; scripts/run_minutes.py over its run folders, printed by
 run's core-minutes are its wall time from its log's creation to its last write, one core a run
 (the flow bench two).
 
-The check had not finished when this README was written (79 minutes in, 2026-12-24 19:25 UTC,
-with the takeback, por, missclk and deadtime runs still going); the runs to that point, an
-unfinished run counted to its last write:
+Written 79 minutes into the check (2026-12-24 19:25 UTC), counting an unfinished run to its last
+write; the check's own final sum was 732.3 core-minutes and 111.6 minutes of wall time:
 
 | bench | runs | core-minutes |
 |---|---|---|
@@ -170,7 +169,7 @@ unfinished run counted to its last write:
 | ring, selector, switches, flow, por (so far), stage | | 16.0 |
 | sum so far | 241 | 596.6 |
 
-The final sum and wall time are the last lines `.ci/run` prints.
+The sum and wall time are the last lines `.ci/run` prints.
 
 The budget is 240 core-minutes (the specification's 30 minutes on 8 cores, 120 on 2); the check is
 over it (signoff/pending, ci_core_minutes; docs/attempts/ci-time.md; design note 48). A

@@ -879,3 +879,18 @@ the kit's combined models); they are described here and not kept.
   is not the likely cause (read from the netlist; the cause was not found by a run). Open
   (signoff/pending, takeback_again_corners): the set path should let ARM rise only once S has
   fallen (ARMB's pull-down gated by S low as well as by CLKB), a fix at the latch, not built.
+
+## 50. The whole check of ffc0eba: what failed in it (open)
+- Runs: `.ci/run` on commit ffc0eba in a fresh clone with an empty HOME: SIGNOFF FAIL, 111.6
+  minutes, 732.3 core-minutes.
+- Load-step takeback (tt, 0.40 V, 14 uA more for 80 us): VOUT fell to -0.09 V and PG was not up
+  again by tev + 150 us (0.824 V least and PG again at commit 4d8885c, before the kick's end at
+  POR_OK and the ring's fast mode were merged). Cause not found; fix not made.
+- Ring alone at tt (takeback case 0): the post script saw SEL rise without the bench clock, so
+  pg_held = 0 (VOUT held 1.518 V). In a scratch run of the same deck (commit a1cddbf with the case-0
+  deck) PG held. Cause (a flop jump or a real set) not found.
+- Stuck-clock takeback at ss_cold: PG up again before a fresh decision (note 49).
+- Steady light sizing at tt no load and ff_hot, 0.40 V: VIN 6-7 mV low, no figure (note 48).
+- Not design faults, mended after it: the planted sequencer fault's patch no longer applied after
+  a comment edit in its context (patch mended); signoff read restart's 0.082 ms against 3 ms as a
+  unit slip (the startup bench declares t_handover_ms as printed); two pending rows were met.

@@ -4,6 +4,9 @@
 #   make layout-png    the committed picture of that layout, docs/power_stage_layout.png
 #   make seq-netlist   the sequencer (rtl/sequencer.sv) synthesised to sky130_fd_sc_hd cells and
 #                      written as a transistor-level SPICE subcircuit, build/sequencer/sequencer.spice
+#   make seq-cosim     the sequencer's RTL compiled by Icarus for ngspice's d_cosim
+#                      (build/sequencer/sequencer_cosim.vvp), which the whole-converter benches
+#                      co-simulate (benches/sequencer_rtl.inc)
 #   make seq-bench     the sequencer's Icarus benches (scripts/seq_bench.py): the self-checking
 #                      bench and the reset test, on the RTL and on seq-netlist's netlist
 #   make flow          the sequencer through the stock OpenROAD flow on sky130hd (scripts/flow.py,
@@ -26,6 +29,7 @@ PYTHON   ?= python3
 # A Python with the klayout module (klayout.db); on this kind of machine $PYTHON_EXE.
 PYTHON_EXE ?= python3
 YOSYS    ?= yosys
+IVERILOG ?= iverilog
 
 HD       := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 HD_LIB   := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
@@ -49,8 +53,8 @@ SEQ_YOSYS := read_slang rtl/sequencer.sv; \
 	stat -liberty $(HD_LIB); \
 	write_json $(SEQ_DIR)/sequencer.json
 
-.PHONY: all layout layout-png seq-netlist seq-bench flow model-params model-sweep datasheet-plots margin-033 test signoff check clean
-all: seq-netlist layout
+.PHONY: all layout layout-png seq-netlist seq-cosim seq-bench flow model-params model-sweep datasheet-plots margin-033 test signoff check clean
+all: seq-netlist seq-cosim layout
 
 layout: build/layout/power_stage.gds
 
@@ -71,6 +75,12 @@ $(SEQ_DIR)/sequencer.json: rtl/sequencer.sv $(HD_LIB) Makefile
 $(SEQ_DIR)/sequencer.spice: $(SEQ_DIR)/sequencer.json scripts/seq2spice.py $(HD_SPICE)
 	$(PYTHON) scripts/seq2spice.py --kit $(HD_SPICE) --top sequencer --ports "$(SEQ_PORTS)" \
 		--source rtl/sequencer.sv -o $@ $<
+
+seq-cosim: $(SEQ_DIR)/sequencer_cosim.vvp
+
+$(SEQ_DIR)/sequencer_cosim.vvp: benches/seq/sequencer_cosim.sv rtl/sequencer.sv
+	mkdir -p $(SEQ_DIR)
+	$(IVERILOG) -g2012 -o $@ benches/seq/sequencer_cosim.sv rtl/sequencer.sv
 
 seq-bench: $(SEQ_DIR)/sequencer.json
 	$(PYTHON) scripts/seq_bench.py

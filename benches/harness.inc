@@ -2,21 +2,19 @@
 * photodiode cell and the load, with its reference and its bench clock. Not part of the IP.
 * The deck that includes this file sets the parameters:
 *   vdd, iload, fclk, vref   the row's conditions (signoff sets them at each corner)
-*   pd_iph, pd_area          the cell's light and diode size (benches/photodiode.inc)
-*   rhold                    the hold of the cell's output at {vdd}: 100 Ohm where a bench holds the
-*                            input (steady pass 1, stress), 1e15 (open) where the cell alone feeds it
 *   clk_on                   1: the bench clock runs from t = 0; 0: it is absent (held low) from
 *                            power-up, as in a system whose clock starts only once the rail is good
+* The deck instantiates the converter itself, between these nets:
+*   XDUT VIN VOUT 0 VREFP BENCH_CLK PG wold_charge_rtl   the sequencer as its RTL in Icarus
+*                                                        between kit cells (benches/sequencer_rtl.inc)
+*   XDUT VIN VOUT 0 VREFP BENCH_CLK PG wold_charge       its synthesised transistor netlist
 .include ../cells/wold_charge.spice
+.include sequencer_rtl.inc
 .include photodiode.inc
 
-* Photodiode cell (bench), the optional hold, and the IP's VIN pin through a 0 V sense source (R5).
-XPD VCELL 0 wc_photodiode iph={pd_iph} area={pd_area}
-VHOLD NH 0 {vdd}
-RHOLD NH VCELL {rhold}
+* The IP's VIN pin through a 0 V sense source (R5); the deck puts its photodiode cell
+* (benches/photodiode.inc) and any hold on VCELL.
 VPIN VCELL VIN 0
-
-XDUT VIN VOUT 0 VREFP BENCH_CLK PG wold_charge
 
 * 0.90 V bench reference through 1 kOhm.
 VREF VR 0 {vref}

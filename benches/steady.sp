@@ -1,107 +1,91 @@
 steady: wold-charge in steady state on the bench clock, from the photodiode to the load
-* The whole circuit (all five blocks at transistor level) with the bench harness (photodiode
-* cell, load, reference, bench clock: benches/harness.inc). Each pass starts from PG low, so the
+* The whole circuit (the four analog blocks at transistor level, the sequencer's RTL co-simulated
+* between kit cells: benches/sequencer_rtl.inc) with the bench harness (photodiode cell, load,
+* reference, bench clock: benches/harness.inc). Each pass starts from PG low, so the
 * sequencer hands the stage over from the ring to the bench clock in every run, and its outputs
 * are checked against its RTL (scripts/steady_post.py, seq_faults). scripts/steady_post.py
 * measures the last 40 whole periods of pass 2 (see its header for the figures).
 *
-* The light is sized to the converter (R10), in two runs:
-*   pass 1 (150 us) starts at VOUT = 3.75 {vdd}, near the steady state of every row (3.37-3.88
-*          {vdd} in the CI run named in README), holds the cell's output at {vdd} through
-*          100 Ohm and measures the converter's mean input current I_conv at the IP's pin and
-*          the cell diode's current at {vdd}, over its last 60 us (after the handover);
-*   pass 2 scales the diode so that it carries I_conv / 4 at the voltage its junction sits at
-*          when the pin is at {vdd} (vdd + 1 kOhm x I_conv, the cell's series resistance), sets the
-*          photocurrent to the sum (plus the shunt's), opens the hold, starts at the VOUT that
-*          pass 1 reached, and runs the measured transient. The post script prints the window's
-*          mean VIN (vin_mean) and gives no figure if it is more than 5 mV from {vdd}.
+* The light is sized to the converter (R10) within the one transient (d_cosim runs the RTL for a
+* process's first analysis only, so a second run after `reset` has no sequencer):
+*   0 to t1 (150 us): the run starts at VOUT = 3.75 {vdd}, near the steady state of every row
+*          (3.37-3.88 {vdd} in the CI run named in README), with the cell dark and its output held
+*          at {vdd} through 100 Ohm; integrators (bench B sources into 1 F) take the converter's
+*          mean input current I_conv at the IP's pin, the cell diode's current and the pin's voltage
+*          over ta to t1 (90-150 us, after the handover);
+*   from t1: over 2 us the hold fades out and the light fades in: the diode scaled so that it
+*          carries I_conv / 4 at the voltage its junction sits at when the pin is at {vdd} (vdd +
+*          1 kOhm x I_conv, the cell's series resistance), the photocurrent set to the sum (plus the
+*          shunt's); then to t_end = t1 + 260 us, the window the last 40 bench periods of it. The
+*          post script prints the window's mean VIN (vin_mean) and gives no figure if it is more
+*          than 5 mV from {vdd}.
+* The two passes of runs before this one restarted the circuit at t1 from a few node voltages;
+* the restart itself pulled VIN and VOUT down and they crept back with the input's slow time
+* constant (design note 51).
 * The handover at VOUT well above the power-good threshold also shows the level shifter working
 * at that VMAX; the ring bench's VMAX = 1.8 V case and the start-up bench (handover from below the
 * threshold) cover the rest of review finding R4.
 
 .include harness.inc
+XDUT VIN VOUT 0 VREFP BENCH_CLK PG wold_charge_rtl
 
 * Conditions (signoff sets vdd, iload, fclk, vref at each corner; these are defaults).
 .param vdd=0.40 iload=1u fclk=250k vref=0.9
-* Light, hold and start, changed between the passes.
-.param rhold=100 pd_iph=0 pd_area=1 vout0={3.75*vdd}
+* Start, the light-sizing window and the run's end.
+.param vout0={3.75*vdd} ta=90u t1=150u t_end={t1 + 260u}
 * The bench clock runs (1) or is absent from power-up (0): benches/harness.inc.
 .param clk_on=1
 
-* Thermal voltage at the run's temperature, for the light sizing below.
-BVT NVT 0 V=8.617333e-5*(temper + 273.15)
-RVT NVT 0 1meg
-* Start: VOUT and VMAX at vout0, the flying capacitors charged to the input, PG low.
-.ic v(VOUT)={vout0} v(xdut.vmax)={vout0} v(VIN)={vdd} v(VCELL)={vdd} v(PG)=0
-+ v(xdut.xps.top1)={vdd} v(xdut.xps.top2)={vdd} v(xdut.xps.top3)={vdd}
-+ v(xdut.xps.bot1)=0 v(xdut.xps.bot2)=0 v(xdut.xps.bot3)=0
+* The cell, its hold (faded out over 2 us from t1, as NW rises from 0 to 1) and its light (faded
+* in as NW rises).
+BW NW 0 V = min(max((time - {t1})/2e-6, 0), 1)
+XPD VCELL 0 NIPH NKA NIDU wc_photodiode_v
+BHOLD 0 VCELL I = ({vdd} - v(VCELL))/100*(1 - v(NW))
+* Means over ta to t1, each a B source into 1 uF that is on only then (NWIN = 1): the pin's
+* current (NQI, in uA), the pin's voltage (NQV, V) and the diode's current (NQD, uA).
+BWIN NWIN 0 V = u(time - {ta})*u({t1} - time)
+BQI 0 NQI I = i(VPIN)*v(NWIN)/({t1} - {ta})
+CQI NQI 0 1u
+BQV 0 NQV I = 1e-6*v(VCELL)*v(NWIN)/({t1} - {ta})
+CQV NQV 0 1u
+BQD 0 NQD I = 1e-6*v(NIDU)*v(NWIN)/({t1} - {ta})
+CQD NQD 0 1u
+* The light from t1: the diode's size KA and the photocurrent IPHU (uA) from those means, with the
+* thermal voltage at the run's temperature.
+BKA NKA 0 V = 1 + v(NW)*(0.25*v(NQI)/max(v(NQD), 1e-6)
++ *exp(-1e-3*v(NQI)/(8.617333e-5*(temper + 273.15))) - 1)
+BIPH NIPH 0 V = v(NW)*(1.25*v(NQI) + 1e6*(v(NQV) + 1e-3*v(NQI))/100e6)
+* Start: VOUT and VMAX at vout0, the flying capacitors charged to the input, PG low, the cell's
+* junction at {vdd} (dark: no current in its 1 kOhm), the integrators at 0.
+.ic v(VOUT)={vout0} v(xdut.vmax)={vout0} v(VIN)={vdd} v(VCELL)={vdd} v(PG)=0 v(xpd.npd)={vdd}
++ v(NQI)=0 v(NQV)=0 v(NQD)=0
++ v(xdut.xa.xps.top1)={vdd} v(xdut.xa.xps.top2)={vdd} v(xdut.xa.xps.top3)={vdd}
++ v(xdut.xa.xps.bot1)=0 v(xdut.xa.xps.bot2)=0 v(xdut.xa.xps.bot3)=0
 
-* The kit's flip-flops in the sequencer have ~1 fF nodes and mis-simulate with ngspice's default
-* charge and truncation tolerances (docs/design-notes.md, notes 8, 27 and 32): chgtol 1e-16 with
-* trtol 1 outside the window where they are clocked, 1e-18 inside it, from PG's rise to RING_STOP's
-* (the control block below); every run is checked by the post script (seq_faults).
-* Gear integration (trapezoidal before): at tt, 0.35 V, 1 uA the trapezoidal rule let the flops
-* jump in the handover (SEL never rose while SEQ_CLK ran, in both pass 1 and pass 2 decks; the
-* whole check of commit eb9d3b5 and a scratch rerun), as it did once in the takeback bench (note
-* 41, where gear or a 4 ns step cured it); gear gave a right handover there (design note 48).
-.option chgtol=1e-16 trtol=1 method=gear
+* The sequencer runs as its RTL in Icarus between kit cells (wold_charge_rtl, above): the kit's
+* flip-flops, whose ~1 fF nodes needed chgtol 1e-16 and, in the handover at tt 0.35 V, gear
+* integration (design notes 8, 32 and 48), are not in the run. pgood's StrongARM and latches still
+* want chgtol 1e-15: at ngspice's default (1e-14) pgood's first decision from this start came at
+* 0.2 us, before its filtered tap had risen, against 12.9 us at 1e-15 and 1e-16 alike (design note
+* 51). The post script still checks the sequencer's outputs against its RTL (seq_faults).
+.option chgtol=1e-15 trtol=1
 
+.csparam t_end = {t_end}
+.csparam ta = {ta}
+.csparam t1 = {t1}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-
-* Pass 1: hold the input, measure the converter's draw and the diode's current.
-save v(VIN) i(VPIN) v(VCELL) @d.xpd.dpd[id] v(VOUT) v(NVT) v(PG) v(xdut.ring_stop)
-stop when v(PG) > 0.95
-tran 20n 150u uic
-let pg_now = v(PG)[length(time)-1]
-if time[length(time)-1] < 149.9e-6
-  if pg_now > 0.95
-    option chgtol=1e-18
-    delete all
-    stop when v(xdut.ring_stop) > 0.6
-    resume
-    option chgtol=1e-16
-    if time[length(time)-1] < 149.9e-6
-      delete all
-      resume
-    end
-  end
-end
-meas tran p1_iconv avg i(VPIN) from=90u to=150u
-meas tran p1_idiode avg @d.xpd.dpd[id] from=90u to=150u
-meas tran p1_vcell avg v(VCELL) from=90u to=150u
-meas tran p1_vout avg v(VOUT) from=90u to=150u
-meas tran p1_vt avg v(NVT) from=90u to=150u
-* The junction sits 1 kOhm x I_conv above the pin: scale the diode down by exp(-that / Vt).
-let p2_area = 0.25*p1_iconv/p1_idiode*exp(-1e3*p1_iconv/p1_vt)
-let p2_iph = 1.25*p1_iconv + (p1_vcell + 1e3*p1_iconv)/100e6
-print p1_iconv p1_idiode p1_vout p2_area p2_iph
-alterparam pd_area = $&p2_area
-alterparam pd_iph = $&p2_iph
-alterparam rhold = 1e15
-alterparam vout0 = $&p1_vout
-reset
-
-* Pass 2: the cell alone feeds the converter.
-save v(VIN) i(VPIN) v(VOUT) i(VLS) v(xdut.sel) v(xdut.ph_p) v(xdut.ph_s) v(xdut.ph_sb) v(xdut.vmax) v(PG) v(xdut.seq_clk) v(xdut.ring_stop) v(BENCH_CLK) v(xdut.ring_ls)
-stop when v(PG) > 0.95
-tran 20n 450u uic
-let pg_now = v(PG)[length(time)-1]
-if time[length(time)-1] < 449.9e-6
-  if pg_now > 0.95
-    option chgtol=1e-18
-    delete all
-    stop when v(xdut.ring_stop) > 0.6
-    resume
-    option chgtol=1e-16
-    if time[length(time)-1] < 449.9e-6
-      delete all
-      resume
-    end
-  end
-end
+save v(VIN) i(VPIN) v(VOUT) i(VLS) v(xdut.sel) v(xdut.ph_p) v(xdut.ph_s) v(xdut.ph_sb) v(xdut.vmax) v(PG) v(xdut.seq_clk) v(xdut.ring_stop) v(BENCH_CLK) v(xdut.ring_ls) v(NKA) v(NIPH) v(VCELL)
+tran 20n $&t_end uic
+* The light-sizing window's figures, for the record.
+meas tran p1_iconv avg i(VPIN) from=$&ta to=$&t1
+meas tran p1_vcell avg v(VCELL) from=$&ta to=$&t1
+meas tran p1_vout avg v(VOUT) from=$&ta to=$&t1
+let p2_area = v(NKA)[length(time)-1]
+let p2_iph = 1e-6*v(NIPH)[length(time)-1]
+print p2_area p2_iph
 wrdata steady.dat v(VIN) i(VPIN) v(VOUT) i(VLS) v(xdut.sel) v(xdut.ph_p) v(xdut.ph_s) v(xdut.ph_sb) v(xdut.vmax) v(PG) v(xdut.seq_clk) v(xdut.ring_stop) v(BENCH_CLK) v(xdut.ring_ls)
 .endc
 .end

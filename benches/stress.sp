@@ -5,7 +5,10 @@ stress: terminal voltages of every 1.8 V device, Vin 0.45 V, no load, from 0 V t
 * is written to stress.raw on a 20 ns grid (.option interp; with every solver point the file would
 * run to gigabytes); scripts/stress.py reads it with the netlist and prints vdev_max, the largest
 * voltage across any two terminals of any 1.8 V MOS device of the IP (the instance XDUT; the
-* bench's own clock inverters are not the IP), and names that device and terminal pair.
+* bench's own clock inverters are not the IP), and names that device and terminal pair. The
+* sequencer runs as its RTL between kit cells (wold_charge_rtl, benches/sequencer_rtl.inc): its
+* receivers and drivers are judged, its flops are not in the run; every pin of it sits between VSS
+* and VOUT or VMAX, which the run does write.
 * Excursions shorter than the grid are not seen. With the bench clock (clk_on 1) the run lasts
 * 0.3 ms: at ff_hot the handover comes within ~0.1 ms of light-on and VOUT then settles with
 * R_o C_L ~ 18 us on the bench clock, 10 R_o C_L by 0.28 ms (0.4 ms, and 0.6 ms before it, cost
@@ -17,17 +20,21 @@ stress: terminal voltages of every 1.8 V device, Vin 0.45 V, no load, from 0 V t
 * latch: design note 48.)
 
 .include harness.inc
+XDUT VIN VOUT 0 VREFP BENCH_CLK PG wold_charge_rtl
+* The cell dark, its output held at {vdd} through 100 Ohm (no light sizing: the row is about
+* voltages).
+XPD VCELL 0 wc_photodiode iph=0 area=1
+VHOLD NH 0 {vdd}
+RHOLD NH VCELL 100
 
 .param vdd=0.45 iload=0 fclk=250k vref=0.9
-* The cell's output held at {vdd} through 100 Ohm (no light sizing: the row is about voltages).
-.param pd_iph=0 pd_area=1 rhold=100
 * The bench clock runs (1) or is absent from power-up (0): benches/harness.inc.
 .param clk_on=1
 
 .ic v(PG)=0
 
-* The kit's flip-flops in the sequencer need tight tolerances (docs/design-notes.md, note 8).
-.option chgtol=1e-16 trtol=1 interp
+* pgood's StrongARM and latches want chgtol 1e-15 (benches/steady.sp).
+.option chgtol=1e-15 trtol=1 interp
 
 .param n_ring=80
 .csparam clk_run = {clk_on}

@@ -1,5 +1,6 @@
 takeback: wold-charge gives the stage back to the ring: bench clock stuck high, stuck low, load step
-* The whole circuit (all five blocks at transistor level) with the bench harness
+* The whole circuit (the four analog blocks at transistor level, the sequencer's RTL co-simulated
+* between kit cells: wold_charge_rtl, benches/sequencer_rtl.inc) with the bench harness
 * (benches/harness.inc), after the handover (review finding R6). The run starts as the steady
 * bench's first pass: VOUT at 3.75 {vdd}, the flying capacitors charged to the input, PG low, the
 * input held at {vdd} through 100 Ohm (the cell dark: the takeback is the clock path's, not the
@@ -21,10 +22,14 @@ takeback: wold-charge gives the stage back to the ring: bench clock stuck high, 
 * and whether PG held over it.
 
 .include harness.inc
+XDUT VIN VOUT 0 VREFP BENCH_CLK PG wold_charge_rtl
+* The cell dark, its output held at {vdd} through 100 Ohm.
+XPD VCELL 0 wc_photodiode iph=0 area=1
+VHOLD NH 0 {vdd}
+RHOLD NH VCELL 100
 
 * Conditions (signoff sets vdd, iload, fclk, vref and tb_case; these are defaults).
 .param vdd=0.40 iload=1u fclk=250k vref=0.9 tb_case=1
-.param rhold=100 pd_iph=0 pd_area=1
 * The bench clock runs (1) or is absent from power-up (0): benches/harness.inc.
 .param clk_on={tb_case == 0 ? 0 : 1}
 * The event: 100 us is well after the handover from 1.5 V (RING_STOP rose at 41 us at tt; the
@@ -39,7 +44,7 @@ takeback: wold-charge gives the stage back to the ring: bench clock stuck high, 
 * least VOUT (1.377 V) came at 49.1 us; from there to tev + 270 us VOUT stayed within 1.386-1.414 V
 * on the ring (`signoff sim signoff/wold_charge.toml takeback --corner ss_cold --at vdd=0.40
 * --at iload=1e-6 --at tb_case=1`, commit 65c76a5, run to tev + 270 us). The rest of the tail
-* only cost time: after tev the flops need chgtol 1e-18.
+* only cost time.
 .param tend={tev + 150u}
 * The run ends t_after once PG has risen again (it stops at tend if PG never falls or never rises
 * again): the least VOUT comes by that rise (at ss 0 C at the rise itself, above), and from there
@@ -67,21 +72,16 @@ ISTP VOUT 0 pwl(0 0 {tev} 0 {tev + 10n} {step_a} {tev + tstep} {step_a} {tev + t
 VTEV NTEV 0 {tev}
 
 .ic v(VOUT)={3.75*vdd} v(xdut.vmax)={3.75*vdd} v(VIN)={vdd} v(VCELL)={vdd} v(PG)=0
-+ v(xdut.xps.top1)={vdd} v(xdut.xps.top2)={vdd} v(xdut.xps.top3)={vdd}
-+ v(xdut.xps.bot1)=0 v(xdut.xps.bot2)=0 v(xdut.xps.bot3)=0
++ v(xdut.xa.xps.top1)={vdd} v(xdut.xa.xps.top2)={vdd} v(xdut.xa.xps.top3)={vdd}
++ v(xdut.xa.xps.bot1)=0 v(xdut.xa.xps.bot2)=0 v(xdut.xa.xps.bot3)=0
 
-* The kit's flip-flops in the sequencer need tight tolerances (docs/design-notes.md, notes 8, 27
-* and 32): 1e-16 with trtol 1 outside the windows where they are clocked, 1e-18 inside them: from
-* PG's rise to RING_STOP's, and from tev to the end (the reset, the ring's edges on the SEL flop,
-* and in case 3 the second handover). The time step is held to 4 ns: with ngspice's 20 ns (the
-* print step) the flops' latches jumped to reset in one 3.5 ns step while PG was still high, as
-* pgood's trip node slewed (tt, case 1; docs/design-notes.md, note 41).
+* chgtol 1e-16 and trtol 1: this bench is about pgood's latches (R18), and at 1e-15 their Q and XL
+* nodes flipped together in one 4.7 ns step with every input steady (ss 0 C, case 1, design note
+* 52). The kit's flip-flops, which needed 1e-16 to 1e-18 and a 4 ns step here (design notes 8, 32
+* and 41), are not in the run.
 .option chgtol=1e-16 trtol=1
 .csparam t_end = {tb_case == 0 ? thold : tend}
 .csparam tbc = {tb_case}
-* Case 0 has no takeback: no reset of the flops while PG slews, so the step is ngspice's default
-* (the 20 ns print step); a 4 ns cap over 2 ms at ss_cold would be 500k steps.
-.csparam t_max = {tb_case == 0 ? 20n : 4n}
 .csparam n_hold = {n_hold}
 .csparam t_pre = {tev - 1u}
 .csparam t_after = {t_after}
@@ -92,10 +92,8 @@ set wr_singlescale
 set wr_vecnames
 save v(VOUT) v(PG) v(xdut.sel) v(xdut.seq_clk) v(xdut.ring_stop) v(BENCH_CLK) v(xdut.ring_ls) v(xdut.vmax) v(NTEV)
 stop when v(PG) > 0.95
-tran 20n $&t_end 0 $&t_max uic
-* Case 0 runs on to its end at chgtol 1e-16: without the bench clock only the SEL flop is clocked
-* (by the ring, its input held low), and a mis-simulated flop would show as SEL, SEQ_CLK or
-* RING_STOP rising, which the post script counts against pg_held.
+tran 20n $&t_end uic
+* Case 0 runs on to its end; SEL, SEQ_CLK or RING_STOP rising would count against pg_held.
 if tbc eq 0
 * count RING_LS's rising edges (through VMAX / 2) after PG's rise, 10 us at a time
   let t_pg = time[length(time)-1]
@@ -119,20 +117,12 @@ if tbc eq 0
   end
   print t_pg t_now n_up
 else
-  if v(PG)[length(time)-1] gt 0.95
-    option chgtol=1e-18
-    delete all
-    stop when v(xdut.ring_stop) > 0.6
-    resume
-    option chgtol=1e-16
-  end
   if time[length(time)-1] lt t_pre
     delete all
     stop when time > $&t_pre
     resume
   end
-* From tev at 1e-18: on until PG has fallen and risen again, then t_after more (or to t_end).
-  option chgtol=1e-18
+* From tev: on until PG has fallen and risen again, then t_after more (or to t_end).
   delete all
   stop when v(PG) < 0.3
   resume

@@ -95,7 +95,8 @@ XMR4 P2 CLK VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1
 * Near balance the StrongARM's outputs can sit together near mid-rail for tens of ns before one
 * wins. S needs AN low AND BN high, RD needs BN low AND AN high, so neither asserts until the
 * decision has resolved (plain inverters set and then reset PG: a 10 ns glitch in a mismatch run).
-* The four gates load AN and BN alike (one inverter and one NOR input each).
+* The four gates load AN and BN alike (one inverter and one NOR input each; the arm latch's two
+* gates on AN are matched by two dummy gates on BN, below).
 XMAIN ANB AN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMAIP ANB AN VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMBIN BNB BN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -140,25 +141,39 @@ XMXP2 XL Q XPX VOUT sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.37 as=0.37 pd=3.1
 * decision, and the takeback keeps the stage clock high (the stopped ring parks RING_LS high): as
 * soon as SEL's fall drops MC, that stale S set Q again 0.2 us after PG fell (takeback, ss 0 C,
 * clock stuck high). ARM is a reset-dominant NOR latch: MC or PORB clears it, a low CLK (CLKB
-* high: the StrongARM in its reset phase, S low) sets it, and nothing else moves it, so in normal
-* running it stays high and each decision sets Q as before. ARM = NOR(MC, PORB, ARMB),
-* ARMB = NOR(CLKB, ARM). Minimum devices: ARM moves only on a trip and at the first low CLK after
-* it, ARMB only then too (CLKB's later edges find ARM high and ARMB already low).
+* high: the StrongARM in its reset phase) with AN precharged high (so S low) sets it, and nothing
+* else moves it, so in normal running it stays high and each decision sets Q as before.
+* ARM = NOR(MC, PORB, ARMB), ARMB = NOR(CLKB AND AN, ARM). Minimum devices: ARM moves only on a
+* trip and at the first low CLK after it, ARMB only then too (later edges find ARM high and ARMB
+* already low).
 XMAN1 ARM MC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMAN2 ARM PORB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMAN3 ARM ARMB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMAP1 AP1 MC VOUT VOUT sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.37 as=0.37 pd=3.1 ps=3.1
 XMAP2 AP2 PORB AP1 VOUT sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.37 as=0.37 pd=3.1 ps=3.1
 XMAP3 ARM ARMB AP2 VOUT sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.37 as=0.37 pd=3.1 ps=3.1
-XMBN3 ARMB CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The set is CLKB AND AN, not CLKB alone: ARMB = NOR(CLKB AND AN, ARM). AN rises as the
+* StrongARM's reset phase precharges it, and the same rise pulls S low through XMSN1 in one stage,
+* while ARM needs two (ARMB, then ARM): ARM can no longer rise while S still holds a stale "above"
+* decision. Set by CLKB alone, ARM raced S's fall on the ring's first low CLK after a takeback and
+* won at ss 0 C: PG rose again at tev + 44.0 us from the stale decision (R18, design notes 49
+* and 52). Minimum devices, as for the rest of the latch.
+XMBN3 ARMB CLKB ABN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMBN5 ABN AN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMBN4 ARMB ARM VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* ARMB's pull-up: ARM's device on VOUT, CLKB's on ARMB. In normal running ARM is high, so the node
-* between them has only CLKB's device to ARMB (low): it stays near a PMOS threshold above ground.
-* With CLKB's device on VOUT instead, that node floated each time CLKB rose and its edge kicked it
+* ARMB's pull-up: ARM's device on VOUT, CLKB's and AN's (in parallel) on ARMB. In normal running
+* ARM is high, so the node between them has only those two devices to ARMB (low): it stays near a
+* PMOS threshold above ground, and while both are off (the reset phase) it floats there. With
+* CLKB's device on VOUT instead, that node floated each time CLKB rose and its edge kicked it
 * 0.28 V above VOUT: 1.987 V across ARM's device at ff_hot with the ring at ~2 MHz and no bench
 * clock (stress_no_clock, design note 49).
 XMBP4 ABX ARM VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMBP3 ARMB CLKB ABX VOUT sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMBP5 ARMB AN ABX VOUT sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* BN carries the same two gates, as dummies, so that AN and BN stay loaded alike (the comparator's
+* offset, above).
+XMDBN VSS BN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMDBP VOUT BN VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * ---- missing-clock detector (R6) ----
 * Budget: <= 10 nA from VOUT. A node that each CLK edge recharges and a resistor bleeds draws

@@ -894,3 +894,38 @@ the kit's combined models); they are described here and not kept.
 - Not design faults, mended after it: the planted sequencer fault's patch no longer applied after
   a comment edit in its context (patch mended); signoff read restart's 0.082 ms against 3 ms as a
   unit slip (the startup bench declares t_handover_ms as printed); two pending rows were met.
+
+## 51. The whole check ran past its 120 minutes: the sequencer's RTL in the long runs
+- Symptom: the landing run of commit 6a7609a's check did not finish within CI's 7200 s (the spec
+  step alone took 7047 s); the whole check of ffc0eba here took 111.6 minutes and 732 core-minutes
+  (steady 325, takeback 115, startup 114, stress 46, the short benches and their mismatch samples
+  the rest).
+- Cause, by scratch runs of the steady deck at tt, 0.45 V, 1 uA, 100 us from its start (the
+  handover included), one run a core: the kit's flip-flops in the sequencer (364 of the
+  converter's ~650 transistors) need chgtol 1e-16 (note 8 and ../shared/first-cut-measurements.md
+  section 4) and, in the handover at tt 0.35 V, gear integration (note 48). Gear, chgtol 1e-16:
+  over 470 s; trapezoidal, 1e-16: 470 s, 36.5k points, handover right; trapezoidal at ngspice's
+  default chgtol: 300 s, 17k points, and RING_STOP two bench periods early (the flops jumped).
+- Fix: the whole-converter benches (steady, startup, stress, takeback) co-simulate the
+  sequencer's RTL in Icarus through ngspice's d_cosim, between kit cells on VOUT
+  (benches/sequencer_rtl.inc, the top wold_charge_rtl): buf_1 receivers with the netlist's other
+  input loads, inv_1 drivers. The top level is now two levels (wold_charge_analog and the
+  sequencer) so that both tops share the analog netlist. R7's restart case, where the flops'
+  power-up state is the point, keeps the transistor netlist in a bench of its own
+  (benches/restart.sp, on benches/startup.inc). The same 100 us: RTL at default chgtol 68 s,
+  15k points; RTL at 1e-15 115 s, 25k points; RTL at 1e-16 about 230 s, 56k points.
+- Kept at 1e-15, not the default: with the RTL at ngspice's default chgtol pgood's first decision
+  from the steady deck's start came at 0.2 us, before its filtered tap (1.1 pF behind 6.2 MOhm)
+  could have risen, against 12.9 us at 1e-15 and at 1e-16 alike: pgood's StrongARM and latches
+  (nodes of ~10 fF) mis-simulate at the default. At 1e-15 the handover followed the RTL (PG 12.9,
+  SEL 33.1, SEQ_CLK 41.0, RING_STOP 49.0 us) and VOUT and the input current over 80-100 us were
+  within 0.03 % of the 1e-16 run's.
+- What the RTL does not simulate: the flops' metastability and supply current (leakage of 11 flops
+  and 8 gates, a few nA; their clocks are gated off after the handover). Pass 1 of the steady deck
+  at tt, 0.45 V drew 9.624 uA (1 uA) and 5.825 uA (no load) against 9.611 and 5.816 uA with the
+  transistor netlist and gear in the check of ffc0eba.
+- Also found: the steady deck's second pass started with the cell's junction node at 0 V, and
+  its 75 pF pulled VIN to 0.412 V and VOUT from 1.739 to 1.594 V in the first 20 us (tt, 0.45 V,
+  no load, the check of ffc0eba); the pair crept back with the input's slow time constant and the
+  window's VIN was still 6.3 mV low at 450 us. The junction now starts at the level pass 1's draw
+  sets (.ic v(xpd.npd)).

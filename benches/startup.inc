@@ -13,7 +13,7 @@
 *
 * The light (R10, and the second plan review's case 3): a stiff cell. Its diode is scaled to carry
 * I_STIFF = 20 x I_BOUND at {vdd} and the photocurrent is set to 21 x I_BOUND (plus the shunt's),
-* where I_BOUND = 25 uA bounds the converter's mean draw (steady bench, pass 1: 5-6 uA at tt at
+* where I_BOUND = 25 uA bounds the converter's mean draw (steady bench, its held-input window: 5-6 uA at tt at
 * 0.1 uA of load, ~20 uA at ff_hot at 1 uA). VIN then sits ~1.3 mV above {vdd} at no draw, and
 * lower under draw (the diode's ln and the cell's 1 kOhm): the light never lifts the input, so a
 * converter that cannot start at the stated voltage cannot pass. The post script checks that VIN

@@ -1,10 +1,10 @@
 steady: wold-charge in steady state on the bench clock, from the photodiode to the load
 * The whole circuit (the four analog blocks at transistor level, the sequencer's RTL co-simulated
 * between kit cells: benches/sequencer_rtl.inc) with the bench harness (photodiode cell, load,
-* reference, bench clock: benches/harness.inc). Each pass starts from PG low, so the
+* reference, bench clock: benches/harness.inc). The run starts from PG low, so the
 * sequencer hands the stage over from the ring to the bench clock in every run, and its outputs
 * are checked against its RTL (scripts/steady_post.py, seq_faults). scripts/steady_post.py
-* measures the last 40 whole periods of pass 2 (see its header for the figures).
+* measures the last 40 whole periods of the run (see its header for the figures).
 *
 * The light is sized to the converter (R10) within the one transient (d_cosim runs the RTL for a
 * process's first analysis only, so a second run after `reset` has no sequencer):
@@ -16,9 +16,11 @@ steady: wold-charge in steady state on the bench clock, from the photodiode to t
 *   from t1: over 2 us the hold fades out and the light fades in: the diode scaled so that it
 *          carries I_conv / 4 at the voltage its junction sits at when the pin is at {vdd} (vdd +
 *          1 kOhm x I_conv, the cell's series resistance), the photocurrent set to the sum (plus the
-*          shunt's); then to t_end = t1 + 260 us, the window the last 40 bench periods of it. The
+*          shunt's); then to t_end = t1 + 280 us, the window the last 40 bench periods of it. The
 *          post script prints the window's mean VIN (vin_mean) and gives no figure if it is more
-*          than 5 mV from {vdd}.
+*          than 5 mV from {vdd}, or if the window starts less than 10 R_o C_L (178 us) after the
+*          handover (at tt, 0.35 V the handover came at 73.9 us: with t1 + 260 us the window
+*          started 2 us too early, the whole check of commit f0536e1).
 * The two passes of runs before this one restarted the circuit at t1 from a few node voltages;
 * the restart itself pulled VIN and VOUT down and they crept back with the input's slow time
 * constant (design note 51).
@@ -32,7 +34,7 @@ XDUT VIN VOUT 0 VREFP BENCH_CLK PG wold_charge_rtl
 * Conditions (signoff sets vdd, iload, fclk, vref at each corner; these are defaults).
 .param vdd=0.40 iload=1u fclk=250k vref=0.9
 * Start, the light-sizing window and the run's end.
-.param vout0={3.75*vdd} ta=90u t1=150u t_end={t1 + 260u}
+.param vout0={3.75*vdd} ta=90u t1=150u t_end={t1 + 280u}
 * The bench clock runs (1) or is absent from power-up (0): benches/harness.inc.
 .param clk_on=1
 

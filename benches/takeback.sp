@@ -45,6 +45,10 @@ RHOLD NH VCELL 100
 * on the ring (`signoff sim signoff/wold_charge.toml takeback --corner ss_cold --at vdd=0.40
 * --at iload=1e-6 --at tb_case=1`, commit 65c76a5, run to tev + 270 us). The rest of the tail
 * only cost time.
+* Case 3 (a step of 15 times the rated load) takes VOUT to near 0 V, and with the rated 1 uA still
+* drawn the start-up path then relaxed between ~0.08 and ~0.48 V without PG (tt, a scratch run to
+* tev + 700 us; design note 52): PG's return there is open (signoff/pending), and a longer cap
+* would only cost time.
 .param tend={tev + 150u}
 * The run ends t_after once PG has risen again (it stops at tend if PG never falls or never rises
 * again): the least VOUT comes by that rise (at ss 0 C at the rise itself, above), and from there
@@ -66,8 +70,10 @@ VSTL NSTL 0 {stuck_v}
 VSTC NSTC 0 pwl(0 0 {tev} 0 {tev + 1n} {stuck_on})
 SSTK CK0 NSTL NSTC 0 wc_stuck
 .model wc_stuck sw(vt=0.5 vh=0.1 ron=1 roff=1e15)
-* The load step, beside the domain's own load.
-ISTP VOUT 0 pwl(0 0 {tev} 0 {tev + 10n} {step_a} {tev + tstep} {step_a} {tev + tstep + 10n} 0)
+* The load step, beside the domain's own load and like it fading out below 0.2 V (an ideal step
+* sink pulled VOUT to -0.09 V, forward-biasing the IP's junctions to ground: no load does that).
+VSTP NSTP 0 pwl(0 0 {tev} 0 {tev + 10n} 1 {tev + tstep} 1 {tev + tstep + 10n} 0)
+BSTP VOUT 0 I = {step_a}*v(NSTP)*min(1, max(v(VOUT), 0)/0.2)
 * tev as a node voltage, for the post script.
 VTEV NTEV 0 {tev}
 

@@ -929,3 +929,41 @@ the kit's combined models); they are described here and not kept.
   no load, the check of ffc0eba); the pair crept back with the input's slow time constant and the
   window's VIN was still 6.3 mV low at 450 us. The junction now starts at the level pass 1's draw
   sets (.ic v(xpd.npd)).
+
+## 52. R18 again: the arm latch's set raced the stale decision; a latch jump at chgtol 1e-15; the load step's ideal sink
+- Symptom (R18): takeback at ss_cold, 0.40 V, 1 uA, bench clock stuck high: PG up again at tev +
+  44.0 us on the ring's first low CLK, before a fresh decision (the whole check of ffc0eba; again
+  in a scratch run of the co-simulated deck, `signoff sim signoff/wold_charge.toml takeback
+  --corner ss_cold --at vdd=0.40 --at iload=1e-6 --at tb_case=1`).
+- Cause: ARMB = NOR(CLKB, ARM) let ARM rise on CLKB's rise, in the same edge in which the
+  StrongARM's reset pulls AN up and so S (the stale "above") down: two paths of equal depth.
+- Fix (cells/pgood.spice): ARMB = NOR(CLKB AND AN, ARM). The rise of AN pulls S down in one stage
+  and ARM up in two, so S has fallen before ARM can enable the set. The two gates added on AN are
+  matched by dummy gates on BN. Run: the same case, PG fell at tev + 36.77 us, the ring restarted
+  at 43.98 us, PG rose again on a fresh decision (pg_rise_again = 1), least VOUT 1.382 V
+  (co-simulated deck at chgtol 1e-16, before commit f0536e1 was amended by this note's bench
+  changes; the whole check's figures are in README "Results").
+- Found on the way: in the same case at chgtol 1e-15 pgood's Q and XL (the PG latch) flipped
+  together in one 4.7 ns step at 36.18 us, before tev, with every input of the latch steady (CLK
+  low, AN and BN precharged, S low, MC and PORB low): a simulator jump like the flops' (note 8),
+  which made PG fall and the handover start again (handed = 0). The takeback bench, which is
+  about pgood's latches, runs at chgtol 1e-16. Steady, startup and stress stay at 1e-15: there
+  such a jump can only show as PG falling, which resets the sequencer, and their post scripts
+  give no figure when SEL falls after the handover (steady, startup) or is read in the stress
+  run's every node.
+- The load step (takeback case 3, tt): 14 uA more load for 80 us took VOUT from 0.87 V at PG's
+  fall to 0 V, and the bench's ideal step sink then pulled it to -0.09 V (forward-biasing the
+  IP's junctions to ground). The stage on the ring does not carry 15 times the rated load at
+  VMAX below ~0.9 V, where the gates are no longer kicked (the kick ends at POR_OK, R15); after
+  the step the converter starts again from near 0 V. The step sink now fades out below 0.2 V as
+  the domain's load does; the run still ends at tev + 150 us.
+- Still open: after the step, with the rated 1 uA drawn, the start-up path does not get the rail
+  back. A scratch run to tev + 700 us (`signoff sim ... takeback --corner tt --at tb_case=3`,
+  the deck with the fading sink) showed VOUT sitting at 0.03-0.1 V until ~tev + 280 us, rising
+  to 0.48 V at tev + 346 us, falling back to 0.08 V by tev + 600 us and rising again (0.60 V at
+  tev + 700 us): a relaxation with the ring's slow mode and the kick, PG never up. The specified
+  start-up is at 0.1 uA; start-up under 1 uA is not a row, but a brown-out at the rated load is a
+  state the product meets. Not fixed here: a kick enabled again below a VOUT level nearer 1 V
+  would hold the rail higher through such a step (its level detector needs its own hysteresis
+  below POR_OK's, and the stress row bounds its level), and the stall near 0.5 V wants its own
+  run of the start-up path at 1 uA.

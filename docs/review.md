@@ -14,18 +14,18 @@ the fix; "shown" means a run in CI measures it.
 | R4 | steady starts where the level shifter is unproven | every steady pass starts with PG low and hands over from the ring (pass 1 at VOUT = 3.75 VIN, pass 2 where pass 1 ended), waits >= 10 R_o C_L after SEL rises (the post script gives no value otherwise); the handover from below the threshold is the start-up bench's | steady (t_handover_us, seq_faults); startup (handover from 0 V at every corner); the ring bench's VMAX = 1.8 V case (ls_ok_18). |
 | R5 | input power must be the converter's | pin_uw from a 0 V sense source at the IP's VIN pin | tests/test_post.py (known answer); steady. |
 | R6 | a stopped stage clock freezes PG high | pgood's clockless missing-clock detector (two PTAT-referenced timers, ~30 us; SEL holds it in reset), a fourth input of the PG latch's NOR; the sequencer hands over only after counting bench edges | missclk bench (rows missing_clock_*, every corner and 10 mismatch samples: trips 27.9-43.1 us, no false trip (`signoff sim signoff/wold_charge.toml missclk`, three corners with samples, design note 40)); takeback bench on the whole converter, tt (rows takeback_*, the whole check of commit d83d6ee, README): PG fell 33.9 / 33.0 / 37.1 us after the clock stuck high / stuck low / the load step, the ring clocked the stage 0.4-0.5 us later, least VOUT 1.422 / 1.414 V with the clock stuck, PG rose again in all three, the sequencer's outputs followed its RTL (`signoff sim signoff/wold_charge.toml takeback --corner tt --at tb_case=1` and 2, 3; design note 41) |
-| R7 | power-up state undefined | pgood's clockless power-on reset; SEL taken only with POR_OK (clock_gen), STOP only with POR_OK (ring_osc) | the por bench (por_on_v); the start-up bench with restart = 1 (row restart: VOUT = 0.6 V with PG, SEL and RING_STOP forced high, tt, the whole check of commit d83d6ee, README): the forced state cleared 5.4 us into the run and the handover came at 0.102 ms (`signoff sim signoff/wold_charge.toml startup --corner tt --at restart=1`) |
+| R7 | power-up state undefined | pgood's clockless power-on reset; SEL taken only with POR_OK (clock_gen), STOP only with POR_OK (ring_osc) | the por bench (por_on_v); the restart bench (benches/restart.sp, the start-up circuit with restart = 1 and the sequencer's transistor netlist; row restart: VOUT = 0.6 V with PG, SEL and RING_STOP forced high, tt, the whole check of commit d83d6ee, README): the forced state cleared 5.4 us into the run and the handover came at 0.102 ms (`signoff sim signoff/wold_charge.toml startup --corner tt --at restart=1`) |
 | R8 | selector dead zone, forward-biased wells | pfet_01v8_lvt selector (VOUT side 32/0.35), 40 pF on VMAX; the dead zone is held by the VIN-side device's leakage-level current (docs/design-notes.md, note 12); that path is cut once POR_OK is high (XSC, note 33) | benches/selector.sp with the load's 400 pF on VOUT (row selector_drop, met: 10.5 / 10.2 / 11.8 mV at tt / ss_cold / ff_hot in the whole check of commit 901d41c (README); it also prints fwd_bias_mv, the largest VIN - VMAX over the ramp); the start-up bench passes the dead zone from 0 V at tt and ff_hot at 0.35 and 0.40 V and at ss_cold at 0.40 V in the same check; at ss_cold, 0.35 V it stalls (notes 34, 35). |
 | R9 | handover gap without hysteresis | PG-switched divider leg; startup prints sel_falls, t_handover has no value if SEL falls | pgood bench (vth_fall), startup (sel_falls). |
-| R10 | light does not hold VIN | two-pass light in steady; startup's stiff cell sized from a dark reference cell at the run's temperature (note 28); vin_mean checked to 5 mV either way, vin_over_mv (start-up) to 5 mV above | tests/test_post.py; in the whole check of commit 901d41c (README) every steady run at every corner gave vin_mean within 5 mV (0.3968-0.4495 V against 0.40 / 0.45 / 0.35 V) and every start-up run vin_over_mv of 1.2-1.7 mV. |
+| R10 | light does not hold VIN | the light in steady sized within its one transient from the held input's means (design note 51; two runs before); startup's stiff cell sized from a dark reference cell at the run's temperature (note 28); vin_mean checked to 5 mV either way, vin_over_mv (start-up) to 5 mV above | tests/test_post.py; in the whole check of commit 901d41c (README) every steady run at every corner gave vin_mean within 5 mV (0.3968-0.4495 V against 0.40 / 0.45 / 0.35 V) and every start-up run vin_over_mv of 1.2-1.7 mV.; in the whole check of commit f0536e1 every steady run but tt 0.35 V (whose window started 2 us too early after its handover, mended after it) gave vin_mean within 5 mV |
 | R11 | power budget mis-added | the stage is drawn (layout/power_stage.py): merged metal3 bottom plates with nothing beneath, top straps as strips, gate lines just below the switches; every whole-converter run simulates its Magic C extraction, the estimates are gone | cpratio (ratio_pct 0.693 %, the worst bottom plate); steady on the extracted stage in the whole check of commit 901d41c (README): no load 2.624 uW (met), efficiency 39.51 % (open; docs/attempts/efficiency.md has the measured split: plates ~1.59 uW, clock_gen ~1.05 uW). Both plates together are 0.84-0.86 % of C_ST against the 0.70 % budget (signoff/pending, plate_budget; part of the top plate's share is Magic counting metal over the MIM, note 19). |
 | R12 | nothing holds VIN against the 3:1 draw | C_IN = 405 pF in power_stage | steady prints vin_ripple_mv (project row vin_ripple, budget 10 mV): 30.7 / 32.2 / 39.5 mV at tt / ss_cold / ff_hot in the whole check of commit 901d41c (README), open: each parallel phase also shares C_IN with three flying capacitors drawn down by the series phase (docs/attempts/vin-ripple.md). |
 | R13 | at VMAX = VIN the stage cannot pump | bootstrapped drivers (kick by VIN until the handover, 1.5 pF against the drawn lines, notes 31 and 35) in clock_gen; native nfet_05v0_nvt top helpers and output device and pfet_01v8_lvt helpers in power_stage (notes 12, 26) | benches/startup.sp on the extracted stage in the whole check of commit 901d41c (README): handover 0.185 / 0.929 / 0.098 ms at 0.40 V and PG held at 0.35 V at tt and ff_hot; at ss_cold, 0.35 V no handover (VOUT 0.158 V): open, notes 34 and 35, attempts in docs/attempts/startup-corners.md. |
 | R14 | no CI run-time budget | chgtol 1e-16 outside the window where the sequencer's flops are clocked, 1e-18 inside it (notes 27 and 32), start-up runs end 0.31 ms after RING_STOP (caps 3.5 / 6 ms), steady's pass 1 is 0.15 ms, stress 0.4 ms | README run-time table, measured in the whole check of commit 901d41c (README): the whole `.ci/run` took 37 minutes. |
-| R15 | the gate kick follows the sequencer, not the converter's level | cells/clock_gen.spice: KEN = not POR_OK (clockless, pgood's power-on reset: POR_OK rises near VOUT 0.88 V), so the kick ends at the converter's level whatever the sequencer does; refresh PMOS wells on max(VB, VMAX); native hold of VMAX in the selector's dead zone (design note 44) | before: the stress bench with the bench clock held at 0 V, ff_hot, 0.45 V, no load, 1.998 V on xdut.xcg.xds.xpd (d-g) (../shared/design-review.md, R15). After: project row stress_no_clock (`signoff sim signoff/wold_charge.toml stress --corner ff_hot --at clk_on=0`), 1.9341 V on commit 46928a8, before the ring's fast mode was merged (note 44); 1.987 V in the whole check of commit eb9d3b5, on a node of pgood's arm latch kicked above VOUT by the ~2 MHz ring, and 1.907 V in a scratch run with that latch's pull-up reordered (note 49); README "Results" for the check of ffc0eba. |
-| R16 | on the ring alone the stage could not hold 1 uA at ss_cold | cells/ring_osc.spice: once POR_OK is high the ring's starved nodes lose all their timing capacitance and its mirrors 4/5 of the bias diode (~90 kHz at ss_cold, 0.40 V, from ~28) (design note 45) | before: takeback at ss_cold, clock stuck high, VOUT 1.48 -> 1.19 V in 240 us and falling (least 1.151 V; ../shared/design-review.md, R16). After: project rows ring_hold, ring_hold_pg (takeback case 0, every corner: 1.5185 / 1.3871 / 1.5017 V at tt / ss_cold / ff_hot, PG held, in scratch runs of commit a1cddbf with the case-0 deck of the next commit) and takeback_*_corners (ss_cold: least VOUT 1.377 V, commit 65c76a5; ff_hot: 1.366 V, PG again, scratch run as above); the whole check's figures in README "Results". |
+| R15 | the gate kick follows the sequencer, not the converter's level | cells/clock_gen.spice: KEN = not POR_OK (clockless, pgood's power-on reset: POR_OK rises near VOUT 0.88 V), so the kick ends at the converter's level whatever the sequencer does; refresh PMOS wells on max(VB, VMAX); native hold of VMAX in the selector's dead zone (design note 44) | before: the stress bench with the bench clock held at 0 V, ff_hot, 0.45 V, no load, 1.998 V on xdut.xcg.xds.xpd (d-g) (../shared/design-review.md, R15). After: project row stress_no_clock (`signoff sim signoff/wold_charge.toml stress --corner ff_hot --at clk_on=0`), 1.9341 V on commit 46928a8, before the ring's fast mode was merged (note 44); 1.987 V in the whole check of commit eb9d3b5, on a node of pgood's arm latch kicked above VOUT by the ~2 MHz ring, and 1.907 V in a scratch run with that latch's pull-up reordered (note 49); README "Results" for the check of ffc0eba. In the whole check of commit f0536e1: stress_no_clock 1.8812 V, stress 1.9112 V. |
+| R16 | on the ring alone the stage could not hold 1 uA at ss_cold | cells/ring_osc.spice: once POR_OK is high the ring's starved nodes lose all their timing capacitance and its mirrors 4/5 of the bias diode (~90 kHz at ss_cold, 0.40 V, from ~28) (design note 45) | before: takeback at ss_cold, clock stuck high, VOUT 1.48 -> 1.19 V in 240 us and falling (least 1.151 V; ../shared/design-review.md, R16). After: project rows ring_hold, ring_hold_pg (takeback case 0, every corner: 1.5185 / 1.3871 / 1.5017 V at tt / ss_cold / ff_hot, PG held, in scratch runs of commit a1cddbf with the case-0 deck of the next commit) and takeback_*_corners (ss_cold: least VOUT 1.377 V, commit 65c76a5; ff_hot: 1.366 V, PG again, scratch run as above); the whole check's figures in README "Results".; in the whole check of commit f0536e1 ring_hold 1.5185 / 1.3872 / 1.5017 V and PG held at every corner (at tt it had not held in that of ffc0eba: SEL rose there with no bench clock, from the transistor sequencer's flops, which the whole-converter benches no longer simulate, design note 51). |
 | R17 | the output switch closes before the stack has risen | not built in this step | taken with efficiency in the next step. |
-| R18 | PG re-set from a stale decision after a takeback | cells/pgood.spice: an arm latch, cleared by MC or the power-on reset and set only by CLK low; S sets PG only while armed (design note 46) | before: PG high again 0.2 us after its fall, before any ring-clocked decision (../shared/design-review.md, R18). After: scripts/takeback_post.py counts a rise only after a falling and then a rising RING_LS edge after the fall, VOUT >= 1.08 V (tests/test_takeback_post.py, the 0.2 us case included); ss_cold, clock stuck high: PG rose at tev + 49.05 us, on the ring's first rising edge after its first falling one (commit 65c76a5). |
+| R18 | PG re-set from a stale decision after a takeback | cells/pgood.spice: an arm latch, cleared by MC or the power-on reset and set only by CLK low with AN precharged (so after the stale S has fallen); S sets PG only while armed (design notes 46, 52) | before: PG high again 0.2 us after its fall, before any ring-clocked decision (../shared/design-review.md, R18). After: scripts/takeback_post.py counts a rise only after a falling and then a rising RING_LS edge after the fall, VOUT >= 1.08 V (tests/test_takeback_post.py, the 0.2 us case included); ss_cold, clock stuck high: PG rose at tev + 49.05 us, on the ring's first rising edge after its first falling one (commit 65c76a5).. Set by CLK low alone the arm raced S's fall and lost at ss_cold (PG up at tev + 44.0 us on a stale decision, the whole check of ffc0eba, design note 49); after the fix, the whole check of commit f0536e1: ss_cold PG fell 36.77 us after, up again on a fresh decision (takeback_again_corners met), ff_hot likewise. |
 | case 1 | missing-clock detector trips on the slow ring | SEL is the detector's input: low, it holds both timers in reset and its trip low | missclk bench: SEL low with a 4 kHz clock for 1 ms and the 12 us handover gap, no trip at any corner or sample (row missing_clock_false*); every start-up run hands over on the ring with the detector in place (startup, the whole check of commit d83d6ee, README; at ss_cold, 0.35 V no handover happens, so the case is shown at ss_cold, 0.40 V). |
 | case 2 | bootstrap removed as VOUT passes VIN | the kick stays, added to VMAX, until the handover | startup bench (the whole check of commit 901d41c (README)); the kick's size is bounded by the 1.95 V stress rating at ff_hot (note 35). |
 | case 3 | start-up ring phase runs above the stated input | startup's pass 2 makes the cell stiff (diode 20 I_conv); vin_over_mv, the largest VIN above the stated voltage from light-on to handover, checked to 5 mV | tests/test_post.py; startup. |

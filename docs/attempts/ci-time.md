@@ -41,3 +41,21 @@ resized by altermod and alter at 150 us, the hold opened 2 us later, a window of
 - stress: 0.3 ms with the bench clock (0.4 ms); without it 80 ring periods after POR_OK;
 - pgood: ramp 1.04-1.16 V (1.0-1.2 V); missclk: runs 1 and 2 end once PG has fallen; deadtime: 4
   periods (6).
+
+## Attempt 4: the sequencer's RTL in the whole-converter runs (design notes 51 and 52)
+- Scratch runs of the steady deck, tt, 0.45 V, 1 uA, 100 us, one run a core: transistor
+  sequencer, trapezoidal, chgtol 1e-16: 470 s; gear: more than 1.5 times that. The sequencer's
+  RTL co-simulated in Icarus (d_cosim) between kit cells: 68 s at the default chgtol (pgood's first
+  decision then wrong), 115 s at 1e-15, about 230 s at 1e-16.
+- Kept: steady, startup and stress with the RTL at chgtol 1e-15, trapezoidal; takeback with the
+  RTL at 1e-16 (pgood's latch jumped at 1e-15, note 52); R7's restart case alone with the
+  transistor netlist, at 1e-16. Each deck runs one transient (d_cosim serves a process's first
+  analysis only): steady sizes its light within the run (0.43 ms against 0.6 ms in two runs),
+  startup its stiff cell from a dark reference during the run.
+- The whole check of commit f0536e1 (`.ci/run`, fresh clone, empty HOME, 8 cores, with scratch
+  runs sharing the cores for part of it): 342.0 core-minutes, 49.8 minutes of wall time (732.3 and
+  111.6 in that of ffc0eba): steady 70.6, pgood 54.0, startup 43.3, takeback 42.5, missclk 21.1,
+  por 20.4, restart 18.1, deadtime 16.7, stress 15.5, model 13.5, the rest 26.
+- Result: under half, still over 240. What is left is spread: the short benches with their
+  mismatch samples (pgood, missclk, por, deadtime: 112 core-minutes in 219 runs) are a third of it,
+  and no row, corner or sample may be dropped. Open (signoff/pending, ci_core_minutes).

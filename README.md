@@ -14,13 +14,15 @@ simulates the drawn and extracted power stage), the cascaded loss model with its
 reference, the sequencer's self-checking bench, reset test and OpenROAD flow, the missing-clock
 path with its takeback bench, and the datasheet (docs/datasheet.md). The converter runs with no
 system clock too: the ring's fast mode (from POR_OK) holds the load alone, and the gate kick ends
-at POR_OK, a clockless level of VOUT. Open, each with its figure and recorded attempts
-(signoff/pending): efficiency at typical, 38.92 % against 40; the steady bench's light sizing at
-typical no load and fast-hot (no figure: VIN 6-7 mV low); PG's return after the load-step
-takeback and, at slow-cold, after the stuck-clock one (R18's race again, cause not found); PG with no bench clock at typical; VIN's ripple on C_IN; the model's
-20 kHz point at the slow-cold and fast-hot corners, where the transistors cannot carry 1 uA at
-20 kHz either; and the whole check's run time, 732 core-minutes against the budget of 240 (111.6 minutes of wall time on 8 cores).
-See "Results".
+at POR_OK, a clockless level of VOUT. In the long whole-converter runs the sequencer is its RTL,
+co-simulated in Icarus through ngspice's d_cosim between kit-cell receivers and drivers on VOUT
+(benches/sequencer_rtl.inc); R7's restart case runs its synthesised transistor netlist (design
+note 51). Open, each with its figure and recorded attempts (signoff/pending): efficiency at
+typical, 39.40 % against 40; PG's return after the load-step takeback (15 times the rated load
+takes the rail to ~0 V, and the start-up path does not recover under the rated 1 uA); VIN's
+ripple on C_IN; the model's 20 kHz point at the slow-cold and fast-hot corners, where the
+transistors cannot carry 1 uA at 20 kHz either; and the whole check's run time, 339 core-minutes
+against the budget of 240 (51.6 minutes of wall time on 8 cores). See "Results".
 
 ## Block diagram
 
@@ -47,48 +49,46 @@ See "Results".
 
 ## Results
 
-Figures from the whole check of commit ffc0eba (`.ci/run` in a fresh clone with an empty HOME,
-2026-12-24, 8 cores: 111.6 minutes of wall time, 732.3 core-minutes; SIGNOFF FAIL for that commit, whose pending list did not yet hold the rows found in it and whose planted sequencer fault no longer applied after a comment edit: both mended in later commits, no whole check run on them). Scratch
-`signoff sim` figures named elsewhere (docs/review.md, the design notes) say so where they
-appear. Every whole-converter run (steady, startup, stress, takeback) and the model and switches
-benches simulate the drawn power stage's Magic capacitance extraction ("extracted"); the other
-benches run the blocks' schematics ("schematic"). signoff's own table (spec/table.md and its
+Figures from the whole check of commit bd21de7 (`.ci/run` in a fresh clone with an empty HOME,
+2026-12-24/25, 8 cores: 51.6 minutes of wall time, 339.1 core-minutes; SIGNOFF OPEN, CI green).
+Scratch `signoff sim` figures named elsewhere (docs/review.md, the design notes) say so where they
+appear. Every whole-converter run (steady, startup, restart, stress, takeback) and the model and
+switches benches simulate the drawn power stage's Magic capacitance extraction ("extracted"); the
+other benches run the blocks' schematics ("schematic"). signoff's own table (spec/table.md and its
 printed rows) labels every row of signoff/wold_charge.toml "on the schematic", the configuration's
 kind; the runs of the whole-converter benches, model and switches nevertheless simulate the drawn
 stage's Magic extraction (the run's netlists/power_stage.spice), and the "from" column below says
-which. Corners: tt (27 C), ss_cold (ss, 0 C, res high, cap low), ff_hot (ff, 70 C, res low, cap
-high). signoff/pending gives every open row with its figure and reason; docs/datasheet.md has the
-min / typ / max table.
-
-Written while the check ran: the rows below come from its finished runs; rows marked "not seen"
-had not finished when this README was written, and their figures are from the scratch
-`signoff sim` runs named (design notes 44-49).
+which. In steady, startup, stress and takeback the sequencer is its co-simulated RTL; in restart
+its transistor netlist. Corners: tt (27 C), ss_cold (ss, 0 C, res high, cap low), ff_hot (ff,
+70 C, res low, cap high). signoff/pending gives every open row with its figure and reason;
+docs/datasheet.md has the min / typ / max table.
 
 | row | figure (tt / ss_cold / ff_hot) | from | status |
 |---|---|---|---|
-| vout_min (0.40 V, 1 uA) | 1.511 / 1.517 / no value (VIN 7.1 mV low) V | extracted | open at ff_hot (signoff/pending) |
-| function_tt (0.35 V, 1 uA) | 1.323 V | extracted | met |
-| efficiency (0.45 V, 1 uA, tt) | 38.92 % (4.372 uW in, 1.702 V out) | extracted | open (docs/attempts/efficiency.md) |
-| noload_power (0.45 V, tt) | no value (VIN 6.3 mV low) | extracted | open (signoff/pending) |
-| startup_time (0.40 V, 0.1 uA) | 0.157 / 0.718 / 0.093 ms | extracted | met |
-| function_all, handover_035 (0.35 V, 0.1 uA) | PG held; handover 0.279 / 2.512 / 0.149 ms | extracted | met |
-| ripple (0.40 V, 1 uA) | 19.1 / 14.0 / no value mV | extracted | open at ff_hot |
-| stress (ff_hot, 0.45 V, no load) | 1.907 V (xdut.xsq.xn14.x1, d-g) | extracted | met |
-| stress_no_clock (project, R15) | 1.907 V (xdut.xpg.xmip, d-b; 1.987 V before the pgood fix, note 49) | extracted | met |
-| ring_hold, ring_hold_pg (project, R16; 0.40 V, 1 uA, no bench clock) | 1.518 / 1.387 / 1.502 V; PG held at ss_cold and ff_hot, not at tt (SEL rose without the bench clock) | extracted | ring_hold met; ring_hold_pg open at tt |
-| takeback_* (project, R6, tt: stuck high / stuck low / load step) | PG falls 33.9 / 33.0 / 45.1 us after; least VOUT 1.429 / 1.419 / -0.09 V; PG again in cases 1 and 2, not in case 3 by tev + 150 us | extracted | open: takeback_again in case 3 (signoff/pending) |
-| takeback_*_corners (stuck high, ss_cold, ff_hot) | ss_cold: PG falls 36.75 us after, least VOUT 1.382 V, PG up again at the ring's first falling edge (a stale decision: not counted); ff_hot: PG falls 30.67 us after, least VOUT 1.366 V, PG again | extracted | open: takeback_again_corners at ss_cold |
-| pg_rise, pg_rise_mismatch | 1.0997-1.1113 V (nominal runs at the three corners) | schematic | met |
-| pg_fall | 0.9655-0.9656 V | schematic | met |
-| ring_start | 108.3 / 116.0 / 106.7 % | schematic | met |
+| vout_min (0.40 V, 1 uA) | 1.515 / 1.515 / 1.488 V | extracted | met |
+| function_tt (0.35 V, 1 uA) | 1.327 V | extracted | met |
+| efficiency (0.45 V, 1 uA, tt) | 39.40 % (4.338 uW in, 1.709 V out) | extracted | open (docs/attempts/efficiency.md) |
+| noload_power (0.45 V, tt) | 2.631 uW (2.531 / 4.385 uW at ss_cold / ff_hot, printed) | extracted | met |
+| startup_time (0.40 V, 0.1 uA) | 0.157 / 0.730 / 0.093 ms | extracted | met |
+| function_all, handover_035 (0.35 V, 0.1 uA) | PG held; handover 0.333 / 2.523 / 0.150 ms | extracted | met |
+| ripple (0.40 V, 1 uA) | 13.6 / 16.6 / 15.4 mV | extracted | met |
+| stress (ff_hot, 0.45 V, no load) | 1.911 V (xdut.xa.xcg.xm2.xna, d-s) | extracted | met |
+| stress_no_clock (project, R15) | 1.881 V (xdut.xa.xpg.xmip, d-b) | extracted | met |
+| ring_hold, ring_hold_pg (project, R16; 0.40 V, 1 uA, no bench clock) | 1.519 / 1.387 / 1.502 V; PG held at every corner | extracted | met |
+| takeback_* (project, R6, tt: stuck high / stuck low / load step) | PG falls 33.9 / 33.0 / 45.1 us after; least VOUT 1.429 / 1.420 / 0.054 V; PG again in cases 1 and 2, not in case 3 | extracted | open: takeback_again in case 3 (signoff/pending, design note 52) |
+| takeback_*_corners (R18; stuck high, ss_cold, ff_hot) | PG falls 36.8 / 30.7 us after, least VOUT 1.382 / 1.366 V, PG again from a fresh decision at both | extracted | met |
+| restart (project, R7, tt; transistor sequencer) | forced state cleared at 5.57 us, handover 0.082 ms | extracted | met |
+| pg_rise, pg_rise_mismatch | 1.0997-1.1113 V nominal; 1.0927-1.1173 V over 30 samples a corner | schematic | met |
+| pg_fall | 0.9636-0.9656 V | schematic | met |
+| por_release, por_release_mismatch | 0.879-0.888 V; 0.867-0.894 V | schematic | met |
+| missing_clock_* | trips 30.5-36.5 us; 26.5-42.1 us over 10 samples a corner; no false trip | schematic | met |
+| ring_start | 106.7-116.0 % | schematic | met |
 | bottom_plate_ratio (stretch) | 0.693 % | extracted | reported |
 | model_agree | 3.695 % / no value / no value | extracted stage, clock_gen schematic | open at ss_cold, ff_hot (docs/attempts/model-agree.md) |
-| switch_ron (project, R1) | 707 / 918 / 655 Ohm against 1000 | extracted | met |
-| restart (project, R7, tt) | forced state cleared at 5.57 us, handover 0.082 ms | extracted | met |
-| dead_time (project) | 11.38 / 12.74 / no value ns | extracted | open at ff_hot |
-| vin_ripple (project, R12) | 32.9 / 33.5 / no value mV against 10 | extracted | open (docs/attempts/vin-ripple.md) |
-| missing_clock_*, por_release*, dead_time_mismatch, selector_drop, pgood_current, seq_bench, seq_reset, flow_* | not seen when written | | see the check's own table |
-
+| switch_ron (project, R1) | 654.8-918.2 Ohm against 1000 | extracted | met |
+| dead_time (project), dead_time_mismatch | 11.37 / 12.74 / 9.95 ns; 9.68 ns least over the samples | extracted; schematic | met |
+| vin_ripple (project, R12) | 31.7 / 34.1 / 39.3 mV against 10 | extracted | open (docs/attempts/vin-ripple.md) |
+| selector_drop, pgood_current, seq_bench, seq_reset, flow_* | 16.3 mV; 85.2 nA; 0; 0; 0 violations, setup 1992 ns, hold 0.180 ns | schematic, logic | met |
 
 Planted faults (each caught by the check it names): a bottom-plate strap with no via (layout,
 LVS of signoff/power_stage.toml); a pgood divider unit shorted (circuit, pg_rise); the stacking
@@ -110,7 +110,7 @@ Build everything and run the main bench at one corner (while designing):
     make
     signoff sim signoff/wold_charge.toml steady --corner tt
 
-(the steady bench's four conditions at tt side by side, about 40 minutes with gear integration; `--at vdd=0.40 --at
+(the steady bench's four conditions at tt side by side, about 10 minutes; `--at vdd=0.40 --at
 iload=1e-6` runs one of them).
 
 Draw the power stage and sign it off alone (a few seconds for DRC, LVS and extraction, and three
@@ -130,9 +130,9 @@ Run the tests (the project's test command; CI runs it through .ci/run):
 
 | path | what |
 |---|---|
-| cells/ | one hand-written SPICE subcircuit a block: power_stage, clock_gen, ring_osc, pgood, and the top wold_charge |
+| cells/ | one hand-written SPICE subcircuit a block: power_stage, clock_gen, ring_osc, pgood, and the top wold_charge (with wold_charge_analog, the four analog blocks) |
 | rtl/sequencer.sv | the clock-handover sequencer; `make seq-netlist` synthesises it to sky130_fd_sc_hd cells and writes build/sequencer/sequencer.spice (scripts/seq2spice.py) |
-| benches/ | plain ngspice decks: steady, startup, stress, takeback (whole converter, sharing harness.inc), pgood, por, missclk, ring, selector, deadtime, power_stage; photodiode.inc (bench cell and load); seq/ (the sequencer's Icarus benches) |
+| benches/ | plain ngspice decks: steady, startup and restart (both on startup.inc), stress, takeback (whole converter, sharing harness.inc), pgood, por, missclk, ring, selector, deadtime, power_stage; photodiode.inc (bench cell and load); sequencer_rtl.inc (the sequencer's RTL for d_cosim between kit cells, and the top wold_charge_rtl); seq/ (the sequencer's Icarus benches and sequencer_cosim.sv, compiled by `make seq-cosim`) |
 | model/ | the cascaded loss model (wold_model.py, one function a term of "Switched-Capacitor Boost Converter Design and Modeling...", Section II-B), its parameter reader (params.py), command line (`python3 -m model`) and sweep (sweep.py); params_tt.json, the model bench's parameters at tt (generated, see its generated_by) |
 | scripts/ | the benches' post scripts (steady_post.py, startup_post.py, takeback_post.py, deadtime_post.py, stress.py, waves.py), the command benches (model_bench.py: the model and switches benches; seq_bench.py; flow.py; cpratio.py), datasheet_plots.py, layout_png.py and the netlist writer |
 | flow/sequencer/ | the sequencer's design configuration and constraints for the stock OpenROAD flow (scripts/flow.py, `make flow`) |
@@ -148,32 +148,29 @@ Run the tests (the project's test command; CI runs it through .ci/run):
 
 ## Run times
 
-From the whole check of commit ffc0eba (`.ci/run` in a fresh clone with an empty HOME, 8 cores,
+From the whole check of commit bd21de7 (`.ci/run` in a fresh clone with an empty HOME, 8 cores,
 eight runs side by side; scripts/run_minutes.py over its run folders, printed by `.ci/run`): a
 run's core-minutes are its wall time from its log's creation to its last write, one core a run
-(the flow bench two).
-
-Written 79 minutes into the check (2026-12-24 19:25 UTC), counting an unfinished run to its last
-write; the check's own final sum was 732.3 core-minutes and 111.6 minutes of wall time:
+(the flow bench two). Sum 339.1 core-minutes, 51.6 minutes of wall time.
 
 | bench | runs | core-minutes |
 |---|---|---|
-| steady (8 conditions, two runs each) | 14 | 292.4 |
-| startup (7 conditions) | 14 | 113.8 |
-| stress (2) | 4 | 46.3 |
-| pgood (93 runs with mismatch) | 93 | 45.6 |
-| takeback (so far) | 5 | 39.8 |
-| missclk (so far) | 33 | 20.9 |
-| model | 3 | 11.4 |
-| deadtime (so far) | 43 | 10.3 |
-| ring, selector, switches, flow, por (so far), stage | | 16.0 |
-| sum so far | 241 | 596.6 |
+| steady (8 conditions) | 8 | 64.0 |
+| takeback (8 conditions) | 8 | 47.8 |
+| pgood (3 nominal, 90 mismatch) | 93 | 47.0 |
+| startup (6 conditions) | 6 | 37.4 |
+| missclk (3 nominal, 30 mismatch) | 33 | 25.5 |
+| deadtime (with mismatch) | 30 | 21.7 |
+| por (with mismatch) | 33 | 21.0 |
+| restart (the transistor sequencer) | 1 | 19.0 |
+| stress (2) | 2 | 15.3 |
+| model | 3 | 11.9 |
+| planted faults (rerun rows) | 16 | 9.7 |
+| ring, selector, switches, flow, seq, stage, DRC | | 18.7 |
 
-The sum and wall time are the last lines `.ci/run` prints.
-
-The budget is 240 core-minutes (the specification's 30 minutes on 8 cores, 120 on 2); the check is
-over it (signoff/pending, ci_core_minutes; docs/attempts/ci-time.md; design note 48). A
-whole-converter run costs ~10 s of one core a stage-clock period at tt, its step set by the clock
-edges; steady is two runs of 0.6 ms with gear integration; the ring's fast mode (~2 MHz at ff_hot
-from POR_OK) makes each ff_hot handover and ring phase dearer. `.ci/run` has 120 minutes; a later
-2-core machine would need about half the sum in minutes, past 120.
+(signoff counts a deck's run and its post script as two runs; the runs column above counts
+conditions.) The budget is 240 core-minutes (the specification's 30 minutes on 8 cores, 120 on
+2); the check is over it (signoff/pending, ci_core_minutes; docs/attempts/ci-time.md, four
+attempts; design notes 48 and 51). The sequencer's RTL in the whole-converter runs took the sum
+from 732 (the check of ffc0eba) to 339 core-minutes; a third of what is left is the short
+benches' mismatch samples. `.ci/run` has 120 minutes; a 2-core machine would need about 170.

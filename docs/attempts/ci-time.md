@@ -59,3 +59,5 @@ resized by altermod and alter at 150 us, the hold opened 2 us later, a window of
 - Result: under half, still over 240. What is left is spread: the short benches with their
   mismatch samples (pgood, missclk, por, deadtime: 112 core-minutes in 219 runs) are a third of it,
   and no row, corner or sample may be dropped. Open (signoff/pending, ci_core_minutes).
+- The whole check of commit bd21de7 (the same decks, steady to t1 + 280 us, the cores to itself):
+  339.1 core-minutes, 51.6 minutes of wall time, SIGNOFF OPEN, CI green (README "Run times").

@@ -12,13 +12,16 @@
 *
 * What stays analog: every pin of the block is a kit cell on VOUT, as in the netlist. The inputs
 * (PG, RING_LS, BENCH_CLK) go through sky130_fd_sc_hd__buf_1 receivers, loaded with the rest of the
-* netlist's input pins (PG reaches the reset pins of the 11 flops, 11 x 3.6 fF); the outputs (SEQ_CLK,
-* SEL, RING_STOP) come from sky130_fd_sc_hd__inv_1 drivers, the output stage of the netlist's
-* and2_1 and flops. The receivers' rail-to-rail outputs are read at 0.45 V: with VOUT below that
-* every input reads low, so PG reads low and holds the RTL in reset, as the netlist's flops are
-* held by PG low. What is not simulated: the flops' metastability and their supply current
-* (leakage of 11 flops and 8 gates at rest, a few nA; their clocks are gated off after the
-* handover, so they draw no switching current in steady state).
+* netlist's input pins (PG reaches the reset pins of the 11 flops, 11 x 3.6 fF); the outputs
+* (SEQ_CLK, SEL, RING_STOP) come from sky130_fd_sc_hd__and2_1 cells with B on VOUT, so that each
+* edge into clock_gen and ring_osc is the netlist's own: SEQ_CLK is an and2_1 there, and the flops'
+* Q (dfrtn_1 SEL, dfrtp_1 RING_STOP) is the same 1.0/0.65 inverter driven by a NAND of 0.42 devices.
+* The flops' NAND node carries two more gates of 0.42 (their feedback), so their Q edges are a
+* little slower than the and2_1's. The receivers' rail-to-rail outputs are read at 0.45 V: with VOUT
+* below that every input reads low, so PG reads low and holds the RTL in reset, as the netlist's
+* flops are held by PG low. What is not simulated: the flops' metastability and their supply current
+* (leakage of 11 flops and 8 gates at rest, a few nA; their clocks are gated off after the handover,
+* so they draw no switching current in steady state).
 .subckt sequencer_rtl VOUT VSS PG RING_LS BENCH_CLK SEQ_CLK SEL RING_STOP
 * Receivers and the netlist's other input loads (Liberty pin capacitances, tt).
 XRPG PG VSS VSS VOUT VOUT PGR sky130_fd_sc_hd__buf_1
@@ -32,15 +35,15 @@ AIN [PGR RLR BCR] [DPG DRL DBC] seq_adc
 * d_cosim takes each vector's most significant bit first.
 .model seq_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer/sequencer_cosim.vvp"]
 ASQ [DBC DRL DPG] [DSTOP DSEL DSQ] seq_vvp
-* Drivers: a 0/1.8 V edge of 0.2 ns into two inv_1 on VOUT.
+* Drivers: a 0/1.8 V edge of 0.2 ns into a buf_1 on VOUT, then the output cell (and2_1, B on VOUT).
 .model seq_dac dac_bridge(out_low=0 out_high=1.8 t_rise=2e-10 t_fall=2e-10)
 AOUT [DSQ DSEL DSTOP] [ASQ0 ASEL0 ASTOP0] seq_dac
-XDQ1 ASQ0 VSS VSS VOUT VOUT ASQ1 sky130_fd_sc_hd__inv_1
-XDQ2 ASQ1 VSS VSS VOUT VOUT SEQ_CLK sky130_fd_sc_hd__inv_1
-XDS1 ASEL0 VSS VSS VOUT VOUT ASEL1 sky130_fd_sc_hd__inv_1
-XDS2 ASEL1 VSS VSS VOUT VOUT SEL sky130_fd_sc_hd__inv_1
-XDR1 ASTOP0 VSS VSS VOUT VOUT ASTOP1 sky130_fd_sc_hd__inv_1
-XDR2 ASTOP1 VSS VSS VOUT VOUT RING_STOP sky130_fd_sc_hd__inv_1
+XDQ1 ASQ0 VSS VSS VOUT VOUT ASQ1 sky130_fd_sc_hd__buf_1
+XDQ2 ASQ1 VOUT VSS VSS VOUT VOUT SEQ_CLK sky130_fd_sc_hd__and2_1
+XDS1 ASEL0 VSS VSS VOUT VOUT ASEL1 sky130_fd_sc_hd__buf_1
+XDS2 ASEL1 VOUT VSS VSS VOUT VOUT SEL sky130_fd_sc_hd__and2_1
+XDR1 ASTOP0 VSS VSS VOUT VOUT ASTOP1 sky130_fd_sc_hd__buf_1
+XDR2 ASTOP1 VOUT VSS VSS VOUT VOUT RING_STOP sky130_fd_sc_hd__and2_1
 .ends sequencer_rtl
 
 * The converter with the sequencer's RTL: cells/wold_charge.spice's top, sequencer_rtl for sequencer.

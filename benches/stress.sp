@@ -2,22 +2,22 @@ stress: terminal voltages of every 1.8 V device, Vin 0.45 V, no load, from 0 V t
 * The steady bench's circuit (benches/harness.inc) at {vdd} (0.45 V at the fast corner), no load,
 * every node at 0 V at t = 0: the ring starts the stage with its gates kicked above VMAX, the
 * sequencer hands over to the bench clock, and VOUT rises to its no-load level. Every node voltage
-* is written to stress.raw on a 20 ns grid (.option interp; with every solver point the file would
-* run to gigabytes); scripts/stress.py reads it with the netlist and prints vdev_max, the largest
-* voltage across any two terminals of any 1.8 V MOS device of the IP (the instance XDUT; the
-* bench's own clock inverters are not the IP), and names that device and terminal pair. The
-* sequencer runs as its RTL between kit cells (wold_charge_rtl, benches/sequencer_rtl.inc): its
-* receivers and drivers are judged, its flops are not in the run; every pin of it sits between VSS
-* and VOUT or VMAX, which the run does write.
-* Excursions shorter than the grid are not seen. With the bench clock (clk_on 1) the run lasts
-* 0.3 ms: at ff_hot the handover comes within ~0.1 ms of light-on and VOUT then settles with
-* R_o C_L ~ 18 us on the bench clock, 10 R_o C_L by 0.28 ms (0.4 ms, and 0.6 ms before it, cost
+* is written to stress.raw at every time point of the solver (no .option interp: a kick of a few ns
+* at a logic edge lies between the points of any output grid); scripts/stress.py reads it with the
+* netlist and prints vdev_max, the largest voltage across any two terminals of any 1.8 V MOS device
+* of the IP (the instance XDUT; the bench's own clock inverters are not the IP), and names that
+* device and terminal pair. The sequencer runs as its RTL between kit cells (wold_charge_rtl,
+* benches/sequencer_rtl.inc), whose output cells give SEQ_CLK, SEL and RING_STOP the netlist's own
+* edges: its receivers and output cells are judged, its flops are not in the run; every pin of it
+* sits between VSS and VOUT or VMAX, which the run does write. With the bench clock (clk_on 1) the
+* run lasts 0.3 ms: at ff_hot the handover comes within ~0.1 ms of light-on and VOUT then settles
+* with R_o C_L ~ 18 us on the bench clock, 10 R_o C_L by 0.28 ms (0.4 ms, and 0.6 ms before it, cost
 * more: design note 48). With the bench clock absent (clk_on 0) the stage stays on the ring, whose
 * fast mode (from POR_OK's rise) runs at ~2 MHz at ff_hot: the run ends n_ring ring periods after
-* POR_OK rises (the control block counts RING_LS's rising edges), ~18 R_o C_L of the ring
-* (R_o C_L = 3 C_L / (C_ST f) ~ 4.4 ring periods), or at the cap of 0.4 ms. (With 40 periods, at
-* ff_hot, the largest voltage, 1.9329 V, came 0.3 us before the end, on VOUT through pgood's arm
-* latch: design note 48.)
+* POR_OK rises (the control block counts RING_LS's rising edges), ~18 R_o C_L of the ring (R_o C_L =
+* 3 C_L / (C_ST f) ~ 4.4 ring periods), or at the cap of 0.4 ms. (With 40 periods, at ff_hot, the
+* largest voltage, 1.9329 V, came 0.3 us before the end, on VOUT through pgood's arm latch: design
+* note 48.)
 
 .include harness.inc
 XDUT VIN VOUT 0 VREFP BENCH_CLK PG wold_charge_rtl
@@ -34,7 +34,7 @@ RHOLD NH VCELL 100
 .ic v(PG)=0
 
 * pgood's StrongARM and latches want chgtol 1e-15 (benches/steady.sp).
-.option chgtol=1e-15 trtol=1 interp
+.option chgtol=1e-15 trtol=1
 
 .param n_ring=80
 .csparam clk_run = {clk_on}

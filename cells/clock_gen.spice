@@ -265,10 +265,22 @@ XLS VIN VMAX VSS RING RLS wc_ls
 XRB1 RLS RLSB VMAX VSS wc_inv
 XRB2 RLSB RING_LS VMAX VSS wc_inv
 
-* Mux. SEL counts only with POR_OK (R7): a VOUT-level input into VMAX gates is safe.
-XA1 SEL POR_OK SELB VMAX VSS wc_nand2
+* Mux. SEL counts only with POR_OK (R7): a VOUT-level input into VMAX gates is safe. SEQ_CLK and
+* SEL come from the sequencer's kit cells in ~0.3 ns. Into a gate of these wide NMOS (3/0.5) and
+* small PMOS (0.42/0.5) such an edge kicks the gate's output, or the node between its NMOS, past
+* the rails by channel and overlap charge before anything restores it (design note 53; ff 70 C,
+* VMAX 1.73 V, scratch block runs). SEQ_CLK enters through 46 kOhm of res_high_po (0.35 x 50 um)
+* into XM1's ~15 fF, a ~0.7 ns edge: M1 stays within -0.03 to 1.79 V (-0.28 to 1.84 V unfiltered);
+* the added crowbar charge in XM1 is ~8 fC a cycle, ~4 nW at 250 kHz. SEL enters through 370 kOhm
+* (0.35 x 400 um, the delay stage's unit), a ~5 ns edge: SEL rises just after RING_LS has fallen,
+* so SELB's fall turns XM2's bottom NMOS off under a floating middle node, which its channel charge
+* takes 0.20 V below VSS (0.28 V unfiltered). SEL moves only at the handover and a takeback, so the
+* slow edge costs nothing in steady state.
+XRQ SEQ_CLK SEQR VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XRS SEL SELR VSS sky130_fd_pr__res_high_po w=0.35 l=400
+XA1 SELR POR_OK SELB VMAX VSS wc_nand2
 XA2 SELB SELE VMAX VSS wc_inv
-XM1 SEQ_CLK SELE M1 VMAX VSS wc_nand2
+XM1 SEQR SELE M1 VMAX VSS wc_nand2
 XM2 RING_LS SELB M2 VMAX VSS wc_nand2
 XM3 M1 M2 CLK VMAX VSS wc_nand2
 XC1 CLK CLKB VMAX VSS wc_inv

@@ -85,11 +85,16 @@ XMCN2 BN AN P2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=
 * at VSG 1 V, ss 0 C: tens of ns for the ~10 fF output nodes
 XMCP1 AN BN VOUT VOUT sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCP2 BN AN VOUT VOUT sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* reset switches (CLK low): precharge outputs and input drains to VOUT; minimum width
-XMR1 AN CLK VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMR2 BN CLK VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMR3 P1 CLK VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMR4 P2 CLK VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* reset switches (CLK low): precharge outputs and input drains to VOUT; minimum width. Their gates
+* take CLK through 93 kOhm of res_high_po (0.35 x 100 um; ~0.5 ns into the four gates): on CLK's
+* rise, which comes from clock_gen's inverter in ~0.4 ns, the switches' channel charge alone kicked
+* P1 and P2 0.19 V above VOUT (1.96 V across XMIP at ff 70 C, VOUT 1.73 V); released after the tail
+* has started to pull, 0.08 V (scratch block runs, design note 53).
+XRCK CLK CLKR VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XMR1 AN CLKR VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMR2 BN CLKR VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMR3 P1 CLKR VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMR4 P2 CLKR VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---- set and reset of the PG latch, each gated by the other output ----
 * Near balance the StrongARM's outputs can sit together near mid-rail for tens of ns before one
@@ -135,6 +140,12 @@ XMXN2 XL Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 XMXP1 XPX S VOUT VOUT sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.37 as=0.37 pd=3.1 ps=3.1
 XMXP3 XPX ARM VOUT VOUT sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.37 as=0.37 pd=3.1 ps=3.1
 XMXP2 XL Q XPX VOUT sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.37 as=0.37 pd=3.1 ps=3.1
+* 20 fF on XL (MIM 3.16 x 3.16, the delay stage's): XL alone is a few fF between minimum
+* pull-downs and a two-stack pull-up, and at chgtol 1e-15 the Q/XL latch flipped within one solver
+* step with every input steady, at a ring edge of the steady deck (tt, 0.35 V: PG fell four times
+* before the handover; design notes 52 and 53). With it the latch holds in the same run; it moves
+* only when PG does, so it costs no power and delays the set by a few ns.
+XCXL XL VSS sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
 
 * ---- arm latch: PG sets only from a decision that follows a reset phase (R18) ----
 * When the missing-clock detector clears Q with CLK stuck high, S still holds the last "above"
@@ -274,16 +285,21 @@ XKGN1 MC MCB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 XKGN2 MC SELB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XKGP1 MGX MCB VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XKGP2 MC SELB MGX VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* SELB: a starved inverter (1/10 devices) into 50 fF, so that MC stays high ~100 ns after SEL
-* falls (102 ns at ff 70 C, VOUT 1.8 V, the fastest case). In the converter a trip resets the
-* sequencer, whose SEL and SEQ_CLK fall together, and the stage clock goes to RING_LS, which the
-* stopped ring parks high: with the bench clock stuck high the clock does not fall there, and the
-* StrongARM keeps its stale "above" decision (S high). The arm latch (ARM, above) keeps S from
-* setting Q again until the StrongARM has reset (CLK low) after MC (R18, design note 46); MC's
-* hold here only keeps the trip clean in the missclk bench, where nothing drops the clock. The
-* cap sits on VOUT, so that SELB follows VOUT up at power-up and MC starts low.
-XKSN SELB SEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XKSP SELB SEL VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* SELB: a current-starved inverter into 50 fF, so that MC stays high for tens of ns after SEL falls
+* (SELB crosses VOUT/2 65 ns after SEL's fall at ff 70 C, VOUT 1.8 V, the fastest case; scratch
+* block run, design note 53). In the converter a trip resets the sequencer, whose SEL and SEQ_CLK
+* fall together, and the stage clock goes to RING_LS, which the stopped ring parks high: with the
+* bench clock stuck high the clock does not fall there, and the StrongARM keeps its stale "above"
+* decision (S high). The arm latch (ARM, above) keeps S from setting Q again until the StrongARM has
+* reset (CLK low) after MC (R18, design note 46); MC's hold here only keeps the trip clean in the
+* missclk bench, where nothing drops the clock. The cap sits on VOUT, so that SELB follows VOUT up
+* at power-up and MC starts low. SEL switches minimum devices only: a long gate on SEL (35 fF at
+* 0.42/10) dumps its channel charge into SELB at SEL's fast edge (0.36 V above VOUT at ff 70 C,
+* design note 53). The current is set by a 0.42/20 device of each kind with its gate tied on.
+XKSN SELB SEL KSN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKSNL KSN VOUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKSP SELB SEL KSP VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKSPL KSP VSS VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XKSC VOUT SELB sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * ---- output: PGB drives the hysteresis switch, PG the next stage (sequencer input) ----

@@ -53,8 +53,15 @@ else
   let t_por = time[length(time)-1]
   let t_now = t_por
   let n_up = 0
+* at most the cap in 5 us steps: a run that stops (no time vector) ends the loop too
+  let n_it = 0
+  let n_itmax = t_cap/5e-6 + 2
   while n_up lt n_ring
     if t_now ge t_cap
+      break
+    end
+    let n_it = n_it + 1
+    if n_it gt n_itmax
       break
     end
     let t_next = t_now + 5e-6

@@ -105,8 +105,15 @@ if tbc eq 0
   let t_pg = time[length(time)-1]
   let t_now = t_pg
   let n_up = 0
+* at most the run's length in 10 us steps: a run that stops (no time vector) ends the loop too
+  let n_it = 0
+  let n_itmax = t_end/10e-6 + 2
   while n_up lt n_hold
     if t_now ge t_end
+      break
+    end
+    let n_it = n_it + 1
+    if n_it gt n_itmax
       break
     end
     let t_next = t_now + 10e-6

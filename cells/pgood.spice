@@ -285,22 +285,23 @@ XKGN1 MC MCB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 XKGN2 MC SELB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XKGP1 MGX MCB VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XKGP2 MC SELB MGX VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* SELB: a current-starved inverter into 50 fF, so that MC stays high for tens of ns after SEL falls
-* (SELB crosses VOUT/2 65 ns after SEL's fall at ff 70 C, VOUT 1.8 V, the fastest case; scratch
-* block run, design note 53). In the converter a trip resets the sequencer, whose SEL and SEQ_CLK
-* fall together, and the stage clock goes to RING_LS, which the stopped ring parks high: with the
-* bench clock stuck high the clock does not fall there, and the StrongARM keeps its stale "above"
-* decision (S high). The arm latch (ARM, above) keeps S from setting Q again until the StrongARM has
-* reset (CLK low) after MC (R18, design note 46); MC's hold here only keeps the trip clean in the
-* missclk bench, where nothing drops the clock. The cap sits on VOUT, so that SELB follows VOUT up
-* at power-up and MC starts low. SEL switches minimum devices only: a long gate on SEL (35 fF at
-* 0.42/10) dumps its channel charge into SELB at SEL's fast edge (0.36 V above VOUT at ff 70 C,
-* design note 53). The current is set by a 0.42/20 device of each kind with its gate tied on.
+* SELB: a current-starved inverter into 98 fF (MIM 7 x 7), so that MC stays high for tens of ns
+* after SEL falls (SELB crosses VOUT/2 77 ns after SEL's fall at ff 70 C, VOUT 1.8 V, the fastest
+* case; scratch block run, design note 53). In the converter a trip resets the sequencer, whose SEL
+* and SEQ_CLK fall together, and the stage clock goes to RING_LS, which the stopped ring parks high:
+* with the bench clock stuck high the clock does not fall there, and the StrongARM keeps its stale
+* "above" decision (S high). The arm latch (ARM, above) keeps S from setting Q again until the
+* StrongARM has reset (CLK low) after MC (R18, design note 46); MC's hold here only keeps the trip
+* clean in the missclk bench, where nothing drops the clock. The cap sits on VOUT, so that SELB
+* follows VOUT up at power-up and MC starts low. SEL switches minimum devices only: a long gate on
+* SEL (35 fF at 0.42/10) dumps its channel charge into SELB at SEL's fast edge (0.36 V above VOUT at
+* ff 70 C, design note 53). The current is set by a 0.42/10 device of each kind with its gate tied
+* on (0.42/20 stopped every ss 0 C run with pgood at its first time point).
 XKSN SELB SEL KSN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XKSNL KSN VOUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKSNL KSN VOUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XKSP SELB SEL KSP VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XKSPL KSP VSS VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XKSC VOUT SELB sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XKSPL KSP VSS VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKSC VOUT SELB sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * ---- output: PGB drives the hysteresis switch, PG the next stage (sequencer input) ----
 * minimum inverter for PGB; PG's inverter twice as wide for the wire to the sequencer

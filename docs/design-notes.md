@@ -967,3 +967,45 @@ the kit's combined models); they are described here and not kept.
   would hold the rail higher through such a step (its level detector needs its own hysteresis
   below POR_OK's, and the stress row bounds its level), and the stall near 0.5 V wants its own
   run of the start-up path at 1 uA.
+
+## 53. Kicks past the rails at fast logic edges, unseen on the stress bench's 20 ns grid
+- Symptom: at ff_hot, 0.45 V, no load, 1.8 V devices saw up to 1.99 V in kicks of a few ns that
+  the stress bench never read: it wrote its nodes on a 20 ns grid (.option interp). With every
+  solver point read and the RTL's drivers replaced by the netlist's own output cells (and2_1; the
+  flops' Q stage is the same inverter behind a NAND of 0.42 devices), the unchanged circuit gave
+  2.063 V with the bench clock (pgood's SELB against VSS, at SEL's rise) and 1.923 V without it
+  (pgood's P1); M1 in clock_gen reached 1.989 V across XM1's PMOS (scratch
+  `signoff sim signoff/wold_charge.toml stress --corner ff_hot`).
+- Cause: the logic's gates are wide, long NMOS (3/0.5) with small PMOS (0.42/0.5), sized for
+  VMAX = VIN at start-up. An input edge of ~0.3 ns from a kit cell moves their channel and overlap
+  charge onto the output faster than the PMOS can answer: M1 swung -0.28 to 1.84 V on a steady
+  1.73 V (clock_gen's mux alone, SEQ_CLK from and2_1). SELB's fall (SEL through XA1) turned XM2's
+  bottom NMOS off under a floating middle node (RING_LS low: SEL rises on its falling edge) and
+  left it 0.28 V below VSS. In pgood, the StrongARM's reset PMOS released their channel
+  charge into P1 and P2 at CLK's rise (0.19 V above VOUT), and SEL drove the 0.42/10 gates of
+  SELB's starved inverter, whose channel charge lifted SELB 0.36 V above VOUT.
+- Fix: SEQ_CLK enters the mux through 46 kOhm and SEL through 370 kOhm of res_high_po; pgood's
+  four reset switches take CLK through 93 kOhm, so the tail has begun to pull when they let go;
+  SELB's inverter switches minimum devices and takes its current from gate-on 0.42/10 devices
+  into 98 fF (77 ns from SEL's fall to SELB at VOUT/2, ff 70 C, 1.8 V; 69.7 ns before).
+  Scratch block runs at ff 70 C, 1.70-1.73 V: M1 -0.03 to 1.79 V, XM2's middle node 0.20 V below
+  VSS, P1 0.08 V above VOUT, SELB 6 mV above it. The converter: 1.891 V with the bench clock and
+  1.893 V without it (scratch stress runs before the XL capacitor below; the whole check's figures
+  are in README "Results"). Efficiency at tt, 0.45 V, 1 uA: 39.339 % against 39.375 % for the
+  unchanged cells with the same drivers (scratch steady runs): the filters' crowbar charge is
+  ~4 nW. Swapping XM2's inputs instead was worse (docs/attempts/stress-kicks.md).
+- Found on the way: with the new drivers the steady deck at tt, 0.35 V handed over at 90.5 us,
+  after its light-sizing window had opened at 90 us, and VIN missed 0.35 V by 6 mV (no figure for
+  function_tt). PG had fallen four times before the handover, each time by the Q/XL latch
+  flipping within one solver step (5.4 ns) with every input steady, just before a ring edge: the
+  jump of note 52, at chgtol 1e-15. At chgtol 1e-16, and at 1e-15 with 20 fF on XL, PG rose once
+  at 19.1 us and the handover came at 44.2 us (scratch 60 us runs of the same deck). XL now has
+  20 fF; it moves only with PG.
+- Also found: the first whole check of the fix (commit 26c6036, stopped by hand) had gate-on
+  0.42/20 devices there, and every ss_cold run with pgood in it (pgood, por, missclk and their
+  samples, steady, startup, takeback) stopped at its first time point ("Timestep too small"); at
+  0.42/10 with the cap doubled they run. Takeback's case 0 then looped for the bench's 45 minutes
+  on a run with no time vector: its edge-counting loop, and stress's, are now bounded by count
+  (the run's length in steps), so such a run fails at once.
+- Not run: a takeback at ff_hot, 0.45 V, no load, where SEL and SELE fall; the stress bench
+  starts from 0 V and runs to the no-load steady state with and without the bench clock.

@@ -15,14 +15,14 @@ reference, the sequencer's self-checking bench, reset test and OpenROAD flow, th
 path with its takeback bench, and the datasheet (docs/datasheet.md). The converter runs with no
 system clock too: the ring's fast mode (from POR_OK) holds the load alone, and the gate kick ends
 at POR_OK, a clockless level of VOUT. In the long whole-converter runs the sequencer is its RTL,
-co-simulated in Icarus through ngspice's d_cosim between kit-cell receivers and drivers on VOUT
-(benches/sequencer_rtl.inc); R7's restart case runs its synthesised transistor netlist (design
+co-simulated in Icarus through ngspice's d_cosim between kit-cell receivers and the netlist's own
+output cells on VOUT (benches/sequencer_rtl.inc); R7's restart case runs its synthesised transistor netlist (design
 note 51). Open, each with its figure and recorded attempts (signoff/pending): efficiency at
-typical, 39.40 % against 40; PG's return after the load-step takeback (15 times the rated load
+typical, 39.34 % against 40; PG's return after the load-step takeback (15 times the rated load
 takes the rail to ~0 V, and the start-up path does not recover under the rated 1 uA); VIN's
 ripple on C_IN; the model's 20 kHz point at the slow-cold and fast-hot corners, where the
-transistors cannot carry 1 uA at 20 kHz either; and the whole check's run time, 339 core-minutes
-against the budget of 240 (51.6 minutes of wall time on 8 cores). See "Results".
+transistors cannot carry 1 uA at 20 kHz either; and the whole check's run time, 374 core-minutes
+against the budget of 240 (56.1 minutes of wall time on 8 cores). See "Results".
 
 ## Block diagram
 
@@ -49,8 +49,8 @@ against the budget of 240 (51.6 minutes of wall time on 8 cores). See "Results".
 
 ## Results
 
-Figures from the whole check of commit bd21de7 (`.ci/run` in a fresh clone with an empty HOME,
-2026-12-24/25, 8 cores: 51.6 minutes of wall time, 339.1 core-minutes; SIGNOFF OPEN, CI green).
+Figures from the whole check of commit 3fa7dfb (`.ci/run` in a fresh clone with an empty HOME,
+2026-12-25, 8 cores: 56.1 minutes of wall time, 373.9 core-minutes; SIGNOFF OPEN, CI green).
 Scratch `signoff sim` figures named elsewhere (docs/review.md, the design notes) say so where they
 appear. Every whole-converter run (steady, startup, restart, stress, takeback) and the model and
 switches benches simulate the drawn power stage's Magic capacitance extraction ("extracted"); the
@@ -66,29 +66,29 @@ docs/datasheet.md has the min / typ / max table.
 | row | figure (tt / ss_cold / ff_hot) | from | status |
 |---|---|---|---|
 | vout_min (0.40 V, 1 uA) | 1.515 / 1.515 / 1.488 V | extracted | met |
-| function_tt (0.35 V, 1 uA) | 1.327 V | extracted | met |
-| efficiency (0.45 V, 1 uA, tt) | 39.40 % (4.338 uW in, 1.709 V out) | extracted | open (docs/attempts/efficiency.md) |
-| noload_power (0.45 V, tt) | 2.631 uW (2.531 / 4.385 uW at ss_cold / ff_hot, printed) | extracted | met |
-| startup_time (0.40 V, 0.1 uA) | 0.157 / 0.730 / 0.093 ms | extracted | met |
-| function_all, handover_035 (0.35 V, 0.1 uA) | PG held; handover 0.333 / 2.523 / 0.150 ms | extracted | met |
+| function_tt (0.35 V, 1 uA) | 1.323 V | extracted | met |
+| efficiency (0.45 V, 1 uA, tt) | 39.34 % (4.345 uW in, 1.709 V out) | extracted | open (docs/attempts/efficiency.md) |
+| noload_power (0.45 V, tt) | 2.638 uW (2.536 / 4.396 uW at ss_cold / ff_hot, printed) | extracted | met |
+| startup_time (0.40 V, 0.1 uA) | 0.157 / 0.718 / 0.093 ms | extracted | met |
+| function_all, handover_035 (0.35 V, 0.1 uA) | PG held; handover 0.278 / 2.523 / 0.150 ms | extracted | met |
 | ripple (0.40 V, 1 uA) | 13.6 / 16.6 / 15.4 mV | extracted | met |
-| stress (ff_hot, 0.45 V, no load) | 1.911 V (xdut.xa.xcg.xm2.xna, d-s) | extracted | met |
-| stress_no_clock (project, R15) | 1.881 V (xdut.xa.xpg.xmip, d-b) | extracted | met |
-| ring_hold, ring_hold_pg (project, R16; 0.40 V, 1 uA, no bench clock) | 1.519 / 1.387 / 1.502 V; PG held at every corner | extracted | met |
-| takeback_* (project, R6, tt: stuck high / stuck low / load step) | PG falls 33.9 / 33.0 / 45.1 us after; least VOUT 1.429 / 1.420 / 0.054 V; PG again in cases 1 and 2, not in case 3 | extracted | open: takeback_again in case 3 (signoff/pending, design note 52) |
-| takeback_*_corners (R18; stuck high, ss_cold, ff_hot) | PG falls 36.8 / 30.7 us after, least VOUT 1.382 / 1.366 V, PG again from a fresh decision at both | extracted | met |
-| restart (project, R7, tt; transistor sequencer) | forced state cleared at 5.57 us, handover 0.082 ms | extracted | met |
-| pg_rise, pg_rise_mismatch | 1.0997-1.1113 V nominal; 1.0927-1.1173 V over 30 samples a corner | schematic | met |
-| pg_fall | 0.9636-0.9656 V | schematic | met |
-| por_release, por_release_mismatch | 0.879-0.888 V; 0.867-0.894 V | schematic | met |
-| missing_clock_* | trips 30.5-36.5 us; 26.5-42.1 us over 10 samples a corner; no false trip | schematic | met |
-| ring_start | 106.7-116.0 % | schematic | met |
+| stress (ff_hot, 0.45 V, no load; every solver point) | 1.892 V (xdut.xa.xcg.xm2.xpa, d-s) | extracted | met |
+| stress_no_clock (project, R15; every solver point) | 1.892 V (xdut.xa.xcg.xm2.xpa, d-s) | extracted | met |
+| ring_hold, ring_hold_pg (project, R16; 0.40 V, 1 uA, no bench clock) | 1.518 / 1.387 / 1.502 V; PG held at every corner | extracted | met |
+| takeback_* (project, R6, tt: stuck high / stuck low / load step) | PG falls 33.9 / 33.0 / 45.1 us after; least VOUT 1.428 / 1.420 / 0.054 V; PG again in cases 1 and 2, not in case 3 | extracted | open: takeback_again in case 3 (signoff/pending, design note 52) |
+| takeback_*_corners (R18; stuck high, ss_cold, ff_hot) | PG falls 36.8 / 30.7 us after, least VOUT 1.381 / 1.365 V, PG again from a fresh decision at both | extracted | met |
+| restart (project, R7, tt; transistor sequencer) | forced state cleared at 5.61 us, handover 0.082 ms | extracted | met |
+| pg_rise, pg_rise_mismatch | 1.0997-1.1113 V nominal; 1.0917-1.1163 V over 30 samples a corner | schematic | met |
+| pg_fall | 0.9635-0.9655 V | schematic | met |
+| por_release, por_release_mismatch | 0.879-0.888 V; 0.867-0.903 V | schematic | met |
+| missing_clock_* | trips 30.5-36.5 us; 27.9-42.6 us over 10 samples a corner; no false trip | schematic | met |
+| ring_start | 106.1-116.0 % | schematic | met |
 | bottom_plate_ratio (stretch) | 0.693 % | extracted | reported |
-| model_agree | 3.695 % / no value / no value | extracted stage, clock_gen schematic | open at ss_cold, ff_hot (docs/attempts/model-agree.md) |
-| switch_ron (project, R1) | 654.8-918.2 Ohm against 1000 | extracted | met |
-| dead_time (project), dead_time_mismatch | 11.37 / 12.74 / 9.95 ns; 9.68 ns least over the samples | extracted; schematic | met |
-| vin_ripple (project, R12) | 31.7 / 34.1 / 39.3 mV against 10 | extracted | open (docs/attempts/vin-ripple.md) |
-| selector_drop, pgood_current, seq_bench, seq_reset, flow_* | 16.3 mV; 85.2 nA; 0; 0; 0 violations, setup 1992 ns, hold 0.180 ns | schematic, logic | met |
+| model_agree | 3.682 % / no value / no value | extracted stage, clock_gen schematic | open at ss_cold, ff_hot (docs/attempts/model-agree.md) |
+| switch_ron (project, R1) | 654.8-918.3 Ohm against 1000 | extracted | met |
+| dead_time (project), dead_time_mismatch | 11.37 / 12.74 / 9.95 ns; 9.44 ns least over the samples | extracted; schematic | met |
+| vin_ripple (project, R12) | 31.7 / 34.1 / 39.4 mV against 10 | extracted | open (docs/attempts/vin-ripple.md) |
+| selector_drop, pgood_current, seq_bench, seq_reset, flow_* | 16.7 mV; 85.1 nA; 0; 0; 0 violations, setup 1992 ns, hold 0.180 ns | schematic, logic | met |
 
 Planted faults (each caught by the check it names): a bottom-plate strap with no via (layout,
 LVS of signoff/power_stage.toml); a pgood divider unit shorted (circuit, pg_rise); the stacking
@@ -148,29 +148,33 @@ Run the tests (the project's test command; CI runs it through .ci/run):
 
 ## Run times
 
-From the whole check of commit bd21de7 (`.ci/run` in a fresh clone with an empty HOME, 8 cores,
+From the whole check of commit 3fa7dfb (`.ci/run` in a fresh clone with an empty HOME, 8 cores,
 eight runs side by side; scripts/run_minutes.py over its run folders, printed by `.ci/run`): a
 run's core-minutes are its wall time from its log's creation to its last write, one core a run
-(the flow bench two). Sum 339.1 core-minutes, 51.6 minutes of wall time.
+(the flow bench two). Sum 373.9 core-minutes, 56.1 minutes of wall time.
 
 | bench | runs | core-minutes |
 |---|---|---|
-| steady (8 conditions) | 8 | 64.0 |
-| takeback (8 conditions) | 8 | 47.8 |
-| pgood (3 nominal, 90 mismatch) | 93 | 47.0 |
-| startup (6 conditions) | 6 | 37.4 |
-| missclk (3 nominal, 30 mismatch) | 33 | 25.5 |
-| deadtime (with mismatch) | 30 | 21.7 |
-| por (with mismatch) | 33 | 21.0 |
-| restart (the transistor sequencer) | 1 | 19.0 |
-| stress (2) | 2 | 15.3 |
-| model | 3 | 11.9 |
-| planted faults (rerun rows) | 16 | 9.7 |
-| ring, selector, switches, flow, seq, stage, DRC | | 18.7 |
+| steady (8 conditions) | 8 | 74.3 |
+| takeback (8 conditions) | 8 | 55.0 |
+| pgood (3 nominal, 90 mismatch) | 93 | 50.1 |
+| startup (6 conditions) | 6 | 43.7 |
+| missclk (3 nominal, 30 mismatch) | 33 | 25.7 |
+| deadtime (with mismatch) | 30 | 23.7 |
+| por (with mismatch) | 33 | 23.3 |
+| restart (the transistor sequencer) | 1 | 21.9 |
+| stress (2; every solver point written) | 2 | 17.0 |
+| model | 3 | 12.2 |
+| planted faults (rerun rows) | 16 | 9.5 |
+| ring, selector, switches, flow, seq, stage, DRC | | 17.6 |
 
 (signoff counts a deck's run and its post script as two runs; the runs column above counts
 conditions.) The budget is 240 core-minutes (the specification's 30 minutes on 8 cores, 120 on
 2); the check is over it (signoff/pending, ci_core_minutes; docs/attempts/ci-time.md, four
 attempts; design notes 48 and 51). The sequencer's RTL in the whole-converter runs took the sum
-from 732 (the check of ffc0eba) to 339 core-minutes; a third of what is left is the short
-benches' mismatch samples. `.ci/run` has 120 minutes; a 2-core machine would need about 170.
+from 732 (the check of ffc0eba) to 339 core-minutes (the check of bd21de7); that of 3fa7dfb, with
+the circuit of design note 53, took 374. Where the 10 % went is not measured: the steady run at
+tt, 0.45 V, 1 uA took 1.5 % more time points than with the former cells (scratch runs), and a
+run's figure is its wall time with eight runs sharing the cores. A third of the sum is the short
+benches' mismatch samples. `.ci/run` has 120 minutes; a 2-core machine
+would need about 190.

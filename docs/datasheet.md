@@ -45,44 +45,45 @@ the output falls, the ring takes the stage back.
 
 ## Electrical characteristics
 
-Figures from the whole check of commit bd21de7 (`.ci/run`, README "Results") unless a row names
+Figures from the whole check of commit 3fa7dfb (`.ci/run`, README "Results") unless a row names
 the check of commit d83d6ee or a scratch run, over the three corners: tt (27 C), ss_cold (ss, 0 C,
 res high, cap low), ff_hot (ff, 70 C, res low, cap high); "typ" is tt. Source: extracted (the
 drawn power stage's extraction in a whole-converter run), schematic (a block bench), model
 (model/ with its bench's parameters). In the whole-converter runs the sequencer is its RTL
-co-simulated in Icarus between kit cells on VOUT; the restart case runs its transistor netlist
+co-simulated in Icarus between kit cells on VOUT (the netlist's own output cells drive SEQ_CLK,
+SEL and RING_STOP); the restart case runs its transistor netlist
 (design note 51).
 
 | quantity | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
 | VOUT | VIN 0.40 V, 1 uA, 250 kHz | 1.488 | 1.515 | 1.515 | V | extracted |
-| VOUT | VIN 0.35 V, 1 uA, 250 kHz, tt | | 1.327 | | V | extracted |
-| efficiency | VIN 0.45 V, 1 uA, 250 kHz, tt (limit 40 %: open) | | 39.40 | | % | extracted |
-| input power, no load | VIN 0.45 V, 250 kHz | 2.53 | 2.631 | 4.39 | uW | extracted |
-| start-up to handover | VIN 0.40 V, 0.1 uA, from 0 V | 0.093 | 0.157 | 0.730 | ms | extracted |
-| start-up at 0.35 V | 0.1 uA, from 0 V, PG held at every corner | 0.150 | 0.333 | 2.523 | ms | extracted |
+| VOUT | VIN 0.35 V, 1 uA, 250 kHz, tt | | 1.323 | | V | extracted |
+| efficiency | VIN 0.45 V, 1 uA, 250 kHz, tt (limit 40 %: open) | | 39.34 | | % | extracted |
+| input power, no load | VIN 0.45 V, 250 kHz | 2.54 | 2.638 | 4.40 | uW | extracted |
+| start-up to handover | VIN 0.40 V, 0.1 uA, from 0 V | 0.093 | 0.157 | 0.718 | ms | extracted |
+| start-up at 0.35 V | 0.1 uA, from 0 V, PG held at every corner | 0.150 | 0.278 | 2.523 | ms | extracted |
 | start-up at 0.33 V, ss_cold | 0.1 uA, from 0 V (`make margin-033`, scratch, the decks of commit 85322eb) | no handover within the 6 ms cap: VOUT 0.86 V and rising, POR_OK just up | | | | extracted |
 | output ripple, p-p | VIN 0.40 V, 1 uA, 250 kHz | 13.6 | 13.6 | 16.6 | mV | extracted |
-| VIN ripple on C_IN, p-p | VIN 0.40 V, 1 uA, 250 kHz (budget 10 mV: open) | 31.7 | 31.7 | 39.3 | mV | extracted |
+| VIN ripple on C_IN, p-p | VIN 0.40 V, 1 uA, 250 kHz (budget 10 mV: open) | 31.7 | 31.7 | 39.4 | mV | extracted |
 | dead time P to S, P to SB | at the stage pins | 9.9 | 11.4 | 12.7 | ns | extracted |
-| PG rising threshold | untrimmed, 30 mismatch samples a corner | 1.093 | 1.100 | 1.117 | V | schematic |
+| PG rising threshold | untrimmed, 30 mismatch samples a corner | 1.092 | 1.100 | 1.116 | V | schematic |
 | PG falling threshold | | 0.964 | 0.966 | 0.966 | V | schematic |
-| power-on reset release | VOUT rising, 10 mismatch samples a corner | 0.867 | 0.888 | 0.894 | V | schematic |
-| missing-clock timeout | clock stopped high or low, SEL high, 10 mismatch samples a corner | 26.5 | 33.7 | 42.1 | us | schematic |
-| pgood current | VOUT 1.5 V, 250 kHz | 71 | 75 | 85 | nA | schematic |
-| VMAX drop | VOUT above 1.0 V, VIN 0.35 V | 14.1 | | 16.3 | mV | schematic |
+| power-on reset release | VOUT rising, 10 mismatch samples a corner | 0.867 | 0.888 | 0.903 | V | schematic |
+| missing-clock timeout | clock stopped high or low, SEL high, 10 mismatch samples a corner | 27.9 | 33.7 | 42.6 | us | schematic |
+| pgood current | VOUT 1.5 V, 250 kHz | 71 | 76 | 85 | nA | schematic |
+| VMAX drop | VOUT above 1.0 V, VIN 0.35 V | 13.1 | | 16.7 | mV | schematic |
 | largest switch R_on in place | VIN 0.35 V, VMAX = the model's Vout | 655 | 707 | 918 | Ohm | extracted |
-| largest voltage on a 1.8 V device | VIN 0.45 V, no load, ff_hot, bench clock running / absent | | | 1.911 / 1.881 | V | extracted |
+| largest voltage on a 1.8 V device | VIN 0.45 V, no load, ff_hot, bench clock running / absent, at every solver point | | | 1.892 / 1.892 | V | extracted |
 | bottom-plate ratio Cp/C_ST | worst flying capacitor, tt | | 0.693 | | % | extracted |
 | takeback | bench clock stopped (high, low): PG falls, tt; stuck high at ss_cold, ff_hot | 30.7 | 33.0-33.9 | 36.8 | us | extracted |
-| model against transistors | 20 kHz, 250 kHz, 2 MHz, worst (tt; no value at ss_cold and ff_hot: open) | | 3.70 | | % | model, extracted |
+| model against transistors | 20 kHz, 250 kHz, 2 MHz, worst (tt; no value at ss_cold and ff_hot: open) | | 3.68 | | % | model, extracted |
 
 
 ## Absolute maximum ratings
 
 | quantity | min | max | note |
 |---|---|---|---|
-| VIN | -0.3 V | 0.45 V | the 1.8 V devices' rating: at 0.45 V in, no load, fast and hot, the largest voltage across any two terminals of a 1.8 V device is 1.911 V (limit 1.95 V); a higher input lifts VOUT towards 4 VIN |
+| VIN | -0.3 V | 0.45 V | the 1.8 V devices' rating: at 0.45 V in, no load, fast and hot, the largest voltage across any two terminals of a 1.8 V device is 1.892 V at any time point (limit 1.95 V); a higher input lifts VOUT towards 4 VIN |
 | VOUT (forced from outside) | -0.3 V | 1.8 V | the devices' rating |
 | BENCH_CLK, VREF | -0.3 V | VOUT + 0.3 V | VOUT-level inputs |
 | temperature, operating | 0 C | 70 C | the specification's range; the corners are 0 C (ss) and 70 C (ff) |
@@ -114,7 +115,7 @@ co-simulated in Icarus between kit cells on VOUT; the restart case runs its tran
   is served by the ring alone: with the clock absent from power-up the sequencer never hands
   over, PG rises and holds on the ring's decisions, and the kicked gates stay within the 1.8 V
   devices' rating (row stress_no_clock: no kick after POR_OK). If the clock stops after the
-  handover, the missing-clock detector clears PG within 26-43 us, the sequencer's reset gives the
+  handover, the missing-clock detector clears PG within 28-43 us, the sequencer's reset gives the
   stage back to the ring, and PG rises again only from a fresh decision on the ring (R18; takeback
   rows). The sequencer then starts again from reset, so a clock that runs (again) is taken over as
   at start-up; no bench runs a clock that stops and later returns.
@@ -157,11 +158,12 @@ test_paper_section_ivb_reading_of_cp, with tests/cases/model_paper_ivb.json; run
   pfet_01v8_lvt selector with its own decoupling (R8), so the drive grows with the output. Until
   POR_OK rises (VOUT near 0.88 V, clockless) the drivers' high level is kicked by VIN through a
   bootstrap capacitor (R13, R15), so the stage can pump from VOUT = 0.
-- **The 1.8 V device rating caps the input at 0.45 V.** VOUT approaches 4 VIN at no load, and a few
-  internal nodes of pgood ride ~0.2 V above it on clock edges: at 0.45 V in, fast and hot, no load,
-  the largest terminal-to-terminal voltage of any 1.8 V device is 1.911 V with the bench clock (the whole
-  check of commit bd21de7) and 1.881 V without it (the same check), against 1.95 V (rows stress, stress_no_clock). A higher input
-  would exceed the rating.
+- **The 1.8 V device rating caps the input at 0.45 V.** VOUT approaches 4 VIN at no load, and logic
+  nodes are kicked past the rails for a few ns at fast edges (filtered at clock_gen's and pgood's
+  inputs, design note 53): at 0.45 V in, fast and hot, no load, the largest terminal-to-terminal
+  voltage of any 1.8 V device at any time point is 1.892 V with the bench clock and 1.892 V without
+  it (the whole check of commit 3fa7dfb), against 1.95 V (rows stress, stress_no_clock). A higher
+  input would exceed the rating.
 - **Start-up and handover added.** The original's clock came from outside; here an input-powered
   ring clocks the stage from 0 V, a clockless power-on reset holds the logic until 0.8-1.0 V (R7),
   and a sequencer moves the stage to the bench clock and back (R6, R9).

@@ -22,7 +22,7 @@ the fix; "shown" means a run in CI measures it.
 | R12 | nothing holds VIN against the 3:1 draw | C_IN = 405 pF in power_stage | steady prints vin_ripple_mv (project row vin_ripple, budget 10 mV): 30.7 / 32.2 / 39.5 mV at tt / ss_cold / ff_hot in the whole check of commit 901d41c (README), open: each parallel phase also shares C_IN with three flying capacitors drawn down by the series phase (docs/attempts/vin-ripple.md). |
 | R13 | at VMAX = VIN the stage cannot pump | bootstrapped drivers (kick by VIN until the handover, 1.5 pF against the drawn lines, notes 31 and 35) in clock_gen; native nfet_05v0_nvt top helpers and output device and pfet_01v8_lvt helpers in power_stage (notes 12, 26) | benches/startup.sp on the extracted stage in the whole check of commit 901d41c (README): handover 0.185 / 0.929 / 0.098 ms at 0.40 V and PG held at 0.35 V at tt and ff_hot; at ss_cold, 0.35 V no handover (VOUT 0.158 V): open, notes 34 and 35, attempts in docs/attempts/startup-corners.md. |
 | R14 | no CI run-time budget | chgtol 1e-16 outside the window where the sequencer's flops are clocked, 1e-18 inside it (notes 27 and 32), start-up runs end 0.31 ms after RING_STOP (caps 3.5 / 6 ms), steady's pass 1 is 0.15 ms, stress 0.4 ms | README run-time table, measured in the whole check of commit 901d41c (README): the whole `.ci/run` took 37 minutes. |
-| R15 | the gate kick follows the sequencer, not the converter's level | cells/clock_gen.spice: KEN = not POR_OK (clockless, pgood's power-on reset: POR_OK rises near VOUT 0.88 V), so the kick ends at the converter's level whatever the sequencer does; refresh PMOS wells on max(VB, VMAX); native hold of VMAX in the selector's dead zone (design note 44) | before: the stress bench with the bench clock held at 0 V, ff_hot, 0.45 V, no load, 1.998 V on xdut.xcg.xds.xpd (d-g) (../shared/design-review.md, R15). After: project row stress_no_clock (`signoff sim signoff/wold_charge.toml stress --corner ff_hot --at clk_on=0`), 1.9341 V on commit 46928a8, before the ring's fast mode was merged (note 44); 1.987 V in the whole check of commit eb9d3b5, on a node of pgood's arm latch kicked above VOUT by the ~2 MHz ring, and 1.907 V in a scratch run with that latch's pull-up reordered (note 49); README "Results" for the check of ffc0eba. In the whole check of commit f0536e1: stress_no_clock 1.8812 V, stress 1.9112 V. |
+| R15 | the gate kick follows the sequencer, not the converter's level | cells/clock_gen.spice: KEN = not POR_OK (clockless, pgood's power-on reset: POR_OK rises near VOUT 0.88 V), so the kick ends at the converter's level whatever the sequencer does; refresh PMOS wells on max(VB, VMAX); native hold of VMAX in the selector's dead zone (design note 44) | before: the stress bench with the bench clock held at 0 V, ff_hot, 0.45 V, no load, 1.998 V on xdut.xcg.xds.xpd (d-g) (../shared/design-review.md, R15). After: project row stress_no_clock (`signoff sim signoff/wold_charge.toml stress --corner ff_hot --at clk_on=0`), 1.9341 V on commit 46928a8, before the ring's fast mode was merged (note 44); 1.987 V in the whole check of commit eb9d3b5, on a node of pgood's arm latch kicked above VOUT by the ~2 MHz ring, and 1.907 V in a scratch run with that latch's pull-up reordered (note 49); README "Results" for the check of ffc0eba. In the whole check of commit 3fa7dfb, read at every solver point (note 53): stress_no_clock 1.8924 V, stress 1.8922 V. |
 | R16 | on the ring alone the stage could not hold 1 uA at ss_cold | cells/ring_osc.spice: once POR_OK is high the ring's starved nodes lose all their timing capacitance and its mirrors 4/5 of the bias diode (~90 kHz at ss_cold, 0.40 V, from ~28) (design note 45) | before: takeback at ss_cold, clock stuck high, VOUT 1.48 -> 1.19 V in 240 us and falling (least 1.151 V; ../shared/design-review.md, R16). After: project rows ring_hold, ring_hold_pg (takeback case 0, every corner: 1.5185 / 1.3871 / 1.5017 V at tt / ss_cold / ff_hot, PG held, in scratch runs of commit a1cddbf with the case-0 deck of the next commit) and takeback_*_corners (ss_cold: least VOUT 1.377 V, commit 65c76a5; ff_hot: 1.366 V, PG again, scratch run as above); the whole check's figures in README "Results".; in the whole check of commit f0536e1 ring_hold 1.5185 / 1.3872 / 1.5017 V and PG held at every corner (at tt it had not held in that of ffc0eba: SEL rose there with no bench clock, from the transistor sequencer's flops, which the whole-converter benches no longer simulate, design note 51). |
 | R17 | the output switch closes before the stack has risen | not built in this step | taken with efficiency in the next step. |
 | R18 | PG re-set from a stale decision after a takeback | cells/pgood.spice: an arm latch, cleared by MC or the power-on reset and set only by CLK low with AN precharged (so after the stale S has fallen); S sets PG only while armed (design notes 46, 52) | before: PG high again 0.2 us after its fall, before any ring-clocked decision (../shared/design-review.md, R18). After: scripts/takeback_post.py counts a rise only after a falling and then a rising RING_LS edge after the fall, VOUT >= 1.08 V (tests/test_takeback_post.py, the 0.2 us case included); ss_cold, clock stuck high: PG rose at tev + 49.05 us, on the ring's first rising edge after its first falling one (commit 65c76a5).. Set by CLK low alone the arm raced S's fall and lost at ss_cold (PG up at tev + 44.0 us on a stale decision, the whole check of ffc0eba, design note 49); after the fix, the whole check of commit f0536e1: ss_cold PG fell 36.77 us after, up again on a fresh decision (takeback_again_corners met), ff_hot likewise. |

@@ -61,3 +61,9 @@ resized by altermod and alter at 150 us, the hold opened 2 us later, a window of
   and no row, corner or sample may be dropped. Open (signoff/pending, ci_core_minutes).
 - The whole check of commit bd21de7 (the same decks, steady to t1 + 280 us, the cores to itself):
   339.1 core-minutes, 51.6 minutes of wall time, SIGNOFF OPEN, CI green (README "Run times").
+- The whole check of commit 3fa7dfb (the stress bench writing every solver point, the kick
+  filters of design note 53, the netlist's output cells as the RTL's drivers; the cores to
+  itself): 373.9 core-minutes, 56.1 minutes of wall time, SIGNOFF OPEN, CI green: steady 74.3,
+  takeback 55.0, pgood 50.1, startup 43.7, missclk 25.7, deadtime 23.7, por 23.3, restart 21.9,
+  stress 17.0, model 12.2 (README "Run times"). Not an attempt at the budget; the rise is not
+  broken down by run (design note 53, README).

@@ -6,8 +6,9 @@
 *    falling threshold 0.967 V, 133 mV of hysteresis). It draws continuously: 41.6 MOhm (11 units,
 *    3.78 MOhm each), 43 nA at 1.8 V with PG low, 49 nA with PG high, 57 nA at the low resistor
 *    corner; so it needs no clock gating, and its tap does not depend on the clock frequency.
-*    The whole block takes 74.6 nA at VOUT = 1.5 V, 250 kHz, tt, SEL high (por bench; 70.1 nA at
-*    ss 0 C, 84.3 nA at ff 70 C), 4.4 nA of it (3.7 to 5.5) in the missing-clock detector.
+*    The whole block takes 75.6 nA at VOUT = 1.5 V, 250 kHz, tt, SEL high (por bench, the whole
+*    check of commit 3fa7dfb; 70.9 nA at ss 0 C, 85.1 nA at ff 70 C), 4.4 nA of it (3.7 to 5.5) in
+*    the missing-clock detector.
 *  - StrongARM latch clocked by CLK (CLK low: reset; CLK rising: decision), TAP against VREF; 1 pF
 *    on each input.
 *  - Set and reset decoded from both StrongARM outputs (each needs one low and the other high), and

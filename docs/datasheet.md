@@ -16,8 +16,9 @@ the output falls, the ring takes the stage back.
   low-threshold switches, transmission gates for the stacking switches.
 - Output-powered gate drive: the drivers run from VMAX = max(VIN, VOUT) (a cross-coupled
   low-threshold PMOS selector), bootstrapped by VIN until POR_OK rises (VOUT near 0.88 V).
-- Cold start from 0 V at 0.35-0.45 V in (every corner) on a current-starved ring oscillator powered
-  from the cell, which also runs the converter with no system clock (its fast mode, from POR_OK).
+- Cold start from 0 V at 0.35-0.45 V in (every corner), from a stiff cell (see "The cell that
+  start-up needs" under Clocking), on a current-starved ring oscillator powered from the cell,
+  which also runs the converter with no system clock (its fast mode, from POR_OK).
 - Power-good with 133 mV of hysteresis (rising 1.10 V, falling 0.97 V), clockless power-on reset,
   clockless missing-clock detector (~30 us) that hands the stage back to the ring.
 - Glitch-free clock handover (sequencer, 11 flops), routed with the stock OpenROAD flow.
@@ -60,9 +61,9 @@ SEL and RING_STOP); the restart case runs its transistor netlist
 | VOUT | VIN 0.35 V, 1 uA, 250 kHz, tt | | 1.323 | | V | extracted |
 | efficiency | VIN 0.45 V, 1 uA, 250 kHz, tt (limit 40 %: open) | | 39.34 | | % | extracted |
 | input power, no load | VIN 0.45 V, 250 kHz | 2.54 | 2.638 | 4.40 | uW | extracted |
-| start-up to handover | VIN 0.40 V, 0.1 uA, from 0 V | 0.093 | 0.157 | 0.718 | ms | extracted |
-| start-up at 0.35 V | 0.1 uA, from 0 V, PG held at every corner | 0.150 | 0.278 | 2.523 | ms | extracted |
-| start-up at 0.33 V, ss_cold | 0.1 uA, from 0 V (`make margin-033`, scratch, the decks of commit 85322eb) | no handover within the 6 ms cap: VOUT 0.86 V and rising, POR_OK just up | | | | extracted |
+| start-up to handover | VIN 0.40 V, 0.1 uA, from 0 V; stiff cell: VIN at most 5 mV above the stated voltage from light-on | 0.093 | 0.157 | 0.718 | ms | extracted |
+| start-up at 0.35 V | 0.1 uA, from 0 V; stiff cell: VIN at most 5 mV above the stated voltage from light-on; PG held at every corner | 0.150 | 0.278 | 2.523 | ms | extracted |
+| start-up at 0.33 V, ss_cold | 0.1 uA, from 0 V, stiff cell (`make margin-033`, scratch, the decks of commit 85322eb) | no handover within the 6 ms cap: VOUT 0.86 V and rising, POR_OK just up | | | | extracted |
 | output ripple, p-p | VIN 0.40 V, 1 uA, 250 kHz | 13.6 | 13.6 | 16.6 | mV | extracted |
 | VIN ripple on C_IN, p-p | VIN 0.40 V, 1 uA, 250 kHz (budget 10 mV: open) | 31.7 | 31.7 | 39.4 | mV | extracted |
 | dead time P to S, P to SB | at the stage pins | 9.9 | 11.4 | 12.7 | ns | extracted |
@@ -106,6 +107,19 @@ SEL and RING_STOP); the restart case runs its transistor netlist
   0.88 V) the gate kick ends and the ring switches to its fast mode (~90 kHz / ~0.55 MHz / ~1.8 MHz
   at 0.40 V, read from the ring_hold runs' edge counts), which carries 1 uA with VOUT above 1.20 V
   at every corner (rows ring_hold, ring_hold_pg).
+- **The cell that start-up needs.** The start-up figures (the start-up rows above, the README's
+  startup_time and handover_035) come from the start-up bench's stiff cell (benches/startup.inc):
+  its light is 525 uA and its diode is sized to carry 500 uA at the stated voltage at the run's
+  temperature, so VIN is never more than 5 mV above the stated voltage from light-on (the bench
+  checks it) and falls below it only under the stage's own draw, mostly across the cell's 1 kOhm.
+  Start-up needs a cell that holds VIN near the stated voltage while the ring clocks the stage,
+  which at tt and ff_hot draws more than the running converter: in the start-up runs of the check
+  of 3fa7dfb, VIN sat on average 10-50 mV below the stated voltage there from 5 us to the handover
+  (read from the runs' VIN; 0.1-3 mV at ss_cold), some 10-50 uA across the 1 kOhm, where the
+  running converter takes 5.9 / 9.8 uA at tt / ff_hot, 0.45 V, no load (row noload_power). A cell
+  whose light holds VIN at the stated voltage only at the rated load after the handover starts
+  more slowly. At 0.35 V, fast and hot, such a cell was seen to stop short of power-good, in a
+  run outside this project's benches; no bench here runs such a cell.
 - **The system clock (BENCH_CLK).** 250 kHz nominal, VOUT levels. The sequencer hands the stage to
   it only after PG has risen and it has counted bench edges. Lowest usable frequency: each half
   period must be shorter than the missing-clock detector's shortest trip, 27.9 us over the three
@@ -195,6 +209,8 @@ Each plot names the run that made it (scripts/datasheet_plots.py, `make model-sw
 
 ![Start-up from 0 V](ds_startup.png)
 
+The start-up plot is a run on the start-up bench's stiff cell (VIN's dips are the stage's draw).
+
 ![Efficiency against load](ds_efficiency.png)
 
 ![The model's curves](model_sweep.png)
@@ -203,10 +219,10 @@ Each plot names the run that made it (scripts/datasheet_plots.py, `make model-sw
 
 ## Open items
 
-signoff/pending lists every open row with its figure: efficiency at tt (39.40 % against 40), PG's
+signoff/pending lists every open row with its figure: efficiency at tt (limit 40 %), PG's
 return after the load-step takeback (15 times the rated load takes the rail to ~0 V, and the
 start-up path does not bring it back under the rated 1 uA: design note 52), VIN's ripple on C_IN
 (R12's 10 mV budget), the model's 20 kHz point at ss_cold and ff_hot, both plates' parasitic
 against the 0.70 % budget (0.84-0.86 %), the sequencer bench's count of stage-clock pulses cut
-short by an asynchronous takeback (design note 39), and the whole check's run time (339
-core-minutes against 240).
+short by an asynchronous takeback (design note 39), and the whole check's run time (against 240
+core-minutes; the README's run-time table).

@@ -69,7 +69,7 @@ docs/datasheet.md has the min / typ / max table.
 | function_tt (0.35 V, 1 uA) | 1.323 V | extracted | met |
 | efficiency (0.45 V, 1 uA, tt) | 39.34 % (4.345 uW in, 1.709 V out) | extracted | open (docs/attempts/efficiency.md) |
 | noload_power (0.45 V, tt) | 2.638 uW (2.536 / 4.396 uW at ss_cold / ff_hot, printed) | extracted | met |
-| startup_time (0.40 V, 0.1 uA; stiff cell, VIN at most 5 mV above the stated voltage from light-on: docs/datasheet.md, "The cell that start-up needs") | 0.157 / 0.718 / 0.093 ms | extracted | met |
+| startup_time (0.40 V, 0.1 uA; stiff cell, VIN at most 5 mV above the stated voltage from light-on to the handover: docs/datasheet.md, "The cell that start-up needs") | 0.157 / 0.718 / 0.093 ms | extracted | met |
 | function_all, handover_035 (0.35 V, 0.1 uA; the same stiff cell) | PG held; handover 0.278 / 2.523 / 0.150 ms | extracted | met |
 | ripple (0.40 V, 1 uA) | 13.6 / 16.6 / 15.4 mV | extracted | met |
 | stress (ff_hot, 0.45 V, no load; every solver point) | 1.892 V (xdut.xa.xcg.xm2.xpa, d-s) | extracted | met |

@@ -61,8 +61,8 @@ SEL and RING_STOP); the restart case runs its transistor netlist
 | VOUT | VIN 0.35 V, 1 uA, 250 kHz, tt | | 1.323 | | V | extracted |
 | efficiency | VIN 0.45 V, 1 uA, 250 kHz, tt (limit 40 %: open) | | 39.34 | | % | extracted |
 | input power, no load | VIN 0.45 V, 250 kHz | 2.54 | 2.638 | 4.40 | uW | extracted |
-| start-up to handover | VIN 0.40 V, 0.1 uA, from 0 V; stiff cell: VIN at most 5 mV above the stated voltage from light-on | 0.093 | 0.157 | 0.718 | ms | extracted |
-| start-up at 0.35 V | 0.1 uA, from 0 V; stiff cell: VIN at most 5 mV above the stated voltage from light-on; PG held at every corner | 0.150 | 0.278 | 2.523 | ms | extracted |
+| start-up to handover | VIN 0.40 V, 0.1 uA, from 0 V; stiff cell: VIN at most 5 mV above the stated voltage from light-on to the handover | 0.093 | 0.157 | 0.718 | ms | extracted |
+| start-up at 0.35 V | 0.1 uA, from 0 V; stiff cell: VIN at most 5 mV above the stated voltage from light-on to the handover; PG held at every corner | 0.150 | 0.278 | 2.523 | ms | extracted |
 | start-up at 0.33 V, ss_cold | 0.1 uA, from 0 V, stiff cell (`make margin-033`, scratch, the decks of commit 85322eb) | no handover within the 6 ms cap: VOUT 0.86 V and rising, POR_OK just up | | | | extracted |
 | output ripple, p-p | VIN 0.40 V, 1 uA, 250 kHz | 13.6 | 13.6 | 16.6 | mV | extracted |
 | VIN ripple on C_IN, p-p | VIN 0.40 V, 1 uA, 250 kHz (budget 10 mV: open) | 31.7 | 31.7 | 39.4 | mV | extracted |
@@ -110,8 +110,9 @@ SEL and RING_STOP); the restart case runs its transistor netlist
 - **The cell that start-up needs.** The start-up figures (the start-up rows above, the README's
   startup_time and handover_035) come from the start-up bench's stiff cell (benches/startup.inc):
   its light is 525 uA and its diode is sized to carry 500 uA at the stated voltage at the run's
-  temperature, so VIN is never more than 5 mV above the stated voltage from light-on (the bench
-  checks it) and falls below it only under the stage's own draw, mostly across the cell's 1 kOhm.
+  temperature, so VIN is never more than 5 mV above the stated voltage from light-on to the
+  handover (the bench checks it) and falls below it only under the stage's own draw, mostly
+  across the cell's 1 kOhm.
   Start-up needs a cell that holds VIN near the stated voltage while the ring clocks the stage,
   which at tt and ff_hot draws more than the running converter: in the start-up runs of the check
   of 3fa7dfb, VIN sat on average 10-50 mV below the stated voltage there from 5 us to the handover

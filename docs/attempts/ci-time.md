@@ -67,3 +67,10 @@ resized by altermod and alter at 150 us, the hold opened 2 us later, a window of
   takeback 55.0, pgood 50.1, startup 43.7, missclk 25.7, deadtime 23.7, por 23.3, restart 21.9,
   stress 17.0, model 12.2 (README "Run times"). Not an attempt at the budget; the rise is not
   broken down by run (design note 53, README).
+- The whole check of commit 64f6559 (the circuit and decks of 3fa7dfb; only the datasheet and the
+  README changed; the cores to itself): 247.4 core-minutes, 37.7 minutes of wall time, SIGNOFF
+  OPEN, CI green, every figure in values.csv the same as in the check of 3fa7dfb: steady 53.0,
+  pgood 38.7, startup 30.8, takeback 30.6, missclk 17.2, por 13.6, deadtime 13.3, stress 10.8,
+  restart 10.7, model 8.9. The same decks took 373.9 core-minutes in the check of 3fa7dfb and
+  426.0 in that of c0c704a: on this machine the run time of identical checks varies by up to 1.7
+  times, so run-time figures compare only within one check. Not an attempt at the budget.

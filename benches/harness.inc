@@ -12,6 +12,14 @@
 .include sequencer_rtl.inc
 .include photodiode.inc
 
+* KLU as the matrix solver (ngspice here uses Sparse 1.3 unless asked): on the whole converter it
+* took 38.5 s against 47.8 s for the steady deck's first 30 us at tt, 0.40 V, 1 uA, with 54828
+* against 54821 iterations (scratch runs of the deck of commit 3b2da75, one core each); the whole
+* steady and takeback benches at tt ran 25-37 % shorter with the same figures to four digits
+* (docs/attempts/ci-time.md, attempt 5). The short block benches gained nothing (pgood at tt:
+* 35.7 s against 36.2 s, the same figures), so they keep ngspice's default.
+.option klu
+
 * The IP's VIN pin through a 0 V sense source (R5); the deck puts its photodiode cell
 * (benches/photodiode.inc) and any hold on VCELL.
 VPIN VCELL VIN 0

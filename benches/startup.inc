@@ -43,7 +43,13 @@ XDARK NDARK 0 NZERO NONE NIDK wc_photodiode_v
 VDARK NDARK 0 {vdd}
 VZERO NZERO 0 0
 VONE NONE 0 1
-BKS NKS 0 V = 20*1e6*{i_bound}/max(v(NIDK), 1e-9)
+* NIDK's floor, 1e-6 uA, is 31 times below the least dark current the bench meets (31.4 pA at
+* 0 C, 0.35 V). Before the first solution NIDK is 0: a floor of 1e-9 uA made KA 5e11 there, which
+* ngspice's KLU solver (benches/harness.inc) could not solve (restart stopped at 0.5 ns in the whole
+* check of commit f8d9ef9). With this floor the restart case and the ff_hot 0.40 V start-up, which
+* had stopped at 111 us in that check (cause not traced), ran to their ends in scratch runs, with
+* the figures of the check of 3fa7dfb to four digits.
+BKS NKS 0 V = 20*1e6*{i_bound}/max(v(NIDK), 1e-6)
 VIPS NIPS 0 {1e6*(21*i_bound + vdd/100e6)}
 XPD VCELL 0 NIPS NKS NIDP wc_photodiode_v
 XOPEN VOPEN 0 NIPS NKS NIDO wc_photodiode_v

@@ -21,8 +21,9 @@ note 51). Open, each with its figure and recorded attempts (signoff/pending): ef
 typical, 39.34 % against 40; PG's return after the load-step takeback (15 times the rated load
 takes the rail to ~0 V, and the start-up path does not recover under the rated 1 uA); VIN's
 ripple on C_IN; the model's 20 kHz point at the slow-cold and fast-hot corners, where the
-transistors cannot carry 1 uA at 20 kHz either; and the whole check's run time, 374 core-minutes
-against the budget of 240 (56.1 minutes of wall time on 8 cores). See "Results".
+transistors cannot carry 1 uA at 20 kHz either; and the whole check's run time, 258.4
+core-minutes against the budget of 240 (38.9 minutes of wall time on 8 cores, the check of
+4489db6). See "Results" and "Run times".
 
 ## Block diagram
 
@@ -49,8 +50,10 @@ against the budget of 240 (56.1 minutes of wall time on 8 cores). See "Results".
 
 ## Results
 
-Figures from the whole check of commit 3fa7dfb (`.ci/run` in a fresh clone with an empty HOME,
-2026-12-25, 8 cores: 56.1 minutes of wall time, 373.9 core-minutes; SIGNOFF OPEN, CI green).
+Figures from the whole check of commit 4489db6 (`.ci/run` in a fresh clone with an empty HOME,
+2026-12-25, 8 cores: 38.9 minutes of wall time, 258.4 core-minutes; SIGNOFF OPEN, CI green). The
+check of 3fa7dfb, before the whole-converter benches took KLU as ngspice's solver (design note
+54), gave the same figures to the digits quoted, but stress_no_clock (1.892 V).
 Scratch `signoff sim` figures named elsewhere (docs/review.md, the design notes) say so where they
 appear. Every whole-converter run (steady, startup, restart, stress, takeback) and the model and
 switches benches simulate the drawn power stage's Magic capacitance extraction ("extracted"); the
@@ -73,7 +76,7 @@ docs/datasheet.md has the min / typ / max table.
 | function_all, handover_035 (0.35 V, 0.1 uA; the same stiff cell) | PG held; handover 0.278 / 2.523 / 0.150 ms | extracted | met |
 | ripple (0.40 V, 1 uA) | 13.6 / 16.6 / 15.4 mV | extracted | met |
 | stress (ff_hot, 0.45 V, no load; every solver point) | 1.892 V (xdut.xa.xcg.xm2.xpa, d-s) | extracted | met |
-| stress_no_clock (project, R15; every solver point) | 1.892 V (xdut.xa.xcg.xm2.xpa, d-s) | extracted | met |
+| stress_no_clock (project, R15; every solver point) | 1.893 V (xdut.xa.xcg.xm2.xpa, d-s) | extracted | met |
 | ring_hold, ring_hold_pg (project, R16; 0.40 V, 1 uA, no bench clock) | 1.518 / 1.387 / 1.502 V; PG held at every corner | extracted | met |
 | takeback_* (project, R6, tt: stuck high / stuck low / load step) | PG falls 33.9 / 33.0 / 45.1 us after; least VOUT 1.428 / 1.420 / 0.054 V; PG again in cases 1 and 2, not in case 3 | extracted | open: takeback_again in case 3 (signoff/pending, design note 52) |
 | takeback_*_corners (R18; stuck high, ss_cold, ff_hot) | PG falls 36.8 / 30.7 us after, least VOUT 1.381 / 1.365 V, PG again from a fresh decision at both | extracted | met |
@@ -148,33 +151,35 @@ Run the tests (the project's test command; CI runs it through .ci/run):
 
 ## Run times
 
-From the whole check of commit 3fa7dfb (`.ci/run` in a fresh clone with an empty HOME, 8 cores,
+From the whole check of commit 4489db6 (`.ci/run` in a fresh clone with an empty HOME, 8 cores,
 eight runs side by side; scripts/run_minutes.py over its run folders, printed by `.ci/run`): a
 run's core-minutes are its wall time from its log's creation to its last write, one core a run
-(the flow bench two). Sum 373.9 core-minutes, 56.1 minutes of wall time.
+(the flow bench two). Sum 258.4 core-minutes, 38.9 minutes of wall time.
 
 | bench | runs | core-minutes |
 |---|---|---|
-| steady (8 conditions) | 8 | 74.3 |
-| takeback (8 conditions) | 8 | 55.0 |
-| pgood (3 nominal, 90 mismatch) | 93 | 50.1 |
-| startup (6 conditions) | 6 | 43.7 |
-| missclk (3 nominal, 30 mismatch) | 33 | 25.7 |
-| deadtime (with mismatch) | 30 | 23.7 |
-| por (with mismatch) | 33 | 23.3 |
-| restart (the transistor sequencer) | 1 | 21.9 |
-| stress (2; every solver point written) | 2 | 17.0 |
-| model | 3 | 12.2 |
-| planted faults (rerun rows) | 16 | 9.5 |
-| ring, selector, switches, flow, seq, stage, DRC | | 17.6 |
+| steady (8 conditions) | 8 | 47.9 |
+| pgood (3 nominal, 90 mismatch) | 93 | 41.5 |
+| takeback (8 conditions) | 8 | 32.9 |
+| startup (6 conditions) | 6 | 27.5 |
+| missclk (3 nominal, 30 mismatch) | 33 | 21.6 |
+| deadtime (with mismatch) | 30 | 16.9 |
+| por (with mismatch) | 33 | 16.7 |
+| stress (2; every solver point written) | 2 | 11.2 |
+| model | 3 | 10.3 |
+| restart (the transistor sequencer) | 1 | 9.8 |
+| planted faults (rerun rows) | 16 | 7.9 |
+| ring, selector, switches, flow, seq, stage, DRC | | 14.1 |
 
 (signoff counts a deck's run and its post script as two runs; the runs column above counts
 conditions.) The budget is 240 core-minutes (the specification's 30 minutes on 8 cores, 120 on
-2); the check is over it (signoff/pending, ci_core_minutes; docs/attempts/ci-time.md, four
-attempts; design notes 48 and 51). The sequencer's RTL in the whole-converter runs took the sum
-from 732 (the check of ffc0eba) to 339 core-minutes (the check of bd21de7); that of 3fa7dfb, with
-the circuit of design note 53, took 374. Where the 10 % went is not measured: the steady run at
-tt, 0.45 V, 1 uA took 1.5 % more time points than with the former cells (scratch runs), and a
-run's figure is its wall time with eight runs sharing the cores. A third of the sum is the short
-benches' mismatch samples. `.ci/run` has 120 minutes; a 2-core machine
-would need about 190.
+2); the check is over it (signoff/pending, ci_core_minutes; docs/attempts/ci-time.md, five
+attempts; design notes 48, 51 and 54). The sequencer's RTL in the whole-converter runs took the
+sum from 732 (the check of ffc0eba) to 339 core-minutes (the check of bd21de7). The figures vary
+between checks of the same decks on this machine: 247.4 and 252.8 core-minutes in the checks of
+64f6559 and 3b2da75, 373.9 and 426.0 in those of 3fa7dfb and c0c704a. In the check of 4489db6 the
+whole-converter benches, now on KLU, took 5 % less than in that of 3b2da75 (129.3 against 135.9
+core-minutes) while the unchanged short benches took 17 % more (pgood, missclk, deadtime, por and
+model: 107.0 against 91.7); in scratch runs, one to a core, steady and takeback at tt took 25-37 %
+less. A third of the sum is the short benches' mismatch samples. `.ci/run` has 120 minutes; a
+2-core machine would need about 130.

@@ -46,7 +46,7 @@ the output falls, the ring takes the stage back.
 
 ## Electrical characteristics
 
-Figures from the whole check of commit 3fa7dfb (`.ci/run`, README "Results") unless a row names
+Figures from the whole check of commit 4489db6 (`.ci/run`, README "Results") unless a row names
 the check of commit d83d6ee or a scratch run, over the three corners: tt (27 C), ss_cold (ss, 0 C,
 res high, cap low), ff_hot (ff, 70 C, res low, cap high); "typ" is tt. Source: extracted (the
 drawn power stage's extraction in a whole-converter run), schematic (a block bench), model
@@ -74,7 +74,7 @@ SEL and RING_STOP); the restart case runs its transistor netlist
 | pgood current | VOUT 1.5 V, 250 kHz | 71 | 76 | 85 | nA | schematic |
 | VMAX drop | VOUT above 1.0 V, VIN 0.35 V | 13.1 | | 16.7 | mV | schematic |
 | largest switch R_on in place | VIN 0.35 V, VMAX = the model's Vout | 655 | 707 | 918 | Ohm | extracted |
-| largest voltage on a 1.8 V device | VIN 0.45 V, no load, ff_hot, bench clock running / absent, at every solver point | | | 1.892 / 1.892 | V | extracted |
+| largest voltage on a 1.8 V device | VIN 0.45 V, no load, ff_hot, bench clock running / absent, at every solver point | | | 1.892 / 1.893 | V | extracted |
 | bottom-plate ratio Cp/C_ST | worst flying capacitor, tt | | 0.693 | | % | extracted |
 | takeback | bench clock stopped (high, low): PG falls, tt; stuck high at ss_cold, ff_hot | 30.7 | 33.0-33.9 | 36.8 | us | extracted |
 | model against transistors | 20 kHz, 250 kHz, 2 MHz, worst (tt; no value at ss_cold and ff_hot: open) | | 3.68 | | % | model, extracted |
@@ -84,7 +84,7 @@ SEL and RING_STOP); the restart case runs its transistor netlist
 
 | quantity | min | max | note |
 |---|---|---|---|
-| VIN | -0.3 V | 0.45 V | the 1.8 V devices' rating: at 0.45 V in, no load, fast and hot, the largest voltage across any two terminals of a 1.8 V device is 1.892 V at any time point (limit 1.95 V); a higher input lifts VOUT towards 4 VIN |
+| VIN | -0.3 V | 0.45 V | the 1.8 V devices' rating: at 0.45 V in, no load, fast and hot, the largest voltage across any two terminals of a 1.8 V device is 1.893 V at any time point (limit 1.95 V); a higher input lifts VOUT towards 4 VIN |
 | VOUT (forced from outside) | -0.3 V | 1.8 V | the devices' rating |
 | BENCH_CLK, VREF | -0.3 V | VOUT + 0.3 V | VOUT-level inputs |
 | temperature, operating | 0 C | 70 C | the specification's range; the corners are 0 C (ss) and 70 C (ff) |
@@ -176,8 +176,8 @@ test_paper_section_ivb_reading_of_cp, with tests/cases/model_paper_ivb.json; run
 - **The 1.8 V device rating caps the input at 0.45 V.** VOUT approaches 4 VIN at no load, and logic
   nodes are kicked past the rails for a few ns at fast edges (filtered at clock_gen's and pgood's
   inputs, design note 53): at 0.45 V in, fast and hot, no load, the largest terminal-to-terminal
-  voltage of any 1.8 V device at any time point is 1.892 V with the bench clock and 1.892 V without
-  it (the whole check of commit 3fa7dfb), against 1.95 V (rows stress, stress_no_clock). A higher
+  voltage of any 1.8 V device at any time point is 1.892 V with the bench clock and 1.893 V without
+  it (the whole check of commit 4489db6), against 1.95 V (rows stress, stress_no_clock). A higher
   input would exceed the rating.
 - **Start-up and handover added.** The original's clock came from outside; here an input-powered
   ring clocks the stage from 0 V, a clockless power-on reset holds the logic until 0.8-1.0 V (R7),

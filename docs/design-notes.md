@@ -1009,3 +1009,23 @@ the kit's combined models); they are described here and not kept.
   (the run's length in steps), so such a run fails at once.
 - Not run: a takeback at ff_hot, 0.45 V, no load, where SEL and SELE fall; the stress bench
   starts from 0 V and runs to the no-load steady state with and without the bench clock.
+
+## 54. KLU stopped two start-up runs: the stiff cell's diode size before the first solution
+- Symptom: with `.option klu` in benches/harness.inc (KLU as ngspice's matrix solver, for run
+  time: docs/attempts/ci-time.md, attempt 5), the whole check of commit f8d9ef9 lost two runs to
+  "Timestep too small": restart at 0.5 ns (trouble with the stiff cell's diode, d.xpd.dpd) and the
+  start-up at ff_hot, 0.40 V at 111.0 us, just after RING_STOP (node xpd.npd). No value for
+  startup_time and restart: CI failed. Every other whole-converter run gave its figures.
+- Cause: benches/startup.inc sizes the stiff cell's diode as KA = 20 I_BOUND over the dark
+  reference cell's current NIDK. Under uic NIDK is 0 before the first solution, and its floor of
+  1e-9 uA made KA 5e11 at the first time point: a diode 5e11 times area 1, through a
+  current-controlled source. Sparse 1.3 got through it, KLU did not. The ff_hot 0.40 V stop at
+  111 us was not traced; the same fix changes that run's path from its first steps.
+- Fix: the floor at 1e-6 uA, 31 times below the least dark current the bench meets (31.4 pA at
+  0 C, 0.35 V), so it binds only before the first solution. Scratch runs of both decks of the
+  check of f8d9ef9 with the floor ran to their ends: restart cleared at 5.613 us and handed over at
+  0.08209 ms, ff_hot 0.40 V handed over at 0.09338 ms (5.614 us, 0.08209 ms and 0.09339 ms in the
+  check of 3fa7dfb). The whole check of commit 4489db6: every run gave its figures, the same as in
+  the check of 3fa7dfb to the digits the README quotes but stress_no_clock (1.893 V against
+  1.892 V); SIGNOFF OPEN, CI green.
+- Not run: KLU on the short block benches (no gain at pgood, tt) and on the model bench.

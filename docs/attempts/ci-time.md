@@ -74,3 +74,24 @@ resized by altermod and alter at 150 us, the hold opened 2 us later, a window of
   restart 10.7, model 8.9. The same decks took 373.9 core-minutes in the check of 3fa7dfb and
   426.0 in that of c0c704a: on this machine the run time of identical checks varies by up to 1.7
   times, so run-time figures compare only within one check. Not an attempt at the budget.
+
+## Attempt 5: KLU as ngspice's matrix solver in the whole-converter benches (design note 54)
+- ngspice here runs Sparse 1.3 unless a deck asks for KLU (`.option klu`). Scratch runs of the
+  decks of commit 3b2da75, one to a core: the steady deck's first 30 us at tt, 0.40 V, 1 uA took
+  38.5 s on KLU against 47.8 s (54828 against 54821 iterations); the whole steady bench at tt
+  (four runs) and the whole takeback bench at tt (four runs), side by side on eight cores, took
+  25-37 % less each run than in the check of 3b2da75, with the same figures to four digits; pgood
+  at tt took 35.7 s against 36.2 s, so the short block benches keep Sparse 1.3.
+- Kept: `.option klu` in benches/harness.inc (steady, startup, restart, stress, takeback). The
+  first whole check with it (commit f8d9ef9) lost restart and the ff_hot 0.40 V start-up to
+  "Timestep too small" (227.8 core-minutes with those two runs cut short; CI failed); the stiff
+  cell's dark-current floor mended both (design note 54).
+- The whole check of commit 4489db6: 258.4 core-minutes, 38.9 minutes of wall time, SIGNOFF OPEN,
+  CI green; every figure the same as in the check of 3fa7dfb to the digits the README quotes, but
+  stress_no_clock (1.893 V against 1.892 V). The whole-converter benches took 129.3 core-minutes
+  against 135.9 in the check of 3b2da75 (steady 47.9 against 53.0, startup 27.5 against 30.8,
+  restart 9.8 against 10.7, takeback 32.9 against 30.6, stress 11.2 against 10.8), while the
+  unchanged short benches took 107.0 against 91.7 (pgood, missclk, deadtime, por, model).
+- Result: the sum is still over 240. The check-to-check spread on this machine (247.4 to 426.0
+  core-minutes for the same decks) is larger than what KLU saves; the saving shows against the
+  unchanged benches of the same check. Open (signoff/pending, ci_core_minutes).

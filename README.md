@@ -21,9 +21,9 @@ note 51). Open, each with its figure and recorded attempts (signoff/pending): ef
 typical, 39.34 % against 40; PG's return after the load-step takeback (15 times the rated load
 takes the rail to ~0 V, and the start-up path does not recover under the rated 1 uA); VIN's
 ripple on C_IN; the model's 20 kHz point at the slow-cold and fast-hot corners, where the
-transistors cannot carry 1 uA at 20 kHz either; and the whole check's run time, 258.4
-core-minutes against the budget of 240 (38.9 minutes of wall time on 8 cores, the check of
-4489db6). See "Results" and "Run times".
+transistors cannot carry 1 uA at 20 kHz either; and the whole check's run time against the
+budget of 240 core-minutes: 224.3 in the check of defa23a (33.7 minutes on 8 cores), but 258.4
+for the same decks in that of 4489db6, so it stays listed. See "Results" and "Run times".
 
 ## Block diagram
 
@@ -50,9 +50,9 @@ core-minutes against the budget of 240 (38.9 minutes of wall time on 8 cores, th
 
 ## Results
 
-Figures from the whole check of commit 4489db6 (`.ci/run` in a fresh clone with an empty HOME,
-2026-12-25, 8 cores: 38.9 minutes of wall time, 258.4 core-minutes; SIGNOFF OPEN, CI green). The
-check of 3fa7dfb, before the whole-converter benches took KLU as ngspice's solver (design note
+Figures from the whole check of commit defa23a (`.ci/run` in a fresh clone with an empty HOME,
+2026-12-25, 8 cores: 33.7 minutes of wall time, 224.3 core-minutes; SIGNOFF OPEN, CI green; the
+check of 4489db6, the same decks, gave the same figures). The check of 3fa7dfb, before the whole-converter benches took KLU as ngspice's solver (design note
 54), gave the same figures to the digits quoted, but stress_no_clock (1.892 V).
 Scratch `signoff sim` figures named elsewhere (docs/review.md, the design notes) say so where they
 appear. Every whole-converter run (steady, startup, restart, stress, takeback) and the model and
@@ -151,35 +151,35 @@ Run the tests (the project's test command; CI runs it through .ci/run):
 
 ## Run times
 
-From the whole check of commit 4489db6 (`.ci/run` in a fresh clone with an empty HOME, 8 cores,
+From the whole check of commit defa23a (`.ci/run` in a fresh clone with an empty HOME, 8 cores,
 eight runs side by side; scripts/run_minutes.py over its run folders, printed by `.ci/run`): a
 run's core-minutes are its wall time from its log's creation to its last write, one core a run
-(the flow bench two). Sum 258.4 core-minutes, 38.9 minutes of wall time.
+(the flow bench two). Sum 224.3 core-minutes, 33.7 minutes of wall time.
 
 | bench | runs | core-minutes |
 |---|---|---|
-| steady (8 conditions) | 8 | 47.9 |
-| pgood (3 nominal, 90 mismatch) | 93 | 41.5 |
-| takeback (8 conditions) | 8 | 32.9 |
-| startup (6 conditions) | 6 | 27.5 |
-| missclk (3 nominal, 30 mismatch) | 33 | 21.6 |
-| deadtime (with mismatch) | 30 | 16.9 |
-| por (with mismatch) | 33 | 16.7 |
-| stress (2; every solver point written) | 2 | 11.2 |
-| model | 3 | 10.3 |
-| restart (the transistor sequencer) | 1 | 9.8 |
-| planted faults (rerun rows) | 16 | 7.9 |
-| ring, selector, switches, flow, seq, stage, DRC | | 14.1 |
+| steady (8 conditions) | 8 | 47.3 |
+| pgood (3 nominal, 90 mismatch) | 93 | 37.6 |
+| startup (6 conditions) | 6 | 26.0 |
+| takeback (8 conditions) | 8 | 24.5 |
+| missclk (3 nominal, 30 mismatch) | 33 | 17.6 |
+| por (with mismatch) | 33 | 13.6 |
+| deadtime (with mismatch) | 30 | 13.4 |
+| stress (2; every solver point written) | 2 | 8.9 |
+| model | 3 | 8.6 |
+| restart (the transistor sequencer) | 1 | 7.8 |
+| planted faults (rerun rows) | 16 | 6.9 |
+| ring, selector, switches, flow, seq, stage, DRC | | 12.1 |
 
 (signoff counts a deck's run and its post script as two runs; the runs column above counts
 conditions.) The budget is 240 core-minutes (the specification's 30 minutes on 8 cores, 120 on
-2); the check is over it (signoff/pending, ci_core_minutes; docs/attempts/ci-time.md, five
-attempts; design notes 48, 51 and 54). The sequencer's RTL in the whole-converter runs took the
-sum from 732 (the check of ffc0eba) to 339 core-minutes (the check of bd21de7). The figures vary
-between checks of the same decks on this machine: 247.4 and 252.8 core-minutes in the checks of
-64f6559 and 3b2da75, 373.9 and 426.0 in those of 3fa7dfb and c0c704a. In the check of 4489db6 the
-whole-converter benches, now on KLU, took 5 % less than in that of 3b2da75 (129.3 against 135.9
-core-minutes) while the unchanged short benches took 17 % more (pgood, missclk, deadtime, por and
-model: 107.0 against 91.7); in scratch runs, one to a core, steady and takeback at tt took 25-37 %
-less. A third of the sum is the short benches' mismatch samples. `.ci/run` has 120 minutes; a
-2-core machine would need about 130.
+2). This check met it, but the figure varies between checks of the same decks on this machine:
+258.4 core-minutes in the check of 4489db6 (the decks of defa23a), 247.4 and 252.8 in those of
+64f6559 and 3b2da75 (before KLU), 373.9 and 426.0 in those of 3fa7dfb and c0c704a. So the budget
+stays listed in signoff/pending (ci_core_minutes; docs/attempts/ci-time.md, five attempts; design
+notes 48, 51 and 54). Against the check of 3b2da75, where the unchanged short benches (pgood,
+missclk, deadtime, por, model) took about the same (90.8 against 91.7 core-minutes), the
+whole-converter benches on KLU took 16 % less (114.5 against 135.9). The sequencer's RTL in the
+whole-converter runs had taken the sum from 732 (the check of ffc0eba) to 339 core-minutes (the
+check of bd21de7). A third of the sum is the short benches' mismatch samples. `.ci/run` has 120
+minutes; a 2-core machine would need about 112 at this check's figure, 129 at that of 4489db6.

@@ -92,6 +92,10 @@ resized by altermod and alter at 150 us, the hold opened 2 us later, a window of
   against 135.9 in the check of 3b2da75 (steady 47.9 against 53.0, startup 27.5 against 30.8,
   restart 9.8 against 10.7, takeback 32.9 against 30.6, stress 11.2 against 10.8), while the
   unchanged short benches took 107.0 against 91.7 (pgood, missclk, deadtime, por, model).
-- Result: the sum is still over 240. The check-to-check spread on this machine (247.4 to 426.0
-  core-minutes for the same decks) is larger than what KLU saves; the saving shows against the
-  unchanged benches of the same check. Open (signoff/pending, ci_core_minutes).
+- The whole check of commit defa23a (the same decks; documents only): 224.3 core-minutes, 33.7
+  minutes, SIGNOFF OPEN, CI green, every figure as in that of 4489db6. The unchanged short benches
+  took 90.8 core-minutes (91.7 in the check of 3b2da75), the whole-converter benches 114.5 (135.9):
+  steady 47.3, startup 26.0, takeback 24.5, stress 8.9, restart 7.8.
+- Result: met in the check of defa23a, missed in that of 4489db6 with the same decks. The spread
+  between checks on this machine (224.3 to 426.0 core-minutes) is larger than the margin, so the
+  budget stays listed (signoff/pending, ci_core_minutes).

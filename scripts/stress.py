@@ -17,8 +17,18 @@ Any missing or damaged input
 (netlist, raw file, a terminal node not in the raw file, a cut-off or garbled raw file, no device)
 is an error: a message on stderr, exit status 1, no figure.
 
-    python3 scripts/stress.py [RAW] [--netlist DECK] [--under INSTANCE]
+    python3 scripts/stress.py [RAW] [--netlist DECK] [--under INSTANCE] [--takeback]
 RAW defaults to stress.raw and DECK to run.sp; relative names are taken in $SIGNOFF_DIR when set.
+
+--takeback (benches/stress_takeback.sp, whose raw file starts before the bench clock stops, at
+the time held by the node NTEV): the figure counts only if the run shows a takeback, read from
+the same raw file with VOUT / 2 as PG's and RING_STOP's logic level and VMAX / 2 as RING_LS's:
+the window starting before tev, PG high from its start to tev and falling after tev, RING_STOP
+high at the last point before tev (the stage on the bench clock when it stopped), and at least
+RING_EDGES rising RING_LS edges after PG's fall (the ring clocks the stage again). Anything else
+is an error, with no figure. Two more lines:
+    pg_fall_us = <PG's first fall after tev, from tev>
+    ring_edges = <rising RING_LS edges from PG's fall to the end>
 Python 3 with numpy.
 """
 
@@ -34,6 +44,8 @@ KIT_PRIMITIVE = "sky130_fd_pr__"
 GROUND = {"0", "gnd"}
 TERMINALS = ("d", "g", "s", "b")
 CHUNK_VALUES = 4_000_000  # pair voltages held at once (rows x pairs): bounds the memory
+RING_EDGES = 2  # --takeback: rising RING_LS edges after PG's fall that show the ring running
+TAKEBACK_NODES = ("pg", "vout", "xdut.ring_stop", "xdut.ring_ls", "xdut.vmax", "ntev")
 
 
 class StressError(Exception):
@@ -356,12 +368,63 @@ def worst_stress(devices, plots):
     return value, k, (ta, tb, pair), time
 
 
+def rising(t, v, level):
+    """Times at which v rises through level (an array like v)."""
+    above = v > level
+    i = np.where(~above[:-1] & above[1:])[0]
+    d0, d1 = v[i] - level[i], v[i + 1] - level[i + 1]
+    return t[i] + (t[i + 1] - t[i]) * d0 / (d0 - d1)
+
+
+def takeback(plots):
+    """(PG's first fall after tev, from tev; rising RING_LS edges after it) of a takeback run."""
+    plot = plots[0]
+    cols = voltage_columns(plot)
+    missing = [n for n in TAKEBACK_NODES if n not in cols]
+    if missing:
+        raise StressError(f"--takeback: the raw file has no {', '.join(missing)}")
+    if plot.points < 3:
+        raise StressError("--takeback: fewer than three points in the raw file")
+    tcol = next((i for i, (n, kind) in enumerate(plot.variables) if kind == "time"), 0)
+    data = np.asarray(plot.data)
+    t = data[:, tcol]
+    v = {n: data[:, cols[n]] for n in TAKEBACK_NODES}
+    if not all(np.all(np.isfinite(x)) for x in list(v.values()) + [t]) or np.any(np.diff(t) < 0):
+        raise StressError("--takeback: values not finite, or time runs backwards")
+    level, ring_level, tev = v["vout"] / 2, v["xdut.vmax"] / 2, float(v["ntev"][0])
+    if not t[0] < tev < t[-1]:
+        raise StressError(f"--takeback: tev ({tev * 1e6:.3f} us) is not inside the window "
+                          f"({t[0] * 1e6:.3f} to {t[-1] * 1e6:.3f} us)")
+    after = t >= tev
+    if np.any(v["pg"][~after] < level[~after]):
+        raise StressError("--takeback: PG was low in the window before tev, before the bench clock "
+                          "stopped")
+    k = int(np.argmax(after)) - 1
+    if not v["xdut.ring_stop"][k] > level[k]:
+        raise StressError("--takeback: RING_STOP was low at tev: the stage was not on the bench "
+                          "clock when it stopped")
+    low = after & (v["pg"] < level)
+    if not np.any(low):
+        raise StressError("--takeback: PG did not fall after the bench clock stopped")
+    k = int(np.argmax(low))
+    t_fall = float(t[k - 1] + (t[k] - t[k - 1]) * (v["pg"][k - 1] - level[k - 1])
+                   / ((v["pg"][k - 1] - level[k - 1]) - (v["pg"][k] - level[k])))
+    edges = rising(t, v["xdut.ring_ls"], ring_level)
+    n = int(np.sum(edges > t_fall))
+    if n < RING_EDGES:
+        raise StressError(f"--takeback: {n} rising RING_LS edges after PG's fall, fewer than "
+                          f"{RING_EDGES}: the ring did not take the stage back")
+    return (t_fall - tev) * 1e6, n
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("raw", nargs="?", default="stress.raw", help="ngspice raw file (stress.raw)")
     ap.add_argument("--netlist", default="run.sp", help="the deck as run (run.sp)")
     ap.add_argument("--under", default="xdut",
                     help="judge only devices under this instance path (default xdut, the IP); '' for all")
+    ap.add_argument("--takeback", action="store_true",
+                    help="the run must show a takeback (see the header); print its two figures too")
     a = ap.parse_args(argv)
     where = os.environ.get("SIGNOFF_DIR", "")
 
@@ -388,6 +451,7 @@ def main(argv=None):
         if not plots:
             raise StressError(f"raw file {raw} holds no transient plot")
         value, k, (ta, tb, (na, nb)), time = worst_stress(devices, plots)
+        events = takeback(plots) if a.takeback else None
     except StressError as e:
         print(f"stress: error: {e}", file=sys.stderr)
         return 1
@@ -399,6 +463,9 @@ def main(argv=None):
     print(f"worst device: {name} ({model}), terminals {ta}-{tb} ({na} to {nb}), "
           f"{value:.4f} V at {time * 1e6:.3f} us; {len(devices)} devices of 1.8 V checked"
           + (f" (those under {a.under.lower()})" if a.under else ""))
+    if events:
+        print(f"pg_fall_us = {events[0]:.3f}")
+        print(f"ring_edges = {events[1]}")
     return 0
 
 

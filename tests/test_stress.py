@@ -237,3 +237,103 @@ def test_real_ngspice_raw(tmp_path):
         value, words = figure(run(tmp_path, raw))
         assert abs(value - expected) < 2e-6, (raw, value, expected)
         assert "8 devices" in words
+
+
+# --takeback (benches/stress_takeback.sp): the window from 0 to 100 us, tev 20 us. PG and RING_STOP
+# high until 50.0 us, low from 50.1 us: PG crosses VOUT / 2 at 50.05 us, 30.05 us after tev.
+# RING_LS (0 / 1.7 V) rises at 10 us (before the fall: not counted), then at 61, 63, ..., 99 us
+# (20 rising edges) and falls at 11, 62, 64, ..., 98 us (19 after the fall), ending high.
+TB_T = np.round(np.linspace(0.0, 100e-6, 1001), 12)
+
+
+def tb_waves():
+    us = TB_T * 1e6
+    high = np.full_like(TB_T, 1.7)
+    pg = np.where(us <= 50.0 + 1e-9, 1.7, 0.0)
+    ring = np.where((us >= 10.05) & (us < 11.05), 1.7, 0.0)
+    late = (us > 60.05) & (np.mod(us - 60.05, 2.0) >= 1.0)
+    ring = np.where(late, 1.7, ring)
+    return {"v(a)": 1.25 * TB_T / TB_T[-1], "v(pg)": pg, "v(vout)": high, "v(xdut.ring_stop)": pg,
+            "v(xdut.ring_ls)": ring, "v(xdut.vmax)": high, "v(ntev)": np.full_like(TB_T, 20e-6)}
+
+
+def takeback_case(tmp_path, change=None, drop=None):
+    (tmp_path / "run.sp").write_text(
+        "* one IP device\n.subckt cell p q\nXM p q q q sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+        ".ends\nXdut a 0 cell\n.end\n")
+    waves = tb_waves()
+    if change:
+        change(waves)
+    names = ["time"] + [n for n in waves if n != drop]
+    write_raw(tmp_path / "stress.raw", names,
+              np.column_stack([TB_T] + [waves[n] for n in names[1:]]))
+    return run(tmp_path, "--takeback")
+
+
+def tb_fails(r, words):
+    assert r.returncode != 0 and "vdev_max" not in r.stdout and "pg_fall_us" not in r.stdout
+    assert words in r.stderr, r.stderr
+
+
+def test_takeback_known_answer(tmp_path):
+    r = takeback_case(tmp_path)
+    assert r.returncode == 0, r.stderr
+    lines = r.stdout.splitlines()
+    assert len(lines) == 4 and lines[0].startswith("vdev_max = ")
+    assert abs(float(lines[0].split("=")[1]) - 1.25) < 1e-6
+    assert lines[2] == "pg_fall_us = 30.050"  # a falling edge, from tev (not from 0: 50.050)
+    assert lines[3] == "ring_edges = 20"  # rising edges after the fall (falling ones: 19)
+
+
+def test_takeback_without_the_option_prints_two_lines(tmp_path):
+    takeback_case(tmp_path)
+    value, _ = figure(run(tmp_path))
+    assert abs(value - 1.25) < 1e-6
+
+
+def test_takeback_pg_never_falls_fails(tmp_path):
+    def keep_pg(w):
+        w["v(pg)"] = np.full_like(TB_T, 1.7)
+    tb_fails(takeback_case(tmp_path, keep_pg), "PG did not fall")
+
+
+def test_takeback_pg_fell_before_tev_fails(tmp_path):
+    def early(w):
+        w["v(pg)"] = np.where((TB_T > 5e-6) & (TB_T < 8e-6), 0.0, w["v(pg)"])
+    tb_fails(takeback_case(tmp_path, early), "PG was low in the window before tev")
+
+
+def test_takeback_not_handed_over_fails(tmp_path):
+    def no_stop(w):
+        w["v(xdut.ring_stop)"] = np.zeros_like(TB_T)
+    tb_fails(takeback_case(tmp_path, no_stop), "RING_STOP was low at tev")
+
+
+def test_takeback_ring_stop_rising_in_the_window_counts(tmp_path):
+    def late_stop(w):
+        w["v(xdut.ring_stop)"] = np.where(TB_T < 15e-6, 0.0, w["v(xdut.ring_stop)"])
+    r = takeback_case(tmp_path, late_stop)
+    assert r.returncode == 0 and "pg_fall_us = 30.050" in r.stdout, r.stderr
+
+
+def test_takeback_ring_silent_fails(tmp_path):
+    def one_edge(w):
+        w["v(xdut.ring_ls)"] = np.where(TB_T * 1e6 < 62.0, w["v(xdut.ring_ls)"], 1.7)
+    tb_fails(takeback_case(tmp_path, one_edge), "1 rising RING_LS edges")
+
+
+def test_takeback_tev_outside_window_fails(tmp_path):
+    def late(w):
+        w["v(ntev)"] = np.full_like(TB_T, 150e-6)
+    tb_fails(takeback_case(tmp_path, late), "not inside the window")
+
+
+def test_takeback_missing_node_fails(tmp_path):
+    tb_fails(takeback_case(tmp_path, drop="v(xdut.ring_ls)"), "xdut.ring_ls")
+
+
+def test_takeback_garbled_values_fail(tmp_path):
+    def nan(w):
+        w["v(pg)"] = w["v(pg)"].copy()
+        w["v(pg)"][700] = np.nan
+    tb_fails(takeback_case(tmp_path, nan), "not finite")

@@ -41,7 +41,7 @@ SEQ_PORTS := VOUT VSS PG RING_LS BENCH_CLK SEQ_CLK SEL RING_STOP
 # logic, and the _0 sizes are the weakest (SEQ_CLK, SEL and RING_STOP leave the block).
 SEQ_DONT_USE := -dont_use sky130_fd_sc_hd__lpflow_* -dont_use sky130_fd_sc_hd__probe_* -dont_use *_0
 
-SEQ_YOSYS := read_slang rtl/sequencer.sv; \
+SEQ_YOSYS := read_liberty -lib $(HD_LIB); read_slang rtl/sequencer.sv; \
 	synth -top sequencer -flatten; \
 	dfflibmap -liberty $(HD_LIB) $(SEQ_DONT_USE); \
 	abc -liberty $(HD_LIB) $(SEQ_DONT_USE); \
@@ -78,9 +78,12 @@ $(SEQ_DIR)/sequencer.spice: $(SEQ_DIR)/sequencer.json scripts/seq2spice.py $(HD_
 
 seq-cosim: $(SEQ_DIR)/sequencer_cosim.vvp
 
+# The RTL instantiates two kit cells (its clock gates): their functional models, no delay.
+HD_MODELS := $(HD)/verilog/primitives.v $(HD)/verilog/sky130_fd_sc_hd.v
 $(SEQ_DIR)/sequencer_cosim.vvp: benches/seq/sequencer_cosim.sv rtl/sequencer.sv
 	mkdir -p $(SEQ_DIR)
-	$(IVERILOG) -g2012 -o $@ benches/seq/sequencer_cosim.sv rtl/sequencer.sv
+	$(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s sequencer_cosim -o $@ \
+		benches/seq/sequencer_cosim.sv rtl/sequencer.sv $(HD_MODELS)
 
 seq-bench: $(SEQ_DIR)/sequencer.json
 	$(PYTHON) scripts/seq_bench.py

@@ -1,5 +1,6 @@
-* Bench harness of the whole-converter benches (steady, startup, stress): wold-charge between the
-* photodiode cell and the load, with its reference and its bench clock. Not part of the IP.
+* Bench harness of the whole-converter benches (steady, startup, restart, stress, stress_takeback,
+* takeback): wold-charge between the photodiode cell and the load, with its reference and its
+* bench clock. Not part of the IP.
 * The deck that includes this file sets the parameters:
 *   vdd, iload, fclk, vref   the row's conditions (signoff sets them at each corner)
 *   clk_on                   1: the bench clock runs from t = 0; 0: it is absent (held low) from

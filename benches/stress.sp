@@ -9,7 +9,8 @@ stress: terminal voltages of every 1.8 V device, Vin 0.45 V, no load, from 0 V t
 * device and terminal pair. The sequencer runs as its RTL between kit cells (wold_charge_rtl,
 * benches/sequencer_rtl.inc), whose output cells give SEQ_CLK, SEL and RING_STOP the netlist's own
 * edges: its receivers and output cells are judged, its flops are not in the run; every pin of it
-* sits between VSS and VOUT or VMAX, which the run does write. With the bench clock (clk_on 1) the
+* sits between VSS and VOUT or VMAX, which the run does write (benches/stress_takeback.sp reads its
+* transistor netlist through a takeback). With the bench clock (clk_on 1) the
 * run lasts 0.3 ms: at ff_hot the handover comes within ~0.1 ms of light-on and VOUT then settles
 * with R_o C_L ~ 18 us on the bench clock, 10 R_o C_L by 0.28 ms (0.4 ms, and 0.6 ms before it, cost
 * more: design note 48). With the bench clock absent (clk_on 0) the stage stays on the ring, whose

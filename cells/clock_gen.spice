@@ -42,6 +42,16 @@ XNA Y A N1 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=
 XNB N1 B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends wc_nand2
 
+* NAND2 with 20 fF of MIM (3.16 x 3.16 um) from the node between its NMOS to VSS, for a gate whose
+* bottom input may fall while the top one is already low (clock_gen's XM1, below).
+.subckt wc_nand2c A B Y VDD VSS
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNA Y A N1 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNB N1 B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XCN N1 VSS sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
+.ends wc_nand2c
+
 * NAND3: three NMOS in series, each three times the inverter's width; PMOS as the inverter's.
 .subckt wc_nand3 A B C Y VDD VSS
 XPA Y A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -276,11 +286,17 @@ XRB2 RLSB RING_LS VMAX VSS wc_inv
 * so SELB's fall turns XM2's bottom NMOS off under a floating middle node, which its channel charge
 * takes 0.20 V below VSS (0.28 V unfiltered). SEL moves only at the handover and a takeback, so the
 * slow edge costs nothing in steady state.
+* XM1 is a NAND2 with 20 fF on the node between its NMOS (wc_nand2c). At a takeback SEQ_CLK falls
+* first, turning XM1's top NMOS off, and SELE's own fast edge (XA2; SEL's filter does not slow it)
+* then turns the bottom one off under the floating middle node, whose channel charge takes it below
+* VSS: 0.24 V on the node's own few fF, 0.10 V with the 20 fF (ff 70 C, VMAX 1.70 V; the stress
+* takeback bench). After the handover SELE is high and the node sits at VSS, so the capacitor is
+* not switched at the bench clock's rate.
 XRQ SEQ_CLK SEQR VSS sky130_fd_pr__res_high_po w=0.35 l=50
 XRS SEL SELR VSS sky130_fd_pr__res_high_po w=0.35 l=400
 XA1 SELR POR_OK SELB VMAX VSS wc_nand2
 XA2 SELB SELE VMAX VSS wc_inv
-XM1 SEQR SELE M1 VMAX VSS wc_nand2
+XM1 SEQR SELE M1 VMAX VSS wc_nand2c
 XM2 RING_LS SELB M2 VMAX VSS wc_nand2
 XM3 M1 M2 CLK VMAX VSS wc_nand2
 XC1 CLK CLKB VMAX VSS wc_inv

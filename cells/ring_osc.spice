@@ -79,6 +79,14 @@ XKP1 K STOP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd
 XKP2 K POR_OK VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XKN1 K STOP KM VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XKN2 KM POR_OK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 20 fF of MIM from K to VIN (3.16 x 3.16 um): STOP's fall at a takeback (a kit flop's edge of a few
+* hundred ps, VOUT to 0) pulls K through the gate charge of XKN1 and XKP1 while K is between its
+* pull-down letting go and XKP1 (|Vgs| -> VIN) lifting it: on K's own few fF of gate and junction
+* it took K 0.38 V below VSS, 2.01 V from POR_OK across XKP2; with the 20 fF, 0.05 V (ff 70 C,
+* VOUT 1.70 V; the stress takeback bench). To VIN, not VSS, so that K follows VIN's ramp at
+* power-up; the ring bench's figures (start after a slow ramp, restart after a stop) are unchanged
+* at every corner.
+XCK K VIN sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
 * SG: PMOS from STOP (its well on STOP, the higher terminal), NMOS 0.42/0.5 to VSS, gates on K.
 XSP SG K STOP STOP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSN SG K VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42

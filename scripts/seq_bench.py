@@ -5,7 +5,9 @@
 
 In $SIGNOFF_DIR when set, else build/seq, compiles (iverilog -g2012) and runs (vvp):
   rtl      benches/seq/seq_tb.sv with seq_model.sv around rtl/sequencer.sv, seeds 1, 2 and 3,
-           300 cases each, tolerance 1 ns; benches/seq/seq_reset_tb.sv around rtl/sequencer.sv
+           300 cases each, tolerance 1 ns; benches/seq/seq_reset_tb.sv around rtl/sequencer.sv;
+           the two kit cells that the RTL instantiates (its clock gates) as the kit's models
+           (FUNCTIONAL, no delay)
   netlist  the same two benches (seed 4) around the synthesised netlist of `make seq-netlist`
            (build/sequencer/sequencer.json, or $SEQ_NETLIST_JSON), written as Verilog by Yosys,
            with the kit's cell models (FUNCTIONAL, unit delays), tolerance 5 ns
@@ -113,7 +115,7 @@ def main():
         work / "yosys_netlist.log", work)
 
     designs = {
-        "rtl": ([], [RTL], 1000, RTL_SEEDS),
+        "rtl": (["-DFUNCTIONAL", "-DUNIT_DELAY="], [RTL] + cell_files, 1000, RTL_SEEDS),
         "netlist": (["-DFUNCTIONAL", "-DUNIT_DELAY=#1"], [netlist_v] + cell_files, 5000,
                     NETLIST_SEEDS),
     }

@@ -6,21 +6,24 @@ current_design sequencer
 create_clock -name BENCH_CLK -period 4000 [get_ports BENCH_CLK]
 create_clock -name RING_LS -period 6600 [get_ports RING_LS]
 
-# gclk = BENCH_CLK | RING_STOP clocks every other flop. A combinational copy of BENCH_CLK on the
-# OR gate's output, so that its latency is traced through the gate alone, never through
-# RING_STOP's register.
+# gclk = hold | BENCH_CLK clocks every other flop. A combinational copy of BENCH_CLK on the OR
+# gate's output, so that its latency is traced through the gate alone, never through hold's
+# register.
 set gclk_driver [get_pins -of_objects [get_nets gclk] -filter "direction == output"]
 if { [llength $gclk_driver] != 1 } {
   error "constraint.sdc: the net gclk has [llength $gclk_driver] drivers, not one"
 }
 create_generated_clock -name gclk -combinational -source [get_ports BENCH_CLK] $gclk_driver
 
-# The two clock gates on BENCH_CLK: SEQ_CLK = BENCH_CLK & en and gclk = BENCH_CLK | RING_STOP.
-# A gate passes its clock whole only if its other input moves while the clock holds the output:
-# en only while BENCH_CLK is low, RING_STOP only while it is high. OpenSTA infers no clock-gating
-# check on either, so each is a data check against the gate's clock pin (in Yosys's netlist,
-# read by the flow's first step, BENCH_CLK goes to these two gates and nowhere else).
-set or_gate [get_cells -of_objects $gclk_driver]
+# The two clock gates on BENCH_CLK (kit cells instantiated in rtl/sequencer.sv): SEQ_CLK =
+# BENCH_CLK & en and gclk = hold | BENCH_CLK. Both enables move only while BENCH_CLK is low: en so
+# that the AND passes whole pulses; hold so that the OR's PMOS on hold turns off while the one on
+# BENCH_CLK conducts (rtl/sequencer.sv, header). hold's rise, launched by BENCH_CLK's fall, lifts
+# gclk once while BENCH_CLK is low: one rising edge at which every flop on gclk already holds its
+# D, and none after it. OpenSTA infers no clock-gating check on either gate, so each is a data check
+# against the gate's clock pin: the enable must settle before BENCH_CLK's next rise and must not
+# move before its fall (in Yosys's netlist, read by the flow's first step, BENCH_CLK goes to these
+# two gates and nowhere else).
 set bench_loads [get_pins -of_objects [get_nets BENCH_CLK] -filter "direction == input"]
 if { [llength $bench_loads] != 2 } {
   error "constraint.sdc: BENCH_CLK drives [llength $bench_loads] pins, not the two clock gates"
@@ -35,13 +38,8 @@ foreach clk_pin $bench_loads {
     error "constraint.sdc: [get_full_name $gate] has [llength $other] other inputs, not one"
   }
   set enable [lindex $other 0]
-  if { [get_full_name $gate] eq [get_full_name $or_gate] } {
-    set_data_check -fall_from $clk_pin -to $enable -setup 0
-    set_data_check -rise_from $clk_pin -to $enable -hold 0
-  } else {
-    set_data_check -rise_from $clk_pin -to $enable -setup 0
-    set_data_check -fall_from $clk_pin -to $enable -hold 0
-  }
+  set_data_check -rise_from $clk_pin -to $enable -setup 0
+  set_data_check -fall_from $clk_pin -to $enable -hold 0
   # A data check is a zero-cycle check: as written, setup is taken against the edge before the
   # launch. Setup against the next edge of the named kind after the launch, hold against the
   # edge that launched the enable (the same clock edge, through the flops' tree). OpenSTA warns

@@ -16,12 +16,16 @@ path with its takeback bench, and the datasheet (docs/datasheet.md). The convert
 system clock too: the ring's fast mode (from POR_OK) holds the load alone, and the gate kick ends
 at POR_OK, a clockless level of VOUT. In the long whole-converter runs the sequencer is its RTL,
 co-simulated in Icarus through ngspice's d_cosim between kit-cell receivers and the netlist's own
-output cells on VOUT (benches/sequencer_rtl.inc); R7's restart case runs its synthesised transistor netlist (design
-note 51). Open, each with its figure and recorded attempts (signoff/pending): efficiency at
+output cells on VOUT (benches/sequencer_rtl.inc); R7's restart case and the stress takeback bench
+run its synthesised transistor netlist (design notes 51, 55). Open, each with its figure and
+recorded attempts (signoff/pending): efficiency at
 typical, 39.34 % against 40; PG's return after the load-step takeback (15 times the rated load
 takes the rail to ~0 V, and the start-up path does not recover under the rated 1 uA); VIN's
 ripple on C_IN; the model's 20 kHz point at the slow-cold and fast-hot corners, where the
-transistors cannot carry 1 uA at 20 kHz either; and the whole check's run time against the
+transistors cannot carry 1 uA at 20 kHz either; a handover at VOUT near 1.7 V (0.45 V in, no
+load, fast and hot, as when the bench clock returns after a takeback), where nodes inside the
+sequencer's kit flip-flops reach 2.04 V against the 1.95 V rating (no attempt yet, design note 55);
+and the whole check's run time against the
 budget of 240 core-minutes: 224.3 in the check of defa23a (33.7 minutes on 8 cores), but 258.4
 for the same decks in that of 4489db6, so it stays listed. See "Results" and "Run times".
 
@@ -62,7 +66,7 @@ printed rows) labels every row of signoff/wold_charge.toml "on the schematic", t
 kind; the runs of the whole-converter benches, model and switches nevertheless simulate the drawn
 stage's Magic extraction (the run's netlists/power_stage.spice), and the "from" column below says
 which. In steady, startup, stress and takeback the sequencer is its co-simulated RTL; in restart
-its transistor netlist. Corners: tt (27 C), ss_cold (ss, 0 C, res high, cap low), ff_hot (ff,
+and stress_takeback its transistor netlist. Corners: tt (27 C), ss_cold (ss, 0 C, res high, cap low), ff_hot (ff,
 70 C, res low, cap high). signoff/pending gives every open row with its figure and reason;
 docs/datasheet.md has the min / typ / max table.
 
@@ -77,6 +81,7 @@ docs/datasheet.md has the min / typ / max table.
 | ripple (0.40 V, 1 uA) | 13.6 / 16.6 / 15.4 mV | extracted | met |
 | stress (ff_hot, 0.45 V, no load; every solver point) | 1.892 V (xdut.xa.xcg.xm2.xpa, d-s) | extracted | met |
 | stress_no_clock (project, R15; every solver point) | 1.893 V (xdut.xa.xcg.xm2.xpa, d-s) | extracted | met |
+| stress_takeback (project; ff_hot, 0.45 V, no load, the bench clock stopping high / low after the handover; transistor sequencer; every solver point) | 1.910 / 1.921 V (xdut.xsq.xen_sync_0.x9 / xdut.xsq.xseq_clk.x2, d-s) | extracted | met |
 | ring_hold, ring_hold_pg (project, R16; 0.40 V, 1 uA, no bench clock) | 1.518 / 1.387 / 1.502 V; PG held at every corner | extracted | met |
 | takeback_* (project, R6, tt: stuck high / stuck low / load step) | PG falls 33.9 / 33.0 / 45.1 us after; least VOUT 1.428 / 1.420 / 0.054 V; PG again in cases 1 and 2, not in case 3 | extracted | open: takeback_again in case 3 (signoff/pending, design note 52) |
 | takeback_*_corners (R18; stuck high, ss_cold, ff_hot) | PG falls 36.8 / 30.7 us after, least VOUT 1.381 / 1.365 V, PG again from a fresh decision at both | extracted | met |
@@ -134,8 +139,8 @@ Run the tests (the project's test command; CI runs it through .ci/run):
 | path | what |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block: power_stage, clock_gen, ring_osc, pgood, and the top wold_charge (with wold_charge_analog, the four analog blocks) |
-| rtl/sequencer.sv | the clock-handover sequencer; `make seq-netlist` synthesises it to sky130_fd_sc_hd cells and writes build/sequencer/sequencer.spice (scripts/seq2spice.py) |
-| benches/ | plain ngspice decks: steady, startup and restart (both on startup.inc), stress, takeback (whole converter, sharing harness.inc), pgood, por, missclk, ring, selector, deadtime, power_stage; photodiode.inc (bench cell and load); sequencer_rtl.inc (the sequencer's RTL for d_cosim between kit cells, and the top wold_charge_rtl); seq/ (the sequencer's Icarus benches and sequencer_cosim.sv, compiled by `make seq-cosim`) |
+| rtl/sequencer.sv | the clock-handover sequencer (its two clock gates instantiated kit cells); `make seq-netlist` synthesises it to sky130_fd_sc_hd cells and writes build/sequencer/sequencer.spice (scripts/seq2spice.py) |
+| benches/ | plain ngspice decks: steady, startup and restart (both on startup.inc), stress, takeback, stress_takeback (whole converter, sharing harness.inc), pgood, por, missclk, ring, selector, deadtime, power_stage; photodiode.inc (bench cell and load); sequencer_rtl.inc (the sequencer's RTL for d_cosim between kit cells, and the top wold_charge_rtl); seq/ (the sequencer's Icarus benches and sequencer_cosim.sv, compiled by `make seq-cosim`) |
 | model/ | the cascaded loss model (wold_model.py, one function a term of "Switched-Capacitor Boost Converter Design and Modeling...", Section II-B), its parameter reader (params.py), command line (`python3 -m model`) and sweep (sweep.py); params_tt.json, the model bench's parameters at tt (generated, see its generated_by) |
 | scripts/ | the benches' post scripts (steady_post.py, startup_post.py, takeback_post.py, deadtime_post.py, stress.py, waves.py), the command benches (model_bench.py: the model and switches benches; seq_bench.py; flow.py; cpratio.py), datasheet_plots.py, layout_png.py and the netlist writer |
 | flow/sequencer/ | the sequencer's design configuration and constraints for the stock OpenROAD flow (scripts/flow.py, `make flow`) |

@@ -21,7 +21,7 @@ the output falls, the ring takes the stage back.
   which also runs the converter with no system clock (its fast mode, from POR_OK).
 - Power-good with 133 mV of hysteresis (rising 1.10 V, falling 0.97 V), clockless power-on reset,
   clockless missing-clock detector (~30 us) that hands the stage back to the ring.
-- Glitch-free clock handover (sequencer, 11 flops), routed with the stock OpenROAD flow.
+- Glitch-free clock handover (sequencer, 13 flops), routed with the stock OpenROAD flow.
 - A cascaded loss model (model/, Python) whose parameters come from block simulations of the drawn
   stage at each corner.
 
@@ -74,7 +74,7 @@ SEL and RING_STOP); the restart case runs its transistor netlist
 | pgood current | VOUT 1.5 V, 250 kHz | 71 | 76 | 85 | nA | schematic |
 | VMAX drop | VOUT above 1.0 V, VIN 0.35 V | 13.1 | | 16.7 | mV | schematic |
 | largest switch R_on in place | VIN 0.35 V, VMAX = the model's Vout | 655 | 707 | 918 | Ohm | extracted |
-| largest voltage on a 1.8 V device | VIN 0.45 V, no load, ff_hot, bench clock running / absent, at every solver point | | | 1.892 / 1.893 | V | extracted |
+| largest voltage on a 1.8 V device | VIN 0.45 V, no load, ff_hot, at every solver point: bench clock running / absent from power-up / stopping high, low after the handover (a takeback; the sequencer on transistors) | | | 1.892 / 1.893 / 1.910, 1.921 | V | extracted |
 | bottom-plate ratio Cp/C_ST | worst flying capacitor, tt | | 0.693 | | % | extracted |
 | takeback | bench clock stopped (high, low): PG falls, tt; stuck high at ss_cold, ff_hot | 30.7 | 33.0-33.9 | 36.8 | us | extracted |
 | model against transistors | 20 kHz, 250 kHz, 2 MHz, worst (tt; no value at ss_cold and ff_hot: open) | | 3.68 | | % | model, extracted |
@@ -84,7 +84,7 @@ SEL and RING_STOP); the restart case runs its transistor netlist
 
 | quantity | min | max | note |
 |---|---|---|---|
-| VIN | -0.3 V | 0.45 V | the 1.8 V devices' rating: at 0.45 V in, no load, fast and hot, the largest voltage across any two terminals of a 1.8 V device is 1.893 V at any time point (limit 1.95 V); a higher input lifts VOUT towards 4 VIN |
+| VIN | -0.3 V | 0.45 V | the 1.8 V devices' rating: at 0.45 V in, no load, fast and hot, the largest voltage across any two terminals of a 1.8 V device at any time point is 1.893 V with the bench clock running or absent, and 1.921 V through a takeback (limit 1.95 V); a higher input lifts VOUT towards 4 VIN. Not met there: a handover at VOUT near 1.7 V (the bench clock coming back after a takeback) lifts nodes inside the sequencer's kit flip-flops to 2.04 V (design note 55, open) |
 | VOUT (forced from outside) | -0.3 V | 1.8 V | the devices' rating |
 | BENCH_CLK, VREF | -0.3 V | VOUT + 0.3 V | VOUT-level inputs |
 | temperature, operating | 0 C | 70 C | the specification's range; the corners are 0 C (ss) and 70 C (ff) |
@@ -132,8 +132,12 @@ SEL and RING_STOP); the restart case runs its transistor netlist
   devices' rating (row stress_no_clock: no kick after POR_OK). If the clock stops after the
   handover, the missing-clock detector clears PG within 28-43 us, the sequencer's reset gives the
   stage back to the ring, and PG rises again only from a fresh decision on the ring (R18; takeback
-  rows). The sequencer then starts again from reset, so a clock that runs (again) is taken over as
-  at start-up; no bench runs a clock that stops and later returns.
+  rows); every 1.8 V device stays within its rating through it (row stress_takeback). The
+  sequencer then starts again from reset, so a clock that runs (again) is taken over as at
+  start-up; no bench runs a clock that stops and later returns. At 0.45 V in, no load, fast and
+  hot, such a handover comes at VOUT near 1.7 V, where the sequencer's kit flip-flops, clocked,
+  lift a node inside them to 2.04 V against the 1.95 V rating (a scratch run of the stress
+  takeback bench with its window opened over the handover; design note 55, open).
 
 ## What changed from the 180 nm original, and why (the port)
 
@@ -175,10 +179,14 @@ test_paper_section_ivb_reading_of_cp, with tests/cases/model_paper_ivb.json; run
   bootstrap capacitor (R13, R15), so the stage can pump from VOUT = 0.
 - **The 1.8 V device rating caps the input at 0.45 V.** VOUT approaches 4 VIN at no load, and logic
   nodes are kicked past the rails for a few ns at fast edges (filtered at clock_gen's and pgood's
-  inputs, design note 53): at 0.45 V in, fast and hot, no load, the largest terminal-to-terminal
-  voltage of any 1.8 V device at any time point is 1.892 V with the bench clock and 1.893 V without
-  it (the whole check of commit 4489db6), against 1.95 V (rows stress, stress_no_clock). A higher
-  input would exceed the rating.
+  inputs, design note 53), and where a series device turns off over an off neighbour (the
+  sequencer's logic and clock gates, ring_osc's K, clock_gen's XM1, design note 55): at 0.45 V in,
+  fast and hot, no load, the largest terminal-to-terminal voltage of any 1.8 V device at any time
+  point is 1.892 V with the bench clock and 1.893 V without it (the whole check of commit
+  4489db6), and 1.910 / 1.921 V through a takeback with the clock stopping high / low (scratch
+  runs of the stress takeback bench), against 1.95 V (rows stress, stress_no_clock,
+  stress_takeback). A handover at VOUT near 1.7 V is open there (2.04 V inside the kit
+  flip-flops, above). A higher input would exceed the rating.
 - **Start-up and handover added.** The original's clock came from outside; here an input-powered
   ring clocks the stage from 0 V, a clockless power-on reset holds the logic until 0.8-1.0 V (R7),
   and a sequencer moves the stage to the bench clock and back (R6, R9).
@@ -225,5 +233,6 @@ return after the load-step takeback (15 times the rated load takes the rail to ~
 start-up path does not bring it back under the rated 1 uA: design note 52), VIN's ripple on C_IN
 (R12's 10 mV budget), the model's 20 kHz point at ss_cold and ff_hot, both plates' parasitic
 against the 0.70 % budget (0.84-0.86 %), the sequencer bench's count of stage-clock pulses cut
-short by an asynchronous takeback (design note 39), and the whole check's run time (against 240
-core-minutes; the README's run-time table).
+short by an asynchronous takeback (design note 39), the kit flip-flops' 2.04 V at a handover at
+VOUT near 1.7 V (design note 55), and the whole check's run time (against 240 core-minutes; the
+README's run-time table).

@@ -1029,3 +1029,36 @@ the kit's combined models); they are described here and not kept.
   the check of 3fa7dfb to the digits the README quotes but stress_no_clock (1.893 V against
   1.892 V); SIGNOFF OPEN, CI green.
 - Not run: KLU on the short block benches (no gain at pgood, tt) and on the model bench.
+
+## 55. Kicks past the rails through a takeback, in the sequencer's kit cells, K and XM1
+- Symptom: with the sequencer on transistors at ff_hot, 0.45 V, no load, the stress takeback
+  bench (benches/stress_takeback.sp: the stage handed over, then the bench clock stops high or
+  low) read 2.120 / 2.110 V against 1.95 V on the circuit of commit 0402515: the sequencer's gclk
+  or2_1 at every rising bench edge after the handover, its nand3b_1 n14 at the reset, ring_osc's K
+  from POR_OK (2.015 V) and clock_gen's XM1, M1 to its middle node (1.980 V). The stress bench
+  never held these: it starts from 0 V, never stops a running clock, and co-simulates the
+  sequencer's RTL with only its output cells.
+- Cause: a device in a series stack that turns off while its neighbour is already off leaves the
+  node between them floating, and its channel charge takes that node ~0.3-0.4 V past the rail it
+  was held at. In or2_1, BENCH_CLK's PMOS sat next to VOUT above the off PMOS on RING_STOP; in
+  n14, rst_sync_1 fell between two off NMOS; at K, STOP's fall from VOUT met K between its
+  pull-down letting go and XKP1 lifting it; in XM1, SELE's fall turned the bottom NMOS off under
+  a node whose top NMOS SEQ_CLK had already turned off.
+- Fix: rtl/sequencer.sv: the synchroniser and the count are one shift register of ones (every
+  flop holds 1 when handed over, no decoding gate); gclk = hold | BENCH_CLK with hold, RING_STOP
+  taken on the next falling edge, on the or2's PMOS next to VOUT, so that it turns off while
+  BENCH_CLK's conducts, and BENCH_CLK's then switches next to the output over a low node (one more
+  rising gclk edge when hold rises, at which every flop on gclk already holds its D); the or2_1
+  and SEQ_CLK's and2_1 are instantiated so that their pin order stays. 20 fF from K to VIN; 20 fF
+  from XM1's middle node to VSS (wc_nand2c). Scratch runs of the bench in the tree: 1.9102 /
+  1.9211 V, the worst now the flops' internal nodes at the reset and SEQ_CLK's and2_1 with
+  BENCH_CLK low; stress 1.8920 V, stress_no_clock 1.8932 V; efficiency at tt 39.337 %. Swapping
+  XM1's inputs instead met the row too but cost 0.08 points of efficiency
+  (docs/attempts/stress-kicks.md).
+- Found on the way, not mended: the kit flops' own clocking at VOUT near 1.7 V. With the window
+  opened at 40 us (the end of the handover, VOUT 1.68-1.70 V; a scratch run of the bench in the
+  tree, case 1, `--at t_save=4e-5`), RING_STOP's dfrtp_1 reached 2.038 V and hold's dfrtn_1
+  2.019 V: the node between the master's clocked PMOS and its reset PMOS, isolated while the
+  master holds 0, is lifted above VOUT at a clock edge. Any handover at that level (after a
+  takeback, when the bench clock comes back at 0.45 V in, no load) meets it; the stress bench's
+  own handover, from 0 V, co-simulates the RTL. signoff/pending (seq_flop_kicks).

@@ -13,21 +13,20 @@ The whole specification is built: the circuit at transistor level (every whole-c
 simulates the drawn and extracted power stage), the cascaded loss model with its transistor
 reference, the sequencer's self-checking bench, reset test and OpenROAD flow, the missing-clock
 path with its takeback bench, and the datasheet (docs/datasheet.md). The converter runs with no
-system clock too: the ring's fast mode (from POR_OK) holds the load alone, and the gate kick ends
-at POR_OK, a clockless level of VOUT. In the long whole-converter runs the sequencer is its RTL,
+system clock too: the ring's fast mode (from POR_OK) holds the load alone, and the gate kick ends at
+POR_OK, a clockless level of VOUT. In the long whole-converter runs the sequencer is its RTL,
 co-simulated in Icarus through ngspice's d_cosim between kit-cell receivers and the netlist's own
 output cells on VOUT (benches/sequencer_rtl.inc); R7's restart case and the stress takeback bench
-run its synthesised transistor netlist (design notes 51, 55). Open, each with its figure and
-recorded attempts (signoff/pending): efficiency at
-typical, 39.34 % against 40; PG's return after the load-step takeback (15 times the rated load
-takes the rail to ~0 V, and the start-up path does not recover under the rated 1 uA); VIN's
-ripple on C_IN; the model's 20 kHz point at the slow-cold and fast-hot corners, where the
-transistors cannot carry 1 uA at 20 kHz either; a handover at VOUT near 1.7 V (0.45 V in, no
-load, fast and hot, as when the bench clock returns after a takeback), where nodes inside the
-sequencer's kit flip-flops reach 2.04 V against the 1.95 V rating (no attempt yet, design note 55);
-and the whole check's run time against the
-budget of 240 core-minutes: 224.3 in the check of defa23a (33.7 minutes on 8 cores), but 258.4
-for the same decks in that of 4489db6, so it stays listed. See "Results" and "Run times".
+run its synthesised transistor netlist (design notes 51, 55). Open, each with its figure
+(signoff/pending): efficiency at typical, 39.34 % against 40; PG's return after the load-step
+takeback (15 times the rated load takes the rail to ~0 V, and the start-up path does not recover
+under the rated 1 uA); VIN's ripple on C_IN; the model's 20 kHz point at the slow-cold and fast-hot
+corners, where the transistors cannot carry 1 uA at 20 kHz either; a handover at VOUT near 1.7 V
+(0.45 V in, no load, fast and hot, as when the bench clock returns after a takeback), where nodes
+inside the sequencer's kit flip-flops reach 2.04 V against the 1.95 V rating (no attempt yet, design
+note 55); and the whole check's run time against the budget of 240 core-minutes: 230.7 in the check
+of 4e653af (34.4 minutes on 8 cores), but the same decks have given figures on both sides of the
+budget, so it stays listed. See "Results" and "Run times".
 
 ## Block diagram
 
@@ -54,10 +53,9 @@ for the same decks in that of 4489db6, so it stays listed. See "Results" and "Ru
 
 ## Results
 
-Figures from the whole check of commit defa23a (`.ci/run` in a fresh clone with an empty HOME,
-2026-12-25, 8 cores: 33.7 minutes of wall time, 224.3 core-minutes; SIGNOFF OPEN, CI green; the
-check of 4489db6, the same decks, gave the same figures). The check of 3fa7dfb, before the whole-converter benches took KLU as ngspice's solver (design note
-54), gave the same figures to the digits quoted, but stress_no_clock (1.892 V).
+Figures from the whole check of commit 4e653af (`.ci/run` in a fresh clone with an empty HOME,
+2026-12-26, 8 cores: 34.4 minutes of wall time, 230.7 core-minutes; SIGNOFF OPEN, CI green), the
+circuit of design note 55.
 Scratch `signoff sim` figures named elsewhere (docs/review.md, the design notes) say so where they
 appear. Every whole-converter run (steady, startup, restart, stress, takeback) and the model and
 switches benches simulate the drawn power stage's Magic capacitance extraction ("extracted"); the
@@ -79,24 +77,24 @@ docs/datasheet.md has the min / typ / max table.
 | startup_time (0.40 V, 0.1 uA; stiff cell, VIN at most 5 mV above the stated voltage from light-on to the handover: docs/datasheet.md, "The cell that start-up needs") | 0.157 / 0.718 / 0.093 ms | extracted | met |
 | function_all, handover_035 (0.35 V, 0.1 uA; the same stiff cell) | PG held; handover 0.278 / 2.523 / 0.150 ms | extracted | met |
 | ripple (0.40 V, 1 uA) | 13.6 / 16.6 / 15.4 mV | extracted | met |
-| stress (ff_hot, 0.45 V, no load; every solver point) | 1.892 V (xdut.xa.xcg.xm2.xpa, d-s) | extracted | met |
+| stress (ff_hot, 0.45 V, no load; every solver point) | 1.893 V (xdut.xa.xcg.xm2.xpa, d-s) | extracted | met |
 | stress_no_clock (project, R15; every solver point) | 1.893 V (xdut.xa.xcg.xm2.xpa, d-s) | extracted | met |
 | stress_takeback (project; ff_hot, 0.45 V, no load, the bench clock stopping high / low after the handover; transistor sequencer; every solver point) | 1.910 / 1.921 V (xdut.xsq.xen_sync_0.x9 / xdut.xsq.xseq_clk.x2, d-s) | extracted | met |
 | ring_hold, ring_hold_pg (project, R16; 0.40 V, 1 uA, no bench clock) | 1.518 / 1.387 / 1.502 V; PG held at every corner | extracted | met |
 | takeback_* (project, R6, tt: stuck high / stuck low / load step) | PG falls 33.9 / 33.0 / 45.1 us after; least VOUT 1.428 / 1.420 / 0.054 V; PG again in cases 1 and 2, not in case 3 | extracted | open: takeback_again in case 3 (signoff/pending, design note 52) |
-| takeback_*_corners (R18; stuck high, ss_cold, ff_hot) | PG falls 36.8 / 30.7 us after, least VOUT 1.381 / 1.365 V, PG again from a fresh decision at both | extracted | met |
-| restart (project, R7, tt; transistor sequencer) | forced state cleared at 5.61 us, handover 0.082 ms | extracted | met |
+| takeback_*_corners (R18; stuck high, ss_cold, ff_hot) | PG falls 36.8 / 30.7 us after, least VOUT 1.380 / 1.365 V, PG again from a fresh decision at both | extracted | met |
+| restart (project, R7, tt; transistor sequencer) | forced state cleared at 4.51 us, handover 0.079 ms | extracted | met |
 | pg_rise, pg_rise_mismatch | 1.0997-1.1113 V nominal; 1.0917-1.1163 V over 30 samples a corner | schematic | met |
 | pg_fall | 0.9635-0.9655 V | schematic | met |
 | por_release, por_release_mismatch | 0.879-0.888 V; 0.867-0.903 V | schematic | met |
 | missing_clock_* | trips 30.5-36.5 us; 27.9-42.6 us over 10 samples a corner; no false trip | schematic | met |
-| ring_start | 106.1-116.0 % | schematic | met |
+| ring_start | 106.8-116.0 % | schematic | met |
 | bottom_plate_ratio (stretch) | 0.693 % | extracted | reported |
-| model_agree | 3.682 % / no value / no value | extracted stage, clock_gen schematic | open at ss_cold, ff_hot (docs/attempts/model-agree.md) |
+| model_agree | 3.724 % / no value / no value | extracted stage, clock_gen schematic | open at ss_cold, ff_hot (docs/attempts/model-agree.md) |
 | switch_ron (project, R1) | 654.8-918.3 Ohm against 1000 | extracted | met |
-| dead_time (project), dead_time_mismatch | 11.37 / 12.74 / 9.95 ns; 9.44 ns least over the samples | extracted; schematic | met |
+| dead_time (project), dead_time_mismatch | 11.37 / 12.74 / 9.95 ns; 9.72 ns least over the samples | extracted; schematic | met |
 | vin_ripple (project, R12) | 31.7 / 34.1 / 39.4 mV against 10 | extracted | open (docs/attempts/vin-ripple.md) |
-| selector_drop, pgood_current, seq_bench, seq_reset, flow_* | 16.7 mV; 85.1 nA; 0; 0; 0 violations, setup 1992 ns, hold 0.180 ns | schematic, logic | met |
+| selector_drop, pgood_current, seq_bench, seq_reset, flow_* | 16.4 mV; 85.1 nA; 0; 0; 0 violations, setup 1993 ns, hold 0.179 ns | schematic, logic | met |
 
 Planted faults (each caught by the check it names): a bottom-plate strap with no via (layout,
 LVS of signoff/power_stage.toml); a pgood divider unit shorted (circuit, pg_rise); the stacking
@@ -156,35 +154,38 @@ Run the tests (the project's test command; CI runs it through .ci/run):
 
 ## Run times
 
-From the whole check of commit defa23a (`.ci/run` in a fresh clone with an empty HOME, 8 cores,
+From the whole check of commit 4e653af (`.ci/run` in a fresh clone with an empty HOME, 8 cores,
 eight runs side by side; scripts/run_minutes.py over its run folders, printed by `.ci/run`): a
 run's core-minutes are its wall time from its log's creation to its last write, one core a run
-(the flow bench two). Sum 224.3 core-minutes, 33.7 minutes of wall time.
+(the flow bench two). Sum 230.7 core-minutes, 34.4 minutes of wall time.
 
 | bench | runs | core-minutes |
 |---|---|---|
-| steady (8 conditions) | 8 | 47.3 |
-| pgood (3 nominal, 90 mismatch) | 93 | 37.6 |
-| startup (6 conditions) | 6 | 26.0 |
-| takeback (8 conditions) | 8 | 24.5 |
-| missclk (3 nominal, 30 mismatch) | 33 | 17.6 |
-| por (with mismatch) | 33 | 13.6 |
-| deadtime (with mismatch) | 30 | 13.4 |
-| stress (2; every solver point written) | 2 | 8.9 |
-| model | 3 | 8.6 |
-| restart (the transistor sequencer) | 1 | 7.8 |
-| planted faults (rerun rows) | 16 | 6.9 |
+| steady (8 conditions) | 8 | 39.0 |
+| pgood (3 nominal, 90 mismatch) | 93 | 35.9 |
+| takeback (8 conditions) | 8 | 25.1 |
+| startup (6 conditions) | 6 | 21.4 |
+| stress_takeback (2; the transistor sequencer, every solver point of the window written) | 2 | 19.1 |
+| missclk (3 nominal, 30 mismatch) | 33 | 18.3 |
+| por (with mismatch) | 33 | 14.5 |
+| deadtime (with mismatch) | 30 | 14.4 |
+| stress (2; every solver point written) | 2 | 8.6 |
+| model | 3 | 8.1 |
+| restart (the transistor sequencer) | 1 | 7.5 |
+| planted faults (rerun rows; 4 patches) | 20 | 6.7 |
 | ring, selector, switches, flow, seq, stage, DRC | | 12.1 |
 
 (signoff counts a deck's run and its post script as two runs; the runs column above counts
-conditions.) The budget is 240 core-minutes (the specification's 30 minutes on 8 cores, 120 on
-2). This check met it, but the figure varies between checks of the same decks on this machine:
-258.4 core-minutes in the check of 4489db6 (the decks of defa23a), 247.4 and 252.8 in those of
-64f6559 and 3b2da75 (before KLU), 373.9 and 426.0 in those of 3fa7dfb and c0c704a. So the budget
-stays listed in signoff/pending (ci_core_minutes; docs/attempts/ci-time.md, five attempts; design
-notes 48, 51 and 54). Against the check of 3b2da75, where the unchanged short benches (pgood,
-missclk, deadtime, por, model) took about the same (90.8 against 91.7 core-minutes), the
-whole-converter benches on KLU took 16 % less (114.5 against 135.9). The sequencer's RTL in the
-whole-converter runs had taken the sum from 732 (the check of ffc0eba) to 339 core-minutes (the
-check of bd21de7). A third of the sum is the short benches' mismatch samples. `.ci/run` has 120
-minutes; a 2-core machine would need about 112 at this check's figure, 129 at that of 4489db6.
+conditions, and for the planted faults signoff's runs.) The budget is 240 core-minutes (the
+specification's 30 minutes on 8 cores, 120 on 2). This check met it with the stress takeback
+bench's 19.1 core-minutes in it, but the figure varies between checks of the same decks on this
+machine by more than the margin: 224.3 and 258.4 core-minutes in the checks of defa23a and
+4489db6 (the same decks, before the stress takeback bench), 247.4 and 252.8 in those of 64f6559
+and 3b2da75 (before KLU), 373.9 and 426.0 in those of 3fa7dfb and c0c704a. Like for like against
+the check of defa23a, the benches common to both took 211.6 against 224.3 core-minutes (steady
+39.0 against 47.3). So the budget stays listed in signoff/pending (ci_core_minutes;
+docs/attempts/ci-time.md, five attempts; design notes 48, 51 and 54). The stress takeback bench
+spends ~90 % of its run on the handover before its window (the ring at ~2 MHz clocking the
+transistor sequencer; a scratch run of its deck timed at 8, 20, 30, 45 and 50 us). A third of the
+sum is the short benches' mismatch samples. `.ci/run` has 120 minutes; a 2-core machine would
+need about 115 at this check's figure.

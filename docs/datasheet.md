@@ -46,14 +46,14 @@ the output falls, the ring takes the stage back.
 
 ## Electrical characteristics
 
-Figures from the whole check of commit 4489db6 (`.ci/run`, README "Results") unless a row names
-the check of commit d83d6ee or a scratch run, over the three corners: tt (27 C), ss_cold (ss, 0 C,
+Figures from the whole check of commit 4e653af (`.ci/run`, README "Results") unless a row names
+another run, over the three corners: tt (27 C), ss_cold (ss, 0 C,
 res high, cap low), ff_hot (ff, 70 C, res low, cap high); "typ" is tt. Source: extracted (the
 drawn power stage's extraction in a whole-converter run), schematic (a block bench), model
 (model/ with its bench's parameters). In the whole-converter runs the sequencer is its RTL
 co-simulated in Icarus between kit cells on VOUT (the netlist's own output cells drive SEQ_CLK,
-SEL and RING_STOP); the restart case runs its transistor netlist
-(design note 51).
+SEL and RING_STOP); the restart case and the stress takeback bench run its transistor netlist
+(design notes 51, 55).
 
 | quantity | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
@@ -72,12 +72,12 @@ SEL and RING_STOP); the restart case runs its transistor netlist
 | power-on reset release | VOUT rising, 10 mismatch samples a corner | 0.867 | 0.888 | 0.903 | V | schematic |
 | missing-clock timeout | clock stopped high or low, SEL high, 10 mismatch samples a corner | 27.9 | 33.7 | 42.6 | us | schematic |
 | pgood current | VOUT 1.5 V, 250 kHz | 71 | 76 | 85 | nA | schematic |
-| VMAX drop | VOUT above 1.0 V, VIN 0.35 V | 13.1 | | 16.7 | mV | schematic |
+| VMAX drop | VOUT above 1.0 V, VIN 0.35 V | 12.4 | | 16.4 | mV | schematic |
 | largest switch R_on in place | VIN 0.35 V, VMAX = the model's Vout | 655 | 707 | 918 | Ohm | extracted |
-| largest voltage on a 1.8 V device | VIN 0.45 V, no load, ff_hot, at every solver point: bench clock running / absent from power-up / stopping high, low after the handover (a takeback; the sequencer on transistors) | | | 1.892 / 1.893 / 1.910, 1.921 | V | extracted |
+| largest voltage on a 1.8 V device | VIN 0.45 V, no load, ff_hot, at every solver point: bench clock running / absent from power-up / stopping high, low after the handover (a takeback; the sequencer on transistors) | | | 1.893 / 1.893 / 1.910, 1.921 | V | extracted |
 | bottom-plate ratio Cp/C_ST | worst flying capacitor, tt | | 0.693 | | % | extracted |
 | takeback | bench clock stopped (high, low): PG falls, tt; stuck high at ss_cold, ff_hot | 30.7 | 33.0-33.9 | 36.8 | us | extracted |
-| model against transistors | 20 kHz, 250 kHz, 2 MHz, worst (tt; no value at ss_cold and ff_hot: open) | | 3.68 | | % | model, extracted |
+| model against transistors | 20 kHz, 250 kHz, 2 MHz, worst (tt; no value at ss_cold and ff_hot: open) | | 3.72 | | % | model, extracted |
 
 
 ## Absolute maximum ratings
@@ -182,10 +182,9 @@ test_paper_section_ivb_reading_of_cp, with tests/cases/model_paper_ivb.json; run
   inputs, design note 53), and where a series device turns off over an off neighbour (the
   sequencer's logic and clock gates, ring_osc's K, clock_gen's XM1, design note 55): at 0.45 V in,
   fast and hot, no load, the largest terminal-to-terminal voltage of any 1.8 V device at any time
-  point is 1.892 V with the bench clock and 1.893 V without it (the whole check of commit
-  4489db6), and 1.910 / 1.921 V through a takeback with the clock stopping high / low (scratch
-  runs of the stress takeback bench), against 1.95 V (rows stress, stress_no_clock,
-  stress_takeback). A handover at VOUT near 1.7 V is open there (2.04 V inside the kit
+  point is 1.893 V with the bench clock and without it, and 1.910 / 1.921 V through a takeback
+  with the clock stopping high / low (the whole check of commit 4e653af), against 1.95 V (rows
+  stress, stress_no_clock, stress_takeback). A handover at VOUT near 1.7 V is open there (2.04 V inside the kit
   flip-flops, above). A higher input would exceed the rating.
 - **Start-up and handover added.** The original's clock came from outside; here an input-powered
   ring clocks the stage from 0 V, a clockless power-on reset holds the logic until 0.8-1.0 V (R7),
@@ -201,11 +200,12 @@ stage's node, R_1 for the source, the ideal 1:4 transformer, and the output's sw
 self-consistently (R2); the drivers' charge per cycle loads the output. Every parameter comes from
 block simulations of the extracted stage and clock_gen at the corner (scripts/model_bench.py).
 
-Against the transistor reference (the model bench, same run): at tt the model gives 0.974 /
-1.501 / 1.508 V against 1.009 / 1.510 / 1.524 V at 20 kHz / 250 kHz / 2 MHz (worst 3.43 %). At
-ff_hot 1.467 / 1.501 V against 1.480 / 1.520 V at 250 kHz and 2 MHz (0.87 %, 1.22 %). At 20 kHz,
-ss_cold and ff_hot, neither the model nor the transistors carry 1 uA: the model finds no operating
-point and the transistors' VOUT runs down (0.65 V and falling at ff_hot), so the row is open there
+Against the transistor reference (the model bench in the whole check of commit 4e653af): at tt the
+model gives 0.975 / 1.501 / 1.508 V against 1.012 / 1.510 / 1.530 V at 20 kHz / 250 kHz / 2 MHz
+(worst 3.72 %). At ff_hot 1.471 / 1.502 V against 1.483 / 1.525 V at 250 kHz and 2 MHz (0.82 %,
+1.56 %). At 20 kHz, ss_cold and ff_hot, neither the model nor the transistors carry 1 uA: the
+model finds no operating point and the transistors' VOUT runs down (0.867 V at ss_cold and
+0.709 V at ff_hot at the end of the run, still falling), so the row is open there
 (docs/attempts/model-agree.md): at ss_cold the switches without a native helper rise to 30-45 kOhm
 below ~1 V of VMAX with C_ST at its cap-low value; at ff_hot clock_gen's leakage (0.7-1.2 uA)
 loads the output.

@@ -1052,7 +1052,10 @@ the kit's combined models); they are described here and not kept.
   and SEQ_CLK's and2_1 are instantiated so that their pin order stays. 20 fF from K to VIN; 20 fF
   from XM1's middle node to VSS (wc_nand2c). Scratch runs of the bench in the tree: 1.9102 /
   1.9211 V, the worst now the flops' internal nodes at the reset and SEQ_CLK's and2_1 with
-  BENCH_CLK low; stress 1.8920 V, stress_no_clock 1.8932 V; efficiency at tt 39.337 %. Swapping
+  BENCH_CLK low; stress 1.8920 V, stress_no_clock 1.8932 V; efficiency at tt 39.337 %. The whole
+  check of commit 4e653af: stress_takeback 1.9102 / 1.9211 V, stress 1.8928 V, stress_no_clock
+  1.8926 V (PG's load in the co-simulated sequencer now that of 13 flops), efficiency 39.34 %,
+  SIGNOFF OPEN, CI green (README "Results"). Swapping
   XM1's inputs instead met the row too but cost 0.08 points of efficiency
   (docs/attempts/stress-kicks.md).
 - Found on the way, not mended: the kit flops' own clocking at VOUT near 1.7 V. With the window

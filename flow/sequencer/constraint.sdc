@@ -53,7 +53,8 @@ foreach clk_pin $bench_loads {
 # en_sync's two flops, ready into the ring domain through SEL's flop alone (rtl/sequencer.sv).
 set_clock_groups -asynchronous -group {BENCH_CLK gclk} -group {RING_LS}
 
-# PG is an asynchronous reset from pgood's latch; its release is synchronised by rst_sync.
+# PG is an asynchronous reset from pgood's latch; its release is synchronised by the shift
+# register's first two stages (sh).
 set_false_path -from [get_ports PG]
 
 # Ports: inputs from kit buffers, outputs into one kit gate each and their wires.

@@ -25,8 +25,8 @@ corners, where the transistors cannot carry 1 uA at 20 kHz either; a handover at
 (0.45 V in, no load, fast and hot, as when the bench clock returns after a takeback), where nodes
 inside the sequencer's kit flip-flops reach 2.04 V against the 1.95 V rating (no attempt yet, design
 note 55); and the whole check's run time against the budget of 240 core-minutes: 230.7 in the check
-of 4e653af (34.4 minutes on 8 cores), but the same decks have given figures on both sides of the
-budget, so it stays listed. See "Results" and "Run times".
+of 4e653af (34.4 minutes on 8 cores), but 251.7 for the same decks in that of 8774bad, so it stays
+listed. See "Results" and "Run times".
 
 ## Block diagram
 
@@ -179,7 +179,8 @@ run's core-minutes are its wall time from its log's creation to its last write, 
 conditions, and for the planted faults signoff's runs.) The budget is 240 core-minutes (the
 specification's 30 minutes on 8 cores, 120 on 2). This check met it with the stress takeback
 bench's 19.1 core-minutes in it, but the figure varies between checks of the same decks on this
-machine by more than the margin: 224.3 and 258.4 core-minutes in the checks of defa23a and
+machine by more than the margin: 251.7 core-minutes (37.6 minutes) in the check of 8774bad (the
+decks of 4e653af, the same figures), 224.3 and 258.4 in the checks of defa23a and
 4489db6 (the same decks, before the stress takeback bench), 247.4 and 252.8 in those of 64f6559
 and 3b2da75 (before KLU), 373.9 and 426.0 in those of 3fa7dfb and c0c704a. Like for like against
 the check of defa23a, the benches common to both took 211.6 against 224.3 core-minutes (steady
@@ -188,4 +189,4 @@ docs/attempts/ci-time.md, five attempts; design notes 48, 51 and 54). The stress
 spends ~90 % of its run on the handover before its window (the ring at ~2 MHz clocking the
 transistor sequencer; a scratch run of its deck timed at 8, 20, 30, 45 and 50 us). A third of the
 sum is the short benches' mismatch samples. `.ci/run` has 120 minutes; a 2-core machine would
-need about 115 at this check's figure.
+need about 115 at this check's figure, 126 at that of 8774bad, where every bench took 3-18 % longer.

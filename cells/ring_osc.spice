@@ -84,8 +84,9 @@ XKN2 KM POR_OK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12
 * pull-down letting go and XKP1 (|Vgs| -> VIN) lifting it: on K's own few fF of gate and junction
 * it took K 0.38 V below VSS, 2.01 V from POR_OK across XKP2; with the 20 fF, 0.05 V (ff 70 C,
 * VOUT 1.70 V; the stress takeback bench). To VIN, not VSS, so that K follows VIN's ramp at
-* power-up; the ring bench's figures (start after a slow ramp, restart after a stop) are unchanged
-* at every corner.
+* power-up. The ring bench at 0.35 V gives the figures of the circuit without it: restart after a
+* stop 3.72 / 8.18 / 1.82 us at tt / ss_cold / ff_hot (8.24 us at ss_cold without), frequencies
+* within 0.4 % (design note 55).
 XCK K VIN sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
 * SG: PMOS from STOP (its well on STOP, the higher terminal), NMOS 0.42/0.5 to VSS, gates on K.
 XSP SG K STOP STOP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42

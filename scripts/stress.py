@@ -29,7 +29,7 @@ RING_EDGES rising RING_LS edges after PG's fall (the ring clocks the stage again
 is an error, with no figure. Two more lines:
     pg_fall_us = <PG's first fall after tev, from tev>
     ring_edges = <rising RING_LS edges from PG's fall to the end>
-Python 3 with numpy.
+Python 3 with numpy, and scripts/waves.py beside it.
 """
 
 import argparse
@@ -38,6 +38,8 @@ import re
 import sys
 
 import numpy as np
+
+from waves import crossings
 
 MOS = re.compile(r"^sky130_fd_pr__(special_)?[np]fet_01v8(_\w+)?$")
 KIT_PRIMITIVE = "sky130_fd_pr__"
@@ -368,14 +370,6 @@ def worst_stress(devices, plots):
     return value, k, (ta, tb, pair), time
 
 
-def rising(t, v, level):
-    """Times at which v rises through level (an array like v)."""
-    above = v > level
-    i = np.where(~above[:-1] & above[1:])[0]
-    d0, d1 = v[i] - level[i], v[i + 1] - level[i + 1]
-    return t[i] + (t[i + 1] - t[i]) * d0 / (d0 - d1)
-
-
 def takeback(plots):
     """(PG's first fall after tev, from tev; rising RING_LS edges after it) of a takeback run."""
     plot = plots[0]
@@ -403,14 +397,11 @@ def takeback(plots):
     if not v["xdut.ring_stop"][k] > level[k]:
         raise StressError("--takeback: RING_STOP was low at tev: the stage was not on the bench "
                           "clock when it stopped")
-    low = after & (v["pg"] < level)
-    if not np.any(low):
+    falls = crossings(t, v["pg"], level, False)
+    if len(falls) == 0:
         raise StressError("--takeback: PG did not fall after the bench clock stopped")
-    k = int(np.argmax(low))
-    t_fall = float(t[k - 1] + (t[k] - t[k - 1]) * (v["pg"][k - 1] - level[k - 1])
-                   / ((v["pg"][k - 1] - level[k - 1]) - (v["pg"][k] - level[k])))
-    edges = rising(t, v["xdut.ring_ls"], ring_level)
-    n = int(np.sum(edges > t_fall))
+    t_fall = float(falls[0])
+    n = int(np.sum(crossings(t, v["xdut.ring_ls"], ring_level, True) > t_fall))
     if n < RING_EDGES:
         raise StressError(f"--takeback: {n} rising RING_LS edges after PG's fall, fewer than "
                           f"{RING_EDGES}: the ring did not take the stage back")

@@ -1050,7 +1050,11 @@ the kit's combined models); they are described here and not kept.
   BENCH_CLK's conducts, and BENCH_CLK's then switches next to the output over a low node (one more
   rising gclk edge when hold rises, at which every flop on gclk already holds its D); the or2_1
   and SEQ_CLK's and2_1 are instantiated so that their pin order stays. 20 fF from K to VIN; 20 fF
-  from XM1's middle node to VSS (wc_nand2c). Scratch runs of the bench in the tree: 1.9102 /
+  from XM1's middle node to VSS (wc_nand2c). The ring bench at 0.35 V, the whole check of commit
+  18b9abe against scratch runs of the circuit of commit 0402515: restart after a stop 3.72 / 8.18 /
+  1.82 us against 3.72 / 8.24 / 1.82 us at tt / ss_cold / ff_hot, f_khz 47.55 / 6.782 / 156.25
+  against 47.55 / 6.784 / 156.78, swing 108.3 / 116.0 / 106.8 % against 108.3 / 116.0 / 106.1 %.
+  Scratch runs of the bench in the tree: 1.9102 /
   1.9211 V, the worst now the flops' internal nodes at the reset and SEQ_CLK's and2_1 with
   BENCH_CLK low; stress 1.8920 V, stress_no_clock 1.8932 V; efficiency at tt 39.337 %. The whole
   check of commit 4e653af: stress_takeback 1.9102 / 1.9211 V, stress 1.8928 V, stress_no_clock

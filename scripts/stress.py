@@ -20,15 +20,21 @@ is an error: a message on stderr, exit status 1, no figure.
     python3 scripts/stress.py [RAW] [--netlist DECK] [--under INSTANCE] [--takeback]
 RAW defaults to stress.raw and DECK to run.sp; relative names are taken in $SIGNOFF_DIR when set.
 
---takeback (benches/stress_takeback.sp, whose raw file starts before the bench clock stops, at
-the time held by the node NTEV): the figure counts only if the run shows a takeback, read from
-the same raw file with VOUT / 2 as PG's and RING_STOP's logic level and VMAX / 2 as RING_LS's:
-the window starting before tev, PG high from its start to tev and falling after tev, RING_STOP
-high at the last point before tev (the stage on the bench clock when it stopped), and at least
-RING_EDGES rising RING_LS edges after PG's fall (the ring clocks the stage again). Anything else
-is an error, with no figure. Two more lines:
+--takeback (benches/stress_takeback.sp, whose raw file starts before the bench clock starts, at
+the time held by the node NTCLK, and runs past its stop, at the time held by NTEV): the figures
+count only if the run shows a handover and a takeback, read from the same raw file with VOUT / 2
+as PG's and RING_STOP's logic level and VMAX / 2 as RING_LS's: the window starting before t_clk,
+PG high from t_clk to tev, RING_STOP low at the last point before t_clk (the stage on the ring when
+the clock started) and high at the last point before tev (on the bench clock when it stopped), PG
+falling after tev, and at least RING_EDGES rising RING_LS edges after PG's fall (the ring clocks
+the stage again). Anything else is an error, with no figure. The window is then read in two parts,
+each with its figure and its device line:
+    vdev_max = <from TAKEBACK_LEAD before tev to the end: the takeback>
+    vdev_handover = <from the start to tev: the handover>
+and three more lines:
     pg_fall_us = <PG's first fall after tev, from tev>
     ring_edges = <rising RING_LS edges from PG's fall to the end>
+    handover_us = <RING_STOP's first rise after t_clk, from t_clk>
 Python 3 with numpy, and scripts/waves.py beside it.
 """
 
@@ -47,7 +53,8 @@ GROUND = {"0", "gnd"}
 TERMINALS = ("d", "g", "s", "b")
 CHUNK_VALUES = 4_000_000  # pair voltages held at once (rows x pairs): bounds the memory
 RING_EDGES = 2  # --takeback: rising RING_LS edges after PG's fall that show the ring running
-TAKEBACK_NODES = ("pg", "vout", "xdut.ring_stop", "xdut.ring_ls", "xdut.vmax", "ntev")
+TAKEBACK_NODES = ("pg", "vout", "xdut.ring_stop", "xdut.ring_ls", "xdut.vmax", "ntclk", "ntev")
+TAKEBACK_LEAD = 10e-6  # --takeback: vdev_max's part of the window opens this long before tev
 
 
 class StressError(Exception):
@@ -319,8 +326,9 @@ def voltage_columns(plot):
 
 # ---------------------------------------------------------------------------- the figure
 
-def worst_stress(devices, plots):
-    """(value, device index, terminal pair, time) of the largest terminal-to-terminal voltage."""
+def worst_stress(devices, plots, windows=((-np.inf, np.inf),)):
+    """[(value, device index, terminal pair, time)] of the largest terminal-to-terminal voltage in
+    each time window (lo <= t < hi); a window with no point is an error."""
     pairs = {}  # (net a, net b) -> (first device index, terminal a, terminal b)
     for k, (_, _, nets) in enumerate(devices):
         for i in range(4):
@@ -329,7 +337,7 @@ def worst_stress(devices, plots):
                 if a != b:
                     pairs.setdefault((a, b), (k, TERMINALS[i], TERMINALS[j]))
     nets = sorted({n for p in pairs for n in p})
-    best = (0.0, None, None)  # value, pair, time
+    bests = [(0.0, None, None) for _ in windows]  # value, pair, time
     for plot in plots:
         cols = voltage_columns(plot)
         missing = [n for n in nets if n != "0" and n not in cols]
@@ -361,17 +369,27 @@ def worst_stress(devices, plots):
             if zero:
                 v[:, zero] = 0.0
             d = np.abs(v[:, pa] - v[:, pb])
-            flat = int(np.argmax(d))
-            r, c = divmod(flat, d.shape[1])
-            if d[r, c] > best[0] or best[1] is None:
-                best = (float(d[r, c]), keys[c], float(t[r]))
-    value, pair, time = best
-    k, ta, tb = pairs[pair]
-    return value, k, (ta, tb, pair), time
+            for w, (lo, hi) in enumerate(windows):
+                rs = np.nonzero((t >= lo) & (t < hi))[0]
+                if len(rs) == 0:
+                    continue
+                flat = int(np.argmax(d[rs]))
+                r, c = divmod(flat, d.shape[1])
+                if d[rs[r], c] > bests[w][0] or bests[w][1] is None:
+                    bests[w] = (float(d[rs[r], c]), keys[c], float(t[rs[r]]))
+    out = []
+    for (lo, hi), (value, pair, time) in zip(windows, bests):
+        if pair is None:
+            raise StressError(f"no point of the raw file in the window from {lo * 1e6:.3f} to "
+                              f"{hi * 1e6:.3f} us")
+        k, ta, tb = pairs[pair]
+        out.append((value, k, (ta, tb, pair), time))
+    return out
 
 
 def takeback(plots):
-    """(PG's first fall after tev, from tev; rising RING_LS edges after it) of a takeback run."""
+    """(t_clk, tev, PG's first fall after tev from tev, rising RING_LS edges after it, RING_STOP's
+    first rise after t_clk from t_clk) of a run through a handover and a takeback."""
     plot = plots[0]
     cols = voltage_columns(plot)
     missing = [n for n in TAKEBACK_NODES if n not in cols]
@@ -385,19 +403,27 @@ def takeback(plots):
     v = {n: data[:, cols[n]] for n in TAKEBACK_NODES}
     if not all(np.all(np.isfinite(x)) for x in list(v.values()) + [t]) or np.any(np.diff(t) < 0):
         raise StressError("--takeback: values not finite, or time runs backwards")
-    level, ring_level, tev = v["vout"] / 2, v["xdut.vmax"] / 2, float(v["ntev"][0])
-    if not t[0] < tev < t[-1]:
-        raise StressError(f"--takeback: tev ({tev * 1e6:.3f} us) is not inside the window "
-                          f"({t[0] * 1e6:.3f} to {t[-1] * 1e6:.3f} us)")
-    after = t >= tev
-    if np.any(v["pg"][~after] < level[~after]):
-        raise StressError("--takeback: PG was low in the window before tev, before the bench clock "
-                          "stopped")
-    k = int(np.argmax(after)) - 1
+    level, ring_level = v["vout"] / 2, v["xdut.vmax"] / 2
+    tclk, tev = float(v["ntclk"][0]), float(v["ntev"][0])
+    if not t[0] < tclk < tev < t[-1]:
+        raise StressError(f"--takeback: the window ({t[0] * 1e6:.3f} to {t[-1] * 1e6:.3f} us) "
+                          f"does not hold t_clk ({tclk * 1e6:.3f} us) and after it tev "
+                          f"({tev * 1e6:.3f} us)")
+    on = (t >= tclk) & (t < tev)
+    if np.any(v["pg"][on] < level[on]):
+        raise StressError("--takeback: PG was low between the bench clock's start and tev")
+    j = int(np.argmax(t >= tclk)) - 1
+    if not v["xdut.ring_stop"][j] < level[j]:
+        raise StressError("--takeback: RING_STOP was high at t_clk: the stage was not on the "
+                          "ring when the bench clock started")
+    k = int(np.argmax(t >= tev)) - 1
     if not v["xdut.ring_stop"][k] > level[k]:
         raise StressError("--takeback: RING_STOP was low at tev: the stage was not on the bench "
                           "clock when it stopped")
+    stops = crossings(t, v["xdut.ring_stop"], level, True)
+    t_stop = float(stops[stops > tclk][0])
     falls = crossings(t, v["pg"], level, False)
+    falls = falls[falls > tev]
     if len(falls) == 0:
         raise StressError("--takeback: PG did not fall after the bench clock stopped")
     t_fall = float(falls[0])
@@ -405,7 +431,7 @@ def takeback(plots):
     if n < RING_EDGES:
         raise StressError(f"--takeback: {n} rising RING_LS edges after PG's fall, fewer than "
                           f"{RING_EDGES}: the ring did not take the stage back")
-    return (t_fall - tev) * 1e6, n
+    return tclk, tev, (t_fall - tev) * 1e6, n, (t_stop - tclk) * 1e6
 
 
 def main(argv=None):
@@ -441,22 +467,30 @@ def main(argv=None):
         plots = [p for p in read_raw(raw) if "transient" in p.name.lower()]
         if not plots:
             raise StressError(f"raw file {raw} holds no transient plot")
-        value, k, (ta, tb, (na, nb)), time = worst_stress(devices, plots)
         events = takeback(plots) if a.takeback else None
+        if events:
+            tclk, tev = events[:2]
+            worst = worst_stress(devices, plots, ((tev - TAKEBACK_LEAD, np.inf), (-np.inf, tev)))
+        else:
+            worst = worst_stress(devices, plots)
     except StressError as e:
         print(f"stress: error: {e}", file=sys.stderr)
         return 1
     except (ValueError, IndexError, KeyError) as e:
         print(f"stress: error: unreadable input ({type(e).__name__}: {e})", file=sys.stderr)
         return 1
-    name, model, _ = devices[k]
-    print(f"vdev_max = {value:.6f}")
-    print(f"worst device: {name} ({model}), terminals {ta}-{tb} ({na} to {nb}), "
-          f"{value:.4f} V at {time * 1e6:.3f} us; {len(devices)} devices of 1.8 V checked"
-          + (f" (those under {a.under.lower()})" if a.under else ""))
+    scope = (f"; {len(devices)} devices of 1.8 V checked"
+             + (f" (those under {a.under.lower()})" if a.under else ""))
+    for (value, k, (ta, tb, (na, nb)), time), figure, part in zip(
+            worst, ("vdev_max", "vdev_handover"), ("", " in the handover (before tev)")):
+        name, model, _ = devices[k]
+        print(f"{figure} = {value:.6f}")
+        print(f"worst device{part}: {name} ({model}), terminals {ta}-{tb} ({na} to {nb}), "
+              f"{value:.4f} V at {time * 1e6:.3f} us" + scope)
     if events:
-        print(f"pg_fall_us = {events[0]:.3f}")
-        print(f"ring_edges = {events[1]}")
+        print(f"pg_fall_us = {events[2]:.3f}")
+        print(f"ring_edges = {events[3]}")
+        print(f"handover_us = {events[4]:.3f}")
     return 0
 
 

@@ -239,22 +239,29 @@ def test_real_ngspice_raw(tmp_path):
         assert "8 devices" in words
 
 
-# --takeback (benches/stress_takeback.sp): the window from 0 to 100 us, tev 20 us. PG and RING_STOP
-# high until 50.0 us, low from 50.1 us: PG crosses VOUT / 2 at 50.05 us, 30.05 us after tev.
-# RING_LS (0 / 1.7 V) rises at 10 us (before the fall: not counted), then at 61, 63, ..., 99 us
-# (20 rising edges) and falls at 11, 62, 64, ..., 98 us (19 after the fall), ending high.
+# --takeback (benches/stress_takeback.sp): the window from 0 to 100 us, t_clk 5 us, tev 20 us. PG
+# low until 3 us (it rises on the ring before the bench clock starts), high to 50.0 us, low from
+# 50.1 us: PG crosses VOUT / 2 at 50.05 us, 30.05 us after tev. RING_STOP low until 8.0 us, high
+# from 8.1 us (it crosses at 8.05 us, 3.05 us after t_clk) to 50.0 us, low from 50.1 us. RING_LS
+# (0 / 1.7 V) rises at 10 us (before the fall: not counted), then at 61, 63, ..., 99 us (20 rising
+# edges) and falls at 11, 62, 64, ..., 98 us (19 after the fall), ending high. The IP's one device
+# sees node a: 1.25 t / 100 us (1.25 V at the end, in the takeback's part from tev - 10 us = 10 us
+# on), with a 1.6 V bump at 7 us, in the handover's part (before tev) alone.
 TB_T = np.round(np.linspace(0.0, 100e-6, 1001), 12)
 
 
 def tb_waves():
     us = TB_T * 1e6
     high = np.full_like(TB_T, 1.7)
-    pg = np.where(us <= 50.0 + 1e-9, 1.7, 0.0)
+    pg = np.where((us >= 3.0 - 1e-9) & (us <= 50.0 + 1e-9), 1.7, 0.0)
+    stop = np.where((us >= 8.1 - 1e-9) & (us <= 50.0 + 1e-9), 1.7, 0.0)
     ring = np.where((us >= 10.05) & (us < 11.05), 1.7, 0.0)
     late = (us > 60.05) & (np.mod(us - 60.05, 2.0) >= 1.0)
     ring = np.where(late, 1.7, ring)
-    return {"v(a)": 1.25 * TB_T / TB_T[-1], "v(pg)": pg, "v(vout)": high, "v(xdut.ring_stop)": pg,
-            "v(xdut.ring_ls)": ring, "v(xdut.vmax)": high, "v(ntev)": np.full_like(TB_T, 20e-6)}
+    a = np.where(np.abs(us - 7.0) < 1e-6, 1.6, 1.25 * TB_T / TB_T[-1])
+    return {"v(a)": a, "v(pg)": pg, "v(vout)": high, "v(xdut.ring_stop)": stop,
+            "v(xdut.ring_ls)": ring, "v(xdut.vmax)": high, "v(ntclk)": np.full_like(TB_T, 5e-6),
+            "v(ntev)": np.full_like(TB_T, 20e-6)}
 
 
 def takeback_case(tmp_path, change=None, drop=None):
@@ -279,41 +286,64 @@ def test_takeback_known_answer(tmp_path):
     r = takeback_case(tmp_path)
     assert r.returncode == 0, r.stderr
     lines = r.stdout.splitlines()
-    assert len(lines) == 4 and lines[0].startswith("vdev_max = ")
-    assert abs(float(lines[0].split("=")[1]) - 1.25) < 1e-6
-    assert lines[2] == "pg_fall_us = 30.050"  # a falling edge, from tev (not from 0: 50.050)
-    assert lines[3] == "ring_edges = 20"  # rising edges after the fall (falling ones: 19)
+    assert len(lines) == 7 and lines[0].startswith("vdev_max = ")
+    assert abs(float(lines[0].split("=")[1]) - 1.25) < 1e-6  # the takeback's part: not the bump
+    assert "100.000 us" in lines[1]
+    assert lines[2].startswith("vdev_handover = ")
+    assert abs(float(lines[2].split("=")[1]) - 1.6) < 1e-6  # the bump, before tev
+    assert "7.000 us" in lines[3] and "in the handover" in lines[3]
+    assert lines[4] == "pg_fall_us = 30.050"  # a falling edge, from tev (not from 0: 50.050)
+    assert lines[5] == "ring_edges = 20"  # rising edges after the fall (falling ones: 19)
+    assert lines[6] == "handover_us = 3.050"  # RING_STOP's rise, from t_clk (not from 0: 8.050)
+
+
+def test_takeback_parts_in_either_order(tmp_path):
+    """The bump moved after tev - 10 us belongs to the takeback's part, and the handover's part
+    then reads the ramp's last point before tev (1.25 x 19.9 / 100)."""
+    def late_bump(w):
+        us = TB_T * 1e6
+        w["v(a)"] = np.where(np.abs(us - 70.0) < 1e-6, 1.6, 1.25 * TB_T / TB_T[-1])
+    r = takeback_case(tmp_path, late_bump)
+    assert r.returncode == 0, r.stderr
+    lines = r.stdout.splitlines()
+    assert abs(float(lines[0].split("=")[1]) - 1.6) < 1e-6 and "70.000 us" in lines[1]
+    assert abs(float(lines[2].split("=")[1]) - 1.25 * 0.199) < 1e-6 and "19.900 us" in lines[3]
 
 
 def test_takeback_without_the_option_prints_two_lines(tmp_path):
     takeback_case(tmp_path)
     value, _ = figure(run(tmp_path))
-    assert abs(value - 1.25) < 1e-6
+    assert abs(value - 1.6) < 1e-6  # the whole window
 
 
 def test_takeback_pg_never_falls_fails(tmp_path):
     def keep_pg(w):
-        w["v(pg)"] = np.full_like(TB_T, 1.7)
+        w["v(pg)"] = np.where(TB_T * 1e6 >= 3.0 - 1e-9, 1.7, 0.0)
     tb_fails(takeback_case(tmp_path, keep_pg), "PG did not fall")
 
 
 def test_takeback_pg_fell_before_tev_fails(tmp_path):
     def early(w):
-        w["v(pg)"] = np.where((TB_T > 5e-6) & (TB_T < 8e-6), 0.0, w["v(pg)"])
-    tb_fails(takeback_case(tmp_path, early), "PG was low in the window before tev")
+        w["v(pg)"] = np.where((TB_T > 12e-6) & (TB_T < 14e-6), 0.0, w["v(pg)"])
+    tb_fails(takeback_case(tmp_path, early), "PG was low between the bench clock's start and tev")
+
+
+def test_takeback_pg_low_at_t_clk_fails(tmp_path):
+    def late_pg(w):
+        w["v(pg)"] = np.where(TB_T < 6e-6, 0.0, w["v(pg)"])
+    tb_fails(takeback_case(tmp_path, late_pg), "PG was low between the bench clock's start")
+
+
+def test_takeback_not_on_the_ring_at_t_clk_fails(tmp_path):
+    def early_stop(w):
+        w["v(xdut.ring_stop)"] = np.where(TB_T * 1e6 <= 50.0 + 1e-9, 1.7, 0.0)
+    tb_fails(takeback_case(tmp_path, early_stop), "RING_STOP was high at t_clk")
 
 
 def test_takeback_not_handed_over_fails(tmp_path):
     def no_stop(w):
         w["v(xdut.ring_stop)"] = np.zeros_like(TB_T)
     tb_fails(takeback_case(tmp_path, no_stop), "RING_STOP was low at tev")
-
-
-def test_takeback_ring_stop_rising_in_the_window_counts(tmp_path):
-    def late_stop(w):
-        w["v(xdut.ring_stop)"] = np.where(TB_T < 15e-6, 0.0, w["v(xdut.ring_stop)"])
-    r = takeback_case(tmp_path, late_stop)
-    assert r.returncode == 0 and "pg_fall_us = 30.050" in r.stdout, r.stderr
 
 
 def test_takeback_ring_silent_fails(tmp_path):
@@ -325,11 +355,27 @@ def test_takeback_ring_silent_fails(tmp_path):
 def test_takeback_tev_outside_window_fails(tmp_path):
     def late(w):
         w["v(ntev)"] = np.full_like(TB_T, 150e-6)
-    tb_fails(takeback_case(tmp_path, late), "not inside the window")
+    tb_fails(takeback_case(tmp_path, late), "does not hold t_clk")
+
+
+def test_takeback_t_clk_before_window_fails(tmp_path):
+    def early(w):
+        w["v(ntclk)"] = np.full_like(TB_T, -1e-6)
+    tb_fails(takeback_case(tmp_path, early), "does not hold t_clk")
+
+
+def test_takeback_t_clk_after_tev_fails(tmp_path):
+    def swapped(w):
+        w["v(ntclk)"], w["v(ntev)"] = w["v(ntev)"], w["v(ntclk)"]
+    tb_fails(takeback_case(tmp_path, swapped), "does not hold t_clk")
 
 
 def test_takeback_missing_node_fails(tmp_path):
     tb_fails(takeback_case(tmp_path, drop="v(xdut.ring_ls)"), "xdut.ring_ls")
+
+
+def test_takeback_missing_t_clk_fails(tmp_path):
+    tb_fails(takeback_case(tmp_path, drop="v(ntclk)"), "ntclk")
 
 
 def test_takeback_garbled_values_fail(tmp_path):

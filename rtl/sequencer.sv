@@ -37,7 +37,7 @@
 //     (pin B); hold rises while BENCH_CLK is low, its PMOS then turning off with the node below it
 //     held by the output, and after that BENCH_CLK's PMOS switches over a node held low.
 // Both gates are kit cells instantiated here, so that synthesis keeps that pin order. Not kept
-// out: the flops' own master latch, clocked while it holds 0 at VOUT near 1.7 V (open).
+// out: each kit flop lifts a node inside it ~0.3 V past VOUT as it takes its 1 (design note 56).
 
 module sequencer (
     input  logic PG,         // power good from pgood (VOUT levels); low = reset

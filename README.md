@@ -22,9 +22,9 @@ run its synthesised transistor netlist (design notes 51, 55). Open, each with it
 takeback (15 times the rated load takes the rail to ~0 V, and the start-up path does not recover
 under the rated 1 uA); VIN's ripple on C_IN; the model's 20 kHz point at the slow-cold and fast-hot
 corners, where the transistors cannot carry 1 uA at 20 kHz either; a handover at VOUT near 1.7 V
-(0.45 V in, no load, fast and hot, as when the bench clock returns after a takeback), where nodes
-inside the sequencer's kit flip-flops reach 2.04 V against the 1.95 V rating (no attempt yet, design
-note 55); and the whole check's run time against the budget of 240 core-minutes: 230.7 in the check
+(0.45 V in, no load, fast and hot: the bench clock starting, or returning after a takeback, with
+the rail up), where a node inside each of the sequencer's kit flip-flops reaches up to 2.055 V
+against the 1.95 V rating (row stress_handover; three attempts, design note 56); and the whole check's run time against the budget of 240 core-minutes: 230.7 in the check
 of 4e653af (34.4 minutes on 8 cores), but 251.7 for the same decks in that of 8774bad, so it stays
 listed. See "Results" and "Run times".
 
@@ -79,6 +79,7 @@ docs/datasheet.md has the min / typ / max table.
 | ripple (0.40 V, 1 uA) | 13.6 / 16.6 / 15.4 mV | extracted | met |
 | stress (ff_hot, 0.45 V, no load; every solver point) | 1.893 V (xdut.xa.xcg.xm2.xpa, d-s) | extracted | met |
 | stress_no_clock (project, R15; every solver point) | 1.893 V (xdut.xa.xcg.xm2.xpa, d-s) | extracted | met |
+| stress_handover (project; ff_hot, 0.45 V, no load, the bench clock starting with PG high on the ring; transistor sequencer; every solver point) | 2.055 V (xdut.xsq.xready.x12, d-s) | extracted | open (docs/attempts/stress-handover.md) |
 | stress_takeback (project; ff_hot, 0.45 V, no load, the bench clock stopping high / low after the handover; transistor sequencer; every solver point) | 1.910 / 1.921 V (xdut.xsq.xen_sync_0.x9 / xdut.xsq.xseq_clk.x2, d-s) | extracted | met |
 | ring_hold, ring_hold_pg (project, R16; 0.40 V, 1 uA, no bench clock) | 1.518 / 1.387 / 1.502 V; PG held at every corner | extracted | met |
 | takeback_* (project, R6, tt: stuck high / stuck low / load step) | PG falls 33.9 / 33.0 / 45.1 us after; least VOUT 1.428 / 1.420 / 0.054 V; PG again in cases 1 and 2, not in case 3 | extracted | open: takeback_again in case 3 (signoff/pending, design note 52) |

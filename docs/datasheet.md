@@ -84,7 +84,7 @@ SEL and RING_STOP); the restart case and the stress takeback bench run its trans
 
 | quantity | min | max | note |
 |---|---|---|---|
-| VIN | -0.3 V | 0.45 V | the 1.8 V devices' rating: at 0.45 V in, no load, fast and hot, the largest voltage across any two terminals of a 1.8 V device at any time point is 1.893 V with the bench clock running or absent, and 1.921 V through a takeback (limit 1.95 V); a higher input lifts VOUT towards 4 VIN. Not met there: a handover at VOUT near 1.7 V (the bench clock coming back after a takeback) lifts nodes inside the sequencer's kit flip-flops to 2.04 V (design note 55, open) |
+| VIN | -0.3 V | 0.45 V | the 1.8 V devices' rating: at 0.45 V in, no load, fast and hot, the largest voltage across any two terminals of a 1.8 V device at any time point is 1.893 V with the bench clock running or absent, and 1.921 V through a takeback (limit 1.95 V); a higher input lifts VOUT towards 4 VIN. Not met there: a handover at VOUT near 1.7 V (the bench clock starting, or coming back after a takeback, with the rail up) lifts a node inside each of the sequencer's kit flip-flops to 1.96-2.06 V (row stress_handover, design note 56, open) |
 | VOUT (forced from outside) | -0.3 V | 1.8 V | the devices' rating |
 | BENCH_CLK, VREF | -0.3 V | VOUT + 0.3 V | VOUT-level inputs |
 | temperature, operating | 0 C | 70 C | the specification's range; the corners are 0 C (ss) and 70 C (ff) |
@@ -133,11 +133,12 @@ SEL and RING_STOP); the restart case and the stress takeback bench run its trans
   handover, the missing-clock detector clears PG within 28-43 us, the sequencer's reset gives the
   stage back to the ring, and PG rises again only from a fresh decision on the ring (R18; takeback
   rows); every 1.8 V device stays within its rating through it (row stress_takeback). The
-  sequencer then starts again from reset, so a clock that runs (again) is taken over as at
-  start-up; no bench runs a clock that stops and later returns. At 0.45 V in, no load, fast and
-  hot, such a handover comes at VOUT near 1.7 V, where the sequencer's kit flip-flops, clocked,
-  lift a node inside them to 2.04 V against the 1.95 V rating (a scratch run of the stress
-  takeback bench with its window opened over the handover; design note 55, open).
+  sequencer then starts again from reset, so a clock that starts or returns with the rail up is
+  taken over as at start-up (the stress takeback bench starts its clock so); no bench runs a clock
+  that stops and later returns. At 0.45 V in, no load, fast and hot, such a handover comes at
+  VOUT near 1.7 V, where each of the sequencer's kit flip-flops, as it takes its 1, lifts a node
+  inside it to 1.96-2.06 V against the 1.95 V rating (row stress_handover, open; design note 56):
+  there, a clock that starts or returns with the rail up takes the sequencer past the rating.
 
 ## What changed from the 180 nm original, and why (the port)
 
@@ -184,8 +185,8 @@ test_paper_section_ivb_reading_of_cp, with tests/cases/model_paper_ivb.json; run
   fast and hot, no load, the largest terminal-to-terminal voltage of any 1.8 V device at any time
   point is 1.893 V with the bench clock and without it, and 1.910 / 1.921 V through a takeback
   with the clock stopping high / low (the whole check of commit 4e653af), against 1.95 V (rows
-  stress, stress_no_clock, stress_takeback). A handover at VOUT near 1.7 V is open there (2.04 V inside the kit
-  flip-flops, above). A higher input would exceed the rating.
+  stress, stress_no_clock, stress_takeback). A handover at VOUT near 1.7 V exceeds it there (2.055 V inside the kit
+  flip-flops, row stress_handover, above). A higher input would exceed the rating.
 - **Start-up and handover added.** The original's clock came from outside; here an input-powered
   ring clocks the stage from 0 V, a clockless power-on reset holds the logic until 0.8-1.0 V (R7),
   and a sequencer moves the stage to the bench clock and back (R6, R9).
@@ -233,6 +234,6 @@ return after the load-step takeback (15 times the rated load takes the rail to ~
 start-up path does not bring it back under the rated 1 uA: design note 52), VIN's ripple on C_IN
 (R12's 10 mV budget), the model's 20 kHz point at ss_cold and ff_hot, both plates' parasitic
 against the 0.70 % budget (0.84-0.86 %), the sequencer bench's count of stage-clock pulses cut
-short by an asynchronous takeback (design note 39), the kit flip-flops' 2.04 V at a handover at
-VOUT near 1.7 V (design note 55), and the whole check's run time (against 240 core-minutes; the
+short by an asynchronous takeback (design note 39), the kit flip-flops' 2.055 V at a handover at
+VOUT near 1.7 V (row stress_handover, design note 56), and the whole check's run time (against 240 core-minutes; the
 README's run-time table).

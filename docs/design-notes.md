@@ -1068,4 +1068,25 @@ the kit's combined models); they are described here and not kept.
   2.019 V: the node between the master's clocked PMOS and its reset PMOS, isolated while the
   master holds 0, is lifted above VOUT at a clock edge. Any handover at that level (after a
   takeback, when the bench clock comes back at 0.45 V in, no load) meets it; the stress bench's
-  own handover, from 0 V, co-simulates the RTL. signoff/pending (seq_flop_kicks).
+  own handover, from 0 V, co-simulates the RTL. Row stress_handover now holds it (note 56).
+
+## 56. Kicks past the rail in the kit flip-flops at a handover near 1.7 V (not mended)
+- Symptom: with the bench clock starting after PG has risen on the ring at its no-load level
+  (ff_hot, 0.45 V, no load, VOUT 1.67-1.70 V through the handover; benches/stress_takeback.sp,
+  whose window now opens 10 us before the bench clock starts, row stress_handover), ready's
+  dfrtp_1 reached 2.0552 V at a falling bench edge against 1.95 V (a scratch run of the bench,
+  case 1), and every flop of the sequencer went past 1.95 V as it took its 1 (1.963-2.055 V).
+- Cause: the kit's flip-flops and latches keep their state in clocked inverters, a data device
+  next to the rail in series with a clocked one next to the storage node. When the cell takes a
+  new value the clocked device is off first and the data device turns off after it, and its gate
+  swing lifts the node between them ~0.32 V past the rail (0.19-0.23 V when a reset is released
+  with the master open). On one kit cell alone on an ideal rail, every flop and latch read
+  1.97-2.10 V at 1.70-1.72 V, and dfrtp_1 needs the rail at about 1.62 V or less
+  (docs/attempts/stress-handover.md). The sequencer is on VOUT (specification, requirement 4),
+  at 1.71-1.73 V here.
+- Fix: none kept. Three attempts (larger flops; 50 ns clock edges from 3 pF on the bench-domain
+  clock and its inverse; the same with every transfer within one clock edge and
+  reset-release synchronisers) left 2.067, 2.061 and 2.061 V on a block deck of the sequencer
+  alone, and attempt 3 read 2.157 V on the row's bench (docs/attempts/stress-handover.md). The
+  row stays in signoff/pending as unmet; the datasheet states the limit of use.
+- Run: the scratch runs above and the whole check in README "Results".

@@ -32,6 +32,7 @@ the fix; "shown" means a run in CI measures it.
 | case 4 | PG threshold judged at 250 kHz only | the pgood bench ramps at 4 kHz (below the slowest ring, 5.9 kHz), 250 kHz and 1 MHz and prints vth_rise for each | pgood (pg_rise, pg_rise_mismatch). |
 | edge kicks | few-ns kicks past the rails at fast cell edges (2.06 V) | input RCs in clock_gen's mux and pgood's reset switches; SELB's inverter on minimum switches (note 53) | stress rows read every solver point (README) |
 | takeback kicks | 2.12 V through a takeback: sequencer gates, ring_osc's K, clock_gen's XM1 | count as a shift register, clock hold on a falling edge, pinned gate pins; 20 fF on K and XM1's middle node (note 55) | row stress_takeback (README) |
+| handover kicks | 2.06 V at a handover near 1.7 V: every kit flip-flop of the sequencer as it takes its 1 | none kept: three attempts (docs/attempts/stress-handover.md); open (note 56) | row stress_handover (README) |
 
 ## Second review of the plan: cases
 

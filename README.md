@@ -24,9 +24,10 @@ under the rated 1 uA); VIN's ripple on C_IN; the model's 20 kHz point at the slo
 corners, where the transistors cannot carry 1 uA at 20 kHz either; a handover at VOUT near 1.7 V
 (0.45 V in, no load, fast and hot: the bench clock starting, or returning after a takeback, with
 the rail up), where a node inside each of the sequencer's kit flip-flops reaches up to 2.055 V
-against the 1.95 V rating (row stress_handover; three attempts, design note 56); and the whole check's run time against the budget of 240 core-minutes: 230.7 in the check
-of 4e653af (34.4 minutes on 8 cores), but 251.7 for the same decks in that of 8774bad, so it stays
-listed. See "Results" and "Run times".
+against the 1.95 V rating (row stress_handover; three attempts, design note 56); and the whole
+check's run time against the budget of 240 core-minutes: 346.6 in the check of be40e3d (51.1
+minutes on 8 cores; 230.7 and 251.7 for the decks of 4e653af), so it stays listed. See "Results"
+and "Run times".
 
 ## Block diagram
 
@@ -53,9 +54,10 @@ listed. See "Results" and "Run times".
 
 ## Results
 
-Figures from the whole check of commit 4e653af (`.ci/run` in a fresh clone with an empty HOME,
-2026-12-26, 8 cores: 34.4 minutes of wall time, 230.7 core-minutes; SIGNOFF OPEN, CI green), the
-circuit of design note 55.
+Figures from the whole check of commit be40e3d (`.ci/run` in a fresh clone with an empty HOME,
+2026-12-26, 8 cores: 51.1 minutes of wall time, 346.6 core-minutes; SIGNOFF OPEN, CI green), the
+circuit of design note 55 (the figures of the check of 4e653af but for stress_takeback's 1.9104 /
+1.9213 V, 1.9102 / 1.9211 there, and the new row stress_handover).
 Scratch `signoff sim` figures named elsewhere (docs/review.md, the design notes) say so where they
 appear. Every whole-converter run (steady, startup, restart, stress, takeback) and the model and
 switches benches simulate the drawn power stage's Magic capacitance extraction ("extracted"); the
@@ -155,39 +157,39 @@ Run the tests (the project's test command; CI runs it through .ci/run):
 
 ## Run times
 
-From the whole check of commit 4e653af (`.ci/run` in a fresh clone with an empty HOME, 8 cores,
+From the whole check of commit be40e3d (`.ci/run` in a fresh clone with an empty HOME, 8 cores,
 eight runs side by side; scripts/run_minutes.py over its run folders, printed by `.ci/run`): a
 run's core-minutes are its wall time from its log's creation to its last write, one core a run
-(the flow bench two). Sum 230.7 core-minutes, 34.4 minutes of wall time.
+(the flow bench two). Sum 346.6 core-minutes, 51.1 minutes of wall time.
 
 | bench | runs | core-minutes |
 |---|---|---|
-| steady (8 conditions) | 8 | 39.0 |
-| pgood (3 nominal, 90 mismatch) | 93 | 35.9 |
-| takeback (8 conditions) | 8 | 25.1 |
-| startup (6 conditions) | 6 | 21.4 |
-| stress_takeback (2; the transistor sequencer, every solver point of the window written) | 2 | 19.1 |
-| missclk (3 nominal, 30 mismatch) | 33 | 18.3 |
-| por (with mismatch) | 33 | 14.5 |
-| deadtime (with mismatch) | 30 | 14.4 |
-| stress (2; every solver point written) | 2 | 8.6 |
-| model | 3 | 8.1 |
-| restart (the transistor sequencer) | 1 | 7.5 |
-| planted faults (rerun rows; 4 patches) | 20 | 6.7 |
-| ring, selector, switches, flow, seq, stage, DRC | | 12.1 |
+| steady (8 conditions) | 8 | 60.5 |
+| pgood (3 nominal, 90 mismatch) | 93 | 48.7 |
+| stress_takeback (2; the transistor sequencer, every solver point from 10 us before the bench clock starts written) | 2 | 43.0 |
+| takeback (8 conditions) | 8 | 38.9 |
+| startup (6 conditions) | 6 | 32.3 |
+| missclk (3 nominal, 30 mismatch) | 33 | 22.9 |
+| por (with mismatch) | 33 | 19.7 |
+| deadtime (with mismatch) | 30 | 18.0 |
+| restart (the transistor sequencer) | 1 | 13.4 |
+| stress (2; every solver point written) | 2 | 12.3 |
+| model | 3 | 11.9 |
+| planted faults (rerun rows; 4 patches) | 20 | 9.4 |
+| ring, selector, switches, flow, seq, stage, DRC | | 15.7 |
 
 (signoff counts a deck's run and its post script as two runs; the runs column above counts
 conditions, and for the planted faults signoff's runs.) The budget is 240 core-minutes (the
-specification's 30 minutes on 8 cores, 120 on 2). This check met it with the stress takeback
-bench's 19.1 core-minutes in it, but the figure varies between checks of the same decks on this
-machine by more than the margin: 251.7 core-minutes (37.6 minutes) in the check of 8774bad (the
-decks of 4e653af, the same figures), 224.3 and 258.4 in the checks of defa23a and
-4489db6 (the same decks, before the stress takeback bench), 247.4 and 252.8 in those of 64f6559
-and 3b2da75 (before KLU), 373.9 and 426.0 in those of 3fa7dfb and c0c704a. Like for like against
-the check of defa23a, the benches common to both took 211.6 against 224.3 core-minutes (steady
-39.0 against 47.3). So the budget stays listed in signoff/pending (ci_core_minutes;
+specification's 30 minutes on 8 cores, 120 on 2). This check missed it. Against the check of
+4e653af (230.7 core-minutes, 34.4 minutes) every other bench took 25-79 % longer (steady 60.5
+against 39.0, pgood 48.7 against 35.9) and the stress takeback bench 125 % longer (43.0 against
+19.1). Of that bench's share, its new window costs little: its deck before this
+change took 19.0 minutes in a scratch run beside one of the deck in the tree (20.8 minutes), and
+each of its runs in this check 21.5. The decks of 4e653af gave 251.7 core-minutes in the check of
+8774bad, and earlier decks 224.3 and 258.4 (defa23a, 4489db6), 247.4 and 252.8 (64f6559, 3b2da75),
+373.9 and 426.0 (3fa7dfb, c0c704a): the figure varies between checks on this machine by more than
+the margin. So the budget stays listed in signoff/pending (ci_core_minutes;
 docs/attempts/ci-time.md, five attempts; design notes 48, 51 and 54). The stress takeback bench
-spends ~90 % of its run on the handover before its window (the ring at ~2 MHz clocking the
-transistor sequencer; a scratch run of its deck timed at 8, 20, 30, 45 and 50 us). A third of the
-sum is the short benches' mismatch samples. `.ci/run` has 120 minutes; a 2-core machine would
-need about 115 at this check's figure, 126 at that of 8774bad, where every bench took 3-18 % longer.
+spends most of its run on the handover (the ring at ~2 MHz clocking the transistor sequencer). A
+third of the sum is the short benches' mismatch samples. `.ci/run` has 120 minutes; a 2-core
+machine would need about 173 at this check's figure, 115 at that of 4e653af.

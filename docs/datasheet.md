@@ -46,7 +46,7 @@ the output falls, the ring takes the stage back.
 
 ## Electrical characteristics
 
-Figures from the whole check of commit 4e653af (`.ci/run`, README "Results") unless a row names
+Figures from the whole check of commit be40e3d (`.ci/run`, README "Results") unless a row names
 another run, over the three corners: tt (27 C), ss_cold (ss, 0 C,
 res high, cap low), ff_hot (ff, 70 C, res low, cap high); "typ" is tt. Source: extracted (the
 drawn power stage's extraction in a whole-converter run), schematic (a block bench), model
@@ -184,9 +184,10 @@ test_paper_section_ivb_reading_of_cp, with tests/cases/model_paper_ivb.json; run
   sequencer's logic and clock gates, ring_osc's K, clock_gen's XM1, design note 55): at 0.45 V in,
   fast and hot, no load, the largest terminal-to-terminal voltage of any 1.8 V device at any time
   point is 1.893 V with the bench clock and without it, and 1.910 / 1.921 V through a takeback
-  with the clock stopping high / low (the whole check of commit 4e653af), against 1.95 V (rows
-  stress, stress_no_clock, stress_takeback). A handover at VOUT near 1.7 V exceeds it there (2.055 V inside the kit
-  flip-flops, row stress_handover, above). A higher input would exceed the rating.
+  with the clock stopping high / low (the whole check of commit be40e3d), against 1.95 V (rows
+  stress, stress_no_clock, stress_takeback). A handover at VOUT near 1.7 V exceeds it there
+  (2.055 V inside the kit flip-flops, row stress_handover, above). A higher input would exceed
+  the rating.
 - **Start-up and handover added.** The original's clock came from outside; here an input-powered
   ring clocks the stage from 0 V, a clockless power-on reset holds the logic until 0.8-1.0 V (R7),
   and a sequencer moves the stage to the bench clock and back (R6, R9).
@@ -235,5 +236,5 @@ start-up path does not bring it back under the rated 1 uA: design note 52), VIN'
 (R12's 10 mV budget), the model's 20 kHz point at ss_cold and ff_hot, both plates' parasitic
 against the 0.70 % budget (0.84-0.86 %), the sequencer bench's count of stage-clock pulses cut
 short by an asynchronous takeback (design note 39), the kit flip-flops' 2.055 V at a handover at
-VOUT near 1.7 V (row stress_handover, design note 56), and the whole check's run time (against 240 core-minutes; the
-README's run-time table).
+VOUT near 1.7 V (row stress_handover, design note 56), and the whole check's run time (against
+240 core-minutes; the README's run-time table).

@@ -4,9 +4,10 @@ Row: the largest voltage across any two terminals of a 1.8 V device of the IP fr
 bench clock starts to tev, with the converter on the ring at its no-load level and PG high when it
 starts, ff_hot, 0.45 V, no load, the sequencer as its synthesised transistor netlist
 (benches/stress_takeback.sp, scripts/stress.py --takeback, figure vdev_handover; design note 56),
-against 1.95 V. On the circuit in the tree the bench reads 2.0552 V, in ready's dfrtp_1 (x12, d-s:
+against 1.95 V. On the circuit in the tree the bench reads 2.0552 / 2.0553 V in cases 1 / 2 (the
+whole check of commit be40e3d; the same in scratch runs), in ready's dfrtp_1 (x12, d-s:
 the master's node to the node between its clocked PMOS and the PMOS pair from VPWR) at the
-falling bench edge at 31.0 us, VOUT 1.67-1.70 V through the handover (a scratch run,
+falling bench edge at 31.0 us, VOUT 1.67-1.70 V through the handover (the scratch run was
 `signoff sim signoff/wold_charge.toml stress_takeback --corner ff_hot --at vdd=0.45 --at iload=0
 --at tb_case=1`).
 

@@ -421,7 +421,7 @@ def takeback(plots):
         raise StressError("--takeback: RING_STOP was low at tev: the stage was not on the bench "
                           "clock when it stopped")
     stops = crossings(t, v["xdut.ring_stop"], level, True)
-    t_stop = float(stops[stops > tclk][0])
+    t_stop = float(stops[stops > t[j]][0])
     falls = crossings(t, v["pg"], level, False)
     falls = falls[falls > tev]
     if len(falls) == 0:
@@ -441,7 +441,8 @@ def main(argv=None):
     ap.add_argument("--under", default="xdut",
                     help="judge only devices under this instance path (default xdut, the IP); '' for all")
     ap.add_argument("--takeback", action="store_true",
-                    help="the run must show a takeback (see the header); print its two figures too")
+                    help="the run must show a handover and a takeback (see the header); read the "
+                         "window in two parts and print their events too")
     a = ap.parse_args(argv)
     where = os.environ.get("SIGNOFF_DIR", "")
 
@@ -469,7 +470,7 @@ def main(argv=None):
             raise StressError(f"raw file {raw} holds no transient plot")
         events = takeback(plots) if a.takeback else None
         if events:
-            tclk, tev = events[:2]
+            tev = events[1]
             worst = worst_stress(devices, plots, ((tev - TAKEBACK_LEAD, np.inf), (-np.inf, tev)))
         else:
             worst = worst_stress(devices, plots)

@@ -84,7 +84,7 @@ SEL and RING_STOP); the restart case and the stress takeback bench run its trans
 
 | quantity | min | max | note |
 |---|---|---|---|
-| VIN | -0.3 V | 0.45 V | the 1.8 V devices' rating: at 0.45 V in, no load, fast and hot, the largest voltage across any two terminals of a 1.8 V device at any time point is 1.893 V with the bench clock running or absent, and 1.921 V through a takeback (limit 1.95 V); a higher input lifts VOUT towards 4 VIN. Not met there: a handover at VOUT near 1.7 V (the bench clock starting, or coming back after a takeback, with the rail up) lifts a node inside each of the sequencer's kit flip-flops to 1.96-2.06 V (row stress_handover, design note 56, open) |
+| VIN | -0.3 V | 0.45 V | the 1.8 V devices' rating: at 0.45 V in, no load, fast and hot, the largest voltage across any two terminals of a 1.8 V device at any time point is 1.893 V with the bench clock running or absent, and 1.921 V through a takeback (limit 1.95 V); a higher input lifts VOUT towards 4 VIN. Not met there: a handover at VOUT near 1.7 V (the bench clock starting, or coming back after a takeback, with the rail up) lifts a node inside the sequencer's kit flip-flops to 2.055 V (row stress_handover, the whole check of commit be40e3d; each of its 13 flops 1.96-2.06 V in a scratch run of the bench; design note 56, open) |
 | VOUT (forced from outside) | -0.3 V | 1.8 V | the devices' rating |
 | BENCH_CLK, VREF | -0.3 V | VOUT + 0.3 V | VOUT-level inputs |
 | temperature, operating | 0 C | 70 C | the specification's range; the corners are 0 C (ss) and 70 C (ff) |
@@ -137,7 +137,8 @@ SEL and RING_STOP); the restart case and the stress takeback bench run its trans
   taken over as at start-up (the stress takeback bench starts its clock so); no bench runs a clock
   that stops and later returns. At 0.45 V in, no load, fast and hot, such a handover comes at
   VOUT near 1.7 V, where each of the sequencer's kit flip-flops, as it takes its 1, lifts a node
-  inside it to 1.96-2.06 V against the 1.95 V rating (row stress_handover, open; design note 56):
+  inside it past the 1.95 V rating: 2.055 V at the worst (row stress_handover, open; design note
+  56; 1.96-2.06 V over the 13 flops in a scratch run of the bench):
   there, a clock that starts or returns with the rail up takes the sequencer past the rating.
 
 ## What changed from the 180 nm original, and why (the port)

@@ -1076,14 +1076,15 @@ the kit's combined models); they are described here and not kept.
   whose window now opens 10 us before the bench clock starts, row stress_handover), ready's
   dfrtp_1 reached 2.0552 V at a falling bench edge against 1.95 V (a scratch run of the bench,
   case 1), and every flop of the sequencer went past 1.95 V as it took its 1 (1.963-2.055 V).
-- Cause: the kit's flip-flops and latches keep their state in clocked inverters, a data device
+- Cause: the kit's flip-flops (the netlists of dfrtp_1 and dfrtn_1, read) keep their state in
+  clocked inverters, a data device
   next to the rail in series with a clocked one next to the storage node. When the cell takes a
   new value the clocked device is off first and the data device turns off after it, and its gate
   swing lifts the node between them ~0.32 V past the rail (0.19-0.23 V when a reset is released
-  with the master open). On one kit cell alone on an ideal rail, every flop and latch read
-  1.97-2.10 V at 1.70-1.72 V, and dfrtp_1 needs the rail at about 1.62 V or less
-  (docs/attempts/stress-handover.md). The sequencer is on VOUT (specification, requirement 4),
-  at 1.71-1.73 V here.
+  with the master open). On one kit cell alone on an ideal rail, each of the 17 kit flops and
+  latches tried read 1.97-2.10 V at 1.70-1.72 V, and dfrtp_1 needs the rail at about 1.62 V or
+  less (docs/attempts/stress-handover.md). The sequencer is on VOUT (specification, requirement
+  4), 1.67-1.70 V through this handover.
 - Fix: none kept. Three attempts (larger flops; 50 ns clock edges from 3 pF on the bench-domain
   clock and its inverse; the same with every transfer within one clock edge and
   reset-release synchronisers) left 2.067, 2.061 and 2.061 V on a block deck of the sequencer

@@ -13,12 +13,12 @@ falling bench edge at 31.0 us, VOUT 1.67-1.70 V through the handover (the scratc
 
 ## Analysis: the kit's sequential cells on a rail near 1.7 V
 
-Every kit flip-flop and latch holds its state in clocked inverters: a data device next to the rail
-in series with a clocked device next to the storage node. When the cell takes a new value, the
-clocked device is already off, the data device then turns off too, and the node between them is
-left floating; the data device's gate swing couples it ~0.3 V past the rail. Scratch ngspice decks
-of one kit cell on an ideal rail at ff_hot (ff, 70 C, res low, cap high), the clock from a source,
-chgtol 1e-16, trtol 1, read by scripts/stress.py (`--under ""`):
+dfrtp_1 and dfrtn_1 (their netlists, read) hold their state in clocked inverters: a data device
+next to the rail in series with a clocked device next to the storage node. When the cell takes a
+new value, the clocked device is already off, the data device then turns off too, and the node
+between them is left floating; the data device's gate swing couples it ~0.3 V past the rail.
+Scratch ngspice decks of one kit cell on an ideal rail at ff_hot (ff, 70 C, res low, cap high),
+the clock from a source, chgtol 1e-16, trtol 1, read by scripts/stress.py (`--under ""`):
 
 | cell | 1.70 V, D both ways, 2 ns clock edges |
 |---|---|
@@ -29,10 +29,10 @@ chgtol 1e-16, trtol 1, read by scripts/stress.py (`--under ""`):
 At 1.72 V with 5 ns edges the latches dlrtp_1, dlrtn_1, dlxtp_1, dlxtn_1, dlrbp_1, dlxbp_1 and the
 flops dfxtp_1, dfbbp_1, dfbbn_1 read 1.97-2.07 V. The kick is ~0.32 V whatever the rail: dfrtp_1 /
 dfrtn_1 read 1.827 / 1.810 V at 1.50 V, 1.877 / 1.866 at 1.55, 1.926 / 1.923 at 1.60, 1.975 / 1.978
-at 1.65 and 2.024 / 2.033 at 1.70 V. A kit flop that changes state stays within 1.95 V only on a
-rail of about 1.62 V or less. The specification puts the sequencer on the output rail, which sits
-at 1.71-1.73 V at 0.45 V in, no load, ff_hot, where a bench clock that starts after the rail is up
-is handed over; a sequencer on a lower rail of its own is not that structure and was not tried.
+at 1.65 and 2.024 / 2.033 at 1.70 V. A dfrtp_1 or dfrtn_1 that changes state stays within 1.95 V
+only on a rail of about 1.62 V or less. The specification puts the sequencer on the output rail,
+which sits at 1.67-1.70 V through the row's handover at 0.45 V in, no load, ff_hot; a sequencer
+on a lower rail of its own is not that structure and was not tried.
 
 What the edge does (one dfrtp_1 taking a 1 once, 1.71 V): the clocked PMOS is still on while the
 input gate begins to pull the master's node down if the clock edge is slow, so the floating node
